@@ -1,0 +1,50 @@
+* inl: 11 DC inputs across 800 mVpp
+.param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
+.param differential=0
+.include benches/camis_fixture.spice
+
+* SIGNAL
+vsignal_p inp_source inp_common {differential/2}
+vsignal_n inn_source inp_common {-differential/2}
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(hold) v(inp) v(inn) v(xdut.int_n)
+save v(xdut.xcore.drain_inp) v(xdut.xcore.drain_inn) v(xdut.src_inp) v(xdut.src_inn)
+save v(xdut.holdp) v(xdut.holdn) v(xdut.xcore.return_holdp) v(xdut.xcore.return_holdn) v(xdut.xcore.return_top_holdp) v(xdut.xcore.return_top_holdn)
+save @m.xdut.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xreturn_holdn.msky130_fd_pr__pfet_01v8[vdsat]
+
+* INPUT LEVELS
+* Each level is a fresh run from reset, read at the first valid hold.
+let margin = 1
+let step = 0
+foreach record inl_00.raw inl_01.raw inl_02.raw inl_03.raw inl_04.raw inl_05.raw inl_06.raw inl_07.raw inl_08.raw inl_09.raw inl_10.raw
+  let level = -0.4 + 0.08 * step
+  alterparam differential = $&level
+  reset
+  tran 200p 135n
+  write $record v(outp) v(outn) v(hold) v(inp) v(inn)
+
+  * HEADROOM AT THE END OF THE WINDOW
+  meas tran window_end when v(xdut.int_n)=0.8 fall=1
+  let probe = window_end - 0.5n
+  let pair_inp = v(xdut.xcore.drain_inp) - v(xdut.src_inp) - @m.xdut.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat]
+  let pair_inn = v(xdut.xcore.drain_inn) - v(xdut.src_inn) - @m.xdut.xcore.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
+  let return_holdp = v(xdut.xcore.return_top_holdp) - v(xdut.xcore.return_holdp) - abs(@m.xdut.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8[vdsat])
+  let return_holdn = v(xdut.xcore.return_top_holdn) - v(xdut.xcore.return_holdn) - abs(@m.xdut.xcore.xreturn_holdn.msky130_fd_pr__pfet_01v8[vdsat])
+  meas tran pair_inp_end find pair_inp at=$&probe
+  meas tran pair_inn_end find pair_inn at=$&probe
+  meas tran return_holdp_end find return_holdp at=$&probe
+  meas tran return_holdn_end find return_holdn at=$&probe
+  foreach device pair_inp_end pair_inn_end return_holdp_end return_holdn_end
+    if $device < margin
+      let margin = $device
+    end
+  end
+  let step = step + 1
+end
+let margin_mv = margin * 1000
+print margin_mv
+.endc
+.end

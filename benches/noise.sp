@@ -1,0 +1,54 @@
+* noise: window current noise of the hold nodes at the INT operating point
+.options sparse
+
+* SUPPLIES AND REFERENCES
+vsupply_analog vdda 0 {vdd}
+vreference vref_drive 0 1.08
+rreference vref_drive vref 50
+ireference 0 iref 10u
+rreference_shunt iref 0 10meg
+
+* PHASES HELD IN THE WINDOW
+vint_n int_n 0 {vdd}
+vint_nb int_nb 0 0
+vint_p int_p 0 {vdd}
+vint_pb int_pb 0 0
+vgate gate 0 0
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+
+* INPUT AT ITS COMMON MODE
+ecommon inp_common 0 vcmi 0 1
+vsignal inp_common inp_source dc 0 ac 1
+rinp inp_source inp 100
+rinn inp_common inn 100
+
+* HOLD NODES HELD AT VREF
+* Each sense source carries the net current into its hold node.
+vsense_holdp holdp vref 0
+vsense_holdn holdn vref 0
+hsense sense 0 poly(2) vsense_holdp vsense_holdn 0 1 -1
+
+xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vdda 0 camis_bias
+xtail src_inp src_inn iref vbn_casc 0 camis_tail
+xcore inp inn src_inp src_inn holdp holdn vref int_n int_nb int_p int_pb gate vbp_return vdda 0 camis_core
+xtrim trim_low trim_low trim_low trim_low trim_high holdp holdn vref int_n int_nb vbn_trim vdda 0 camis_trim
+
+.control
+set num_threads=1
+
+* SOURCE MARGINS
+op
+let tail_margin_mv = (@m.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let cascode_margin_mv = (@m.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let pair_margin_mv = (@m.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let return_margin_mv = (@m.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8[vds]) * 1000
+let net_holdp_na = i(vsense_holdp) * 1e9
+let net_holdn_na = i(vsense_holdn) * 1e9
+print tail_margin_mv cascode_margin_mv pair_margin_mv return_margin_mv net_holdp_na net_holdn_na
+
+noise v(sense) vsignal dec 10 100 20g
+setplot noise1
+write noise.raw onoise_spectrum
+.endc
+.end

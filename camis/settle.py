@@ -1,0 +1,116 @@
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from camis import (ArgumentParser, MeasurementError, check_record, fail, first_crossing,
+                   midpoint, print_figures)
+from camis.rawfile import read_vectors
+
+NODES = ("v(xdut.holdp)", "v(xdut.holdn)")
+REFERENCE = "v(xdut.vref)"
+CLAMP = "v(xdut.clamp)"
+HOLD = "v(hold)"
+
+
+@dataclass
+class Settling:
+    settle_ns: float
+    start_mv: float
+    clamp_ns: float
+    node_settle_ns: dict
+
+
+def clamp_pulse(path, time, clamp, hold):
+    hold_rise = first_crossing(time, hold, midpoint(hold, f"{path}: HOLD"), "rise")
+    if hold_rise is None:
+        raise MeasurementError(f"{path}: HOLD never rises")
+    level = midpoint(clamp, f"{path}: CLAMP")
+    clamp_rise = first_crossing(time, clamp, level, "rise", after=hold_rise)
+    if clamp_rise is None:
+        raise MeasurementError(
+            f"{path}: CLAMP does not rise after the first HOLD rise at {hold_rise * 1e9:.3f} ns")
+    clamp_fall = first_crossing(time, clamp, level, "fall", after=clamp_rise)
+    if clamp_fall is None:
+        raise MeasurementError(f"{path}: CLAMP does not fall after rising at {clamp_rise * 1e9:.3f} ns")
+    return clamp_rise, clamp_fall
+
+
+# None when the error is still outside the tolerance at stop
+def last_excursion(time, error, start, stop, tolerance):
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    e = np.concatenate([[np.interp(start, time, error)], error[inside], [np.interp(stop, time, error)]])
+    if abs(e[-1]) > tolerance:
+        return None
+    outside = np.flatnonzero(np.abs(e) > tolerance)
+    if not outside.size:
+        return start
+    k = outside[-1]
+    bound = tolerance if e[k] > 0 else -tolerance
+    return t[k] + (bound - e[k]) / (e[k + 1] - e[k]) * (t[k + 1] - t[k])
+
+
+def measure(path, nodes=NODES, reference=REFERENCE, clamp=CLAMP, hold=HOLD, tolerance=1e-3):
+    path = Path(path)
+    if tolerance <= 0:
+        raise MeasurementError(f"the tolerance must be positive, not {tolerance}")
+    names = (reference, clamp, hold, *nodes)
+    time, *vectors = read_vectors(path, ("time", *names))
+    check_record(path, time, dict(zip(names, vectors)))
+    vref, clamp_signal, hold_signal, *node_voltages = vectors
+    clamp_rise, clamp_fall = clamp_pulse(path, time, clamp_signal, hold_signal)
+
+    node_settle_ns = {}
+    start = 0.0
+    unsettled = []
+    for node, voltage in zip(nodes, node_voltages):
+        error = voltage - vref
+        start = max(start, abs(np.interp(clamp_rise, time, error)))
+        settled = last_excursion(time, error, clamp_rise, clamp_fall, tolerance)
+        if settled is None:
+            unsettled.append((abs(np.interp(clamp_fall, time, error)), node))
+        else:
+            node_settle_ns[node] = (settled - clamp_rise) * 1e9
+    if unsettled:
+        residual, node = max(unsettled)
+        raise MeasurementError(
+            f"{node} did not settle within the CLAMP pulse (residual {residual * 1e3:.3g} mV)")
+    if start <= tolerance:
+        raise MeasurementError(
+            f"{path}: every hold node is within {tolerance * 1e3:.3g} mV of the reference as CLAMP "
+            f"rises (at most {start * 1e3:.3g} mV), so there is no settling to measure")
+    return Settling(max(node_settle_ns.values()), start * 1e3,
+                    (clamp_fall - clamp_rise) * 1e9, node_settle_ns)
+
+
+def main(arguments=None):
+    parser = ArgumentParser(prog="python3 -m camis.settle")
+    parser.add_argument("raw", nargs="?")
+    parser.add_argument("--tolerance", type=float, default=1e-3, help="volts")
+    parser.add_argument("--node", action="append", help=f"hold node, repeatable (default {' '.join(NODES)})")
+    parser.add_argument("--reference", default=REFERENCE)
+    parser.add_argument("--clamp", default=CLAMP)
+    parser.add_argument("--hold", default=HOLD)
+    arguments = parser.parse_args(arguments)
+    raw = arguments.raw
+    if raw is None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            return fail("no raw file given and SIGNOFF_DIR is not set")
+        raw = Path(os.environ["SIGNOFF_DIR"]) / "clamp.raw"
+    try:
+        result = measure(raw, tuple(arguments.node or NODES), arguments.reference,
+                         arguments.clamp, arguments.hold, arguments.tolerance)
+    except (OSError, ValueError) as error:
+        return fail(error)
+    return print_figures({
+        "settle_ns": result.settle_ns,
+        "start_mv": result.start_mv,
+        "clamp_ns": result.clamp_ns,
+    })
+
+
+if __name__ == "__main__":
+    sys.exit(main())

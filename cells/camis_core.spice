@@ -1,0 +1,48 @@
+* camis_core
+.subckt camis_core INP INN SRC_INP SRC_INN HOLDP HOLDN VREF INT_N INT_NB INT_P INT_PB GATE VBP_RETURN VDDA VSSA
+
+* INPUT PAIR
+* The INP device sinks from HOLDN, so a positive INP - INN raises OUTP - OUTN.
+xpair_inp drain_inp INP SRC_INP VSSA sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6   $ gm/ID near 20 at 20 uA, 15 um2 for offset
+xpair_inn drain_inn INN SRC_INN VSSA sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.6 ps=60.6   $ matched to xpair_inp
+
+* FLOATING DEGENERATION
+xdegeneration SRC_INP SRC_INN VSSA sky130_fd_pr__res_high_po_1p41 l=146   $ gain 0.75 at tt with eta, 2/gm and Cp, 206 um2
+
+* NMOS STEERING
+* Bodies tied to the pair drains, one isolated p-well per side.
+xsteer_inp_hold HOLDN INT_N drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ W/L 40, about 5 mV in triode
+xsteer_inp_dump VREF INT_NB drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ matched to the hold side
+xsteer_inn_hold HOLDP INT_N drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ W/L 40
+xsteer_inn_dump VREF INT_NB drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ matched to the hold side
+
+* RETURN SOURCES
+xreturn_res_holdp VDDA return_top_holdp VSSA sky130_fd_pr__res_high_po_2p85 l=50   $ 0.12 V drop, 140 um2
+xreturn_res_holdn VDDA return_top_holdn VSSA sky130_fd_pr__res_high_po_2p85 l=50   $ matched
+xreturn_holdp return_holdp VBP_RETURN return_top_holdp VDDA sky130_fd_pr__pfet_01v8 w=120 l=1.5 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ 180 um2, gm/ID 15
+xreturn_holdn return_holdn VBP_RETURN return_top_holdn VDDA sky130_fd_pr__pfet_01v8 w=120 l=1.5 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ matched
+
+* PMOS STEERING
+xsteer_return_holdp_hold HOLDP INT_PB return_holdp VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ short L for low Vth, triode at 1.62 V
+xsteer_return_holdp_dump VREF INT_P return_holdp VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ matched to the hold side
+xsteer_return_holdn_hold HOLDN INT_PB return_holdn VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ short L for low Vth
+xsteer_return_holdn_dump VREF INT_P return_holdn VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ matched to the hold side
+
+* CLAMP SWITCHES
+xclamp_holdp HOLDP GATE VREF VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ below 300 Ohm at ss, 85 C
+xclamp_holdn HOLDN GATE VREF VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ matched
+
+* HOLD CAPACITORS
+xhold_holdp HOLDP VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF, kT/C and droop
+xhold_holdn HOLDN VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF
+
+* WIRE ESTIMATES
+cwire_holdp HOLDP VSSA 30f   $ hold node routing
+cwire_holdn HOLDN VSSA 30f
+cwire_drain_inp drain_inp VSSA 10f   $ steering drains
+cwire_drain_inn drain_inn VSSA 10f
+cwire_return_holdp return_holdp VSSA 10f
+cwire_return_holdn return_holdn VSSA 10f
+cwire_src_inp SRC_INP VSSA 15f   $ degeneration and tail runs
+cwire_src_inn SRC_INN VSSA 15f
+.ends camis_core

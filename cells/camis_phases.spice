@@ -1,0 +1,96 @@
+* camis_phases
+.subckt camis_phases CLK RST_N INT_N INT_NB INT_P INT_PB CLAMP HOLD VDDD VSSD
+
+* CLOCK AND RESET
+* RST_N asserts every flop at once through the synchroniser's own reset and
+* is released two clocks later, so no flop sees the release near an edge.
+Xclock CLK VSSD VSSD VDDD VDDD clock sky130_fd_sc_hd__clkbuf_4 $ 16 clock pins
+Xsync1 clock VDDD RST_N VSSD VSSD VDDD VDDD sync1 sky130_fd_sc_hd__dfrtp_1 $ one load
+Xsync2 clock sync1 RST_N VSSD VSSD VDDD VDDD sync2 sky130_fd_sc_hd__dfrtp_1 $ drives one buffer
+Xreset sync2 VSSD VSSD VDDD VDDD reset_n sky130_fd_sc_hd__buf_4 $ 15 reset pins
+
+* JOHNSON COUNTER
+* Reset holds period 16, stages 0 to 5 clear and 6 to 9 set.
+Xfeedback q9 VSSD VSSD VDDD VDDD q9_n sky130_fd_sc_hd__inv_1 $ one load
+Xstage0 clock q9_n reset_n VSSD VSSD VDDD VDDD q0 sky130_fd_sc_hd__dfrtp_1 $ two loads
+Xstage1 clock q0 reset_n VSSD VSSD VDDD VDDD q1 sky130_fd_sc_hd__dfrtp_1 $ two loads
+Xstage2 clock q1 reset_n VSSD VSSD VDDD VDDD q2 sky130_fd_sc_hd__dfrtp_1 $ one load
+Xstage3 clock q2 reset_n VSSD VSSD VDDD VDDD q3 sky130_fd_sc_hd__dfrtp_1 $ one load
+Xstage4 clock q3 reset_n VSSD VSSD VDDD VDDD q4 sky130_fd_sc_hd__dfrtp_1 $ two loads
+Xstage5 clock q4 reset_n VSSD VSSD VDDD VDDD q5 sky130_fd_sc_hd__dfrtp_1 $ two loads
+Xstage6 clock d6 reset_n VSSD VSSD VDDD VDDD q6 sky130_fd_sc_hd__dfstp_1 $ three loads
+Xstage7 clock d7 reset_n VSSD VSSD VDDD VDDD q7 sky130_fd_sc_hd__dfstp_1 $ four loads
+Xstage8 clock q7 reset_n VSSD VSSD VDDD VDDD q8 sky130_fd_sc_hd__dfstp_1 $ two loads
+Xstage9 clock q8 reset_n VSSD VSSD VDDD VDDD q9 sky130_fd_sc_hd__dfstp_1 $ one load
+
+* Stage 6 drops a one that arrives while q1 and q6 are both low, and stage 7
+* fills a zero that arrives while q0 and q7 are both high. Neither happens in
+* the legal sequence, and together they return every one of the 1004
+* illegal states to it within 17 clocks.
+Xcorrect6 q1 q6 q5 VSSD VSSD VDDD VDDD d6 sky130_fd_sc_hd__o21a_1 $ one load
+Xcorrect7 q0 q7 q6 VSSD VSSD VDDD VDDD d7 sky130_fd_sc_hd__a21o_1 $ one load
+
+* DECODE AND RETIME
+* Each window is decoded one period early and retimed, so both of its edges
+* leave one flop.
+Xdecode_int q8 q6 VSSD VSSD VDDD VDDD next_int sky130_fd_sc_hd__nor2_1 $ states 19 to 6, one load
+Xdecode_clamp q5 q7 VSSD VSSD VDDD VDDD next_clamp sky130_fd_sc_hd__nor2b_1 $ states 16 and 17, one load
+Xdecode_hold q7 q4 VSSD VSSD VDDD VDDD next_hold sky130_fd_sc_hd__and2_1 $ states 8 to 14, one load
+Xretime_int clock next_int reset_n VSSD VSSD VDDD VDDD window sky130_fd_sc_hd__dfrtp_1 $ two loads
+Xretime_clamp clock next_clamp reset_n VSSD VSSD VDDD VDDD clamp_period sky130_fd_sc_hd__dfrtp_1 $ three loads
+
+* HOLD MASK
+* HOLD stays low until a CLAMP and then an INT have run since reset.
+Xclamp_seen_gate clamp_seen clamp_period VSSD VSSD VDDD VDDD next_clamp_seen sky130_fd_sc_hd__or2_1 $ one load
+Xclamp_seen clock next_clamp_seen reset_n VSSD VSSD VDDD VDDD clamp_seen sky130_fd_sc_hd__dfrtp_1 $ two loads
+Xint_seen_gate clamp_seen window int_seen VSSD VSSD VDDD VDDD next_int_seen sky130_fd_sc_hd__a21o_1 $ one load
+Xint_seen clock next_int_seen reset_n VSSD VSSD VDDD VDDD int_seen sky130_fd_sc_hd__dfrtp_1 $ two loads
+Xhold_gate next_hold int_seen VSSD VSSD VDDD VDDD next_hold_masked sky130_fd_sc_hd__and2_1 $ one load
+
+* HOLD OUTPUT
+* The HOLD flop takes CLK ahead of the clock buffer to save its delay. Its
+* data comes from the buffered domain and changes later still, so the skew
+* only adds hold margin.
+Xretime_hold CLK next_hold_masked reset_n VSSD VSSD VDDD VDDD HOLD sky130_fd_sc_hd__dfrtp_4 $ drives 70 fF straight from the clock edge
+Chold_wire HOLD VSSD 20f $ wire estimate, route to pin
+
+* CLAMP OUTPUT
+* Only the rising edge is delayed, so the clamp loses nothing at its end.
+Xclamp_delay clamp_period VSSD VSSD VDDD VDDD clamp_late sky130_fd_sc_hd__clkdlybuf4s50_1 $ centres the gap in 0.5 ns at ff to 2 ns at ss
+Xclamp_gate clamp_period clamp_late VSSD VSSD VDDD VDDD clamp_raw sky130_fd_sc_hd__and2_1 $ one load
+Xclamp_drive clamp_raw VSSD VSSD VDDD VDDD CLAMP sky130_fd_sc_hd__buf_2 $ 30 fF, booster and wire
+Cclamp_wire CLAMP VSSD 20f $ wire estimate, route to booster
+
+* WINDOW TAPS
+* The hold sides switch at the middle tap. The dump sides turn off at the
+* late tap and on at the early one, so each steering pair overlaps by one
+* tap at both edges.
+Xtap_early window VSSD VSSD VDDD VDDD early sky130_fd_sc_hd__clkbuf_2 $ evens the window's rise and fall
+Xtap_middle early VSSD VSSD VDDD VDDD middle sky130_fd_sc_hd__dlygate4sd1_1 $ one tap, 0.17 ns at tt
+Xtap_late middle VSSD VSSD VDDD VDDD late sky130_fd_sc_hd__dlygate4sd1_1 $ one tap, 0.17 ns at tt
+Xtap_early_b early VSSD VSSD VDDD VDDD early_b sky130_fd_sc_hd__clkinv_1 $ one load
+Xtap_middle_b middle VSSD VSSD VDDD VDDD middle_b sky130_fd_sc_hd__clkinv_1 $ one load
+Xtap_late_b late VSSD VSSD VDDD VDDD late_b sky130_fd_sc_hd__clkinv_1 $ one load
+
+* HOLD-SIDE DRIVERS
+* INT_PB takes one more inverter than INT_N. Its predriver runs at a lower
+* fanout to win that delay back, which holds both windows within 25 ps of
+* each other at every corner.
+Xn_pre middle VSSD VSSD VDDD VDDD n_pre sky130_fd_sc_hd__clkinv_2 $ fanout 8, matches INT_PB path
+Xn_out n_pre VSSD VSSD VDDD VDDD INT_N sky130_fd_sc_hd__clkinv_16 $ 210 fF in under 0.2 ns, even rise and fall
+Cn_wire INT_N VSSD 60f $ wire estimate, steering gate line
+Xpb_pre middle_b VSSD VSSD VDDD VDDD pb_pre sky130_fd_sc_hd__clkinv_4 $ fanout 3, matches INT_N path
+Xpb_out1 pb_pre VSSD VSSD VDDD VDDD INT_PB sky130_fd_sc_hd__clkinv_8 $ 160 fF in under 0.2 ns with pb_out2
+Xpb_out2 pb_pre VSSD VSSD VDDD VDDD INT_PB sky130_fd_sc_hd__clkinv_4 $ 160 fF in under 0.2 ns with pb_out1
+Cpb_wire INT_PB VSSD 60f $ wire estimate, steering gate line
+
+* DUMP-SIDE DRIVERS
+Xnb_gate early_b late_b VSSD VSSD VDDD VDDD nb_pre sky130_fd_sc_hd__nor2_4 $ strong series pull-up shortens the start overlap
+Xnb_out nb_pre VSSD VSSD VDDD VDDD INT_NB sky130_fd_sc_hd__clkinv_16 $ 210 fF in under 0.2 ns, as INT_N
+Cnb_wire INT_NB VSSD 60f $ wire estimate, steering gate line
+Xp_gate early late VSSD VSSD VDDD VDDD p_pre sky130_fd_sc_hd__nand2_2 $ drives 12x of clkinv
+Xp_out1 p_pre VSSD VSSD VDDD VDDD INT_P sky130_fd_sc_hd__clkinv_8 $ 160 fF in under 0.2 ns with p_out2
+Xp_out2 p_pre VSSD VSSD VDDD VDDD INT_P sky130_fd_sc_hd__clkinv_4 $ 160 fF in under 0.2 ns with p_out1
+Cp_wire INT_P VSSD 60f $ wire estimate, steering gate line
+
+.ends camis_phases

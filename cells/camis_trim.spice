@@ -1,0 +1,44 @@
+* camis_trim
+.subckt camis_trim TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 HOLDP HOLDN VREF INT_N INT_NB VBN_TRIM VDDA VSSA
+
+* UNIT SOURCES
+* A set bit sinks its units from HOLDN, which moves OUTP - OUTN positive.
+* The extra unit always sinks from HOLDP, so TRIM = 16 is balanced.
+xunit0 unit0 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ one unit, 43 nA
+xunit1 unit1 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two units
+xunit2 unit2 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ four units
+xunit3 unit3 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ eight units
+xunit4 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ sixteen units
+xunit_extra sink_holdp VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ one unit
+
+* BIT INVERTERS
+xinvert0_p bit0_b TRIM0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ minimum, static
+xinvert0_n bit0_b TRIM0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, static
+xinvert1_p bit1_b TRIM1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ minimum, static
+xinvert1_n bit1_b TRIM1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, static
+xinvert2_p bit2_b TRIM2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ minimum, static
+xinvert2_n bit2_b TRIM2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, static
+xinvert3_p bit3_b TRIM3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ minimum, static
+xinvert3_n bit3_b TRIM3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, static
+xinvert4_p bit4_b TRIM4 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ minimum, static
+xinvert4_n bit4_b TRIM4 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, static
+
+* BIT STEERING
+xselect0_set sink_holdn TRIM0 unit0 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ nA currents, minimum
+xselect0_clear sink_holdp bit0_b unit0 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
+xselect1_set sink_holdn TRIM1 unit1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
+xselect1_clear sink_holdp bit1_b unit1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
+xselect2_set sink_holdn TRIM2 unit2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
+xselect2_clear sink_holdp bit2_b unit2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
+xselect3_set sink_holdn TRIM3 unit3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
+xselect3_clear sink_holdp bit3_b unit3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
+xselect4_set sink_holdn TRIM4 unit4 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
+xselect4_clear sink_holdp bit4_b unit4 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
+
+* WINDOW STEERING
+* As the core's NMOS steering, so trim charge flows exactly in the window.
+xsteer_holdp_hold HOLDP INT_N sink_holdp sink_holdp sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ 1.4 uA at most
+xsteer_holdp_dump VREF INT_NB sink_holdp sink_holdp sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ matched
+xsteer_holdn_hold HOLDN INT_N sink_holdn sink_holdn sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ 1.4 uA at most
+xsteer_holdn_dump VREF INT_NB sink_holdn sink_holdn sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ matched
+.ends camis_trim

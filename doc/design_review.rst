@@ -1,0 +1,120 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reading and hand calculation. Each
+finding below gives the case that failed on paper, how serious it was, what we
+changed, and the run that now shows the change holds. A row name is a
+``[[spec]]`` row of ``signoff/camis.toml`` and runs with
+``signoff sim signoff/camis.toml BENCH --corner CORNER``. A test name is a
+pytest case under ``tests/`` and runs with ``make test``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Reset held the counter in the window, so the hold nodes ran to a rail
+       and the first hold read up to 0.8 V of pedestal.
+     - serious
+     - Reset holds period 16. The first CLAMP comes before the first window,
+       and HOLD stays low until the first hold after a complete CLAMP and INT.
+     - Rows ``pedestal_repeat`` (tt), ``pedestal_repeat_mismatch`` (ss, 60
+       samples) and ``first_window_start`` (tt) of bench ``pedestal``; test
+       ``tests/test_phases.py``.
+   * - R2
+     - A plain NMOS steering device ran as a source follower at ss, -40 C,
+       and took the pair out of saturation at +400 mV.
+     - serious
+     - The NMOS steering devices are nfet_01v8_lvt with bodies tied to their
+       sources, W/L of 40.
+     - Row ``headroom`` (bench ``inl``, every corner, pair and return devices
+       at the end of a full-scale window); rows ``inl`` and
+       ``inl_low_passives``.
+   * - R3
+     - Each side's NMOS sinks from its own hold node, which inverted the gain.
+     - serious
+     - The INP device sinks from the hold node that drives OUTN.
+     - Rows ``function_typical`` and ``function_corners`` (signed gain of
+       bench ``cycle``); the swapped-output case in ``tests/test_inl.py``;
+       the planted fault ``tests/faults/swapped_steering.patch``.
+   * - R4
+     - The booster lifted the clamp gate to VREF + VDDA, 2.19 V across a
+       1.8 V oxide at 1.98 V.
+     - serious
+     - The booster lifts the gate to about VREF + 0.88 VDDA and the switch is
+       sized for the lower drive.
+     - ``tests/test_stress.py`` (bench ``clamp`` at ff and at tt, -40 C,
+       1.98 V); row ``clamp_settle`` (ss, -40 C and 85 C).
+   * - R5
+     - The gain equation left out the pair's body effect and the hold
+       node's parasitics, so tt came out near 0.63.
+     - serious
+     - The degeneration is sized with eta and Cp in the equation.
+     - Rows ``function_typical``, ``function_corners`` and ``pair_eta``
+       (bench ``cycle`` prints gmb/gm of the pair).
+   * - R6
+     - HOLD fell one gap before the clamp, so a late SAR switch could sample
+       the clamp.
+     - minor
+     - HOLD covers periods 9 to 15.
+     - Row ``hold_release`` (bench ``droop`` at ff).
+   * - R7
+     - The noise bench had no operating point at the hold nodes.
+     - minor
+     - Each hold node is held at VREF through a 0 V sense source.
+     - Bench ``noise`` prints the margins of the tail, cascode, pair and
+       return devices at tt and ss.
+   * - R8
+     - Steering gates crossing at mid-supply left both devices off.
+     - minor
+     - Make-before-break drive, NMOS crossing high and PMOS crossing low.
+     - Row ``steering_dip`` (bench ``cycle`` at ss).
+   * - R9
+     - Negative supply current, signed droop and the clamp's turn-off kick
+       could fail a figure for measurement reasons.
+     - minor
+     - One-sided figures are magnitudes, and settling is judged only while
+       CLAMP is high.
+     - ``tests/test_settle.py`` (kick after the clamp ignored) and the
+       benches ``supply`` and ``droop``.
+   * - R10
+     - The SNDR budget left out the follower's own noise.
+     - minor
+     - The budget carries 140 uV for the buffer.
+     - Not built yet: the model prints its noise breakdown.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - No run checked linearity at ss, 1.62 V, -40 C with low passives, where
+       the hold swing is largest and the headroom binds.
+     - serious
+     - A corner ``ss_low`` joins the configuration, so every row without
+       its own corners (INL, trim, gain) runs there too.
+     - Row ``inl_low_passives``.
+   * - S2
+     - A trim wired backwards would still pass, because the reach was a
+       magnitude, and codes 0, 16 and 31 cannot show swapped bit weights.
+     - serious
+     - Set bits sink from the hold node that drives OUTN. The reach is the
+       smaller signed step, and each bit's weight is measured.
+     - Rows ``trim_range`` (signed) and ``trim_bits`` (bench ``trim``, codes
+       0, 1, 2, 4, 8, 16 and 31).
