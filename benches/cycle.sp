@@ -10,7 +10,7 @@ vsignal_n inn_source inp_common pwl(0 -0.1 {first_window+70n} -0.1 {first_window
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(hold) v(xdut.int_n) v(xdut.xcore.drain_inp) v(xdut.xcore.drain_inn)
+save v(outp) v(outn) v(hold) v(xdut.int_n) v(xdut.clamp) v(xdut.holdp) v(xdut.holdn) v(xdut.xcore.drain_inp) v(xdut.xcore.drain_inn)
 
 * PAIR OPERATING POINT
 op
@@ -18,6 +18,7 @@ let eta = @m.xdut.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[gmbs] / @m.xdut.xcore
 print eta
 
 tran 200p 330n
+write cycle.raw v(outp) v(outn) v(hold) v(xdut.int_n) v(xdut.clamp) v(xdut.holdp) v(xdut.holdn)
 
 * GAIN
 let output = v(outp) - v(outn)

@@ -27,7 +27,7 @@ let release_at = hold_fall + 2n
 let output = v(outp) - v(outn)
 meas tran output_at_fall find output at=$&hold_fall
 meas tran output_after find output at=$&release_at
-let release_mv = abs(output_after - output_at_fall) * 1000
-print droop_uv release_mv
+let release_uv = abs(output_after - output_at_fall) * 1e6
+print droop_uv release_uv
 .endc
 .end

@@ -13,7 +13,10 @@ save v(outp) v(outn) v(hold) v(inp) v(inn) v(xdut.int_n)
 save v(xdut.xcore.drain_inp) v(xdut.xcore.drain_inn) v(xdut.src_inp) v(xdut.src_inn)
 save v(xdut.holdp) v(xdut.holdn) v(xdut.xcore.return_holdp) v(xdut.xcore.return_holdn) v(xdut.xcore.return_top_holdp) v(xdut.xcore.return_top_holdn)
 save @m.xdut.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xreturn_holdn.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save v(xdut.xtail.middle_inp) v(xdut.xtail.middle_inn) v(xdut.xtail.bottom_inp) v(xdut.xtail.bottom_inn)
+save @m.xdut.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail.xsource_inn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail.xcascode_inn.msky130_fd_pr__nfet_01v8[vdsat]
 
 * INPUT LEVELS
 * Each level is a fresh run from reset, read at the first valid hold.
@@ -31,13 +34,21 @@ foreach record inl_00.raw inl_01.raw inl_02.raw inl_03.raw inl_04.raw inl_05.raw
   let probe = window_end - 0.5n
   let pair_inp = v(xdut.xcore.drain_inp) - v(xdut.src_inp) - @m.xdut.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat]
   let pair_inn = v(xdut.xcore.drain_inn) - v(xdut.src_inn) - @m.xdut.xcore.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
-  let return_holdp = v(xdut.xcore.return_top_holdp) - v(xdut.xcore.return_holdp) - abs(@m.xdut.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8[vdsat])
-  let return_holdn = v(xdut.xcore.return_top_holdn) - v(xdut.xcore.return_holdn) - abs(@m.xdut.xcore.xreturn_holdn.msky130_fd_pr__pfet_01v8[vdsat])
+  let return_holdp = v(xdut.xcore.return_top_holdp) - v(xdut.xcore.return_holdp) - abs(@m.xdut.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let return_holdn = v(xdut.xcore.return_top_holdn) - v(xdut.xcore.return_holdn) - abs(@m.xdut.xcore.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let tail_inp = v(xdut.xtail.middle_inp) - v(xdut.xtail.bottom_inp) - @m.xdut.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vdsat]
+  let tail_inn = v(xdut.xtail.middle_inn) - v(xdut.xtail.bottom_inn) - @m.xdut.xtail.xsource_inn.msky130_fd_pr__nfet_01v8[vdsat]
+  let cascode_inp = v(xdut.src_inp) - v(xdut.xtail.middle_inp) - @m.xdut.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat]
+  let cascode_inn = v(xdut.src_inn) - v(xdut.xtail.middle_inn) - @m.xdut.xtail.xcascode_inn.msky130_fd_pr__nfet_01v8[vdsat]
   meas tran pair_inp_end find pair_inp at=$&probe
   meas tran pair_inn_end find pair_inn at=$&probe
   meas tran return_holdp_end find return_holdp at=$&probe
   meas tran return_holdn_end find return_holdn at=$&probe
-  foreach device pair_inp_end pair_inn_end return_holdp_end return_holdn_end
+  meas tran tail_inp_end find tail_inp at=$&probe
+  meas tran tail_inn_end find tail_inn at=$&probe
+  meas tran cascode_inp_end find cascode_inp at=$&probe
+  meas tran cascode_inn_end find cascode_inn at=$&probe
+  foreach device pair_inp_end pair_inn_end return_holdp_end return_holdn_end tail_inp_end tail_inn_end cascode_inp_end cascode_inn_end
     if $device < margin
       let margin = $device
     end

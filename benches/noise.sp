@@ -42,7 +42,7 @@ op
 let tail_margin_mv = (@m.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
 let cascode_margin_mv = (@m.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
 let pair_margin_mv = (@m.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let return_margin_mv = (@m.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8[vds]) * 1000
+let return_margin_mv = (abs(@m.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let net_holdp_na = i(vsense_holdp) * 1e9
 let net_holdn_na = i(vsense_holdn) * 1e9
 print tail_margin_mv cascode_margin_mv pair_margin_mv return_margin_mv net_holdp_na net_holdn_na

@@ -16,8 +16,8 @@ let output = v(outp) - v(outn)
 meas tran pedestal_first find output when v(hold)=0.8 fall=1
 meas tran pedestal_second find output when v(hold)=0.8 fall=2
 let pedestal_mv = pedestal_first * 1000
-let repeat_mv = abs(pedestal_second - pedestal_first) * 1000
-print pedestal_mv repeat_mv
+let repeat_uv = abs(pedestal_second - pedestal_first) * 1e6
+print pedestal_mv repeat_uv
 
 * HOLD NODES AS THE FIRST WINDOW OPENS
 meas tran window_start when v(xdut.int_n)=0.8 rise=1

@@ -11,6 +11,8 @@ set num_threads=1
 save v(outp) v(outn) v(hold)
 
 * CODES
+let outputs = vector(7)
+let index = 0
 foreach code 0 1 2 4 8 16 31
   let value = $code
   foreach bit 0 1 2 3 4
@@ -21,11 +23,20 @@ foreach code 0 1 2 4 8 16 31
   tran 200p 135n
   let differential = v(outp) - v(outn)
   meas tran output find differential when v(hold)=0.8 fall=1
-  let code_$code = output
+  let outputs[$&index] = output
+  let index = index + 1
   let output_mv = output * 1000
   echo trim code $code
   print output_mv
 end
+
+let code_0 = outputs[0]
+let code_1 = outputs[1]
+let code_2 = outputs[2]
+let code_4 = outputs[3]
+let code_8 = outputs[4]
+let code_16 = outputs[5]
+let code_31 = outputs[6]
 
 * SIGNED REACH AND BIT WEIGHTS
 * Each reach is signed, so a trim that works backwards shows as a negative range.

@@ -1,6 +1,8 @@
 import argparse
 import math
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -55,6 +57,15 @@ def check_record(path, time, vectors):
 class ArgumentParser(argparse.ArgumentParser):
     def error(self, message):
         self.exit(2, f"error: {message}\n")
+
+
+def run_record(given, name):
+    # the post of a bench reads NAME from the run folder that signoff gives
+    if given is not None:
+        return Path(given)
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise MeasurementError("no raw file given and SIGNOFF_DIR is not set")
+    return Path(os.environ["SIGNOFF_DIR"]) / name
 
 
 def fail(error):

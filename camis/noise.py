@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from camis import ArgumentParser, MeasurementError, fail, print_figures
+from camis import ArgumentParser, MeasurementError, fail, print_figures, run_record
 from camis.rawfile import read_vectors
 
 BOLTZMANN = 1.380649e-23
@@ -98,11 +98,10 @@ def main(arguments=None):
     parser.add_argument("--cap", type=float, required=True, help="hold capacitance, F")
     parser.add_argument("--temp", type=float, help="Celsius (default $SIGNOFF_TEMP)")
     arguments = parser.parse_args(arguments)
-    raw = arguments.raw
-    if raw is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            return fail("no raw file given and SIGNOFF_DIR is not set")
-        raw = Path(os.environ["SIGNOFF_DIR"]) / "noise.raw"
+    try:
+        raw = run_record(arguments.raw, "noise.raw")
+    except MeasurementError as error:
+        return fail(error)
     celsius = arguments.temp
     if celsius is None:
         if not os.environ.get("SIGNOFF_TEMP"):

@@ -1,4 +1,3 @@
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -6,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from camis import (ArgumentParser, MeasurementError, check_record, fail, first_crossing,
-                   midpoint, print_figures)
+                   midpoint, print_figures, run_record)
 from camis.rawfile import read_vectors
 
 NODES = ("v(xdut.holdp)", "v(xdut.holdn)")
@@ -95,11 +94,10 @@ def main(arguments=None):
     parser.add_argument("--clamp", default=CLAMP)
     parser.add_argument("--hold", default=HOLD)
     arguments = parser.parse_args(arguments)
-    raw = arguments.raw
-    if raw is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            return fail("no raw file given and SIGNOFF_DIR is not set")
-        raw = Path(os.environ["SIGNOFF_DIR"]) / "clamp.raw"
+    try:
+        raw = run_record(arguments.raw, "clamp.raw")
+    except MeasurementError as error:
+        return fail(error)
     try:
         result = measure(raw, tuple(arguments.node or NODES), arguments.reference,
                          arguments.clamp, arguments.hold, arguments.tolerance)

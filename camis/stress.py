@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -6,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from camis import ArgumentParser, MeasurementError, check_record, fail, print_figures
+from camis import ArgumentParser, MeasurementError, check_record, fail, print_figures, run_record
 from camis import rawfile
 
 TOP = "camis"
@@ -35,13 +34,16 @@ class Subcircuit:
     path: Path
 
 
+# vectors, None for ground
 @dataclass
 class Device:
     name: str
-    # (terminal, vector or None for ground)
-    gate: tuple
-    source: tuple
-    drain: tuple
+    gate: str
+    source: str
+    drain: str
+
+    def terminals(self):
+        return (("gate", self.gate), ("source", self.source), ("drain", self.drain))
 
 
 @dataclass
@@ -167,7 +169,7 @@ def vector_name(net, levels):
     for depth in range(len(levels) - 1, -1, -1):
         if net in GROUND:
             return None
-        name, ports = levels[depth]
+        _, ports = levels[depth]
         if net not in ports:
             return "v(" + ".".join([level for level, _ in levels[:depth + 1]] + [net]) + ")"
         net = ports[net]
@@ -201,8 +203,7 @@ def devices(cells, fixture):
                     raise MeasurementError(f"{cell.path}: {device.name} is a {device.model}, not a MOS")
         for device in members:
             drain, gate, source = (vector_name(net, levels) for net in device.nets[:3])
-            checked.append(Device(f"{instance.name}.{device.name}", ("gate", gate),
-                                  ("source", source), ("drain", drain)))
+            checked.append(Device(f"{instance.name}.{device.name}", gate, source, drain))
     return checked
 
 
@@ -222,15 +223,14 @@ def measure(path, cells="cells", fixture="benches/camis_fixture.spice"):
     checked = devices(cells, fixture)
     plot = transient_plot(path)
     missing = [(device.name, terminal, vector) for device in checked
-               for terminal, vector in (device.gate, device.source, device.drain)
+               for terminal, vector in device.terminals()
                if vector is not None and vector not in plot]
     if missing:
         listed = "; ".join(f"{vector} ({terminal} of {name})" for name, terminal, vector in missing[:5])
         more = f" and {len(missing) - 5} more" if len(missing) > 5 else ""
         raise MeasurementError(f"{path}: no vector {listed}{more} in plot '{plot.name}'")
     time = plot["time"]
-    names = sorted({vector for device in checked
-                    for _, vector in (device.gate, device.source, device.drain) if vector})
+    names = sorted({vector for device in checked for _, vector in device.terminals() if vector})
     vectors = {name: plot[name] for name in names}
     check_record(path, time, vectors)
 
@@ -239,8 +239,8 @@ def measure(path, cells="cells", fixture="benches/camis_fixture.spice"):
 
     peaks = []
     for device in checked:
-        gate = voltage(device.gate[1])
-        for terminal, vector in (device.source, device.drain):
+        gate = voltage(device.gate)
+        for terminal, vector in device.terminals()[1:]:
             across = np.abs(gate - voltage(vector))
             index = int(np.argmax(across))
             peaks.append((float(across[index]), device.name, float(time[index]), terminal))
@@ -258,11 +258,10 @@ def main(arguments=None):
     parser.add_argument("--fixture", default="benches/camis_fixture.spice",
                         help="bench file that instantiates the IP")
     arguments = parser.parse_args(arguments)
-    raw = arguments.raw
-    if raw is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            return fail("no raw file given and SIGNOFF_DIR is not set")
-        raw = Path(os.environ["SIGNOFF_DIR"]) / RECORD
+    try:
+        raw = run_record(arguments.raw, RECORD)
+    except MeasurementError as error:
+        return fail(error)
     try:
         result = measure(raw, arguments.cells, arguments.fixture)
     except (OSError, ValueError) as error:

@@ -18,31 +18,32 @@ xcascode_res VSSA cascode_bottom VSSA sky130_fd_pr__res_high_po_2p85 l=104   $ c
 xcascode_diode VBN_CASC VBN_CASC cascode_bottom VSSA sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08   $ 0.15 V more Vov than a tail cascode
 
 * RETURN REPLICA
-* 120/58 of 10 uA gives each return source the tail current plus half the trim units.
+* 120/57 of 10 uA gives each return source the tail current plus half the trim units.
 xreplica_sink_res VSSA replica_bottom VSSA sky130_fd_pr__res_high_po_2p85 l=104   $ as the master
 xreplica_sink replica_middle IREF replica_bottom VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6   $ 10 uA
 xreplica_sink_cascode VBP_RETURN VBN_CASC replica_middle VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ as the master
-xreplica_res VDDA replica_top VSSA sky130_fd_pr__res_high_po_2p85 l=103.4   $ same drop as the return resistors
-xreplica VBP_RETURN VBP_RETURN replica_top VDDA sky130_fd_pr__pfet_01v8 w=58 l=1.5 ad=16.8 as=16.8 pd=116.6 ps=116.6   $ 58/120 of a return source
+xreplica_res VDDA replica_top VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ same drop as the return resistors
+xreplica VBP_RETURN VBP_RETURN replica_top VDDA sky130_fd_pr__pfet_01v8_lvt w=57 l=1.5 ad=16.5 as=16.5 pd=114.6 ps=114.6   $ 57/120 of a return source
 
 * PMOS FEEDS
-xfeed_buffer_res VDDA feed_buffer_top VSSA sky130_fd_pr__res_high_po_2p85 l=103.4   $ as the replica
-xfeed_buffer VBN_BUF VBP_RETURN feed_buffer_top VDDA sky130_fd_pr__pfet_01v8 w=58 l=1.5 ad=16.8 as=16.8 pd=116.6 ps=116.6   $ 10 uA
-xfeed_common_res VDDA feed_common_top VSSA sky130_fd_pr__res_high_po_2p85 l=103.4   $ as the replica
-xfeed_common VCMI VBP_RETURN feed_common_top VDDA sky130_fd_pr__pfet_01v8 w=58 l=1.5 ad=16.8 as=16.8 pd=116.6 ps=116.6   $ 10 uA
-xfeed_trim_res VDDA feed_trim_top VSSA sky130_fd_pr__res_high_po_2p85 l=103.4   $ as the replica
-xfeed_trim VBN_TRIM VBP_RETURN feed_trim_top VDDA sky130_fd_pr__pfet_01v8 w=58 l=1.5 ad=16.8 as=16.8 pd=116.6 ps=116.6   $ 10 uA
+xfeed_buffer_res VDDA feed_buffer_top VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ as the replica
+xfeed_buffer VBN_BUF VBP_RETURN feed_buffer_top VDDA sky130_fd_pr__pfet_01v8_lvt w=57 l=1.5 ad=16.5 as=16.5 pd=114.6 ps=114.6   $ 10 uA
+xfeed_common_res VDDA feed_common_top VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ as the replica
+xfeed_common VCMI VBP_RETURN feed_common_top VDDA sky130_fd_pr__pfet_01v8_lvt w=57 l=1.5 ad=16.5 as=16.5 pd=114.6 ps=114.6   $ 10 uA
+xfeed_trim_res VDDA feed_trim_top VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ as the replica
+xfeed_trim VBN_TRIM VBP_RETURN feed_trim_top VDDA sky130_fd_pr__pfet_01v8_lvt w=57 l=1.5 ad=16.5 as=16.5 pd=114.6 ps=114.6   $ 10 uA
 
 * BUFFER BIAS
 xbuffer_diode VBN_BUF VBN_BUF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit of the follower sinks
 
 * TRIM BIAS
-xtrim_diode VBN_TRIM VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=116 l=3 ad=33.6 as=33.6 pd=232.6 ps=232.6   $ 232 trim units, 43 nA each
+xtrim_diode VBN_TRIM VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=116 l=3 ad=33.6 as=33.6 pd=232.6 ps=232.6   $ 129 unit widths, about 65 nA a unit
 
 * INPUT COMMON MODE
-* A half-size pair device over 0.52 V leaves the tails 0.34 V at a full-scale input.
+* A half-size pair device over 0.6 V keeps the tail cascodes saturated at a full-scale
+* input with low passives at ss, 1.62 V, -40 C.
 xcommon_pair VCMI VCMI common_middle VSSA sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.6 ps=30.6   $ half a pair device, body at VSSA like the pair
-xcommon_res common_middle VSSA VSSA sky130_fd_pr__res_high_po_0p69 l=110   $ 52 kOhm
+xcommon_res common_middle VSSA VSSA sky130_fd_pr__res_high_po_0p69 l=127   $ 60 kOhm
 
 * WIRE ESTIMATES
 cwire_iref IREF VSSA 50f   $ tail gate line

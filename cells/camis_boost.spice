@@ -2,7 +2,7 @@
 .subckt camis_boost CLAMP GATE VREF VDDA VSSA
 
 * CLAMP INPUT
-Xclampinvp clampb CLAMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: drives the 20 um lift switch in 150 ps
+Xclampinvp clampb CLAMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: drives the enables and keepers in 150 ps
 Xclampinvn clampb CLAMP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: input load near 5 fF
 Xbufp clampbuf clampb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: minimum fast edge
 Xbufn clampbuf clampb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: turn-off edge within 100 ps
@@ -54,7 +54,11 @@ Xcharge VDDA GATE top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 Xbotlow bot botdown VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: the gate keeps up with the falling plate, 0.9 ns at tt, -40 C, 1.98 V
 Xbothold1 bot botdown holdmid VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: holds the plate within 40 mV of VSSA while the gate falls
 Xbothold2 holdmid late1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: matches Xbothold1
-Xliftsw lift clampb VREF VREF sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 um: bottom plate within 10 mV of VREF 2.6 ns after CLAMP at ss
+* The lift switch's gate swings only to VREF, because the lift node dips below
+* VSSA at turn-off and a full VDDA on the gate then overstresses its oxide.
+Xliftgatep liftgate clampbuf VREF VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: lift gate off at VREF in 150 ps
+Xliftgaten liftgate clampbuf VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: lift gate on in 100 ps
+Xliftsw lift liftgate VREF VREF sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 um: bottom plate within 10 mV of VREF 2.6 ns after CLAMP at ss
 Xliftlow1 lift clampb liftmid VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper only
 Xliftlow2 liftmid late3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper only
 Xbotlift lift GATE bot VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: bootstrapped follower, 1.4 V of drive at ss

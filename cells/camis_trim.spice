@@ -3,13 +3,41 @@
 
 * UNIT SOURCES
 * A set bit sinks its units from HOLDN, which moves OUTP - OUTN positive.
-* The extra unit always sinks from HOLDP, so TRIM = 16 is balanced.
-xunit0 unit0 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ one unit, 43 nA
-xunit1 unit1 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ two units
-xunit2 unit2 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ four units
-xunit3 unit3 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ eight units
-xunit4 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ sixteen units
-xunit_extra sink_holdp VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ one unit
+* The extra unit always sinks from HOLDP, so TRIM = 16 is balanced. Every bit is
+* built from repeated unit devices, because narrow devices carry less current per
+* micron and a scaled width put bit 4 more than one step off.
+xunit0_0 unit0 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38   $ unit of 65 nA, 1.4 mV step at ss with high MIM
+xunit1_0 unit1 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38   $ unit
+xunit1_1 unit1 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit2_0 unit2 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38   $ unit
+xunit2_1 unit2 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit2_2 unit2 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit2_3 unit2 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit3_0 unit3 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38   $ unit
+xunit3_1 unit3 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit3_2 unit3 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit3_3 unit3 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit3_4 unit3 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit3_5 unit3 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit3_6 unit3 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit3_7 unit3 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit4_0 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38   $ unit
+xunit4_1 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit4_2 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit4_3 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit4_4 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit4_5 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit4_6 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit4_7 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit4_8 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit4_9 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit4_10 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit4_11 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit4_12 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit4_13 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit4_14 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit4_15 unit4 VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38
+xunit_extra sink_holdp VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.9 l=3 ad=0.26 as=0.26 pd=2.38 ps=2.38   $ unit
 
 * BIT INVERTERS
 xinvert0_p bit0_b TRIM0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ minimum, static

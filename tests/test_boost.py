@@ -7,11 +7,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kit import KIT, passives_lines, selected_corners
+
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "camis_boost.spice"
 DECK = ROOT / "tests" / "cases" / "boost_unit.sp"
-KIT = Path("/opt/pdk/sky130A/libs.tech/combined")
-STDCELLS = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+STDCELLS = KIT.parents[1] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 # name: (model section, supply, temperature, passives)
 CORNERS = {
@@ -31,22 +32,6 @@ CLAMP_EDGES_NS = ((5.0, 14.0), (105.0, 114.0))
 # Deck node for each port of camis_boost; internal nodes are xboost.<name>
 PORTS = {"CLAMP": "clamp", "GATE": "gate", "VREF": "vref", "VDDA": "vdda", "VSSA": "0"}
 SWITCHES = [("Xclampp", "holdp", "gate", "vref"), ("Xclampn", "holdn", "gate", "vref")]
-
-
-def selected_corners():
-    # CAMIS_CORNERS=all or a comma list; the default run is tt alone
-    wanted = os.environ.get("CAMIS_CORNERS", "tt").strip()
-    names = list(CORNERS) if wanted == "all" else [n.strip() for n in wanted.split(",") if n.strip()]
-    unknown = [n for n in names if n not in CORNERS]
-    if unknown:
-        raise ValueError(f"unknown corner in CAMIS_CORNERS: {unknown}")
-    return names
-
-
-def passives_lines(kind):
-    if kind == "typical":
-        return ""
-    return "\n".join(f".include {KIT}/continuous/parameters_{part}_{kind}.spice" for part in ("cap", "res"))
 
 
 def booster_devices(cell_text):
@@ -147,7 +132,7 @@ def run_deck(corner, workdir):
     return {"vdd": vdd, "columns": columns, "triples": triples, "switches": SWITCHES}
 
 
-@pytest.fixture(scope="module", params=selected_corners())
+@pytest.fixture(scope="module", params=selected_corners(CORNERS))
 def result(request, tmp_path_factory):
     return run_deck(request.param, tmp_path_factory.mktemp(f"boost_{request.param}"))
 

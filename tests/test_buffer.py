@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kit import KIT, passives_lines, selected_corners
+
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "camis_buffer.spice"
 DECK = ROOT / "tests" / "cases" / "buffer_unit.sp"
-KIT = Path("/opt/pdk/sky130A/libs.tech/combined")
 
 # name: (model section, supply, temperature, passives, hold range)
 CORNERS = {
@@ -24,22 +25,6 @@ RAMP_STOP = 45e-9
 SETTLE_AFTER = 10e-9
 SETTLE_BAND = 1e-4
 GAIN_RANGE_TT = (0.93, 0.98)
-
-
-def selected_corners():
-    # CAMIS_CORNERS=all or a comma list; the default run is tt alone
-    wanted = os.environ.get("CAMIS_CORNERS", "tt").strip()
-    names = list(CORNERS) if wanted == "all" else [n.strip() for n in wanted.split(",") if n.strip()]
-    unknown = [n for n in names if n not in CORNERS]
-    if unknown:
-        raise ValueError(f"unknown corner in CAMIS_CORNERS: {unknown}")
-    return names
-
-
-def passives_lines(kind):
-    if kind == "typical":
-        return ""
-    return "\n".join(f".include {KIT}/continuous/parameters_{part}_{kind}.spice" for part in ("cap", "res"))
 
 
 def read_wrdata(path):
@@ -112,7 +97,7 @@ def run_deck(corner, workdir):
     }
 
 
-@pytest.fixture(scope="module", params=selected_corners())
+@pytest.fixture(scope="module", params=selected_corners(CORNERS))
 def result(request, tmp_path_factory):
     return run_deck(request.param, tmp_path_factory.mktemp(f"buffer_{request.param}"))
 

@@ -8,7 +8,7 @@ import pytest
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CELL = REPOSITORY / "cells" / "camis_phases.spice"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+PDK = Path(os.environ["PDK_ROOT"]) / "sky130A"
 MODELS = PDK / "libs.tech" / "combined" / "sky130.lib.spice"
 STANDARD_CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 

@@ -107,7 +107,7 @@ def test_devices_and_their_vectors(netlists):
                stress.devices(netlists / "cells", netlists / "fixture.spice")}
     assert list(devices) == ["xboost.xinvp", "xboost.xinvn", "xboost.xpass", "xboost.xlift",
                              "xcore.xclamp_holdp", "xcore.xclamp_holdn"]
-    terminals = {name: (device.gate[1], device.source[1], device.drain[1])
+    terminals = {name: (device.gate, device.source, device.drain)
                  for name, device in devices.items()}
     assert terminals["xboost.xinvp"] == ("v(xdut.clamp)", "v(vdda)", "v(xdut.xboost.clampb)")
     assert terminals["xboost.xinvn"] == ("v(xdut.clamp)", None, "v(xdut.xboost.clampb)")

@@ -1,0 +1,35 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix.
+
+## Transient solver stalled on the buffer's well diode
+
+The whole-IP transient ran at 27 Newton iterations per time point and 3 ps steps while the hold nodes floated during reset. Removing cells one at a time traced it to the kit's p-well to deep n-well diode (`sky130_fd_pr__model__parasitic__diode_pw2dn`) on each follower's isolated p-well, whose model disables its IKR term at that size. The well junction is now an estimated 25 fF capacitance on each output, and the runs are back to about 3.5 iterations per point.
+
+## Time step set the gain
+
+With the default truncation tolerance (trtol = 7) the cycle bench gave a gain of 0.7248 with a 100 ps output step and 0.7318 with 20 ps, a 1% spread, because the integrated hold charge depends on how the steering edges are stepped. With trtol = 1 the gain agrees within 0.1% between 100 ps and 500 ps steps, so every run now uses trtol = 1 and a 200 ps step (50 ps for the clamp bench).
+
+## Gain low at tt
+
+The first degeneration resistor (150 um of 1.41 um res_high_po) gave a gain of 0.731 at tt, inside the function_typical row but near its floor of 0.7125. The hold node's parasitics from the buffer followers and the steering drains came out larger than the 80 fF of the plan. The resistor is now 146 um long, for a gain near 0.75.
+
+## Trim bits off by more than a step
+
+The first trim scaled each bit's unit device in width (0.5 um for one unit up to 8 um for sixteen). Narrow devices carry less current per micron, so bit 4 came out at 17.15 steps against 16 and the trim_bits figure was 1.15 steps at tt. Every bit is now built from repeated unit devices, and the figure is 0.04 steps at tt and ss.
+
+## Trim reach short at ss
+
+With 43 nA units the step was 1.37 mV at tt and 1.04 mV at ss, where the MIM capacitance is high and the narrow units lose more current in the cold. The reach from code 16 to 31 is only 15 steps, so it came to 15.7 mV at ss against 20 mV. The unit is now 0.9 um wide for about 65 nA, which gives 22.1 mV at ss and 29.8 mV at tt.
+
+## INL near its limit with low passives
+
+At ss, 1.62 V, -40 C with low passives the INL came to 0.483% against 0.5%, with the pair and return devices still 133 mV inside saturation. The low side's tail cascode was the device leaving saturation at a full-scale input, which the headroom figure did not yet cover. VCMI now sits 0.6 V above the pair's Vgs instead of 0.52 V, and the headroom figure covers the tail sources and cascodes too.
+
+## Return replica squeezed at ss
+
+Raising the return resistor drop from 0.12 V to 0.18 V, for lower noise, left the replica's NMOS sink only about 0.24 V at ss, -40 C, because a standard PMOS needs 1.2 V of Vsg there. The sink fell into triode and each hold node took 0.95 uA less than the tail drew. The return sources, their replica and the PMOS feeds are now pfet_01v8_lvt, which puts VBP_RETURN near 0.6 V at ss and brings the net hold current within 0.22 uA at every corner.
+
+## Booster oxide stress at 1.98 V
+
+At ff and at tt, -40 C, 1.98 V, the lift switch saw 2.03 V from gate to drain, because the lift node dips about 50 mV below VSSA when the bottom plate falls at turn-off while the switch's gate sits at VDDA. The lift switch's gate now swings only to VREF. The keeper on the same node then showed the same 2.03 V, and rail-to-rail logic inside the booster overshoots its supply by 20 to 40 mV, so the stress check is still missed and listed.
