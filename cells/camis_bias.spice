@@ -15,7 +15,7 @@ xstart start_top IREF start_bottom VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 
 xstart_diode start_top start_top VDDA VDDA sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.6 ps=30.6   $ gm/ID 12
 xcascode_feed VBN_CASC start_top VDDA VDDA sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.6 ps=30.6   $ 10 uA
 xcascode_res VSSA cascode_bottom VSSA sky130_fd_pr__res_high_po_2p85 l=104   $ copies the tail resistor drop
-xcascode_diode VBN_CASC VBN_CASC cascode_bottom VSSA sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08   $ 0.15 V more Vov than a tail cascode
+xcascode_diode VBN_CASC VBN_CASC cascode_bottom VSSA sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.3 as=0.3 pd=2.68 ps=2.68   $ about 0.11 V more Vov than a tail cascode
 
 * RETURN REPLICA
 * 120/57 of 10 uA gives each return source the tail current plus half the trim units.
@@ -34,7 +34,7 @@ xfeed_trim_res VDDA feed_trim_top VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ 
 xfeed_trim VBN_TRIM VBP_RETURN feed_trim_top VDDA sky130_fd_pr__pfet_01v8_lvt w=57 l=1.5 ad=16.5 as=16.5 pd=114.6 ps=114.6   $ 10 uA
 
 * BUFFER BIAS
-xbuffer_diode VBN_BUF VBN_BUF VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit of the follower sinks
+xbuffer_diode VBN_BUF VBN_BUF VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ unit of the follower sinks, wide for a low Vdsat
 
 * TRIM BIAS
 xtrim_diode VBN_TRIM VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=116 l=3 ad=33.6 as=33.6 pd=232.6 ps=232.6   $ 129 unit widths, about 65 nA a unit

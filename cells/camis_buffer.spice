@@ -12,14 +12,14 @@ Cpwellp OUTP VDDA 25f $ isolated p-well junction estimate, 100 um2
 Cpwelln OUTN VDDA 25f $ isolated p-well junction estimate, 100 um2
 
 * CURRENT SINKS, 4 x 10 uA FROM VBN
-Xsinkp1 OUTP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bias diode
-Xsinkp2 OUTP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bias diode
-Xsinkp3 OUTP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bias diode
-Xsinkp4 OUTP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bias diode
-Xsinkn1 OUTN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bias diode
-Xsinkn2 OUTN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bias diode
-Xsinkn3 OUTN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bias diode
-Xsinkn4 OUTN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bias diode
+Xsinkp1 OUTP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the bias diode
+Xsinkp2 OUTP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the bias diode
+Xsinkp3 OUTP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the bias diode
+Xsinkp4 OUTP VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the bias diode
+Xsinkn1 OUTN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the bias diode
+Xsinkn2 OUTN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the bias diode
+Xsinkn3 OUTN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the bias diode
+Xsinkn4 OUTN VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of the bias diode
 
 * OUTPUT LINES
 Cwirep OUTP VSSA 40f $ wire estimate, output line to the pin

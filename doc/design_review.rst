@@ -107,14 +107,18 @@ Second review
      - No run checked linearity at ss, 1.62 V, -40 C with low passives, where
        the hold swing is largest and the headroom binds.
      - serious
-     - A corner ``ss_low`` joins the configuration, so every row without
-       its own corners (INL, trim, gain) runs there too.
-     - Row ``inl_low_passives``.
+     - The case held. A corner ``ss_low`` joins the configuration, so every
+       row without its own corners (INL, trim, gain) runs there too, and the
+       headroom figure covers the tail sources and cascodes as well as the
+       pair and return devices. VCMI, the tail cascode bias and the buffer
+       sinks were moved for headroom there.
+     - Row ``inl_low_passives`` and row ``headroom`` at ``ss_low``.
    * - S2
      - A trim wired backwards would still pass, because the reach was a
        magnitude, and codes 0, 16 and 31 cannot show swapped bit weights.
      - serious
-     - Set bits sink from the hold node that drives OUTN. The reach is the
-       smaller signed step, and each bit's weight is measured.
+     - The case held for the plan's wording. Set bits sink from the hold
+       node that drives OUTN, the reach is the smaller signed step, and each
+       bit's weight is measured against the fitted step.
      - Rows ``trim_range`` (signed) and ``trim_bits`` (bench ``trim``, codes
        0, 1, 2, 4, 8, 16 and 31).

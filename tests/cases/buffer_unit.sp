@@ -7,7 +7,7 @@
 * SUPPLY AND BIAS DIODE AS IN THE BIAS CELL
 Vdda vdda 0 @VDD@
 Iref vdda vbn 10u
-Xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * HOLD NODES, 5 MV/NS RAMPS FROM 5 TO 45 NS, RISING ON P AND FALLING ON N
 Vholdp holdp 0 dc 1.08 ac 1 pwl(0 1.0 5n 1.0 45n 1.2)

@@ -22,9 +22,16 @@ The first trim scaled each bit's unit device in width (0.5 um for one unit up to
 
 With 43 nA units the step was 1.37 mV at tt and 1.04 mV at ss, where the MIM capacitance is high and the narrow units lose more current in the cold. The reach from code 16 to 31 is only 15 steps, so it came to 15.7 mV at ss against 20 mV. The unit is now 0.9 um wide for about 65 nA, which gives 22.1 mV at ss and 29.8 mV at tt.
 
-## INL near its limit with low passives
+## INL over its limit with low passives
 
-At ss, 1.62 V, -40 C with low passives the INL came to 0.483% against 0.5%, with the pair and return devices still 133 mV inside saturation. The low side's tail cascode was the device leaving saturation at a full-scale input, which the headroom figure did not yet cover. VCMI now sits 0.6 V above the pair's Vgs instead of 0.52 V, and the headroom figure covers the tail sources and cascodes too.
+At ss, 1.62 V, -40 C with low passives the INL came to 0.483% against 0.5%, and after the return and trim changes below it rose to 0.531%. The residual is a symmetric cubic, largest at the two ends of the range. We recorded four attempts, each run with the inl bench at ss_low.
+
+- VCMI moved from 0.52 V to 0.6 V above the pair's Vgs, since the low side's tail cascode had only 8 mV of margin at a full-scale input. The figure did not move.
+- The pair widened from 30 um to 90 um for a higher gm/ID and a smaller share of 2/gm in the degeneration. The INL rose to 0.555% and the gain at tt fell to 0.728, so we went back to 30 um.
+- The buffer's current sinks widened from 2 um to 6 um units for a lower Vdsat at the bottom of the range. The INL fell to 0.508%.
+- The tail cascode bias came down by 30 mV, which moved margin from the tail sources to the cascodes. The INL stayed at 0.509%.
+
+The row stays open with 0.509%. The remaining cubic is not from a device leaving saturation, since every pair, return, tail and cascode device keeps at least 37 mV of margin there.
 
 ## Return replica squeezed at ss
 
@@ -33,3 +40,11 @@ Raising the return resistor drop from 0.12 V to 0.18 V, for lower noise, left th
 ## Booster oxide stress at 1.98 V
 
 At ff and at tt, -40 C, 1.98 V, the lift switch saw 2.03 V from gate to drain, because the lift node dips about 50 mV below VSSA when the bottom plate falls at turn-off while the switch's gate sits at VDDA. The lift switch's gate now swings only to VREF. The keeper on the same node then showed the same 2.03 V, and rail-to-rail logic inside the booster overshoots its supply by 20 to 40 mV, so the stress check is still missed and listed.
+
+## Steering dip above 20 mV
+
+The cycle bench shows the pair drains dipping 37 to 51 mV below their settled level at each changeover, against 20 mV. A waveform at tt shows why. The rising hold-side gate kicks the drain up by 64 mV, and 0.3 ns later the falling dump-side gate kicks it down by about 40 mV below its level, after which the node recovers within 0.1 ns. Both devices conduct throughout, so the node is never left undriven. The kick is gate feedthrough onto about 50 fF of drain node, and the row stays open.
+
+## Hold nodes off VREF at the first window
+
+Both hold nodes sit 7.2 mV below VREF at tt (5.6 mV at ss) when the first window opens, against 1 mV. The clamp switches' channel charge and gate overlap move both nodes together at turn-off, so their difference stays under 0.01 mV and the pedestal does not see it. The row stays open.
