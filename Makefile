@@ -20,4 +20,4 @@ gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
 
 plots: setup
-	$(PYTHON) tools/plots.py
+	$(PYTHON) -m tools.plots

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kit import KIT, passives_lines, selected_corners
+from kit import KIT, passives_lines, read_wrdata, selected_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "camis_boost.spice"
@@ -48,21 +48,6 @@ def booster_devices(cell_text):
 
 def deck_node(node):
     return PORTS.get(node, f"xboost.{node.lower()}")
-
-
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = Path(path).read_text().splitlines()
-    if len(lines) < 10:
-        raise ValueError(f"{path}: too few lines")
-    names = lines[0].split()
-    rows = [line.split() for line in lines[1:]]
-    if any(len(row) != len(names) for row in rows):
-        raise ValueError(f"{path}: ragged rows")
-    data = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite values")
-    return {name: data[:, i] for i, name in enumerate(names)}
 
 
 def gate_channel_stress(columns, triples, clip=None):

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from kit import KIT, passives_lines, selected_corners
+from kit import KIT, passives_lines, read_wrdata, selected_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "camis_buffer.spice"
@@ -25,21 +25,6 @@ RAMP_STOP = 45e-9
 SETTLE_AFTER = 10e-9
 SETTLE_BAND = 1e-4
 GAIN_RANGE_TT = (0.93, 0.98)
-
-
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    lines = Path(path).read_text().splitlines()
-    if len(lines) < 10:
-        raise ValueError(f"{path}: too few lines")
-    names = lines[0].split()
-    rows = [line.split() for line in lines[1:]]
-    if any(len(row) != len(names) for row in rows):
-        raise ValueError(f"{path}: ragged rows")
-    data = np.array(rows, dtype=float)
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite values")
-    return {name: data[:, i] for i, name in enumerate(names)}
 
 
 def parse_echo(log, tag, width):

@@ -26,7 +26,44 @@ Every circuit is a hand-written SPICE subcircuit on the SKY130 kit's devices, an
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematics (junction areas and estimated wire loads, nothing extracted), made by the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone. No figure comes from the model yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low) and ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there.
+
+| Row | Limit | Figure | Worst at | Status |
+|---|---|---|---|---|
+| function_typical, gain at tt | 0.7125 to 0.7875 | 0.7494 | tt | met |
+| function_corners, gain | 0.5 to 1.1 | 0.664 to 1.069 | ss_low | met |
+| inl, % of full scale | at most 0.5 | 0.218 (tt), 0.204 (ss), 0.245 (ff), 0.509 (ss_low) | ss_low | missed, pending |
+| clamp_settle | at most 8 ns | 3.64 ns | ss, -40 C | met |
+| droop | at most 500 uV | 96 uV | ff | met |
+| pedestal, 60 mismatch samples | -20 to 20 mV | -6.73 to 5.68 mV | ss | met |
+| pedestal_sigma (stretch) | at most 3 mV | 2.66 mV | ss | met |
+| noise | at most 250 uV | 236.9 uV (tt), 204.1 uV (ss) | tt | met |
+| supply_current | at most 0.7 mA | 0.249 mA | tt | met |
+| trim_range, signed | at least 20 mV | 22.3 mV (step 1.48 mV) | ss | met |
+| model_gain, sndr | | not built | | pending |
+| logic and flow rows | | not built | | pending |
+
+The project's own rows, from the design review and from the plan's verification, are in the same run.
+
+| Row | Limit | Figure | Worst at | Status |
+|---|---|---|---|---|
+| inl_low_passives | at most 0.5% | 0.509% | ss_low | missed, pending |
+| headroom, least Vds - Vdsat at full scale | at least 0 | 36.7 mV | ss_low | met |
+| pair_eta, gmb/gm of the pair | 0.05 to 0.3 | 0.164 to 0.172 | ss | met |
+| trim_bits, bit weight error | at most 0.5 steps | 0.045 steps | ss_low | met |
+| pedestal_repeat | at most 100 uV | 0.10 uV | tt | met |
+| pedestal_repeat_mismatch | at most 100 uV | 24.5 uV | ss | met |
+| first_window_start | at most 1 mV | 9.5 mV | tt | missed, pending |
+| steering_dip | at most 20 mV | 47.0 mV | ss | missed, pending |
+| hold_release | at most 300 uV | 0.2 uV | ff | met |
+
+The planted fault `tests/faults/swapped_steering.patch` fails function_typical, as it must. The oxide stress check `tests/test_stress.py` is a listed miss: the same CI run measured 2.033 V at tt, -40 C, 1.98 V against 1.98 V, and `signoff sim signoff/camis.toml clamp --corner ff` gave 2.031 V at ff while we designed.
+
+![Three cycles at tt](doc/cycle_tt.png)
+
+![INL at tt](doc/inl_tt.png)
+
+The plots are drawn by `make plots` from the same run's tt records.
 
 ## Operation
 
@@ -70,9 +107,13 @@ make main    # the whole IP at tt: prints its gain and both outputs
 make test    # the project's tests
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs what it uses, runs `make test`, runs `signoff run signoff/camis.toml` and prints `signoff/pending`. CI_TIME
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs what it uses, runs `make test`, runs `signoff run signoff/camis.toml` and prints `signoff/pending`. On this eight-core machine CI took 49 minutes, of which the tests took 6.5 minutes and the sign-off 42.
 
 While designing, `signoff sim signoff/camis.toml BENCH --corner tt` runs one bench at one corner. `make gmid` sweeps the gm/ID tables the devices were sized from, and `make plots` redraws the figures in `doc/` from a sign-off run.
+
+## Open items
+
+Every row, cell and fault of the specification that is not met or not built yet is listed in `signoff/pending`, with its figure and reason, and CI prints that list. The Python model, the calibration search and its flow, the drawn and extracted core, the crossings and the datasheet are still to come, and the INL with low passives, the steering dip, the first window's start and the booster's oxide stress are open misses.
 
 ## Files
 

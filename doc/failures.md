@@ -43,8 +43,8 @@ At ff and at tt, -40 C, 1.98 V, the lift switch saw 2.03 V from gate to drain, b
 
 ## Steering dip above 20 mV
 
-The cycle bench shows the pair drains dipping 37 to 51 mV below their settled level at each changeover, against 20 mV. A waveform at tt shows why. The rising hold-side gate kicks the drain up by 64 mV, and 0.3 ns later the falling dump-side gate kicks it down by about 40 mV below its level, after which the node recovers within 0.1 ns. Both devices conduct throughout, so the node is never left undriven. The kick is gate feedthrough onto about 50 fF of drain node, and the row stays open.
+The cycle bench shows the pair drains dipping 37 to 51 mV below their settled level at each changeover, 47 mV at ss, against 20 mV. A waveform at tt shows why. The rising hold-side gate kicks the drain up by 64 mV, and 0.3 ns later the falling dump-side gate kicks it down by about 40 mV below its level, after which the node recovers within 0.1 ns. Both devices conduct throughout, so the node is never left undriven. The kick is gate feedthrough onto about 50 fF of drain node, and the row stays open.
 
 ## Hold nodes off VREF at the first window
 
-Both hold nodes sit 7.2 mV below VREF at tt (5.6 mV at ss) when the first window opens, against 1 mV. The clamp switches' channel charge and gate overlap move both nodes together at turn-off, so their difference stays under 0.01 mV and the pedestal does not see it. The row stays open.
+Both hold nodes sit 9.5 mV below VREF at tt when the first window opens, against 1 mV. The clamp switches' channel charge and gate overlap move both nodes together at turn-off, so their difference stays under 0.01 mV and the pedestal does not see it. The row stays open.
