@@ -96,9 +96,6 @@ def main(arguments=None):
     arguments = parser.parse_args(arguments)
     try:
         raw = run_record(arguments.raw, "clamp.raw")
-    except MeasurementError as error:
-        return fail(error)
-    try:
         result = measure(raw, tuple(arguments.node or NODES), arguments.reference,
                          arguments.clamp, arguments.hold, arguments.tolerance)
     except (OSError, ValueError) as error:

@@ -260,9 +260,6 @@ def main(arguments=None):
     arguments = parser.parse_args(arguments)
     try:
         raw = run_record(arguments.raw, RECORD)
-    except MeasurementError as error:
-        return fail(error)
-    try:
         result = measure(raw, arguments.cells, arguments.fixture)
     except (OSError, ValueError) as error:
         return fail(error)
