@@ -10,6 +10,9 @@ from camis import (ArgumentParser, MeasurementError, check_record, fail, first_c
 from camis.rawfile import read_vectors
 
 FULL_SCALE_INPUT = 0.8
+# The input pins sit behind the driver's 100 Ohm and take no DC current, so each
+# level lands within well under a millivolt of its setting.
+LEVEL_TOLERANCE = 3e-3
 VECTORS = ("time", "v(outp)", "v(outn)", "v(hold)", "v(inp)", "v(inn)")
 
 
@@ -59,6 +62,17 @@ def fit(vin, vout):
     return Inl(float(inl_pct), float(gain), float(offset), vin, vout, residual)
 
 
+def check_levels(vin):
+    expected = np.linspace(-FULL_SCALE_INPUT / 2, FULL_SCALE_INPUT / 2, len(vin))
+    error = np.asarray(vin) - expected
+    worst = int(np.argmax(np.abs(error)))
+    if abs(error[worst]) > LEVEL_TOLERANCE:
+        raise MeasurementError(
+            f"input level {worst} is {vin[worst] * 1e3:.1f} mV where {expected[worst] * 1e3:.1f} mV "
+            f"is due: the {len(vin)} levels must span {FULL_SCALE_INPUT * 1e3:.0f} mVpp evenly "
+            "in rising order")
+
+
 def measure(directory, points=11):
     directory = Path(directory)
     if not directory.is_dir():
@@ -74,6 +88,7 @@ def measure(directory, points=11):
     if extra:
         raise MeasurementError(f"{directory}: {', '.join(extra)} beyond the {points} input levels expected")
     vin, vout = zip(*(sample(path) for path in paths))
+    check_levels(vin)
     return fit(vin, vout)
 
 

@@ -22,6 +22,13 @@ POINTS_PER_DECADE = 100
 POINTS_PER_LOBE = 32
 LARGEST_GRID = 20_000_000
 
+# BAND
+# For a white density the part of S T / 2 that lies below f is about 2 f T, and the
+# part above f about 1 / (pi^2 f T), so a sweep from 1e-3 / T to 100 / T misses at
+# most 0.3% of the variance. A shorter sweep would read low and must not pass.
+LOWEST_BAND_SHARE = 1e-3
+HIGHEST_BAND_MULTIPLE = 100
+
 
 @dataclass
 class Noise:
@@ -69,9 +76,19 @@ def check_spectrum(path, frequency, spectrum):
             f"{path}: {SPECTRUM} is not a positive number at {frequency[bad][0]:.4g} Hz")
 
 
+def check_band(frequency, window):
+    lowest = LOWEST_BAND_SHARE / window
+    highest = HIGHEST_BAND_MULTIPLE / window
+    if frequency[0] > lowest or frequency[-1] < highest:
+        raise MeasurementError(
+            f"the sweep covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, but a {window:g} s "
+            f"window needs {lowest:.4g} Hz or lower and {highest:.4g} Hz or higher")
+
+
 def estimate(frequency, spectrum, window, cap, celsius):
     if window <= 0 or cap <= 0:
         raise MeasurementError("the window and the capacitance must be positive")
+    check_band(frequency, window)
     kelvin = celsius + ZERO_CELSIUS
     if kelvin <= 0:
         raise MeasurementError(f"{celsius} C is below absolute zero")

@@ -13,6 +13,12 @@ REFERENCE = "v(xdut.vref)"
 CLAMP = "v(xdut.clamp)"
 HOLD = "v(hold)"
 
+# A full-scale input leaves each hold node about 150 mV from VREF at tt, and 105 mV
+# at the lowest gain that function_corners allows. A start under half of 150 mV means
+# the bench did not hold full scale, and its figure would flatter the clamp.
+FULL_SCALE_NODE = 0.15
+LEAST_SHARE = 0.5
+
 
 @dataclass
 class Settling:
@@ -52,10 +58,14 @@ def last_excursion(time, error, start, stop, tolerance):
     return t[k] + (bound - e[k]) / (e[k + 1] - e[k]) * (t[k + 1] - t[k])
 
 
-def measure(path, nodes=NODES, reference=REFERENCE, clamp=CLAMP, hold=HOLD, tolerance=1e-3):
+def measure(path, nodes=NODES, reference=REFERENCE, clamp=CLAMP, hold=HOLD, tolerance=1e-3,
+            least_start=LEAST_SHARE * FULL_SCALE_NODE):
     path = Path(path)
     if tolerance <= 0:
         raise MeasurementError(f"the tolerance must be positive, not {tolerance}")
+    if least_start <= tolerance:
+        raise MeasurementError(
+            f"the least start of {least_start * 1e3:.3g} mV must exceed the tolerance")
     names = (reference, clamp, hold, *nodes)
     time, *vectors = read_vectors(path, ("time", *names))
     check_record(path, time, dict(zip(names, vectors)))
@@ -67,7 +77,13 @@ def measure(path, nodes=NODES, reference=REFERENCE, clamp=CLAMP, hold=HOLD, tole
     unsettled = []
     for node, voltage in zip(nodes, node_voltages):
         error = voltage - vref
-        start = max(start, abs(np.interp(clamp_rise, time, error)))
+        node_start = abs(np.interp(clamp_rise, time, error))
+        if node_start < least_start:
+            raise MeasurementError(
+                f"{path}: {node} is {node_start * 1e3:.3g} mV from the reference as CLAMP rises, "
+                f"under the {least_start * 1e3:.3g} mV of a full-scale hold, so there is no "
+                "full-scale settling to measure")
+        start = max(start, node_start)
         settled = last_excursion(time, error, clamp_rise, clamp_fall, tolerance)
         if settled is None:
             unsettled.append((abs(np.interp(clamp_fall, time, error)), node))
@@ -77,10 +93,6 @@ def measure(path, nodes=NODES, reference=REFERENCE, clamp=CLAMP, hold=HOLD, tole
         residual, node = max(unsettled)
         raise MeasurementError(
             f"{node} did not settle within the CLAMP pulse (residual {residual * 1e3:.3g} mV)")
-    if start <= tolerance:
-        raise MeasurementError(
-            f"{path}: every hold node is within {tolerance * 1e3:.3g} mV of the reference as CLAMP "
-            f"rises (at most {start * 1e3:.3g} mV), so there is no settling to measure")
     return Settling(max(node_settle_ns.values()), start * 1e3,
                     (clamp_fall - clamp_rise) * 1e9, node_settle_ns)
 
@@ -89,6 +101,8 @@ def main(arguments=None):
     parser = ArgumentParser(prog="python3 -m camis.settle")
     parser.add_argument("raw", nargs="?")
     parser.add_argument("--tolerance", type=float, default=1e-3, help="volts")
+    parser.add_argument("--least-start", type=float, default=LEAST_SHARE * FULL_SCALE_NODE,
+                        help="volts from the reference that each hold node must start at")
     parser.add_argument("--node", action="append", help=f"hold node, repeatable (default {' '.join(NODES)})")
     parser.add_argument("--reference", default=REFERENCE)
     parser.add_argument("--clamp", default=CLAMP)
@@ -97,7 +111,8 @@ def main(arguments=None):
     try:
         raw = run_record(arguments.raw, "clamp.raw")
         result = measure(raw, tuple(arguments.node or NODES), arguments.reference,
-                         arguments.clamp, arguments.hold, arguments.tolerance)
+                         arguments.clamp, arguments.hold, arguments.tolerance,
+                         arguments.least_start)
     except (OSError, ValueError) as error:
         return fail(error)
     return print_figures({

@@ -158,8 +158,36 @@ def test_hold_never_falls(write_levels, write_raw):
 
 def test_same_level_everywhere(write_levels):
     folder = write_levels(lambda x: 0.75 * x, levels=np.zeros(11))
-    with pytest.raises(ValueError, match="every input level is the same"):
+    with pytest.raises(ValueError, match="input level 0 is 0.0 mV where -400.0 mV is due"):
         inl.measure(folder)
+    with pytest.raises(ValueError, match="every input level is the same"):
+        inl.fit(np.zeros(11), np.zeros(11))
+
+
+# INPUT LEVELS
+
+def test_half_span_fails(write_levels):
+    # a +/-200 mV sweep of the same cubic reports a quarter of its INL
+    folder = write_levels(lambda x: 0.75 * x + 0.1 * x**3, levels=LEVELS / 2)
+    with pytest.raises(ValueError, match="input level 0 is -200.0 mV where -400.0 mV is due"):
+        inl.measure(folder)
+
+
+def test_reversed_levels_fail(write_levels):
+    with pytest.raises(ValueError, match="must span 800 mVpp evenly in rising order"):
+        inl.measure(write_levels(lambda x: 0.75 * x, levels=LEVELS[::-1]))
+
+
+@pytest.mark.parametrize("offset, passes", [(0.002, True), (-0.002, True), (0.005, False), (-0.005, False)])
+def test_one_level_off(write_levels, offset, passes):
+    levels = LEVELS.copy()
+    levels[7] += offset
+    folder = write_levels(lambda x: 0.75 * x, levels=levels)
+    if passes:
+        assert inl.measure(folder).inl_pct < 0.1
+    else:
+        with pytest.raises(ValueError, match="input level 7 is"):
+            inl.measure(folder)
 
 
 # COMMAND LINE

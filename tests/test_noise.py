@@ -130,3 +130,21 @@ def test_command_line_errors(write_spectrum, run_module, tmp_path):
         "must be positive")
     run_module("camis.noise", tmp_path / "absent.raw", "--window", WINDOW, "--cap", CAP,
                "--temp", 27).assert_error("absent.raw: No such file")
+
+
+@pytest.mark.parametrize("low, high", [(100, 1e6), (100, 2e9), (1e6, 20e9)])
+def test_sweep_short_of_the_window_band_fails(write_spectrum, low, high):
+    # a white density swept only to 1 MHz would read 57 uV of its 200 uV
+    keep = (FREQUENCY >= low * 0.999) & (FREQUENCY <= high * 1.001)
+    path = write_spectrum(np.full(keep.sum(), WHITE), frequency=FREQUENCY[keep])
+    with pytest.raises(ValueError, match=r"needs 2.5e\+04 Hz or lower and 2.5e\+09 Hz or higher"):
+        noise.measure(path, WINDOW, CAP, 27)
+
+
+def test_band_follows_the_window(write_spectrum):
+    keep = FREQUENCY <= 1.001e9
+    path = write_spectrum(np.full(keep.sum(), WHITE), frequency=FREQUENCY[keep])
+    assert noise.measure(path, 100e-9, CAP, 27).window_uv == pytest.approx(
+        math.sqrt(WHITE * 100e-9 / 2) / CAP * 1e6, rel=5e-3)
+    with pytest.raises(ValueError, match="needs"):
+        noise.measure(path, WINDOW, CAP, 27)

@@ -97,10 +97,20 @@ def test_settling_after_the_clamp_fails(write_record):
         settle.measure(path)
 
 
-def test_no_hold_to_settle(write_record):
-    path = write_record(hold_error(0.0005, 1e-9), hold_error(-0.0005, 1e-9))
-    with pytest.raises(ValueError, match="no settling to measure"):
+@pytest.mark.parametrize("start", [0.0005, 0.005, 0.07])
+def test_hold_short_of_full_scale_fails(write_record, start):
+    # a 5 mV start settles in 2.4 ns and would pass the row without a full-scale hold
+    path = write_record(hold_error(0.2, 0.8e-9), hold_error(-start, 0.8e-9))
+    message = r"v\(xdut.holdn\) is [\d.]+ mV from the reference as CLAMP rises, under the 75 mV"
+    with pytest.raises(ValueError, match=message):
         settle.measure(path)
+
+
+def test_hold_just_past_the_least_start(write_record):
+    path = write_record(hold_error(0.08, 0.8e-9), hold_error(-0.2, 0.8e-9))
+    assert settle.measure(path).start_mv == pytest.approx(200, rel=1e-3)
+    with pytest.raises(ValueError, match="under the 90 mV"):
+        settle.measure(path, least_start=0.09)
 
 
 # BAD RECORDS
@@ -159,3 +169,4 @@ def test_command_line_errors(write_record, run_module, tmp_path):
     run_module("camis.settle", path).assert_error(
         "error: v(xdut.holdp) did not settle within the CLAMP pulse (residual 1.4")
     run_module("camis.settle", path, "--clamp", "xdut.phase").assert_error("no vector xdut.phase")
+    run_module("camis.settle", path, "--least-start", "0.3").assert_error("under the 300 mV")
