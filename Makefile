@@ -1,7 +1,7 @@
 CONFIG := signoff/camis.toml
 PYTHON ?= python3
 
-.PHONY: setup main test signoff gmid plots
+.PHONY: setup main test signoff gmid plots crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -21,3 +21,7 @@ gmid:
 
 plots: setup
 	$(PYTHON) -m tools.plots
+
+# Outside CI: each block's shortest bench and the inl bench at the crossings
+crossings: setup
+	$(PYTHON) -m tools.crossings
