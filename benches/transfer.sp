@@ -70,6 +70,8 @@ let swing_p_level = vector(11) * 0
 let swing_n_level = vector(11) * 0
 let margin_vref = 1
 let margin_swing = 1
+let return_least = 1
+let pair_least = 1
 let landed = 0
 let pass = 0
 while pass < 2
@@ -99,6 +101,10 @@ while pass < 2
     let device_margin[6] = @m.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat]
     let device_margin[7] = @m.xtail.xcascode_inn.msky130_fd_pr__nfet_01v8[vds] - @m.xtail.xcascode_inn.msky130_fd_pr__nfet_01v8[vdsat]
     let margin = vecmin(device_margin)
+    let return_margin = vecmin(device_margin[2,3])
+    let pair_margin = vecmin(device_margin[0,1])
+    set return_margin_value = "$&return_margin"
+    set pair_margin_value = "$&pair_margin"
     set net_p_value = "$&net_p"
     set net_n_value = "$&net_n"
     set pair_value = "$&pair"
@@ -110,6 +116,8 @@ while pass < 2
     let pair = $pair_value
     let return_current = $return_value
     let margin = $margin_value
+    let return_margin = $return_margin_value
+    let pair_margin = $pair_margin_value
     if pass eq 0
       let current_vref[step] = net_p - net_n
       let pair_vref[step] = pair
@@ -125,6 +133,12 @@ while pass < 2
       let return_swing[step] = return_current
       if margin < margin_swing
         let margin_swing = margin
+      end
+      if return_margin < return_least
+        let return_least = return_margin
+      end
+      if pair_margin < pair_least
+        let pair_least = pair_margin
       end
     end
     let landed = landed + 1
@@ -163,7 +177,9 @@ let return_slope_pct = fit_return / abs(fit_swing) * 100
 let swing_mv = vecmax(abs(swing_p_level)) * 1000
 let margin_vref_mv = margin_vref * 1000
 let margin_swing_mv = margin_swing * 1000
+let return_margin_mv = return_least * 1000
+let pair_margin_mv = pair_least * 1000
 print inl_vref_pct inl_swing_pct gm_vref_us gm_swing_us gm_loss_pct
-print pair_inl_pct return_inl_pct return_slope_pct swing_mv margin_vref_mv margin_swing_mv
+print pair_inl_pct return_inl_pct return_slope_pct swing_mv margin_vref_mv margin_swing_mv return_margin_mv pair_margin_mv
 .endc
 .end

@@ -23,15 +23,15 @@ xreplica_sink_res VSSA replica_bottom VSSA sky130_fd_pr__res_high_po_2p85 l=104 
 xreplica_sink replica_middle IREF replica_bottom VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6   $ 10 uA
 xreplica_sink_cascode VBP_RETURN VBN_CASC replica_middle VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ as the master
 xreplica_res VDDA replica_top VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ same drop as the return resistors
-xreplica VBP_RETURN VBP_RETURN replica_top VDDA sky130_fd_pr__pfet_01v8_lvt w=57 l=1.5 ad=16.5 as=16.5 pd=114.6 ps=114.6   $ 57/120 of a return source
+xreplica VBP_RETURN VBP_RETURN replica_top VDDA sky130_fd_pr__pfet_01v8_lvt w=114 l=1.5 ad=33.1 as=33.1 pd=228.6 ps=228.6   $ 57/120 of a return source
 
 * PMOS FEEDS
 xfeed_buffer_res VDDA feed_buffer_top VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ as the replica
-xfeed_buffer VBN_BUF VBP_RETURN feed_buffer_top VDDA sky130_fd_pr__pfet_01v8_lvt w=57 l=1.5 ad=16.5 as=16.5 pd=114.6 ps=114.6   $ 10 uA
+xfeed_buffer VBN_BUF VBP_RETURN feed_buffer_top VDDA sky130_fd_pr__pfet_01v8_lvt w=114 l=1.5 ad=33.1 as=33.1 pd=228.6 ps=228.6   $ 10 uA
 xfeed_common_res VDDA feed_common_top VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ as the replica
-xfeed_common VCMI VBP_RETURN feed_common_top VDDA sky130_fd_pr__pfet_01v8_lvt w=57 l=1.5 ad=16.5 as=16.5 pd=114.6 ps=114.6   $ 10 uA
+xfeed_common VCMI VBP_RETURN feed_common_top VDDA sky130_fd_pr__pfet_01v8_lvt w=114 l=1.5 ad=33.1 as=33.1 pd=228.6 ps=228.6   $ 10 uA
 xfeed_trim_res VDDA feed_trim_top VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ as the replica
-xfeed_trim VBN_TRIM VBP_RETURN feed_trim_top VDDA sky130_fd_pr__pfet_01v8_lvt w=57 l=1.5 ad=16.5 as=16.5 pd=114.6 ps=114.6   $ 10 uA
+xfeed_trim VBN_TRIM VBP_RETURN feed_trim_top VDDA sky130_fd_pr__pfet_01v8_lvt w=114 l=1.5 ad=33.1 as=33.1 pd=228.6 ps=228.6   $ 10 uA
 
 * BUFFER BIAS
 xbuffer_diode VBN_BUF VBN_BUF VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ unit of the follower sinks, wide for a low Vdsat

@@ -11,16 +11,16 @@ xdegeneration SRC_INP SRC_INN VSSA sky130_fd_pr__res_high_po_1p41 l=146   $ gain
 
 * NMOS STEERING
 * Bodies tied to the pair drains, one isolated p-well per side.
-xsteer_inp_hold HOLDN INT_N drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ W/L 40, about 5 mV in triode
-xsteer_inp_dump VREF INT_NB drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ matched to the hold side
-xsteer_inn_hold HOLDP INT_N drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ W/L 40
-xsteer_inn_dump VREF INT_NB drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ matched to the hold side
+xsteer_inp_hold HOLDN INT_N drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ W/L 40, about 5 mV in triode
+xsteer_inp_dump VREF INT_NB drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ matched to the hold side
+xsteer_inn_hold HOLDP INT_N drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ W/L 40
+xsteer_inn_dump VREF INT_NB drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ matched to the hold side
 
 * RETURN SOURCES
 xreturn_res_holdp VDDA return_top_holdp VSSA sky130_fd_pr__res_high_po_2p85 l=75   $ 0.18 V drop for low noise, 210 um2
 xreturn_res_holdn VDDA return_top_holdn VSSA sky130_fd_pr__res_high_po_2p85 l=75   $ matched
-xreturn_holdp return_holdp VBP_RETURN return_top_holdp VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ 180 um2, gm/ID 15
-xreturn_holdn return_holdn VBP_RETURN return_top_holdn VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ matched
+xreturn_holdp return_holdp VBP_RETURN return_top_holdp VDDA sky130_fd_pr__pfet_01v8_lvt w=240 l=1.5 ad=69.6 as=69.6 pd=480.6 ps=480.6   $ 180 um2, gm/ID 15
+xreturn_holdn return_holdn VBP_RETURN return_top_holdn VDDA sky130_fd_pr__pfet_01v8_lvt w=240 l=1.5 ad=69.6 as=69.6 pd=480.6 ps=480.6   $ matched
 
 * PMOS STEERING
 xsteer_return_holdp_hold HOLDP INT_PB return_holdp VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ short L for low Vth, triode at 1.62 V
