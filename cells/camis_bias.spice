@@ -18,12 +18,12 @@ xcascode_res VSSA cascode_bottom VSSA sky130_fd_pr__res_high_po_2p85 l=104   $ c
 xcascode_diode VBN_CASC VBN_CASC cascode_bottom VSSA sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.3 as=0.3 pd=2.68 ps=2.68   $ about 0.11 V more Vov than a tail cascode
 
 * RETURN REPLICA
-* 120/57 of 10 uA gives each return source the tail current plus half the trim units.
+* 240/114 of 10 uA gives each return source the tail current plus half the trim units.
 xreplica_sink_res VSSA replica_bottom VSSA sky130_fd_pr__res_high_po_2p85 l=104   $ as the master
 xreplica_sink replica_middle IREF replica_bottom VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6   $ 10 uA
 xreplica_sink_cascode VBP_RETURN VBN_CASC replica_middle VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ as the master
 xreplica_res VDDA replica_top VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ same drop as the return resistors
-xreplica VBP_RETURN VBP_RETURN replica_top VDDA sky130_fd_pr__pfet_01v8_lvt w=114 l=1.5 ad=33.1 as=33.1 pd=228.6 ps=228.6   $ 57/120 of a return source
+xreplica VBP_RETURN VBP_RETURN replica_top VDDA sky130_fd_pr__pfet_01v8_lvt w=114 l=1.5 ad=33.1 as=33.1 pd=228.6 ps=228.6   $ 114/240 of a return source
 
 * PMOS FEEDS
 xfeed_buffer_res VDDA feed_buffer_top VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ as the replica

@@ -10,16 +10,18 @@ xpair_inn drain_inn INN SRC_INN VSSA sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 a
 xdegeneration SRC_INP SRC_INN VSSA sky130_fd_pr__res_high_po_1p41 l=146   $ gain 0.75 at tt with eta, 2/gm and Cp, 206 um2
 
 * NMOS STEERING
-* Bodies tied to the pair drains, one isolated p-well per side.
-xsteer_inp_hold HOLDN INT_N drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ W/L 40, about 5 mV in triode
+* Bodies tied to the pair drains, one isolated p-well per side. While both devices of a
+* side conduct at the end of the window they join the hold node to VREF, and that charge
+* depends on the hold voltage. Narrow devices keep it small, and the pair keeps 79 mV.
+xsteer_inp_hold HOLDN INT_N drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ W/L 13, saturates near the top of the swing
 xsteer_inp_dump VREF INT_NB drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ matched to the hold side
-xsteer_inn_hold HOLDP INT_N drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ W/L 40
+xsteer_inn_hold HOLDP INT_N drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ W/L 13
 xsteer_inn_dump VREF INT_NB drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ matched to the hold side
 
 * RETURN SOURCES
 xreturn_res_holdp VDDA return_top_holdp VSSA sky130_fd_pr__res_high_po_2p85 l=75   $ 0.18 V drop for low noise, 210 um2
 xreturn_res_holdn VDDA return_top_holdn VSSA sky130_fd_pr__res_high_po_2p85 l=75   $ matched
-xreturn_holdp return_holdp VBP_RETURN return_top_holdp VDDA sky130_fd_pr__pfet_01v8_lvt w=240 l=1.5 ad=69.6 as=69.6 pd=480.6 ps=480.6   $ 180 um2, gm/ID 15
+xreturn_holdp return_holdp VBP_RETURN return_top_holdp VDDA sky130_fd_pr__pfet_01v8_lvt w=240 l=1.5 ad=69.6 as=69.6 pd=480.6 ps=480.6   $ 360 um2, lower Vdsat for the top of the swing
 xreturn_holdn return_holdn VBP_RETURN return_top_holdn VDDA sky130_fd_pr__pfet_01v8_lvt w=240 l=1.5 ad=69.6 as=69.6 pd=480.6 ps=480.6   $ matched
 
 * PMOS STEERING
