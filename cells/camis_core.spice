@@ -25,10 +25,12 @@ xreturn_holdp return_holdp VBP_RETURN return_top_holdp VDDA sky130_fd_pr__pfet_0
 xreturn_holdn return_holdn VBP_RETURN return_top_holdn VDDA sky130_fd_pr__pfet_01v8_lvt w=240 l=1.5 ad=69.6 as=69.6 pd=480.6 ps=480.6   $ matched
 
 * PMOS STEERING
-xsteer_return_holdp_hold HOLDP INT_PB return_holdp VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ short L for low Vth, triode at 1.62 V
-xsteer_return_holdp_dump VREF INT_P return_holdp VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ matched to the hold side
-xsteer_return_holdn_hold HOLDN INT_PB return_holdn VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ short L for low Vth
-xsteer_return_holdn_dump VREF INT_P return_holdn VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ matched to the hold side
+* Narrow for the same reason as the NMOS steering, while the return sources keep 64 mV
+* at the top of the swing.
+xsteer_return_holdp_hold HOLDP INT_PB return_holdp VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ short L for low Vth, narrow as the NMOS steering
+xsteer_return_holdp_dump VREF INT_P return_holdp VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ matched to the hold side
+xsteer_return_holdn_hold HOLDN INT_PB return_holdn VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ short L for low Vth
+xsteer_return_holdn_dump VREF INT_P return_holdn VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ matched to the hold side
 
 * CLAMP SWITCHES
 xclamp_holdp HOLDP GATE VREF VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ below 300 Ohm at ss, 85 C
