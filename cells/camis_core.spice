@@ -12,11 +12,12 @@ xdegeneration SRC_INP SRC_INN VSSA sky130_fd_pr__res_high_po_1p41 l=146   $ gain
 * NMOS STEERING
 * Bodies tied to the pair drains, one isolated p-well per side. While both devices of a
 * side conduct at the end of the window they join the hold node to VREF, and that charge
-* depends on the hold voltage. Narrow devices keep it small, and the pair keeps 79 mV.
-xsteer_inp_hold HOLDN INT_N drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ W/L 13, saturates near the top of the swing
-xsteer_inp_dump VREF INT_NB drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ matched to the hold side
-xsteer_inn_hold HOLDP INT_N drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ W/L 13
-xsteer_inn_dump VREF INT_NB drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6   $ matched to the hold side
+* depends on the hold voltage. Narrow devices keep it small. W = 2 um left the pair 2 mV
+* short of saturation at ss with high passives, and 3 um keeps it 22 mV there.
+xsteer_inp_hold HOLDN INT_N drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6   $ W/L 20, saturates near the top of the swing
+xsteer_inp_dump VREF INT_NB drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6   $ matched to the hold side
+xsteer_inn_hold HOLDP INT_N drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6   $ W/L 20
+xsteer_inn_dump VREF INT_NB drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6   $ matched to the hold side
 
 * RETURN SOURCES
 xreturn_res_holdp VDDA return_top_holdp VSSA sky130_fd_pr__res_high_po_2p85 l=75   $ 0.18 V drop for low noise, 210 um2
