@@ -10,23 +10,28 @@ xpair_inn drain_inn INN SRC_INN VSSA sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 a
 xdegeneration SRC_INP SRC_INN VSSA sky130_fd_pr__res_high_po_1p41 l=146   $ gain 0.75 at tt with eta, 2/gm and Cp, 206 um2
 
 * NMOS STEERING
-* Bodies tied to the pair drains, one isolated p-well per side.
-xsteer_inp_hold HOLDN INT_N drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ W/L 40, about 5 mV in triode
-xsteer_inp_dump VREF INT_NB drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ matched to the hold side
-xsteer_inn_hold HOLDP INT_N drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ W/L 40
-xsteer_inn_dump VREF INT_NB drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ matched to the hold side
+* Bodies tied to the pair drains, one isolated p-well per side. While both devices of a
+* side conduct at the end of the window they join the hold node to VREF, and that charge
+* depends on the hold voltage. Narrow devices keep it small. W = 2 um left the pair 2 mV
+* short of saturation at ss with high passives, and 3 um keeps it 22 mV there.
+xsteer_inp_hold HOLDN INT_N drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6   $ W/L 20, saturates near the top of the swing
+xsteer_inp_dump VREF INT_NB drain_inp drain_inp sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6   $ matched to the hold side
+xsteer_inn_hold HOLDP INT_N drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6   $ W/L 20
+xsteer_inn_dump VREF INT_NB drain_inn drain_inn sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.6 ps=6.6   $ matched to the hold side
 
 * RETURN SOURCES
 xreturn_res_holdp VDDA return_top_holdp VSSA sky130_fd_pr__res_high_po_2p85 l=75   $ 0.18 V drop for low noise, 210 um2
 xreturn_res_holdn VDDA return_top_holdn VSSA sky130_fd_pr__res_high_po_2p85 l=75   $ matched
-xreturn_holdp return_holdp VBP_RETURN return_top_holdp VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ 180 um2, gm/ID 15
-xreturn_holdn return_holdn VBP_RETURN return_top_holdn VDDA sky130_fd_pr__pfet_01v8_lvt w=120 l=1.5 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ matched
+xreturn_holdp return_holdp VBP_RETURN return_top_holdp VDDA sky130_fd_pr__pfet_01v8_lvt w=240 l=1.5 ad=69.6 as=69.6 pd=480.6 ps=480.6   $ 360 um2, lower Vdsat for the top of the swing
+xreturn_holdn return_holdn VBP_RETURN return_top_holdn VDDA sky130_fd_pr__pfet_01v8_lvt w=240 l=1.5 ad=69.6 as=69.6 pd=480.6 ps=480.6   $ matched
 
 * PMOS STEERING
-xsteer_return_holdp_hold HOLDP INT_PB return_holdp VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ short L for low Vth, triode at 1.62 V
-xsteer_return_holdp_dump VREF INT_P return_holdp VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ matched to the hold side
-xsteer_return_holdn_hold HOLDN INT_PB return_holdn VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ short L for low Vth
-xsteer_return_holdn_dump VREF INT_P return_holdn VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ matched to the hold side
+* Narrow for the same reason as the NMOS steering, while the return sources keep 64 mV
+* at the top of the swing.
+xsteer_return_holdp_hold HOLDP INT_PB return_holdp VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ short L for low Vth, narrow as the NMOS steering
+xsteer_return_holdp_dump VREF INT_P return_holdp VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ matched to the hold side
+xsteer_return_holdn_hold HOLDN INT_PB return_holdn VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ short L for low Vth
+xsteer_return_holdn_dump VREF INT_P return_holdn VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ matched to the hold side
 
 * CLAMP SWITCHES
 xclamp_holdp HOLDP GATE VREF VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ below 300 Ohm at ss, 85 C
