@@ -17,6 +17,7 @@ save v(xdut.xboost.downmid) v(xdut.xboost.holdmid) v(xdut.xboost.late1) v(xdut.x
 save v(xdut.xboost.late3) v(xdut.xboost.lift) v(xdut.xboost.liftgate) v(xdut.xboost.liftmid) v(xdut.xboost.passen)
 save v(xdut.xboost.passenb) v(xdut.xboost.pdrive) v(xdut.xboost.pgate) v(xdut.xboost.pullb)
 save v(xdut.xboost.pullmid) v(xdut.xboost.release) v(xdut.xboost.releaseb) v(xdut.xboost.top)
+save v(xdut.xboost.logic) v(xdut.xboost.clampin)
 tran 50p 150n
 write clamp.raw v(xdut.holdp) v(xdut.holdn) v(vref) v(xdut.clamp) v(hold)
 write clamp_nodes.raw all

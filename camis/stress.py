@@ -237,6 +237,11 @@ def measure(path, cells="cells", fixture="benches/camis_fixture.spice"):
     def voltage(vector):
         return vectors[vector] if vector else np.zeros_like(time)
 
+    # Each MOS is judged on gate to source and gate to drain. With the channel inverted
+    # the oxide sees gate to channel, which lies between these two, and with the channel
+    # off the gate overlaps at both ends see exactly these two. Gate to body is not
+    # taken, because an inverted channel screens the body and the depleted surface of
+    # an off device takes part of that voltage.
     peaks = []
     for device in checked:
         gate = voltage(device.gate)

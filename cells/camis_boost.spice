@@ -1,48 +1,58 @@
 * camis_boost
 .subckt camis_boost CLAMP GATE VREF VDDA VSSA
 
+* LOGIC RAIL AND INPUT DIVIDER
+* The booster's logic runs from 0.95 VDDA and takes CLAMP through a 0.95 divider.
+* Rail-to-rail edges overshoot their supply by 20 to 40 mV, which at 1.98 V would
+* put more than 1.98 V across the next gate's oxide.
+Xlogictop VDDA logic VSSA sky130_fd_pr__res_high_po_0p35 l=19 $ 0.95 divider with Xlogicbottom
+Xlogicbottom logic VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=350 $ about 5 uA at 1.8 V
+Xlogiccap logic VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF: rail dips under 0.1 V per edge
+Xclampintop CLAMP clampin VSSA sky130_fd_pr__res_high_po_0p35 l=19 $ 0.95 divider with Xclampinbottom
+Xclampinbottom clampin VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=350 $ about 5 uA while CLAMP is high
+
 * CLAMP INPUT
-Xclampinvp clampb CLAMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: drives the enables and keepers in 150 ps
-Xclampinvn clampb CLAMP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: input load near 5 fF
-Xbufp clampbuf clampb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: minimum fast edge
+Xclampinvp clampb clampin logic VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: drives the enables and keepers in 150 ps
+Xclampinvn clampb clampin VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: input load near 5 fF
+Xbufp clampbuf clampb logic VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: minimum fast edge
 Xbufn clampbuf clampb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: turn-off edge within 100 ps
-Xpullinvp pullb CLAMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: pull-down on in 200 ps at turn-off
-Xpullinvn pullb CLAMP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: slow release, little kick onto the gate
+Xpullinvp pullb clampin logic VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: pull-down on in 200 ps at turn-off
+Xpullinvn pullb clampin VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: slow release, little kick onto the gate
 
 * BOOST ENABLE, HIGH FROM CLAMP RISING UNTIL LATE1 RISES
-Xboostp1 boosten clampb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: precharge starts within 100 ps
-Xboostp2 boosten late1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: matches Xboostp1
+Xboostp1 boosten clampb logic VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: precharge starts within 100 ps
+Xboostp2 boosten late1 logic VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: matches Xboostp1
 Xboostn1 boosten clampb boostmid VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: stacked pull-down
 Xboostn2 boostmid late1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: stacked pull-down
 
 * PASS ENABLE AND BOTTOM-PLATE RELEASE, TWO AND FOUR STAGES AFTER BOOSTEN
-Xpassinv1p passenb boosten VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+Xpassinv1p passenb boosten logic VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 Xpassinv1n passenb boosten VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-Xpassinv2p passen passenb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+Xpassinv2p passen passenb logic VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 Xpassinv2n passen passenb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-Xreleaseinv1p releaseb passen VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+Xreleaseinv1p releaseb passen logic VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 Xreleaseinv1n releaseb passen VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-Xreleaseinv2p release releaseb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+Xreleaseinv2p release releaseb logic VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 Xreleaseinv2n release releaseb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 
 * BOTTOM-PLATE PULL-DOWN ENABLE, LOW ONLY WHILE CLAMP AND RELEASE ARE HIGH
-Xdownp1 botdown clampbuf VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: bottom plate pull-down on within 0.6 ns at ss
-Xdownp2 botdown release VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: matches Xdownp1
+Xdownp1 botdown clampbuf logic VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: bottom plate pull-down on within 0.6 ns at ss
+Xdownp2 botdown release logic VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: matches Xdownp1
 Xdownn1 botdown clampbuf downmid VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: stacked pull-down
 Xdownn2 downmid release VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: stacked pull-down
 
 * TURN-OFF DELAYS
 * Passen must fall after the bottom plate has fallen (1.8 ns at ss, -40 C),
 * and late3 must rise after the pass device has opened.
-Xdowninvp botdownb botdown VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: fast falling input to the chain
+Xdowninvp botdownb botdown logic VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: fast falling input to the chain
 Xdowninvn botdownb botdown VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum NMOS
-Xlate1p late1 botdownb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+Xlate1p late1 botdownb logic VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 Xlate1n late1 botdownb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 Xlate1cap late1 VSSA sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3 $ 60 fF: late1 rises 1.6 ns after CLAMP falls at ss, -40 C
-Xlate2p late2 late1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+Xlate2p late2 late1 logic VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 Xlate2n late2 late1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 Xlate2cap late2 VSSA sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF: late3 trails passen by 0.1 ns at ff to 0.4 ns at ss
-Xlate3p late3 late2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+Xlate3p late3 late2 logic VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 Xlate3n late3 late2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 Xlate3cap late3 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF: slow edge, small overshoot
 
@@ -50,7 +60,7 @@ Xlate3cap late3 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF: slow edge, 
 * The bottom plate is driven at all times, because a dip below VSSA would
 * add to the drive of the NMOS that holds it and overstress its gate.
 Xcboot top bot sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.40 pF: gate at VREF + 0.88 VDDA against the gate load
-Xcharge VDDA GATE top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: top plate within 1 mV of VDDA 10 ns after turn-off
+Xcharge logic GATE top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: top plate within 1 mV of the logic rail 10 ns after turn-off
 Xbotlow bot botdown VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: the gate keeps up with the falling plate, 0.9 ns at tt, -40 C, 1.98 V
 Xbothold1 bot botdown holdmid VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: holds the plate within 40 mV of VSSA while the gate falls
 Xbothold2 holdmid late1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: matches Xbothold1
@@ -65,15 +75,15 @@ Xbotlift lift GATE bot VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 
 * PASS DEVICE AND ITS GATE
 Xpass GATE pgate top top sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um: the gate trails the top plate by under 70 mV at turn-off
-Xpdrivehigh VDDA boosten pdrive VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower: pdrive stays a threshold below VDDA
+Xpdrivehigh logic boosten pdrive VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower: pdrive stays a threshold below the logic rail
 Xpdrivelow pdrive clampb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: overrides the follower at turn-off
 Xpgatelow pgate pdrive bot VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: turns the pass device on at ss with 0.9 V drive
 Xpgatehold pgate GATE bot VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak: loses to Xpgateoff at turn-off
-Xpgateoff pgate passen VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: opens the pass device in 100 ps
+Xpgateoff pgate passen logic VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: opens the pass device in 100 ps
 
 * GATE PRECHARGE AND PULL-DOWN
-Xgatepre VDDA boosten GATE VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: gate at VDDA - 0.7 V within 0.5 ns at tt
-Xcascode GATE VDDA casc VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: gate to VSSA within 0.5 ns at ss
+Xgatepre logic boosten GATE VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: gate a threshold below the logic rail within 0.5 ns at tt
+Xcascode GATE logic casc VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: gate to VSSA within 0.5 ns at ss
 Xgatelow1 casc pullb pullmid VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: matches Xcascode
 Xgatelow2 pullmid late3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: matches Xcascode
 Cwire GATE VSSA 15f $ wire estimate, gate line to both clamp switches
