@@ -8,8 +8,9 @@ vsignal_n inn_source inp_common -0.2
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(hold) v(xdut.int_n) v(xdut.clamp) v(xdut.holdp) v(xdut.holdn)
+save v(array_outp) v(array_outn) v(outp) v(outn) v(hold) v(xdut.int_n) v(xdut.clamp) v(xdut.holdp) v(xdut.holdn)
 tran 200p 140n
+write droop.raw v(array_outp) v(array_outn) v(outp) v(outn) v(hold)
 
 * HOLD DROOP
 * The first clamp after reset precedes the first window, so the second clamp ends this hold.
@@ -24,7 +25,7 @@ let droop_uv = abs(held_late - held_early) * 1e6
 * OUTPUT AFTER HOLD FALLS
 meas tran hold_fall when v(hold)=0.8 fall=1
 let release_at = hold_fall + 2n
-let output = v(outp) - v(outn)
+let output = v(array_outp) - v(array_outn)
 meas tran output_at_fall find output at=$&hold_fall
 meas tran output_after find output at=$&release_at
 let release_uv = abs(output_after - output_at_fall) * 1e6

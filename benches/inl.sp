@@ -9,7 +9,7 @@ vsignal_n inn_source inp_common {-differential/2}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(hold) v(inp) v(inn) v(xdut.int_n)
+save v(array_outp) v(array_outn) v(hold) v(inp) v(inn) v(xdut.int_n)
 save v(xdut.xcore.drain_inp) v(xdut.xcore.drain_inn) v(xdut.src_inp) v(xdut.src_inn)
 save v(xdut.holdp) v(xdut.holdn) v(xdut.xcore.return_holdp) v(xdut.xcore.return_holdn) v(xdut.xcore.return_top_holdp) v(xdut.xcore.return_top_holdn)
 save @m.xdut.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
@@ -27,7 +27,7 @@ foreach record inl_00.raw inl_01.raw inl_02.raw inl_03.raw inl_04.raw inl_05.raw
   alterparam differential = $&level
   reset
   tran 200p 135n
-  write $record v(outp) v(outn) v(hold) v(inp) v(inn)
+  write $record v(array_outp) v(array_outn) v(hold) v(inp) v(inn)
 
   * HEADROOM AT THE END OF THE WINDOW
   meas tran window_end when v(xdut.int_n)=0.8 fall=1

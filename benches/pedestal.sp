@@ -8,11 +8,11 @@ vsignal_n inn_source inp_common 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(hold) v(vref) v(xdut.int_n) v(xdut.holdp) v(xdut.holdn)
+save v(array_outp) v(array_outn) v(hold) v(vref) v(xdut.int_n) v(xdut.holdp) v(xdut.holdn)
 tran 200p 235n
 
 * FIRST TWO VALID HOLDS
-let output = v(outp) - v(outn)
+let output = v(array_outp) - v(array_outn)
 meas tran pedestal_first find output when v(hold)=0.8 fall=1
 meas tran pedestal_second find output when v(hold)=0.8 fall=2
 let pedestal_mv = pedestal_first * 1000

@@ -8,7 +8,7 @@ vsignal_n inn_source inp_common 0
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(hold)
+save v(array_outp) v(array_outn) v(hold)
 
 * CODES
 let outputs = vector(7)
@@ -21,7 +21,7 @@ foreach code 0 1 2 4 8 16 31
   end
   reset
   tran 200p 135n
-  let differential = v(outp) - v(outn)
+  let differential = v(array_outp) - v(array_outn)
   meas tran output find differential when v(hold)=0.8 fall=1
   let outputs[$&index] = output
   let index = index + 1

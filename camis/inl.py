@@ -10,7 +10,7 @@ from camis import (ArgumentParser, MeasurementError, check_record, fail, first_c
 from camis.rawfile import read_vectors
 
 FULL_SCALE_INPUT = 0.8
-VECTORS = ("time", "v(outp)", "v(outn)", "v(hold)", "v(inp)", "v(inn)")
+VECTORS = ("time", "v(array_outp)", "v(array_outn)", "v(hold)", "v(inp)", "v(inn)")
 
 
 @dataclass

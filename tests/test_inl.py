@@ -41,7 +41,7 @@ def record(vin, vout, shift=0.0, swap=False):
         outp, outn = outn, outp
     # input still creeping up at the HOLD rise, 95.8 % of its level there
     difference_in = vin * np.interp(TIME, [90e-9, 150e-9], [0.5, 1])
-    return {"time": TIME, "v(outp)": outp, "v(outn)": outn, "v(hold)": hold,
+    return {"time": TIME, "v(array_outp)": outp, "v(array_outn)": outn, "v(hold)": hold,
             "v(inp)": COMMON_MODE + difference_in / 2, "v(inn)": COMMON_MODE - difference_in / 2}
 
 
