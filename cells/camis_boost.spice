@@ -7,7 +7,7 @@
 * put more than 1.98 V across the next gate's oxide.
 Xlogictop VDDA logic VSSA sky130_fd_pr__res_high_po_0p35 l=19 $ 0.95 divider with Xlogicbottom
 Xlogicbottom logic VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=350 $ about 5 uA at 1.8 V
-Xlogiccap logic VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF: rail dips under 0.1 V per edge
+Xlogiccap logic VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF: the rail still dips 0.3 to 0.36 V at each clamp
 Xclampintop CLAMP clampin VSSA sky130_fd_pr__res_high_po_0p35 l=19 $ 0.95 divider with Xclampinbottom
 Xclampinbottom clampin VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=350 $ about 5 uA while CLAMP is high
 
