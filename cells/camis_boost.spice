@@ -59,7 +59,7 @@ Xlate3cap late3 VSSA sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF: slow edge, 
 * BOOT CAPACITOR AND BOTTOM PLATE
 * The bottom plate is driven at all times, because a dip below VSSA would
 * add to the drive of the NMOS that holds it and overstress its gate.
-Xcboot top bot sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.40 pF: gate at VREF + 0.88 VDDA against the gate load
+Xcboot top bot sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.40 pF: gate 0.80 to 0.83 VDDA above VREF against the gate load
 Xcharge logic GATE top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: top plate within 1 mV of the logic rail 10 ns after turn-off
 Xbotlow bot botdown VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak: the gate keeps up with the falling plate, 0.9 ns at tt, -40 C, 1.98 V
 Xbothold1 bot botdown holdmid VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: holds the plate within 40 mV of VSSA while the gate falls
