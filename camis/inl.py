@@ -13,7 +13,7 @@ FULL_SCALE_INPUT = 0.8
 # The input pins sit behind the driver's 100 Ohm and take no DC current, so each
 # level lands within well under a millivolt of its setting.
 LEVEL_TOLERANCE = 3e-3
-VECTORS = ("time", "v(outp)", "v(outn)", "v(hold)", "v(inp)", "v(inn)")
+VECTORS = ("time", "v(array_outp)", "v(array_outn)", "v(hold)", "v(inp)", "v(inn)")
 
 
 @dataclass
