@@ -1,7 +1,7 @@
 CONFIG := signoff/camis.toml
 PYTHON ?= python3
 
-.PHONY: setup main test signoff gmid plots crossings
+.PHONY: setup main test signoff gmid plots crossings layout layout-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -25,3 +25,11 @@ plots: setup
 # Outside CI: each block's shortest bench and the inl bench at the crossings
 crossings: setup
 	$(PYTHON) -m tools.crossings
+
+layout: setup
+	mkdir -p build/gds
+	$(PYTHON) layout/camis_core.py build/gds/camis_core.gds
+
+# Needs the klayout binary, whose Python has the LayoutView class
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/gds/camis_core.gds -rd png=doc/camis_core_layout.png

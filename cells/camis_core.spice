@@ -41,13 +41,4 @@ xclamp_holdn HOLDN GATE VREF VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=
 xhold_holdp HOLDP VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF, kT/C and droop
 xhold_holdn HOLDN VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF
 
-* WIRE ESTIMATES
-cwire_holdp HOLDP VSSA 30f   $ hold node routing
-cwire_holdn HOLDN VSSA 30f
-cwire_drain_inp drain_inp VSSA 10f   $ steering drains
-cwire_drain_inn drain_inn VSSA 10f
-cwire_return_holdp return_holdp VSSA 10f
-cwire_return_holdn return_holdn VSSA 10f
-cwire_src_inp SRC_INP VSSA 15f   $ degeneration and tail runs
-cwire_src_inn SRC_INN VSSA 15f
 .ends camis_core
