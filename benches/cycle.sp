@@ -2,6 +2,11 @@
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 .param first_window=41n
 .include benches/camis_fixture.spice
+.include benches/core_replica.spice
+
+* CORE REPLICA
+xreplica xdut.xcore.drain_inp xdut.xcore.drain_inn inp inn xdut.src_inp xdut.src_inn xdut.xcore.return_holdp xdut.xcore.return_holdn
++ xdut.xcore.return_top_holdp xdut.xcore.return_top_holdn xdut.vbp_return vdda 0 core_replica
 
 * SIGNAL
 * The input changes in the middle of each hold, well away from the windows.
@@ -10,11 +15,11 @@ vsignal_n inn_source inp_common pwl(0 -0.1 {first_window+70n} -0.1 {first_window
 
 .control
 set num_threads=1
-save v(array_outp) v(array_outn) v(outp) v(outn) v(hold) v(xdut.int_n) v(xdut.clamp) v(xdut.holdp) v(xdut.holdn) v(xdut.xcore.drain_inp) v(xdut.xcore.drain_inn)
+save v(array_outp) v(array_outn) v(outp) v(outn) v(hold) v(xdut.int_n) v(xdut.clamp) v(xdut.holdp) v(xdut.holdn)
 
 * PAIR OPERATING POINT
 op
-let eta = @m.xdut.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[gmbs] / @m.xdut.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[gm]
+let eta = @m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[gmbs] / @m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[gm]
 print eta
 
 tran 200p 330n
@@ -52,30 +57,5 @@ print array_settle_mv
 let array_settle_mv = (settle_high_third - settle_low_third) * 1000
 print array_settle_mv
 
-* STEERING DIP
-* The largest drop of a pair drain below both its settled levels around a changeover.
-let dip = 0
-meas tran edge_on when v(xdut.int_n)=0.8 rise=1
-meas tran edge_off when v(xdut.int_n)=0.8 fall=1
-foreach edge edge_on edge_off
-  let centre = $edge
-  let early = centre - 1n
-  let late = centre + 2n
-  let window_start = centre - 0.5n
-  foreach node drain_inp drain_inn
-    meas tran level_before find v(xdut.xcore.$node) at=$&early
-    meas tran level_after find v(xdut.xcore.$node) at=$&late
-    meas tran level_low min v(xdut.xcore.$node) from=$&window_start to=$&late
-    let settled = level_before
-    if level_after < level_before
-      let settled = level_after
-    end
-    if settled - level_low > dip
-      let dip = settled - level_low
-    end
-  end
-end
-let dip_mv = dip * 1000
-print dip_mv
 .endc
 .end

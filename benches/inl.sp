@@ -2,6 +2,11 @@
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 .param differential=0
 .include benches/camis_fixture.spice
+.include benches/core_replica.spice
+
+* CORE REPLICA
+xreplica xdut.xcore.drain_inp xdut.xcore.drain_inn inp inn xdut.src_inp xdut.src_inn xdut.xcore.return_holdp xdut.xcore.return_holdn
++ xdut.xcore.return_top_holdp xdut.xcore.return_top_holdn xdut.vbp_return vdda 0 core_replica
 
 * SIGNAL
 vsignal_p inp_source inp_common {differential/2}
@@ -12,16 +17,18 @@ set num_threads=1
 save v(array_outp) v(array_outn) v(hold) v(inp) v(inn) v(xdut.int_n)
 save v(xdut.xcore.drain_inp) v(xdut.xcore.drain_inn) v(xdut.src_inp) v(xdut.src_inn)
 save v(xdut.holdp) v(xdut.holdn) v(xdut.xcore.return_holdp) v(xdut.xcore.return_holdn) v(xdut.xcore.return_top_holdp) v(xdut.xcore.return_top_holdn)
-save @m.xdut.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcore.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xreplica.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xreplica.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save v(xdut.xtail.middle_inp) v(xdut.xtail.middle_inn) v(xdut.xtail.bottom_inp) v(xdut.xtail.bottom_inn)
 save @m.xdut.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail.xsource_inn.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail.xcascode_inn.msky130_fd_pr__nfet_01v8[vdsat]
 
 * INPUT LEVELS
 * Each level is a fresh run from reset, read at the first valid hold.
+* A failed measure keeps the value set before it, so each is counted.
 let margin = 1
 let step = 0
+let landed = 0
 foreach record inl_00.raw inl_01.raw inl_02.raw inl_03.raw inl_04.raw inl_05.raw inl_06.raw inl_07.raw inl_08.raw inl_09.raw inl_10.raw
   let level = -0.4 + 0.08 * step
   alterparam differential = $&level
@@ -30,16 +37,23 @@ foreach record inl_00.raw inl_01.raw inl_02.raw inl_03.raw inl_04.raw inl_05.raw
   write $record v(array_outp) v(array_outn) v(hold) v(inp) v(inn)
 
   * HEADROOM AT THE END OF THE WINDOW
+  let window_end = -1
   meas tran window_end when v(xdut.int_n)=0.8 fall=1
+  if window_end > 0
+    let landed = landed + 1
+  end
   let probe = window_end - 0.5n
-  let pair_inp = v(xdut.xcore.drain_inp) - v(xdut.src_inp) - @m.xdut.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat]
-  let pair_inn = v(xdut.xcore.drain_inn) - v(xdut.src_inn) - @m.xdut.xcore.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
-  let return_holdp = v(xdut.xcore.return_top_holdp) - v(xdut.xcore.return_holdp) - abs(@m.xdut.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let return_holdn = v(xdut.xcore.return_top_holdn) - v(xdut.xcore.return_holdn) - abs(@m.xdut.xcore.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let pair_inp = v(xdut.xcore.drain_inp) - v(xdut.src_inp) - @m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat]
+  let pair_inn = v(xdut.xcore.drain_inn) - v(xdut.src_inn) - @m.xreplica.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
+  let return_holdp = v(xdut.xcore.return_top_holdp) - v(xdut.xcore.return_holdp) - abs(@m.xreplica.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let return_holdn = v(xdut.xcore.return_top_holdn) - v(xdut.xcore.return_holdn) - abs(@m.xreplica.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let tail_inp = v(xdut.xtail.middle_inp) - v(xdut.xtail.bottom_inp) - @m.xdut.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vdsat]
   let tail_inn = v(xdut.xtail.middle_inn) - v(xdut.xtail.bottom_inn) - @m.xdut.xtail.xsource_inn.msky130_fd_pr__nfet_01v8[vdsat]
   let cascode_inp = v(xdut.src_inp) - v(xdut.xtail.middle_inp) - @m.xdut.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat]
   let cascode_inn = v(xdut.src_inn) - v(xdut.xtail.middle_inn) - @m.xdut.xtail.xcascode_inn.msky130_fd_pr__nfet_01v8[vdsat]
+  foreach device pair_inp_end pair_inn_end return_holdp_end return_holdn_end tail_inp_end tail_inn_end cascode_inp_end cascode_inn_end
+    let $device = -10
+  end
   meas tran pair_inp_end find pair_inp at=$&probe
   meas tran pair_inn_end find pair_inn at=$&probe
   meas tran return_holdp_end find return_holdp at=$&probe
@@ -49,11 +63,18 @@ foreach record inl_00.raw inl_01.raw inl_02.raw inl_03.raw inl_04.raw inl_05.raw
   meas tran cascode_inp_end find cascode_inp at=$&probe
   meas tran cascode_inn_end find cascode_inn at=$&probe
   foreach device pair_inp_end pair_inn_end return_holdp_end return_holdn_end tail_inp_end tail_inn_end cascode_inp_end cascode_inn_end
+    if $device > -10
+      let landed = landed + 1
+    end
     if $device < margin
       let margin = $device
     end
   end
   let step = step + 1
+end
+if landed < 99
+  echo "error: only $&landed of 99 headroom measures landed"
+  quit 1
 end
 let margin_mv = margin * 1000
 print margin_mv

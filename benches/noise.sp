@@ -31,6 +31,9 @@ hsense sense 0 poly(2) vsense_holdp vsense_holdn 0 1 -1
 
 xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vdda 0 camis_bias
 xtail src_inp src_inn iref vbn_casc 0 camis_tail
+.include benches/core_replica.spice
+xreplica xcore.drain_inp xcore.drain_inn inp inn src_inp src_inn xcore.return_holdp xcore.return_holdn
++ xcore.return_top_holdp xcore.return_top_holdn vbp_return vdda 0 core_replica
 xcore inp inn src_inp src_inn holdp holdn vref int_n int_nb int_p int_pb gate vbp_return vdda 0 camis_core
 xtrim trim_low trim_low trim_low trim_low trim_high holdp holdn vref int_n int_nb vbn_trim vdda 0 camis_trim
 
@@ -41,8 +44,8 @@ set num_threads=1
 op
 let tail_margin_mv = (@m.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
 let cascode_margin_mv = (@m.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let pair_margin_mv = (@m.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
-let return_margin_mv = (abs(@m.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
+let pair_margin_mv = ((v(xcore.drain_inp) - v(src_inp)) - @m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat]) * 1000
+let return_margin_mv = ((v(xcore.return_top_holdp) - v(xcore.return_holdp)) - abs(@m.xreplica.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1000
 let net_holdp_na = i(vsense_holdp) * 1e9
 let net_holdn_na = i(vsense_holdn) * 1e9
 print tail_margin_mv cascode_margin_mv pair_margin_mv return_margin_mv net_holdp_na net_holdn_na

@@ -34,10 +34,13 @@ vsense_holdn holdn vref {swing_n}
 * HOLD CAPACITOR PROBE
 * One hold MIM on its own, read by a 1 MHz AC run, sets the swing at this corner.
 vprobe probe 0 dc 0 ac 1
-xprobe probe 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xprobe probe 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vdda 0 camis_bias
 xtail src_inp src_inn iref vbn_casc 0 camis_tail
+.include benches/core_replica.spice
+xreplica xcore.drain_inp xcore.drain_inn inp inn src_inp src_inn xcore.return_holdp xcore.return_holdn
++ xcore.return_top_holdp xcore.return_top_holdn vbp_return vdda 0 core_replica
 xcore inp inn src_inp src_inn holdp holdn vref int_n int_nb int_p int_pb gate vbp_return vdda 0 camis_core
 xtrim trim_low trim_low trim_low trim_low trim_high holdp holdn vref int_n int_nb vbn_trim vdda 0 camis_trim
 
@@ -88,14 +91,15 @@ while pass < 2
     op
     let net_p = i(vsense_holdp)
     let net_n = i(vsense_holdn)
-    let pair = @m.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[id] - @m.xcore.xpair_inn.msky130_fd_pr__nfet_01v8[id]
-    let return_current = abs(@m.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xcore.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[id])
+    * The replicas are one finger each, of two in a pair device and sixteen in a return source.
+    let pair = 2 * (@m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[id] - @m.xreplica.xpair_inn.msky130_fd_pr__nfet_01v8[id])
+    let return_current = 16 * (abs(@m.xreplica.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xreplica.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[id]))
     let margin = 1
     let device_margin = vector(8)
-    let device_margin[0] = @m.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat]
-    let device_margin[1] = @m.xcore.xpair_inn.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
-    let device_margin[2] = abs(@m.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let device_margin[3] = abs(@m.xcore.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let device_margin[0] = @m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat]
+    let device_margin[1] = @m.xreplica.xpair_inn.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
+    let device_margin[2] = abs(@m.xreplica.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreplica.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let device_margin[3] = abs(@m.xreplica.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreplica.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let device_margin[4] = @m.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vdsat]
     let device_margin[5] = @m.xtail.xsource_inn.msky130_fd_pr__nfet_01v8[vds] - @m.xtail.xsource_inn.msky130_fd_pr__nfet_01v8[vdsat]
     let device_margin[6] = @m.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat]

@@ -11,8 +11,10 @@ set num_threads=1
 save v(array_outp) v(array_outn) v(hold)
 
 * CODES
+* A failed measure keeps the value set before it, so each is counted.
 let outputs = vector(7)
 let index = 0
+let landed = 0
 foreach code 0 1 2 4 8 16 31
   let value = $code
   foreach bit 0 1 2 3 4
@@ -22,12 +24,21 @@ foreach code 0 1 2 4 8 16 31
   reset
   tran 200p 135n
   let differential = v(array_outp) - v(array_outn)
+  let output = -10
   meas tran output find differential when v(hold)=0.8 fall=1
+  if output > -10
+    let landed = landed + 1
+  end
   let outputs[$&index] = output
   let index = index + 1
   let output_mv = output * 1000
   echo trim code $code
   print output_mv
+end
+
+if landed < 7
+  echo "error: only $&landed of 7 trim measures landed"
+  quit 1
 end
 
 let code_0 = outputs[0]

@@ -23,10 +23,10 @@ PASSIVES = ("high", "low")
 STRESS_CORNERS = {"ff_cold_1v98": "ff", "fs_cold_1v98": "fs"}
 HIGH_SUPPLY = 1.98
 
-# Each block's shortest bench: cycle for the phases and buffer, clamp for the
-# booster, noise for the tail and bias margins, trim for the trim source, startup
-# for the bias loop, and inl for the core.
-BLOCK_BENCHES = ("cycle", "clamp", "noise", "trim", "startup", "inl")
+# Each block's shortest bench: cycle for the phases and buffer, steering for the
+# core's changeovers, clamp for the booster, noise for the tail and bias margins,
+# trim for the trim source, startup for the bias loop, and inl for the core.
+BLOCK_BENCHES = ("cycle", "steering", "clamp", "noise", "trim", "startup", "inl")
 STRESS_BENCH = "clamp"
 
 MISMATCH_CORNER = "ss_low"
