@@ -11,7 +11,7 @@ main: setup
 	signoff sim $(CONFIG) cycle --corner tt
 
 test: setup
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -m pytest -q -rxX -p no:cacheprovider tests
 
 signoff: setup
 	signoff run $(CONFIG)

@@ -8,7 +8,9 @@ vsupply_analog vdda 0 pwl(0 {supply_start} {supply_ramp} {vdd})
 vsupply_digital vddd 0 pwl(0 {supply_start} {supply_ramp} {vdd})
 vreference vref_drive 0 1.08
 rreference vref_drive vref 50
-ireference 0 iref 10u
+* The reference is a mirror output from VDDA, so it stops short of VDDA while the
+* supply ramps. An ideal source drove IREF to tens of volts there.
+breference 0 iref i = 10u * min(1, max(0, v(vdda) - v(iref)) / 0.1)
 rreference_shunt iref 0 10meg
 
 * CLOCK AND RESET
