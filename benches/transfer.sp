@@ -34,7 +34,7 @@ vsense_holdn holdn vref {swing_n}
 * HOLD CAPACITOR PROBE
 * One hold MIM on its own, read by a 1 MHz AC run, sets the swing at this corner.
 vprobe probe 0 dc 0 ac 1
-xprobe probe 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xprobe probe 0 sky130_fd_pr__cap_mim_m3_1 w=30.2 l=30.2
 
 xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vdda 0 camis_bias
 xtail src_inp src_inn iref vbn_casc 0 camis_tail

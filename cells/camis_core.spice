@@ -38,7 +38,7 @@ xclamp_holdp HOLDP GATE VREF VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=
 xclamp_holdn HOLDN GATE VREF VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ matched
 
 * HOLD CAPACITORS
-xhold_holdp HOLDP VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 16 drawn units, 2 pF with their edges and wiring
-xhold_holdn HOLDN VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ matched
+xhold_holdp HOLDP VSSA sky130_fd_pr__cap_mim_m3_1 w=30.2 l=30.2   $ 16 drawn units, 2 pF with their edges and wiring
+xhold_holdn HOLDN VSSA sky130_fd_pr__cap_mim_m3_1 w=30.2 l=30.2   $ matched
 
 .ends camis_core

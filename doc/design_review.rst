@@ -122,3 +122,94 @@ Second review
        bit's weight is measured against the fitted step.
      - Rows ``trim_range`` (signed) and ``trim_bits`` (bench ``trim``, codes
        0, 1, 2, 4, 8, 16 and 31).
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by reading its netlists and benches, by a clean-clone
+CI run and by short runs of its own benches. Figures below marked extracted are
+from the whole-IP benches with camis_core read from its drawn layout (C-only
+extraction) and every other cell from its schematic, in the ``signoff run
+signoff/camis.toml`` of CI_RUN_NAME. Crossing figures are from the ``make
+crossings`` run recorded in ``doc/crossings.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - INL 0.509% at ss_low against 0.5%, and about 0.6% at sf, 1.62 V,
+       -40 C with low passives. The hold-node swing reached the pair drains
+       and return sources through the steering devices.
+     - serious
+     - Bench ``transfer`` reproduced the split (0.18% with the hold nodes
+       at VREF, 0.37% at their swing, ss_low, extracted). Narrower steering
+       devices and wider return sources, with the architecture unchanged.
+       INL_FIGURES. This closes S1 and the ss_low case of R2.
+     - Rows ``inl`` (every corner) and ``inl_low_passives`` (ss_low) of
+       bench ``inl``; the inl bench at sixteen crossings and with ten
+       mismatch samples at ss_low in ``doc/crossings.md``, where
+       CROSSING_MISSES.
+   * - F2
+     - The booster put 2.03 V across an oxide at 1.98 V, checked by a
+       pytest runner of its own.
+     - serious
+     - The booster's logic and boot capacitor run from a local 0.95 VDDA
+       rail and its CLAMP input is divided down to it. ``camis/stress.py``
+       states which device voltages it takes. STRESS_FIGURES.
+     - Rows ``stress_fast`` (ff) and ``stress_cold`` (tt at 1.98 V and
+       -40 C) on ``clamp.stress_v``; the clamp bench at ff and fs, 1.98 V,
+       -40 C in ``doc/crossings.md``. The booster unit test's plateau and
+       current checks miss on the lower rail and are listed as
+       ``boost_rail``.
+   * - F3
+     - The SAR's sampling array was a static 1 pF.
+     - serious
+     - Each output drives the kit's 1 pF MIM through a transmission gate
+       that closes while HOLD is high, with the array reset to VDDA/2
+       between samples. Every whole-IP figure is read on the array.
+       ARRAY_FIGURE.
+     - Row ``array_settle`` (bench ``cycle``, every corner).
+   * - F4
+     - The INL, noise and settling extractors and the looping benches gave
+       a number for an input that did not mean what the row says.
+     - serious
+     - The INL extractor needs 11 levels across -400 to +400 mV within
+       3 mV, the noise extractor a sweep from below 1/(1000 T) to above
+       100/T, and the settling extractor a start at least 75 mV from VREF.
+       The inl, trim and steering benches count their measures and quit
+       non-zero when one is missing.
+     - ``tests/test_inl.py``, ``tests/test_noise.py``,
+       ``tests/test_settle.py`` and ``tests/test_bench_counts.py``, each
+       with cases that must fail.
+   * - F5
+     - No bench powered the IP from a dead supply.
+     - serious
+     - Bench ``startup`` ramps VDDA and VDDD from 0 V in 1 us with IREF
+       present and releases RST_N after the ramp. The bench's reference
+       now has compliance to VDDA. STARTUP_FIGURES.
+     - Row ``startup_gain`` at ss_low and ff.
+   * - F6
+     - Unit benches run outside sign-off.
+     - minor
+     - Not done in this round. The phase, booster and buffer unit tests
+       still run under pytest with their own limits.
+     - ``tests/test_phases.py``, ``tests/test_boost.py``,
+       ``tests/test_buffer.py``.
+   * - F7
+     - The definitions of INL and of the output full scale over corners were
+       not stated.
+     - minor
+     - The README states both.
+     - README, Results.
+   * - F8
+     - The README quoted 49 minutes for CI.
+     - minor
+     - The README quotes the time of the clean-clone CI run that made its
+       table.
+     - README, Set-up and use.

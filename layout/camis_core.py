@@ -15,7 +15,7 @@ RETURN = dict(w=240, l=1.5)  # xreturn_holdp, xreturn_holdn
 CLAMP = dict(w=8, l=0.15)  # xclamp_holdp, xclamp_holdn
 DEGENERATION = dict(w=1.41, l=146, segments=2)  # xdegeneration
 RETURN_RES = dict(w=2.85, l=75, segments=2)  # xreturn_res_holdp, xreturn_res_holdn
-HOLD = dict(w=30, l=30, units=16)  # xhold_holdp, xhold_holdn, top plate first
+HOLD = dict(w=30.2, l=30.2, units=16)  # xhold_holdp, xhold_holdn, top plate first
 
 PORTS = ["INP", "INN", "SRC_INP", "SRC_INN", "HOLDP", "HOLDN", "VREF", "INT_N", "INT_NB", "INT_P", "INT_PB",
          "GATE", "VBP_RETURN", "VDDA", "VSSA"]

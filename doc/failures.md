@@ -53,7 +53,7 @@ Both hold nodes sit 9.5 mV below VREF at tt when the first window opens, against
 
 ## Gain 9% low on the drawn core
 
-The first extraction of the drawn core gave a gain of 0.679 at tt against 0.749 on the schematic, below the function_typical floor. Each hold capacitor is sixteen 7.9 um MIM units for the common centroid, whose edges add 72 fF to the 2 pF, and the hold-node routing adds about 100 fF where the schematic had carried a 30 fF estimate. The units are now 7.5 um, with the schematic's single device at 30 by 30 um of the same area, and the gain at tt on the drawn core is 0.739.
+The first extraction of the drawn core gave a gain of 0.679 at tt against 0.749 on the schematic, below the function_typical floor. Each hold capacitor is sixteen 7.9 um MIM units for the common centroid, whose edges add 72 fF to the 2 pF, and the hold-node routing adds about 100 fF where the schematic had carried a 30 fF estimate. The units are now 7.55 um, with the schematic's single device at 30.2 by 30.2 um of the same area. On the drawn core the gain is 0.731 at tt and 1.081 at ss_low, which leaves room on both function rows.
 
 ## Device probes lost on the drawn core
 
@@ -69,4 +69,4 @@ In the supply-ramp bench IREF rose to 72 to 100 V while VBN_CASC was still low, 
 
 ## INL at ss_low closer to its limit on the drawn core
 
-The INL at ss_low rose from 0.407% on the schematic to 0.498% on the drawn core, against 0.5%, with the gain restored as above. The extra swing-dependent capacitance on the pair drains and on the return sources' drains, each 30 to 60 fF, adds charge at the window's end that depends on the hold voltage. The row is met, with little room, and the crossings in doc/crossings.md show where it is not.
+The INL at ss_low rose from 0.407% on the schematic to 0.498% on the drawn core, against 0.5%, with 7.5 um hold units and a gain of 1.094 there. With 7.55 um units the gain at ss_low is 1.081 and the INL 0.485%. The extra swing-dependent capacitance on the pair drains and on the return sources' drains, each 30 to 60 fF, adds charge at the window's end that depends on the hold voltage. The row is met, with little room, and the crossings in doc/crossings.md show where it is not.
