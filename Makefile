@@ -7,13 +7,14 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Whole IP at tt: prints the gain and both outputs of three alternating cycles
-main: setup
+main: layout
 	signoff sim $(CONFIG) cycle --corner tt
 
 test: setup
 	$(PYTHON) -m pytest -q -rxX -p no:cacheprovider tests
 
-signoff: setup
+signoff: layout
+	signoff run signoff/camis_core.toml
 	signoff run $(CONFIG)
 
 gmid:
@@ -23,7 +24,7 @@ plots: setup
 	$(PYTHON) -m tools.plots
 
 # Outside CI: each block's shortest bench and the inl bench at the crossings
-crossings: setup
+crossings: layout
 	$(PYTHON) -m tools.crossings
 
 layout: setup

@@ -21,7 +21,7 @@ def plot_inl(folder, out):
     error.set_xlabel("INP - INN (mV)")
     error.set_ylabel("INL (% of full scale)")
     error.grid(True)
-    transfer.set_title(f"Schematic, tt: gain {result.gain:.4f}, INL {result.inl_pct:.3f} %")
+    transfer.set_title(f"Extracted core, tt: gain {result.gain:.4f}, INL {result.inl_pct:.3f} %")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -43,7 +43,7 @@ def plot_cycle(raw, out):
     analog.set_ylabel("V")
     analog.grid(True)
     analog.legend(fontsize=8, ncol=2)
-    logic.set_title("Schematic, tt: three cycles at +200, -200, +200 mV")
+    logic.set_title("Extracted core, tt: three cycles at +200, -200, +200 mV")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
