@@ -31,6 +31,7 @@ STRESS_BENCH = "clamp"
 
 MISMATCH_CORNER = "ss_low"
 MISMATCH_SAMPLES = 10
+MISMATCH_CORES = 2
 
 
 def crossing_corners():
@@ -68,8 +69,11 @@ def configured_benches():
 
 # RUNS
 
-def run(config, bench, corner, out, cores):
-    command = ["signoff", "sim", str(config), bench, "--corner", corner, "-j", str(cores), "--out", str(out)]
+def run(config, bench, corner, out, cores, samples):
+    # --corner puts every row at this crossing, the mismatch row too, so only the
+    # mismatch run keeps its samples.
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", str(samples),
+               "-j", str(cores), "--out", str(out)]
     started = time.monotonic()
     completed = subprocess.run(command, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(completed.stdout + completed.stderr)
@@ -137,7 +141,7 @@ def write_report(results, path):
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m tools.crossings")
-    parser.add_argument("--jobs", type=int, default=8, help="simulations at once")
+    parser.add_argument("--jobs", type=int, default=7, help="runs at once, the mismatch run counting as one")
     parser.add_argument("--bench", action="append", help="only these benches (repeatable)")
     parser.add_argument("--corner", action="append", help="only these crossings (repeatable)")
     parser.add_argument("--report", type=Path, default=REPORT)
@@ -164,13 +168,14 @@ def main():
     jobs.sort(key=lambda job: BLOCK_BENCHES[::-1].index(job[0]))
 
     results = []
-    if "inl" in wanted_benches:
-        print(f"inl with {MISMATCH_SAMPLES} mismatch samples at {MISMATCH_CORNER}", flush=True)
-        results.append(run(config, "inl", MISMATCH_CORNER, FOLDER / f"inl.{MISMATCH_CORNER}.mismatch",
-                           arguments.jobs))
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        futures = [pool.submit(run, config, bench, corner, FOLDER / f"{bench}.{corner}", 1)
-                   for bench, corner in jobs]
+        futures = []
+        if "inl" in wanted_benches:
+            # the mismatch run starts first and takes two cores of its own
+            futures.append(pool.submit(run, config, "inl", MISMATCH_CORNER,
+                                       FOLDER / f"inl.{MISMATCH_CORNER}.mismatch", MISMATCH_CORES, MISMATCH_SAMPLES))
+        futures += [pool.submit(run, config, bench, corner, FOLDER / f"{bench}.{corner}", 1, 0)
+                    for bench, corner in jobs]
         for future in futures:
             result = future.result()
             print(f"{result['bench']} at {result['corner']}: exit {result['returncode']}, "
