@@ -70,3 +70,15 @@ In the supply-ramp bench IREF rose to 72 to 100 V while VBN_CASC was still low, 
 ## INL at ss_low closer to its limit on the drawn core
 
 The INL at ss_low rose from 0.407% on the schematic to 0.498% on the drawn core, against 0.5%, with 7.5 um hold units and a gain of 1.094 there. With 7.55 um units the gain at ss_low is 1.081 and the INL 0.485%. The extra swing-dependent capacitance on the pair drains and on the return sources' drains, each 30 to 60 fF, adds charge at the window's end that depends on the hold voltage. The row is met, with little room, and the crossings in doc/crossings.md show where it is not.
+
+## Mismatch samples at every crossing
+
+The first run of `make crossings` added an inl row with ten mismatch samples at ss_low, but `signoff sim --corner` puts every row at the corner it names, so each of the sixteen inl runs carried ten samples too. We stopped it after 25 minutes. Every crossing run now passes `--samples 0`, and only the ss_low run keeps its samples, on two cores beside the others.
+
+## Booster gate left high at sf, -40 C
+
+In the crossings run the cycle bench at sf, 1.62 V, -40 C with high passives read 2.9 mV on its third hold for +200 mV, for a gain of 0.496. Its waveforms show the clamp gate falling only to 1.43 V after the first clamp and staying at 1.29 V after the second, so the boot capacitor did not recharge and the third clamp never lifted the gate. The hold nodes then entered the third window from the second hold's values. The pull-down of the gate waits for the late3 stage of the turn-off chain, whose stacked NMOS gates are weakest against fast PMOS at this crossing. It is not mended yet and is listed with its figures.
+
+## Headroom and noise at hot crossings
+
+At ss and fs, 1.62 V, 85 C with high passives, a device leaves saturation by up to 12.6 mV at the end of a full-scale window, while the INL there is 0.42% and 0.45%. At every process at 1.62 V, 85 C with low passives the output noise is 262 to 265 uV against 250 uV, where the specification gives noise only at tt and ss. Both are listed with their figures.
