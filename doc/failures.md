@@ -77,7 +77,7 @@ The first run of `make crossings` added an inl row with ten mismatch samples at 
 
 ## Booster gate left high at sf, -40 C
 
-In the crossings run the cycle bench at sf, 1.62 V, -40 C with high passives read 2.9 mV on its third hold for +200 mV, for a gain of 0.496. Its waveforms show the clamp gate falling only to 1.43 V after the first clamp and staying at 1.29 V after the second, so the boot capacitor did not recharge and the third clamp never lifted the gate. The hold nodes then entered the third window from the second hold's values. The pull-down of the gate waits for the late3 stage of the turn-off chain, whose stacked NMOS gates are weakest against fast PMOS at this crossing. It is not mended yet and is listed with its figures.
+In the crossings run the cycle bench at sf, 1.62 V, -40 C with high passives read 2.9 mV on its third hold for +200 mV, for a gain of 0.496. Its waveforms show the clamp gate falling only to 1.43 V after the first clamp and staying at 1.29 V after the second, so the boot capacitor did not recharge and the third clamp never lifted the gate. The hold nodes then entered the third window from the second hold's values. The gate's pull-down path runs through the booster's turn-off chain, and we have not yet found which stage fails at this crossing. It is not mended yet and is listed with its figures.
 
 ## Headroom and noise at hot crossings
 
