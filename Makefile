@@ -20,7 +20,9 @@ signoff: layout
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
 
+# matplotlib serves only the plots, so CI does not install it
 plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "matplotlib>=3.7"
 	$(PYTHON) -m tools.plots
 
 # Outside CI: each block's shortest bench and the inl bench at the crossings

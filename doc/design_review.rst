@@ -76,7 +76,7 @@ Plan review
      - Steering gates crossing at mid-supply left both devices off.
      - minor
      - Make-before-break drive, NMOS crossing high and PMOS crossing low.
-     - Row ``steering_dip`` (bench ``cycle`` at ss).
+     - Row ``steering_dip`` (bench ``steering`` at ss).
    * - R9
      - Negative supply current, signed droop and the clamp's turn-off kick
        could fail a figure for measurement reasons.
@@ -127,10 +127,10 @@ Review of the first cut
 -----------------------
 
 The first cut was reviewed by reading its netlists and benches, by a clean-clone
-CI run and by short runs of its own benches. Figures below marked extracted are
-from the whole-IP benches with camis_core read from its drawn layout (C-only
+CI run and by short runs of its own benches. Figures below are from the
+whole-IP benches with camis_core read from its drawn layout (C-only
 extraction) and every other cell from its schematic, in the ``signoff run
-signoff/camis.toml`` of CI_RUN_NAME. Crossing figures are from the ``make
+signoff/camis.toml`` of the clean-clone ``.ci/run`` quoted in the README. Crossing figures are from the ``make
 crossings`` run recorded in ``doc/crossings.md``.
 
 .. list-table::
@@ -148,20 +148,21 @@ crossings`` run recorded in ``doc/crossings.md``.
        and return sources through the steering devices.
      - serious
      - Bench ``transfer`` reproduced the split (0.18% with the hold nodes
-       at VREF, 0.37% at their swing, ss_low, extracted). Narrower steering
+       at VREF, 0.37% at their swing, ss_low, on the extracted core before its
+       hold units were trimmed). Narrower steering
        devices and wider return sources, with the architecture unchanged.
-       INL_FIGURES. This closes S1 and the ss_low case of R2.
+       The INL on the extracted core is 0.098% at tt, 0.332% at ss, 0.211% at ff and 0.485% at ss_low. The hold units were trimmed to 7.55 um so that the drawn core's edges and wiring keep the gain at 0.731 at tt and 1.081 at ss_low. This closes S1 and the ss_low case of R2.
      - Rows ``inl`` (every corner) and ``inl_low_passives`` (ss_low) of
        bench ``inl``; the inl bench at sixteen crossings and with ten
        mismatch samples at ss_low in ``doc/crossings.md``, where
-       CROSSING_MISSES.
+       the INL misses at sf, -40 C with low passives (0.600%) and in some mismatch samples at ss_low (0.460% to 0.537%). Both are listed in ``signoff/pending``.
    * - F2
      - The booster put 2.03 V across an oxide at 1.98 V, checked by a
        pytest runner of its own.
      - serious
      - The booster's logic and boot capacitor run from a local 0.95 VDDA
        rail and its CLAMP input is divided down to it. ``camis/stress.py``
-       states which device voltages it takes. STRESS_FIGURES.
+       states which device voltages it takes. The stress figure is 1.894 V at ff and 1.902 V at tt, -40 C, 1.98 V, against 1.98 V.
      - Rows ``stress_fast`` (ff) and ``stress_cold`` (tt at 1.98 V and
        -40 C) on ``clamp.stress_v``; the clamp bench at ff and fs, 1.98 V,
        -40 C in ``doc/crossings.md``. The booster unit test's plateau and
@@ -173,7 +174,7 @@ crossings`` run recorded in ``doc/crossings.md``.
      - Each output drives the kit's 1 pF MIM through a transmission gate
        that closes while HOLD is high, with the array reset to VDDA/2
        between samples. Every whole-IP figure is read on the array.
-       ARRAY_FIGURE.
+       The differential moves at most 0.0054 mV over the last 5 ns of a hold, at ss.
      - Row ``array_settle`` (bench ``cycle``, every corner).
    * - F4
      - The INL, noise and settling extractors and the looping benches gave
@@ -192,7 +193,7 @@ crossings`` run recorded in ``doc/crossings.md``.
      - serious
      - Bench ``startup`` ramps VDDA and VDDD from 0 V in 1 us with IREF
        present and releases RST_N after the ramp. The bench's reference
-       now has compliance to VDDA. STARTUP_FIGURES.
+       now has compliance to VDDA. The first valid hold's gain is 1.050 at ss_low and 0.848 at ff, against 1.081 and 0.860 in steady state, and IREF peaks at 1.18 V.
      - Row ``startup_gain`` at ss_low and ff.
    * - F6
      - Unit benches run outside sign-off.

@@ -2,7 +2,7 @@
 
 CAMIS is a windowed-integration sample-and-hold in SKY130 for the baseband of a low-IF receiver, and it feeds a 10-bit SAR ADC at 10 MS/s. A gated NMOS transconductor with a floating res_high_po degeneration resistor integrates the differential input for 40 ns onto two 2 pF MIM hold capacitors. The result is held for 45 ns while NMOS source followers present it to the SAR's 1 pF sampling arrays, and a bootstrapped NMOS switch then clamps both capacitors back to VREF. Because the input is integrated over the window rather than sampled, it sees a sinc filter with its first null at 25 MHz, and clock jitter only moves the window's width.
 
-Every circuit is a hand-written SPICE subcircuit on the SKY130 kit's devices, and the phase logic is built from sky130_fd_sc_hd cells. The figures below are from schematics with junction areas and estimated wire loads. Nothing is drawn yet.
+Every circuit is a hand-written SPICE subcircuit on the SKY130 kit's devices, and the phase logic is built from sky130_fd_sc_hd cells. The core (input pair, degeneration, steering pairs, return sources, clamp switches and hold capacitors) is drawn by a short gdstk script, and every whole-IP figure below reads the core from its extracted layout. The other cells are simulated from their schematics with junction areas and estimated wire loads.
 
 ## Block diagram
 
@@ -13,7 +13,7 @@ Every circuit is a hand-written SPICE subcircuit on the SKY130 kit's devices, an
         | camis_bias |---> VCMI (input common mode for the driver)
         +------------+        |
  INP --->+--------------------v---------------------+    +--------------+
- INN --->| camis_core                               |--->| camis_buffer |---> OUTP, OUTN
+ INN --->| camis_core (drawn)                       |--->| camis_buffer |---> OUTP, OUTN
          |  input pair, floating degeneration       |    +--------------+     (1 pF SAR array each)
          |  NMOS and PMOS steering pairs            |
          |  return sources, clamp switches          |
@@ -26,38 +26,54 @@ Every circuit is a hand-written SPICE subcircuit on the SKY130 kit's devices, an
 
 ## Results
 
-All figures are from schematics (junction areas and estimated wire loads, nothing extracted), made by the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone. No figure comes from the model yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low) and ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there.
+The figures below come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone, which took 24 minutes on this eight-core machine and ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and every other cell from its schematic, and every bench of this run uses the core. No figure comes from the model yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low) and ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
 
-| Row | Limit | Figure | Worst at | Status |
-|---|---|---|---|---|
-| function_typical, gain at tt | 0.7125 to 0.7875 | 0.7494 | tt | met |
-| function_corners, gain | 0.5 to 1.1 | 0.664 to 1.069 | ss_low | met |
-| inl, % of full scale | at most 0.5 | 0.218 (tt), 0.204 (ss), 0.245 (ff), 0.509 (ss_low) | ss_low | missed, pending |
-| clamp_settle | at most 8 ns | 3.64 ns | ss, -40 C | met |
-| droop | at most 500 uV | 96 uV | ff | met |
-| pedestal, 60 mismatch samples | -20 to 20 mV | -6.73 to 5.68 mV | ss | met |
-| pedestal_sigma (stretch) | at most 3 mV | 2.66 mV | ss | met |
-| noise | at most 250 uV | 236.9 uV (tt), 204.1 uV (ss) | tt | met |
-| supply_current | at most 0.7 mA | 0.249 mA | tt | met |
-| trim_range, signed | at least 20 mV | 22.3 mV (step 1.48 mV) | ss | met |
-| model_gain, sndr | | not built | | pending |
-| logic and flow rows | | not built | | pending |
+| Row | Limit | Figure | Worst at | Netlist | Status |
+|---|---|---|---|---|---|
+| function_typical, gain at tt | 0.7125 to 0.7875 | 0.7308 | tt | extracted | met |
+| function_corners, gain | 0.5 to 1.1 | 0.655 (ss) to 1.081 (ss_low) | ss_low | extracted | met |
+| inl, % of full scale | at most 0.5 | 0.098 (tt), 0.332 (ss), 0.211 (ff), 0.485 (ss_low) | ss_low | extracted | met |
+| clamp_settle | at most 8 ns | 6.51 ns (-40 C), 5.04 ns (85 C) | ss, -40 C | extracted | met |
+| droop | at most 500 uV | 31.6 uV | ff | extracted | met |
+| pedestal, 60 mismatch samples | -20 to 20 mV | -8.27 to 4.01 mV | ss | extracted | met |
+| pedestal_sigma (stretch) | at most 3 mV | 2.66 mV | ss | extracted | met |
+| noise | at most 250 uV | 237.2 uV (tt), 203.9 uV (ss) | tt | extracted | met |
+| supply_current | at most 0.7 mA | 0.244 mA | tt | extracted | met |
+| trim_range, signed | at least 20 mV | 22.3 mV | ss | extracted | met |
+| model_gain, sndr | | not built | | | pending |
+| logic and flow rows | | not built | | | pending |
 
-The project's own rows, from the design review and from the plan's verification, are in the same run.
+The project's own rows, from the design reviews and from the plan's verification, are in the same run.
 
-| Row | Limit | Figure | Worst at | Status |
-|---|---|---|---|---|
-| inl_low_passives | at most 0.5% | 0.509% | ss_low | missed, pending |
-| headroom, least Vds - Vdsat at full scale | at least 0 | 36.7 mV | ss_low | met |
-| pair_eta, gmb/gm of the pair | 0.05 to 0.3 | 0.164 to 0.172 | ss | met |
-| trim_bits, bit weight error | at most 0.5 steps | 0.045 steps | ss_low | met |
-| pedestal_repeat | at most 100 uV | 0.10 uV | tt | met |
-| pedestal_repeat_mismatch | at most 100 uV | 24.5 uV | ss | met |
-| first_window_start | at most 1 mV | 9.5 mV | tt | missed, pending |
-| steering_dip | at most 20 mV | 47.0 mV | ss | missed, pending |
-| hold_release | at most 300 uV | 0.2 uV | ff | met |
+| Row | Limit | Figure | Worst at | Netlist | Status |
+|---|---|---|---|---|---|
+| inl_low_passives | at most 0.5% | 0.485% | ss_low | extracted | met |
+| headroom, least Vds - Vdsat at full scale | at least 0 | 12.3 mV | ss | extracted | met |
+| pair_eta, gmb/gm of the pair | 0.05 to 0.3 | 0.163 to 0.172 | ss | extracted | met |
+| trim_bits, bit weight error | at most 0.5 steps | 0.044 steps | ss | extracted | met |
+| pedestal_repeat | at most 100 uV | 6.4 uV | tt | extracted | met |
+| pedestal_repeat_mismatch | at most 100 uV | 20.6 uV | ss | extracted | met |
+| first_window_start | at most 1 mV | 6.73 mV | tt | extracted | missed, pending |
+| steering_dip | at most 20 mV | 40.2 mV | ss | extracted | missed, pending |
+| hold_release | at most 300 uV | 218.7 uV | ff | extracted | met |
+| array_settle | at most 0.29 mV | 0.0054 mV | ss | extracted | met |
+| startup_gain, first valid hold after a supply ramp | 0.5 to 1.1 | 1.050 (ss_low), 0.848 (ff) | ss_low | extracted | met |
+| stress_fast, oxide voltage | at most 1.98 V | 1.894 V | ff | extracted | met |
+| stress_cold, oxide voltage | at most 1.98 V | 1.902 V | tt, -40 C, 1.98 V | extracted | met |
 
-The planted fault `tests/faults/swapped_steering.patch` fails function_typical, as it must. The oxide stress check `tests/test_stress.py` is a listed miss: the same CI run measured 2.033 V at tt, -40 C, 1.98 V against 1.98 V, and `signoff sim signoff/camis.toml clamp --corner ff` gave 2.031 V at ff while we designed.
+signoff prints these rows as judged "on the schematic" because the cells other than camis_core have no layout. The core in every one of these runs is the netlist that Magic extracted from build/gds/camis_core.gds.
+
+The planted fault `tests/faults/swapped_steering.patch` fails function_typical, as it must.
+
+### Definitions
+
+INL is the largest distance of the 11 held outputs, for DC inputs from -400 to +400 mV in 80 mV steps, from their least-squares straight line, in % of the fitted full scale (the fitted slope times 800 mV). The INL extractor refuses a sweep that does not span -400 to +400 mV in 11 levels within 3 mV.
+
+The gain follows the kit's RC product, since it is set by the window, the degeneration resistor and the hold capacitance. It runs from 0.655 at ss to 1.081 at ss_low in the run above, and from 0.550 (ff, 1.62 V, 85 C, high passives) to 1.081 (ss, 1.62 V, -40 C, low passives) over the crossings in doc/crossings.md, leaving out the sf crossing whose third hold failed. The output full scale for an 800 mVpp input therefore spans about 440 to 865 mVpp, and the SAR's reference must cover the widest of these.
+
+### Crossings
+
+`make crossings` runs, outside CI, each block's shortest bench and the inl bench at ss, ff, sf and fs at 1.62 V, at -40 C and 85 C, with res and cap both high and both low, the clamp bench at ff and fs with 1.98 V and -40 C, and the inl bench at ss_low with 10 fixed-seed mismatch samples. doc/crossings.md holds every figure of its one run, with the command that made it. Most rows hold at every crossing. The misses are listed in `signoff/pending` with their figures. At sf, -40 C with high passives the booster's gate did not fall after the second clamp, so the third hold failed. The INL is 0.600% at sf, -40 C with low passives and 0.460% to 0.537% over the mismatch samples at ss_low. A device leaves saturation by up to 12.6 mV at ss and fs, 85 C with high passives, the noise is 262 to 265 uV at 85 C with low passives, and the steering dip misses everywhere, as it does at ss. The cycle bench also judges function_typical, a tt row, at each crossing, where it is not meant to hold. Rows with temperatures or a supply of their own (clamp_settle, stress_cold) keep them at each crossing, so the clamp bench's figures show the crossing's process and passives only.
 
 ![Three cycles at tt](doc/cycle_tt.png)
 
@@ -65,7 +81,25 @@ The planted fault `tests/faults/swapped_steering.patch` fails function_typical, 
 
 The plots are drawn by `make plots` from the same run's tt records.
 
+## Layout
+
+layout/camis_core.py draws camis_core with gdstk, and `make layout` writes build/gds/camis_core.gds. The input pair and the return sources are ABBA rows of equal fingers with dummies, the steering pairs and clamp switches sit in matched groups, and each group has its own guard ring and taps. Each hold capacitor is sixteen 7.55 um MIM units, interleaved by column between the two sides inside a ring of dummy units, and the two hold nodes are routed alike. No GDS is committed.
+
+`signoff run signoff/camis_core.toml` signs off the core alone: DRC in the kit's KLayout deck and in Magic, LVS with netgen, C-only extraction, and the core_droop bench, which drives the core's phase and gate pins with real edges and measures a full-scale differential hold's droop over 45 ns at ff. Its planted fault `tests/faults/hold_column_swapped.patch` wires one column of hold units to the other side and must fail LVS.
+
+| Check | Figure | Run |
+|---|---|---|
+| Area | 38,445 um2 | CI, `signoff run signoff/camis_core.toml` |
+| DRC, KLayout deck and Magic | no violation | same |
+| LVS | 19 devices and 15 ports match | same |
+| Extraction, C only | 1230 fF of wiring | same |
+| core_droop at ff, limit 500 uV | 16.7 uV | same, extracted |
+| hold_column_swapped fault | caught by LVS | same |
+
+![camis_core layout](doc/camis_core_layout.png)
+
 ## Operation
+
 
 One cycle is 20 periods of the 200 MHz CLK. A ten-stage Johnson counter decodes each phase with one two-input gate and retimes it, so both edges of the window leave the same flop.
 
@@ -89,7 +123,7 @@ A positive INP - INN gives a positive OUTP - OUTN, because the INP device sinks 
 | INP, INN | input | differential input, 800 mVpp full scale, common mode at VCMI |
 | VCMI | output | input common mode for the driver, tracks the pair and its tails |
 | VREF | input | clamp reference and dump node, 1.08 V |
-| IREF | input | 10 uA reference current, sunk by the IP |
+| IREF | input | 10 uA reference current, sunk by the IP, from a source with compliance to VDDA |
 | CLK | input | 200 MHz clock |
 | RST_N | input | reset, active low |
 | TRIM4 to TRIM0 | input | pedestal trim code, 16 gives no trim |
@@ -98,7 +132,7 @@ A positive INP - INN gives a positive OUTP - OUTN, because the INP device sinks 
 
 ## Set-up and use
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/camis.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, gdstk and pytest, GNU make, Magic, netgen and KLayout as the machine image has them, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/camis.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine two commands do all the set-up:
 
@@ -107,22 +141,23 @@ make main    # the whole IP at tt: prints its gain and both outputs
 make test    # the project's tests
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs: it installs what it uses, runs `make test`, runs `signoff run signoff/camis.toml` and prints `signoff/pending`. On this eight-core machine CI took 49 minutes, of which the tests took 6.5 minutes and the sign-off 42.
+`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone with an empty HOME that made the tables above took 24 minutes on this eight-core machine: 2.4 minutes of tests, under a minute for the layout and its sign-off, 20 minutes for the spec rows of camis and 1.5 minutes for its planted fault.
 
-While designing, `signoff sim signoff/camis.toml BENCH --corner tt` runs one bench at one corner. `make gmid` sweeps the gm/ID tables the devices were sized from, and `make plots` redraws the figures in `doc/` from a sign-off run.
+While designing, `signoff sim signoff/camis.toml BENCH --corner tt` runs one bench at one corner. `make gmid` sweeps the gm/ID tables the devices were sized from, `make plots` redraws the figures in `doc/` from a sign-off run, `make layout-plot` redraws the layout picture, and `make crossings` runs the crossings into doc/crossings.md.
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet is listed in `signoff/pending`, with its figure and reason, and CI prints that list. The Python model, the calibration search and its flow, the drawn and extracted core, the crossings and the datasheet are still to come, and the INL with low passives, the steering dip, the first window's start and the booster's oxide stress are open misses.
+Every row, cell and fault of the specification that is not met or not built yet is listed in `signoff/pending`, with its figure and reason, and CI prints that list. The Python model, the calibration search and its flow, and the datasheet are still to come. The steering dip, the first window's start, the booster's unit-test plateau and the HOLD timing of the phase logic at ss are open misses, and so are the crossings listed above.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file, and camis.spice, which only wires them |
-| benches/ | ngspice decks, one a row's bench, and the shared fixture |
+| layout/ | the gdstk script that draws camis_core, and the script for its picture |
+| benches/ | ngspice decks, one a row's bench, the shared fixture and the core's operating-point replica |
 | camis/ | the INL, settling, noise and stress extractors and the raw-file reader |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest cases, their inputs in tests/cases/, and the planted fault in tests/faults/ |
-| tools/ | the gm/ID sweep and the plots |
-| doc/ | design review findings, design failures and plots |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tools/ | the gm/ID sweep, the plots and the crossings runner |
+| doc/ | design review findings, design failures, the crossings and plots |
