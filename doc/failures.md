@@ -77,7 +77,7 @@ The first run of `make crossings` added an inl row with ten mismatch samples at 
 
 ## Booster gate left high at sf, -40 C
 
-In the crossings run the cycle bench at sf, 1.62 V, -40 C with high passives read 2.9 mV on its third hold for +200 mV, for a gain of 0.496. Its waveforms show the clamp gate falling only to 1.43 V after the first clamp and staying at 1.29 V after the second, so the boot capacitor did not recharge and the third clamp never lifted the gate. The hold nodes then entered the third window from the second hold's values. The booster's unit deck at the same crossing shows why. After CLAMP falls the local logic rail sinks from 1.45 V to about 1.0 V within 10 ns, since its divider feeds only microamps and the turn-off chain draws far more while it switches. On the sagging rail late1 stalls at 0.4 to 0.7 V, late3 stays low and the gate's pull-down stays off, so the gate rests a threshold below the rail. In the unit deck the gate fell only 25 to 45 ns after CLAMP, and in the whole IP not before the next clamp. The rail needs a lower source impedance or a larger reserve, which the booster's supply-current check already binds. It is not mended yet and is listed with its figures.
+In the crossings run the cycle bench at sf, 1.62 V, -40 C with high passives read 2.9 mV on its third hold for +200 mV, for a gain of 0.496. Its waveforms show the clamp gate falling only to 1.43 V after the first clamp and staying at 1.29 V after the second, so the boot capacitor did not recharge and the third clamp never lifted the gate. The hold nodes then entered the third window from the second hold's values. The booster's unit deck at the same crossing shows why. After CLAMP falls the local logic rail sinks from 1.45 V to about 1.0 V within 10 ns, since its divider feeds only microamps and the turn-off chain draws far more while it switches. On the sagging rail late1 stalls at 0.4 to 0.7 V, late3 stays low and the gate's pull-down stays off, so the gate stays at 1.30 to 1.44 V. In the unit deck the gate fell only 25 to 45 ns after CLAMP, and in the whole IP not before the next clamp. The rail needs a lower source impedance or a larger reserve, which the booster's supply-current check already binds. It is not mended yet and is listed with its figures.
 
 ## Headroom and noise at hot crossings
 
