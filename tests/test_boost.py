@@ -27,12 +27,12 @@ STRESS_LIMIT = 1.98
 SETTLE_LIMIT_NS = 8.0
 SETTLE_BAND = 1e-3
 RON_LIMIT = 300.0
+CLAMP_EDGES_NS = ((5.0, 14.0), (105.0, 114.0))
 
 # LISTED MISSES
 # These cases fail since the booster's logic moved to the 0.95 VDDA rail, and stay
 # in as misses listed under boost_rail in signoff/pending.
 BOOST_RAIL_MISS = pytest.mark.xfail(reason="listed miss boost_rail in signoff/pending", strict=False)
-CLAMP_EDGES_NS = ((5.0, 14.0), (105.0, 114.0))
 
 # Deck node for each port of camis_boost; internal nodes are xboost.<name>
 PORTS = {"CLAMP": "clamp", "GATE": "gate", "VREF": "vref", "VDDA": "vdda", "VSSA": "0"}
