@@ -39,7 +39,7 @@ rgate gate_drive gate 100
 * BIAS AND TAILS
 * The project's own bias and tails; the trim source is left out, so the return
 * sources' share of its common-mode current only moves both hold nodes together.
-xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vdda 0 camis_bias
+xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
 xtail src_inp src_inn iref vbn_casc 0 camis_tail
 
 * DEVICE UNDER TEST

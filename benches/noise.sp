@@ -29,7 +29,7 @@ vsense_holdp holdp vref 0
 vsense_holdn holdn vref 0
 hsense sense 0 poly(2) vsense_holdp vsense_holdn 0 1 -1
 
-xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vdda 0 camis_bias
+xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
 xtail src_inp src_inn iref vbn_casc 0 camis_tail
 .include benches/core_replica.spice
 xreplica xcore.drain_inp xcore.drain_inn inp inn src_inp src_inn xcore.return_holdp xcore.return_holdn

@@ -36,7 +36,7 @@ vsense_holdn holdn vref {swing_n}
 vprobe probe 0 dc 0 ac 1
 xprobe probe 0 sky130_fd_pr__cap_mim_m3_1 w=30.2 l=30.2
 
-xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vdda 0 camis_bias
+xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
 xtail src_inp src_inn iref vbn_casc 0 camis_tail
 .include benches/core_replica.spice
 xreplica xcore.drain_inp xcore.drain_inn inp inn src_inp src_inn xcore.return_holdp xcore.return_holdn

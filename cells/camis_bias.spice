@@ -1,5 +1,5 @@
 * camis_bias
-.subckt camis_bias IREF VBN_CASC VBP_RETURN VBN_BUF VBN_TRIM VCMI VDDA VSSA
+.subckt camis_bias IREF VBN_CASC VBP_RETURN VBN_BUF VBN_TRIM VCMI VREF VDDA VSSA
 
 * MASTER
 * IREF is the tail gate line. The diode is taken at the top of the cascode, so the
@@ -15,7 +15,7 @@ xstart start_top IREF start_bottom VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 
 xstart_diode start_top start_top VDDA VDDA sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.6 ps=30.6   $ gm/ID 12
 xcascode_feed VBN_CASC start_top VDDA VDDA sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.6 ps=30.6   $ 10 uA
 xcascode_res VSSA cascode_bottom VSSA sky130_fd_pr__res_high_po_2p85 l=104   $ copies the tail resistor drop
-xcascode_diode VBN_CASC VBN_CASC cascode_bottom VSSA sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.3 as=0.3 pd=2.68 ps=2.68   $ about 0.11 V more Vov than a tail cascode
+xcascode_diode VBN_CASC VBN_CASC cascode_bottom VSSA sky130_fd_pr__nfet_01v8 w=1.15 l=0.5 ad=0.33 as=0.33 pd=2.88 ps=2.88   $ about 0.1 V more Vov than a tail cascode
 
 * RETURN REPLICA
 * 240/114 of 10 uA gives each return source the tail current plus half the trim units.
@@ -40,10 +40,15 @@ xbuffer_diode VBN_BUF VBN_BUF VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 
 xtrim_diode VBN_TRIM VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=116 l=3 ad=33.6 as=33.6 pd=232.6 ps=232.6   $ 129 unit widths, about 65 nA a unit
 
 * INPUT COMMON MODE
-* A half-size pair device over 0.6 V keeps the tail cascodes saturated at a full-scale
-* input with low passives at ss, 1.62 V, -40 C.
+* A half-size pair device sits on about 0.6 V, which keeps the tail cascodes saturated
+* at a full-scale input with low passives and the pair saturated with high passives.
+* Only part of that level may follow the resistor corner. A drop that scales fully with
+* res_high_po moves VCMI by 84 mV between the passive corners, while the tail resistor
+* moves by 16 mV and the hold swing pulls the other way, so about half the level comes
+* from VREF through a divider.
 xcommon_pair VCMI VCMI common_middle VSSA sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.6 ps=30.6   $ half a pair device, body at VSSA like the pair
-xcommon_res common_middle VSSA VSSA sky130_fd_pr__res_high_po_0p69 l=127   $ 60 kOhm
+xcommon_top VREF common_middle VSSA sky130_fd_pr__res_high_po_0p69 l=1021   $ 481 kOhm, 0.096 of VREF with xcommon_bottom
+xcommon_bottom common_middle VSSA VSSA sky130_fd_pr__res_high_po_0p69 l=108.8   $ 51 kOhm, 46 kOhm seen by the 10 uA
 
 * WIRE ESTIMATES
 cwire_iref IREF VSSA 50f   $ tail gate line
