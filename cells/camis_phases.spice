@@ -48,10 +48,17 @@ Xint_seen clock next_int_seen reset_n VSSD VSSD VDDD VDDD int_seen sky130_fd_sc_
 Xhold_gate next_hold int_seen VSSD VSSD VDDD VDDD next_hold_masked sky130_fd_sc_hd__and2_1 $ one load
 
 * HOLD OUTPUT
-* The HOLD flop takes CLK ahead of the clock buffer to save its delay. Its
-* data comes from the buffered domain and changes later still, so the skew
-* only adds hold margin.
-Xretime_hold CLK next_hold_masked reset_n VSSD VSSD VDDD VDDD HOLD sky130_fd_sc_hd__dfrtp_4 $ drives 70 fF straight from the clock edge
+* A flop's own clock-to-output delay would leave HOLD up to 0.7 ns after the
+* clock edge at ss, against 0.5 ns. The next period's value is captured on the
+* falling edge instead, and a copy taken on the rising edge keeps it through
+* the low phase. HOLD follows the first while CLK is high and the copy while
+* it is low, so each edge reaches HOLD through at most two gates.
+Xhold_next CLK next_hold_masked reset_n VSSD VSSD VDDD VDDD hold_next sky130_fd_sc_hd__dfrtn_1 $ half a period early, three loads
+Xhold_copy CLK hold_next reset_n VSSD VSSD VDDD VDDD hold_copy sky130_fd_sc_hd__dfrtp_1 $ equals hold_next at each falling edge, two loads
+Xhold_copy_b hold_copy VSSD VSSD VDDD VDDD hold_copy_n sky130_fd_sc_hd__inv_1 $ one load
+Xhold_set CLK hold_next VSSD VSSD VDDD VDDD hold_set_n sky130_fd_sc_hd__nand2_4 $ drives the output's pull-up
+Xhold_keep hold_next hold_copy VSSD VSSD VDDD VDDD hold_keep_n sky130_fd_sc_hd__nand2_1 $ consensus, no glitch when CLK falls
+Xhold_drive CLK hold_copy_n hold_set_n hold_keep_n VSSD VSSD VDDD VDDD HOLD sky130_fd_sc_hd__o211ai_4 $ 70 fF, falls straight from CLK
 Chold_wire HOLD VSSD 20f $ wire estimate, route to pin
 
 * CLAMP OUTPUT

@@ -82,3 +82,15 @@ In the crossings run the cycle bench at sf, 1.62 V, -40 C with high passives rea
 ## Headroom and noise at hot crossings
 
 At ss and fs, 1.62 V, 85 C with high passives, a device leaves saturation by up to 12.6 mV at the end of a full-scale window, while the INL there is 0.42% and 0.45%. At every process at 1.62 V, 85 C with low passives the output noise is 262 to 265 uV against 250 uV, where the specification gives noise only at tt and ss. Both are listed with their figures.
+
+## HOLD late at ss
+
+At ss, -40 C, 1.62 V the phase generator's test found HOLD rising 0.66 ns and falling 0.70 ns after the clock edge that starts its period, against 0.5 ns. HOLD came from a dfrtp_4 clocked straight from CLK, so the whole delay was that flop's own clock-to-output time into 70 fF. The next period's HOLD is now captured on the falling edge, half a period early, and a copy taken on the rising edge keeps it through the low phase. An o211ai_4 passes the first value while CLK is high and the copy while it is low, with a consensus term so that HOLD does not glitch when CLK falls. CLK pulls HOLD down directly and lifts it through one NAND gate.
+
+| Corner | HOLD rise | HOLD fall |
+|---|---|---|
+| tt | 0.20 ns | 0.19 ns |
+| ss | 0.34 ns | 0.25 ns |
+| ff | 0.17 ns | 0.16 ns |
+
+HOLD still covers periods 9 to 15, one period after the window ends and one period before the next clamp. On the schematic the cycle bench's gain moved from 0.8391 to 0.8390 at tt and from 0.7327 to 0.7332 at ss.
