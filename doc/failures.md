@@ -83,6 +83,30 @@ In the crossings run the cycle bench at sf, 1.62 V, -40 C with high passives rea
 
 At ss and fs, 1.62 V, 85 C with high passives, a device leaves saturation by up to 12.6 mV at the end of a full-scale window, while the INL there is 0.42% and 0.45%. At every process at 1.62 V, 85 C with low passives the output noise is 262 to 265 uV against 250 uV, where the specification gives noise only at tt and ss. Both are listed with their figures.
 
+The pair was the device short of saturation with high passives, and the tail cascode had the least margin with low passives. VCMI stood a half-size pair device on 10 uA through 60 kOhm of res_high_po, and that drop moves by about 84 mV between the kit's resistor corners, while the tail's own resistor drop moves by 16 mV. Most of VCMI's level now comes from VREF through a divider, and the tail cascode's bias diode is wider so that about 10 mV of margin moves from the tail sources to the cascodes. We recorded five versions of the divider, each with the inl bench at the crossings shown (least Vds - Vdsat in mV, the device in brackets).
+
+| Level under the VCMI device | ss_hot_high | fs_hot_high | ss_hot_low | INL at ss_low |
+|---|---|---|---|---|
+| 10 uA through 60 kOhm | -11.9 (pair) | -12.6 (pair) | 5.7 (cascode) | 0.485% |
+| 0.28 VREF, 30 kOhm source | -3.8 (pair) | -5.9 (pair) | 20.5 (pair) | not run |
+| 0.27 VREF, 30 kOhm source | 1.8 (pair) | -0.9 (pair) | 29.0 (pair) | not run |
+| 0.25 VREF, 30 kOhm source | not run | 7.2 (pair) | 26.0 (cascode) | 0.509% |
+| 0.11 VREF, 46 kOhm source | -0.7 (pair) | -2.9 (pair) | 9.2 (cascode) | 0.492% |
+| 0.096 VREF, 46 kOhm source, wider cascode diode | 7.2 (pair) | 3.8 (pair) | 7.1 (cascode) | 0.482% |
+
+The third version met the headroom but raised the INL at ss_low over its limit, because a higher VCMI with low passives takes drain voltage from the pair, and the INL there follows the pair's margin even at 60 to 100 mV. The last version keeps the resistor share that the low-passive corners need and is the one built. The divider draws about 1.2 uA from VREF.
+
+For the noise we recorded three attempts at 85 C with low passives, each with the noise bench at ss_hot_low and ff_hot_low.
+
+| Change | ss_hot_low | ff_hot_low | Cost |
+|---|---|---|---|
+| none | 261.7 uV | 264.6 uV | |
+| return resistor drop 0.18 to 0.24 V | 256.1 uV | 259.0 uV | 52 mV of return margin |
+| tail resistor drop 0.12 to 0.15 V | 254.8 uV | 257.9 uV | 25 mV of cascode margin at zero input |
+| both | 249.1 uV | 252.2 uV | both, which leaves the cascode short of saturation at ss_hot_low |
+
+The window noise is set by the resistor drops that degenerate the tails and return sources, and those drops are what the headroom stack has left. None of the attempts is built, and the row stays listed with the figures of the crossings run.
+
 ## HOLD late at ss
 
 At ss, -40 C, 1.62 V the phase generator's test found HOLD rising 0.66 ns and falling 0.70 ns after the clock edge that starts its period, against 0.5 ns. HOLD came from a dfrtp_4 clocked straight from CLK, so the whole delay was that flop's own clock-to-output time into 70 fF. The next period's HOLD is now captured on the falling edge, half a period early, and a copy taken on the rising edge keeps it through the low phase. An o211ai_4 passes the first value while CLK is high and the copy while it is low, with a consensus term so that HOLD does not glitch when CLK falls. CLK pulls HOLD down directly and lifts it through one NAND gate.
