@@ -75,7 +75,10 @@ Xbotlift lift GATE bot VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 
 * PASS DEVICE AND ITS GATE
 Xpass GATE pgate top top sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um: the gate trails the top plate by under 70 mV at turn-off
-Xpdrivehigh logic boosten pdrive VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower: pdrive stays a threshold below the logic rail
+* The follower takes clampbuf, which falls as Xpdrivelow turns on. Driven by boosten,
+* which stays high until late1 rises, it fought Xpdrivelow with about 200 uA at each
+* turn-off and sank the logic rail.
+Xpdrivehigh logic clampbuf pdrive VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ follower: pdrive stays a threshold below the logic rail
 Xpdrivelow pdrive clampb VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um: overrides the follower at turn-off
 Xpgatelow pgate pdrive bot VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: turns the pass device on at ss with 0.9 V drive
 Xpgatehold pgate GATE bot VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak: loses to Xpgateoff at turn-off

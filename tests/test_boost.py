@@ -21,6 +21,7 @@ CORNERS = {
     "ss_hot": ("ss", 1.62, 85, "high"),
     "ff_hot": ("ff", 1.98, 85, "low"),
     "tt_cold_high": ("tt", 1.98, -40, "typical"),
+    "sf_cold_high": ("sf", 1.62, -40, "high"),
 }
 
 STRESS_LIMIT = 1.98
