@@ -30,11 +30,6 @@ SETTLE_BAND = 1e-3
 RON_LIMIT = 300.0
 CLAMP_EDGES_NS = ((5.0, 14.0), (105.0, 114.0))
 
-# LISTED MISSES
-# These cases fail since the booster's logic moved to the 0.95 VDDA rail, and stay
-# in as misses listed under boost_rail in signoff/pending.
-BOOST_RAIL_MISS = pytest.mark.xfail(reason="listed miss boost_rail in signoff/pending", strict=False)
-
 # Deck node for each port of camis_boost; internal nodes are xboost.<name>
 PORTS = {"CLAMP": "clamp", "GATE": "gate", "VREF": "vref", "VDDA": "vdda", "VSSA": "0"}
 SWITCHES = [("Xclampp", "holdp", "gate", "vref"), ("Xclampn", "holdn", "gate", "vref")]
@@ -197,14 +192,12 @@ def test_gate_low_while_clamp_low(result):
     assert np.max(gate[window] - vref[window]) < -0.3
 
 
-@BOOST_RAIL_MISS
 def test_gate_reaches_boost_level(result):
     for _, fall in cycles(result):
         ratio = plateau(result, fall) / result["vdd"]
         assert 0.83 < ratio < 0.91, ratio
 
 
-@BOOST_RAIL_MISS
 def test_boot_capacitor_recharges(result):
     (_, fall1), (_, fall2) = cycles(result)
     assert abs(plateau(result, fall1) - plateau(result, fall2)) < 0.01
@@ -255,7 +248,6 @@ def test_stress_without_edge_overshoot(result):
     assert stress[0][0] <= STRESS_LIMIT
 
 
-@BOOST_RAIL_MISS
 def test_supply_current(result):
     columns = result["columns"]
     time = columns["time"]
