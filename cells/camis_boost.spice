@@ -10,9 +10,9 @@
 * below the first. The logic PMOS wells sit on the logic rail, free of back bias.
 Xlogictop VDDA logic VSSA sky130_fd_pr__res_high_po_0p35 l=38 $ 0.95 divider with Xlogicbottom
 Xlogicbottom logic VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=700 $ about 2.5 uA at 1.8 V
-Xlogiccap logic VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF: the rail dips under 0.2 V at each turn-off
+Xlogiccap logic VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF: the rail dips 0.15 to 0.21 V at each turn-off
 Xboottop VDDA boot VSSA sky130_fd_pr__res_high_po_0p35 l=28 $ 0.95 divider with Xbootbottom
-Xbootbottom boot VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=520 $ about 3.3 uA at 1.8 V, top plate back within 5 mV in 90 ns
+Xbootbottom boot VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=520 $ about 3.3 uA at 1.8 V, top plate within 6 mV of it at the next clamp
 Xclampintop CLAMP clampin VSSA sky130_fd_pr__res_high_po_0p35 l=19 $ 0.95 divider with Xclampinbottom
 Xclampinbottom clampin VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=350 $ about 5 uA while CLAMP is high
 
@@ -58,7 +58,7 @@ Xdownn2 downmid release VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 * pull-down takes releaseb, one stage after passen.
 Xdowninvp botdownb botdown logic logic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: fast falling input to the chain
 Xdowninvn botdownb botdown VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum NMOS
-Xlate1sense late1mid bot logic logic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: conducts once the plate is within 0.3 V of VSSA
+Xlate1sense late1mid bot logic logic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: conducts as the plate nears VSSA
 Xlate1p late1 botdownb late1mid logic sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um: matches Xlate1sense
 Xlate1n late1 botdownb VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 

@@ -162,12 +162,14 @@ crossings`` run recorded in ``doc/crossings.md``.
      - serious
      - The booster's logic and boot capacitor run from a local 0.95 VDDA
        rail and its CLAMP input is divided down to it. ``camis/stress.py``
-       states which device voltages it takes. The stress figure is 1.894 V at ff and 1.902 V at tt, -40 C, 1.98 V, against 1.98 V.
+       states which device voltages it takes. The boot capacitor has a
+       divider of its own, so the plateau no longer follows the logic rail's
+       recovery. The stress figure is 1.895 V at ff and 1.904 V at tt, -40 C, 1.98 V, against 1.98 V.
      - Rows ``stress_fast`` (ff) and ``stress_cold`` (tt at 1.98 V and
        -40 C) on ``clamp.stress_v``; the clamp bench at ff and fs, 1.98 V,
-       -40 C in ``doc/crossings.md``. The booster unit test's plateau and
-       current checks miss on the lower rail and are listed as
-       ``boost_rail``.
+       -40 C in ``doc/crossings.md``. The booster unit test's plateau,
+       recharge and current checks pass at tt, ss at -40 C and 85 C, ff,
+       tt at -40 C and 1.98 V, and sf at -40 C and 1.62 V.
    * - F3
      - The SAR's sampling array was a static 1 pF.
      - serious

@@ -77,7 +77,29 @@ The first run of `make crossings` added an inl row with ten mismatch samples at 
 
 ## Booster gate left high at sf, -40 C
 
-In the crossings run the cycle bench at sf, 1.62 V, -40 C with high passives read 2.9 mV on its third hold for +200 mV, for a gain of 0.496. Its waveforms show the clamp gate falling only to 1.43 V after the first clamp and staying at 1.29 V after the second, so the boot capacitor did not recharge and the third clamp never lifted the gate. The hold nodes then entered the third window from the second hold's values. The booster's unit deck at the same crossing shows why. After CLAMP falls the local logic rail sinks from 1.45 V to about 1.0 V within 10 ns, since its divider feeds only microamps and the turn-off chain draws far more while it switches. On the sagging rail late1 stalls at 0.4 to 0.7 V, late3 stays low and the gate's pull-down stays off, so the gate stays at 1.30 to 1.44 V. In the unit deck the gate fell only 25 to 45 ns after CLAMP, and in the whole IP not before the next clamp. The rail needs a lower source impedance or a larger reserve, which the booster's supply-current check already binds. It is not mended yet and is listed with its figures.
+In the crossings run the cycle bench at sf, 1.62 V, -40 C with high passives read 2.9 mV on its third hold for +200 mV, for a gain of 0.496. Its waveforms show the clamp gate falling only to 1.43 V after the first clamp and staying at 1.29 V after the second, so the boot capacitor did not recharge and the third clamp never lifted the gate. The hold nodes then entered the third window from the second hold's values. The booster's unit deck at the same crossing shows why. After CLAMP falls the local logic rail sinks from 1.45 V to about 1.0 V within 10 ns, since its divider feeds only microamps and the turn-off chain draws far more while it switches. On the sagging rail late1 stalls at 0.4 to 0.7 V, late3 stays low and the gate's pull-down stays off, so the gate stays at 1.30 to 1.44 V. In the unit deck the gate fell only 25 to 45 ns after CLAMP, and in the whole IP not before the next clamp. The rail needs a lower source impedance or a larger reserve, which the booster's supply-current check already binds.
+
+## Booster rail sag and plateau mended
+
+The sag of the logic rail at turn-off had one main cause. The follower that drives the pass device's gate took boosten, which stays high until late1 rises, so at each turn-off it fought the pull-down on the same node with about 200 uA from the rail. The lower the rail fell, the later late1 rose and the longer the fight lasted. The follower now takes clampbuf, which falls as the pull-down turns on. The same cell change mends the booster's listed plateau, recharge and current misses.
+
+- The boot capacitor has a 0.95 VDDA divider of its own, 3.3 uA at 1.8 V. On the logic rail its top plate followed that rail's slow recovery from each turn-off, and the second plateau sat 27 to 49 mV below the first. The logic divider runs at half its former current to pay for it.
+- The boot capacitor is 0.6 pF in place of 0.4 pF, which lifts the plateau above the gate's load.
+- The turn-off order is sensed, not timed. Late1 rises only once a PMOS whose gate is the bottom plate sees the plate down, late1 pulls passen low directly, and the gate's pull-down waits for releaseb, one stage after passen. The 60, 30 and 12 fF delay capacitors and the late2 and late3 stages are gone, which also saves their charge.
+- The logic PMOS wells sit on the logic rail, and the bottom-plate pull-down is 0.84 um, so the gate falls within 4 ns of CLAMP at ss, -40 C, where it had taken 6 to 11 ns.
+
+The booster's unit deck before and after the change, with each cell as two cycles:
+
+| Corner | Plateau, VDDA | Second plateau lower by | VDDA current | Gate low after CLAMP |
+|---|---|---|---|---|
+| tt | 0.827 to 0.866 | 45.1 to 2.1 mV | 11.62 to 8.39 uA | 3.2 to 1.5 ns |
+| ss, -40 C | 0.841 to 0.874 | 77.4 to 2.3 mV | 12.42 to 7.00 uA | 10.9 to 2.4 ns |
+| ss, 85 C | 0.836 to 0.872 | 60.8 to 3.1 mV | 9.87 to 6.76 uA | 5.6 to 2.2 ns |
+| ff, 85 C | 0.805 to 0.851 | 27.3 to 6.6 mV | 12.98 to 10.83 uA | 1.9 to 1.0 ns |
+| tt, -40 C, 1.98 V | 0.832 to 0.869 | 49.2 to 2.1 mV | 13.38 to 9.46 uA | 2.8 to 1.2 ns |
+| sf, -40 C, 1.62 V, high passives | 0.839 to 0.874 | 135 to 2.8 mV | 16.82 to 6.86 uA | 28 ns to 2.1 ns |
+
+The booster's largest gate-to-channel voltage in its unit deck is 1.915 V at tt, -40 C, 1.98 V. In the whole IP on the schematic the clamp bench gives a stress figure of 1.895 V at ff and 1.904 V at tt, -40 C, 1.98 V, and the cycle bench at sf, 1.62 V, -40 C with high passives gives holds of 146.3, -146.6 and 146.4 mV and a gain of 0.732. With the unmended booster the same run read 5.0 mV on the third hold, for a gain of 0.556.
 
 ## Headroom and noise at hot crossings
 
