@@ -85,7 +85,7 @@ The sag of the logic rail at turn-off had one main cause. The follower that driv
 
 - The boot capacitor has a 0.95 VDDA divider of its own, 3.3 uA at 1.8 V. On the logic rail its top plate followed that rail's slow recovery from each turn-off, and the second plateau sat 27 to 49 mV below the first. The logic divider runs at half its former current to pay for it.
 - The boot capacitor is 0.6 pF in place of 0.4 pF, which lifts the plateau above the gate's load.
-- The turn-off order is sensed, not timed. Late1 rises only once a PMOS whose gate is the bottom plate sees the plate down, late1 pulls passen low directly, and the gate's pull-down waits for releaseb, one stage after passen. The 60, 30 and 12 fF delay capacitors and the late2 and late3 stages are gone, which also saves their charge.
+- The turn-off order is sensed, not timed. Late1 rises only once a PMOS whose gate is the bottom plate sees the plate down, late1 pulls passen low directly, and the gate's pull-down waits for releaseb, one stage after passen. The 60, 30 and 12 fF delay capacitors, the late2 and late3 stages and the 10 fF edge loads on release, releaseb and botdownb are gone, which also saves their charge.
 - The logic PMOS wells sit on the logic rail, and the bottom-plate pull-down is 0.84 um, so the gate falls within 4 ns of CLAMP at ss, -40 C, where it had taken 6 to 11 ns.
 
 The booster's unit deck before and after the change, with each cell as two cycles:
