@@ -214,3 +214,111 @@ crossings`` run recorded in ``doc/crossings.md``.
      - The README quotes the time of the clean-clone CI run that made its
        table.
      - README, Set-up and use.
+
+Review of the input common mode from VREF
+-----------------------------------------
+
+The common-mode level under the VCMI replica now comes from a divider on VREF
+(481 kOhm over 51 kOhm) in place of a single 60 kOhm resistor, and the tail
+cascode bias diode is 1.15 um wide. We worked the changed bias cell at the
+crossings with ``signoff sim`` (camis_core from its drawn layout, every other
+cell from its schematic), on the inl and startup benches as they stand and on
+copies of them whose VREF source is moved or ramped.
+
+The inl bench held at every crossing we ran at 1.62 V, so the headroom row
+and the INL are met there at the nominal VREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Least margin (mV)
+     - Device
+     - INL (%)
+   * - sf, 85 C, low passives
+     - 29.3
+     - tail cascode
+     - 0.206
+   * - ff, -40 C, low passives
+     - 36.0
+     - tail source
+     - 0.332
+   * - fs, -40 C, low passives
+     - 49.0
+     - tail source
+     - 0.211
+   * - sf, -40 C, high passives
+     - 35.6
+     - tail source
+     - 0.295
+   * - ss, -40 C, high passives
+     - 27.8
+     - pair
+     - 0.272
+
+Start-up held too. With VREF ramped with the supplies, or held at 0 V until
+the supplies are up and then ramped in 200 ns to end 2.3 ns before RST_N rises,
+the first valid hold has a gain of 1.050 at ss_low and 0.849 at ff, within
+0.001 of the bench with VREF present from the start. The divider draws 0.8 to
+1.5 uA from VREF, which is 39 to 77 uV across the 50 Ohm source. VREF moves by
+4 to 8 mV peak to peak during a window and VCMI by at most 1.5 mV, all of it
+common mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The pair margin left with high passives at 85 C is used up by a VREF
+       about 2% low. VCMI follows VREF by only 0.07 V/V with high passives,
+       while the pair drains follow it by about 0.4 V/V, so the pair loses
+       0.25 to 0.31 mV of margin for each mV of VREF. With the fixture's VREF at
+       1.0476 V (3% low), 1.62 V, the pair leaves saturation by 4.3 mV at fs
+       and by 2.8 mV at ss, against 3.8 mV and 7.2 mV of margin at 1.08 V.
+       The INL at fs is still 0.359%. No VREF tolerance is stated for the
+       pin, and the fixture holds VREF at 1.08 V.
+     - minor
+     - Open. A tolerance for VREF is needed in the port table, and the
+       headroom row should then be held at its low end.
+     - Not covered. The inl bench with the fixture's VREF source at
+       1.0476 V, at fs and ss, 1.62 V, 85 C, high passives.
+   * - V2
+     - The cell's comment says that about half the common-mode level comes
+       from VREF and that the old level moved VCMI by 84 mV across the
+       passive corners. At tt the divider gives 0.104 V of the 0.568 V
+       level, about one fifth. At ss, 1.62 V, 85 C, VCMI is 1.334 V with
+       high passives and 1.209 V with low passives, a spread of 125 mV,
+       against 1.359 V and 1.222 V (137 mV) for the previous cell. The change
+       lowers VCMI by 25 mV with high passives, which is what gives the pair
+       its margin, rather than halving the spread.
+     - minor
+     - The comment gives the real split and spread.
+     - The bias cell alone at DC, previous and present cell side by side,
+       at ss, 1.62 V, both temperatures and both passive corners.
+   * - V3
+     - The PMOS feed of the VCMI replica is out of saturation with high
+       passives at 1.62 V. Its Vds - Vdsat is -16.6 mV at ss, 85 C, -8.5 mV
+       at ss, -40 C and -19.2 mV at ff, 85 C, and it gives 9.3 to 9.5 uA
+       in place of 10 uA. VCMI then follows VDDA by 0.107 V/V, against
+       0.027 V/V with low passives, and follows VREF by 0.069 V/V in place
+       of 0.109 V/V. No row fails, since at 1.98 V, ss and fs, 85 C, high
+       passives, VCMI rises by 36 to 52 mV and every margin is still at
+       least 51 mV. VCMI sat 25 mV higher before the change, so the feed was
+       deeper in triode then.
+     - minor
+     - Open. No headroom figure covers the bias cell's own devices.
+     - Not covered. The bias cell alone at DC prints the feed's margin and
+       current.
+   * - V4
+     - The port tables still describe VCMI as tracking the pair and its
+       tails and VREF as the clamp reference and dump node. VCMI now also
+       follows VREF and is valid only once VREF is present, and VREF carries
+       the divider's 1 to 1.5 uA.
+     - minor
+     - The README's port table says so for both pins.
+     - README, Ports.
