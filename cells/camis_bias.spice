@@ -40,12 +40,10 @@ xbuffer_diode VBN_BUF VBN_BUF VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 
 xtrim_diode VBN_TRIM VBN_TRIM VSSA VSSA sky130_fd_pr__nfet_01v8 w=116 l=3 ad=33.6 as=33.6 pd=232.6 ps=232.6   $ 129 unit widths, about 65 nA a unit
 
 * INPUT COMMON MODE
-* A half-size pair device sits on about 0.6 V, which keeps the tail cascodes saturated
-* at a full-scale input with low passives and the pair saturated with high passives.
-* Only part of that level may follow the resistor corner. A drop that scales fully with
-* res_high_po moves VCMI by 84 mV between the passive corners, while the tail resistor
-* moves by 16 mV and the hold swing pulls the other way, so about half the level comes
-* from VREF through a divider.
+* A half-size pair device sits on about 0.57 V at tt, 0.1 V of it from VREF through a
+* divider and the rest from 10 uA through the divider's 46 kOhm. The 60 kOhm that it
+* replaced left VCMI 25 mV higher with high passives, where the pair then left
+* saturation at 85 C, while low passives need the level for the tail cascodes.
 xcommon_pair VCMI VCMI common_middle VSSA sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.6 ps=30.6   $ half a pair device, body at VSSA like the pair
 xcommon_top VREF common_middle VSSA sky130_fd_pr__res_high_po_0p69 l=1021   $ 481 kOhm, 0.096 of VREF with xcommon_bottom
 xcommon_bottom common_middle VSSA VSSA sky130_fd_pr__res_high_po_0p69 l=108.8   $ 51 kOhm, 46 kOhm seen by the 10 uA

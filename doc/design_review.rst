@@ -285,8 +285,9 @@ common mode.
        The INL at fs is still 0.359%. No VREF tolerance is stated for the
        pin, and the fixture holds VREF at 1.08 V.
      - minor
-     - Open. A tolerance for VREF is needed in the port table, and the
-       headroom row should then be held at its low end.
+     - The port table asks for VREF within 1% of 1.08 V. By the slope
+       measured here that leaves the pair about 0.5 mV at fs, 85 C, high
+       passives, which is not run.
      - Not covered. The inl bench with the fixture's VREF source at
        1.0476 V, at fs and ss, 1.62 V, 85 C, high passives.
    * - V2
@@ -313,7 +314,9 @@ common mode.
        least 51 mV. VCMI sat 25 mV higher before the change, so the feed was
        deeper in triode then.
      - minor
-     - Open. No headroom figure covers the bias cell's own devices.
+     - Open. A lower drop in the feed's resistor would restore its current
+       and move VCMI, which the crossings run of the present cell does not
+       cover. No headroom figure covers the bias cell's own devices.
      - Not covered. The bias cell alone at DC prints the feed's margin and
        current.
    * - V4

@@ -121,8 +121,8 @@ A positive INP - INN gives a positive OUTP - OUTN, because the INP device sinks 
 | VDDA, VSSA | supply | analog, 1.62 to 1.98 V |
 | VDDD, VSSD | supply | phase logic, same range |
 | INP, INN | input | differential input, 800 mVpp full scale, common mode at VCMI |
-| VCMI | output | input common mode for the driver, a half-size pair device on a level taken mostly from VREF |
-| VREF | input | clamp reference and dump node, 1.08 V, loaded by about 1.2 uA DC besides the dump currents |
+| VCMI | output | input common mode for the driver, a half-size pair device on a level that follows VREF in part, valid once VREF is present |
+| VREF | input | clamp reference and dump node, 1.08 V within 1%, loaded by 0.8 to 1.5 uA DC besides the dump currents |
 | IREF | input | 10 uA reference current, sunk by the IP, from a source with compliance to VDDA |
 | CLK | input | 200 MHz clock |
 | RST_N | input | reset, active low |
