@@ -9,550 +9,550 @@ passives. Rows are judged at the crossing in place of their own corners.
 
 | Crossing | Bench | Row | Figure | Unit | Status |
 |---|---|---|---|---|---|
-| ss_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.48494 | % | met on the schematic |
-| ss_low | inl | INL over 11 DC inputs where the headroom binds | 0.48494 | % | met on the schematic |
-| ss_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 34.663 | mV | met on the schematic |
-| ss_low | inl | INL over 11 DC inputs in each mismatch sample at ss_low | 0.46003 to 0.53655 | % | missed on the schematic |
-| ss_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.33226 | % | met on the schematic |
-| ss_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.33226 | % | met on the schematic |
-| ss_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 12.302 | mV | met on the schematic |
-| ss_cold_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.48494 | % | met on the schematic |
-| ss_cold_low | inl | INL over 11 DC inputs where the headroom binds | 0.48494 | % | met on the schematic |
-| ss_cold_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 34.663 | mV | met on the schematic |
-| ss_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.41667 | % | met on the schematic |
-| ss_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.41667 | % | met on the schematic |
-| ss_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | -11.878 | mV | missed on the schematic |
-| ss_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.3017 | % | met on the schematic |
-| ss_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.3017 | % | met on the schematic |
-| ss_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 5.5892 | mV | met on the schematic |
-| ff_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.16539 | % | met on the schematic |
-| ff_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.16539 | % | met on the schematic |
-| ff_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 43.011 | mV | met on the schematic |
-| ff_cold_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.33487 | % | met on the schematic |
-| ff_cold_low | inl | INL over 11 DC inputs where the headroom binds | 0.33487 | % | met on the schematic |
-| ff_cold_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 42.483 | mV | met on the schematic |
-| ff_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.22298 | % | met on the schematic |
-| ff_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.22298 | % | met on the schematic |
-| ff_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 15.644 | mV | met on the schematic |
-| ff_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.27282 | % | met on the schematic |
-| ff_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.27282 | % | met on the schematic |
-| ff_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 39.457 | mV | met on the schematic |
-| sf_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.30819 | % | met on the schematic |
-| sf_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.30819 | % | met on the schematic |
-| sf_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 42.583 | mV | met on the schematic |
-| sf_cold_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.60027 | % | missed on the schematic |
-| sf_cold_low | inl | INL over 11 DC inputs where the headroom binds | 0.60027 | % | missed on the schematic |
-| sf_cold_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 41.731 | mV | met on the schematic |
-| sf_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.21039 | % | met on the schematic |
-| sf_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.21039 | % | met on the schematic |
-| sf_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 10.141 | mV | met on the schematic |
-| sf_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.21294 | % | met on the schematic |
-| sf_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.21294 | % | met on the schematic |
-| sf_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 31.71 | mV | met on the schematic |
-| fs_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.30617 | % | met on the schematic |
-| fs_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.30617 | % | met on the schematic |
-| fs_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 3.9781 | mV | met on the schematic |
-| fs_cold_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.21471 | % | met on the schematic |
-| fs_cold_low | inl | INL over 11 DC inputs where the headroom binds | 0.21471 | % | met on the schematic |
-| fs_cold_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 46.375 | mV | met on the schematic |
-| fs_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.45142 | % | met on the schematic |
-| fs_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.45142 | % | met on the schematic |
-| fs_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | -12.558 | mV | missed on the schematic |
-| fs_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.34238 | % | met on the schematic |
-| fs_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.34238 | % | met on the schematic |
-| fs_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 18.65 | mV | met on the schematic |
-| ss_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.64031 |  | met on the schematic |
-| ss_cold_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 1.0499 |  | met on the schematic |
-| ss_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.55265 |  | met on the schematic |
-| ss_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.90204 |  | met on the schematic |
-| ff_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.61819 |  | met on the schematic |
-| ff_cold_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 1.0036 |  | met on the schematic |
-| ff_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.53953 |  | met on the schematic |
-| ff_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.86963 |  | met on the schematic |
-| sf_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.63956 |  | met on the schematic |
-| sf_cold_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 1.0314 |  | met on the schematic |
-| sf_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.54736 |  | met on the schematic |
-| sf_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.88368 |  | met on the schematic |
-| fs_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.61662 |  | met on the schematic |
-| fs_cold_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 1.0193 |  | met on the schematic |
-| fs_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.54599 |  | met on the schematic |
-| fs_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.89218 |  | met on the schematic |
-| ss_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 22.25 | mV | met on the schematic |
-| ss_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.043701 |  | met on the schematic |
-| ss_cold_low | trim | pedestal trim reach on either side of the untrimmed code | 28.601 | mV | met on the schematic |
-| ss_cold_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.043691 |  | met on the schematic |
-| ss_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 23.912 | mV | met on the schematic |
-| ss_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.042405 |  | met on the schematic |
-| ss_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 30.333 | mV | met on the schematic |
-| ss_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.041772 |  | met on the schematic |
-| ff_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 30.113 | mV | met on the schematic |
-| ff_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.045153 |  | met on the schematic |
-| ff_cold_low | trim | pedestal trim reach on either side of the untrimmed code | 38.405 | mV | met on the schematic |
-| ff_cold_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.0462 |  | met on the schematic |
-| ff_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 30.867 | mV | met on the schematic |
-| ff_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.038796 |  | met on the schematic |
-| ff_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 38.996 | mV | met on the schematic |
-| ff_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.039148 |  | met on the schematic |
-| sf_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 32.655 | mV | met on the schematic |
-| sf_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.047698 |  | met on the schematic |
-| sf_cold_low | trim | pedestal trim reach on either side of the untrimmed code | 41.979 | mV | met on the schematic |
-| sf_cold_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.050319 |  | met on the schematic |
-| sf_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 31.702 | mV | met on the schematic |
-| sf_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.036523 |  | met on the schematic |
-| sf_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 39.976 | mV | met on the schematic |
-| sf_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.036162 |  | met on the schematic |
-| fs_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 20.6 | mV | met on the schematic |
-| fs_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.047975 |  | met on the schematic |
-| fs_cold_low | trim | pedestal trim reach on either side of the untrimmed code | 26.245 | mV | met on the schematic |
-| fs_cold_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.044603 |  | met on the schematic |
-| fs_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 23.408 | mV | met on the schematic |
-| fs_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.041549 |  | met on the schematic |
-| fs_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 29.743 | mV | met on the schematic |
-| fs_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.042684 |  | met on the schematic |
-| ss_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 203.94 | uV | met on the schematic |
-| ss_cold_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 222.66 | uV | met on the schematic |
-| ss_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 242.46 | uV | met on the schematic |
-| ss_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 262.22 | uV | missed on the schematic |
-| ff_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 207.54 | uV | met on the schematic |
-| ff_cold_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 225.82 | uV | met on the schematic |
-| ff_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 245.77 | uV | met on the schematic |
-| ff_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 265.09 | uV | missed on the schematic |
-| sf_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 207.39 | uV | met on the schematic |
-| sf_cold_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 225.62 | uV | met on the schematic |
-| sf_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 245.3 | uV | met on the schematic |
-| sf_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 264.65 | uV | missed on the schematic |
-| fs_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 204.29 | uV | met on the schematic |
-| fs_cold_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 223.02 | uV | met on the schematic |
-| fs_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 242.99 | uV | met on the schematic |
-| fs_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 262.7 | uV | missed on the schematic |
-| ss_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 5.0429 to 6.5068 | ns | met on the schematic |
-| ss_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5677 | V | met on the schematic |
-| ss_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9034 | V | met on the schematic |
-| ss_cold_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 4.2344 to 4.9678 | ns | met on the schematic |
-| ss_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5734 | V | met on the schematic |
-| ss_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9069 | V | met on the schematic |
-| ss_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 5.0429 to 6.5068 | ns | met on the schematic |
-| ss_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5564 | V | met on the schematic |
-| ss_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9034 | V | met on the schematic |
-| ss_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 4.2344 to 4.9678 | ns | met on the schematic |
-| ss_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5645 | V | met on the schematic |
-| ss_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9069 | V | met on the schematic |
-| ff_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.2326 to 3.4804 | ns | met on the schematic |
-| ff_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5607 | V | met on the schematic |
-| ff_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9015 | V | met on the schematic |
-| ff_cold_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.6754 to 2.9878 | ns | met on the schematic |
-| ff_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5647 | V | met on the schematic |
-| ff_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.907 | V | met on the schematic |
-| ff_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.2326 to 3.4804 | ns | met on the schematic |
-| ff_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5487 | V | met on the schematic |
-| ff_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9015 | V | met on the schematic |
-| ff_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.6754 to 2.9878 | ns | met on the schematic |
-| ff_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5561 | V | met on the schematic |
-| ff_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.907 | V | met on the schematic |
-| sf_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.9243 to 5.5941 | ns | met on the schematic |
-| sf_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5652 | V | met on the schematic |
-| sf_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9007 | V | met on the schematic |
-| sf_cold_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.2712 to 4.1043 | ns | met on the schematic |
-| sf_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5671 | V | met on the schematic |
-| sf_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9159 | V | met on the schematic |
-| sf_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.9243 to 5.5941 | ns | met on the schematic |
-| sf_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5566 | V | met on the schematic |
-| sf_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9007 | V | met on the schematic |
-| sf_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.2712 to 4.1043 | ns | met on the schematic |
-| sf_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5647 | V | met on the schematic |
-| sf_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9159 | V | met on the schematic |
-| fs_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 4.5402 to 5.3253 | ns | met on the schematic |
-| fs_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5662 | V | met on the schematic |
-| fs_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.8989 | V | met on the schematic |
-| fs_cold_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.8713 to 4.1476 | ns | met on the schematic |
-| fs_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5658 | V | met on the schematic |
-| fs_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9102 | V | met on the schematic |
-| fs_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 4.5402 to 5.3253 | ns | met on the schematic |
-| fs_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5524 | V | met on the schematic |
-| fs_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.8989 | V | met on the schematic |
-| fs_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.8713 to 4.1476 | ns | met on the schematic |
-| fs_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.558 | V | met on the schematic |
-| fs_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9102 | V | met on the schematic |
-| ff_cold_1v98 | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 1.9497 to 2.1769 | ns | met on the schematic |
-| ff_cold_1v98 | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.8993 | V | met on the schematic |
-| ff_cold_1v98 | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.8993 | V | met on the schematic |
-| fs_cold_1v98 | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.4464 to 2.613 | ns | met on the schematic |
+| ss_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.48032 | % | met on the schematic |
+| ss_low | inl | INL over 11 DC inputs where the headroom binds | 0.48032 | % | met on the schematic |
+| ss_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 41.455 | mV | met on the schematic |
+| ss_low | inl | INL over 11 DC inputs in each mismatch sample at ss_low | 0.44741 to 0.52223 | % | missed on the schematic |
+| ss_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.27292 | % | met on the schematic |
+| ss_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.27292 | % | met on the schematic |
+| ss_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 27.67 | mV | met on the schematic |
+| ss_cold_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.48032 | % | met on the schematic |
+| ss_cold_low | inl | INL over 11 DC inputs where the headroom binds | 0.48032 | % | met on the schematic |
+| ss_cold_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 41.455 | mV | met on the schematic |
+| ss_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.2851 | % | met on the schematic |
+| ss_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.2851 | % | met on the schematic |
+| ss_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 6.9773 | mV | met on the schematic |
+| ss_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.29346 | % | met on the schematic |
+| ss_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.29346 | % | met on the schematic |
+| ss_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 7.0152 | mV | met on the schematic |
+| ff_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.15143 | % | met on the schematic |
+| ff_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.15143 | % | met on the schematic |
+| ff_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 36.334 | mV | met on the schematic |
+| ff_cold_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.33293 | % | met on the schematic |
+| ff_cold_low | inl | INL over 11 DC inputs where the headroom binds | 0.33293 | % | met on the schematic |
+| ff_cold_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 36.011 | mV | met on the schematic |
+| ff_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.17316 | % | met on the schematic |
+| ff_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.17316 | % | met on the schematic |
+| ff_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 31.358 | mV | met on the schematic |
+| ff_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.26433 | % | met on the schematic |
+| ff_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.26433 | % | met on the schematic |
+| ff_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 30.184 | mV | met on the schematic |
+| sf_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.29489 | % | met on the schematic |
+| sf_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.29489 | % | met on the schematic |
+| sf_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 35.631 | mV | met on the schematic |
+| sf_cold_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.60779 | % | missed on the schematic |
+| sf_cold_low | inl | INL over 11 DC inputs where the headroom binds | 0.60779 | % | missed on the schematic |
+| sf_cold_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 35.152 | mV | met on the schematic |
+| sf_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.15107 | % | met on the schematic |
+| sf_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.15107 | % | met on the schematic |
+| sf_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 31.369 | mV | met on the schematic |
+| sf_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.20418 | % | met on the schematic |
+| sf_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.20418 | % | met on the schematic |
+| sf_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 29.287 | mV | met on the schematic |
+| fs_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.22715 | % | met on the schematic |
+| fs_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.22715 | % | met on the schematic |
+| fs_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 16.146 | mV | met on the schematic |
+| fs_cold_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.20356 | % | met on the schematic |
+| fs_cold_low | inl | INL over 11 DC inputs where the headroom binds | 0.20356 | % | met on the schematic |
+| fs_cold_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 49.019 | mV | met on the schematic |
+| fs_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.31905 | % | met on the schematic |
+| fs_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.31905 | % | met on the schematic |
+| fs_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 3.6629 | mV | met on the schematic |
+| fs_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.33119 | % | met on the schematic |
+| fs_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.33119 | % | met on the schematic |
+| fs_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 17.396 | mV | met on the schematic |
+| ss_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.64282 |  | met on the schematic |
+| ss_cold_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 1.0503 |  | met on the schematic |
+| ss_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.55639 |  | met on the schematic |
+| ss_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.90224 |  | met on the schematic |
+| ff_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.61856 |  | met on the schematic |
+| ff_cold_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 1.0037 |  | met on the schematic |
+| ff_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.54079 |  | met on the schematic |
+| ff_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.86972 |  | met on the schematic |
+| sf_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.63979 |  | met on the schematic |
+| sf_cold_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 1.031 |  | met on the schematic |
+| sf_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.54896 |  | met on the schematic |
+| sf_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.88382 |  | met on the schematic |
+| fs_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.61926 |  | met on the schematic |
+| fs_cold_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 1.0198 |  | met on the schematic |
+| fs_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.55007 |  | met on the schematic |
+| fs_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.89315 |  | met on the schematic |
+| ss_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 22.254 | mV | met on the schematic |
+| ss_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.044328 |  | met on the schematic |
+| ss_cold_low | trim | pedestal trim reach on either side of the untrimmed code | 28.626 | mV | met on the schematic |
+| ss_cold_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.043419 |  | met on the schematic |
+| ss_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 23.907 | mV | met on the schematic |
+| ss_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.042399 |  | met on the schematic |
+| ss_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 30.323 | mV | met on the schematic |
+| ss_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.042996 |  | met on the schematic |
+| ff_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 30.122 | mV | met on the schematic |
+| ff_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.045121 |  | met on the schematic |
+| ff_cold_low | trim | pedestal trim reach on either side of the untrimmed code | 38.411 | mV | met on the schematic |
+| ff_cold_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.04615 |  | met on the schematic |
+| ff_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 30.871 | mV | met on the schematic |
+| ff_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.038252 |  | met on the schematic |
+| ff_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 39.011 | mV | met on the schematic |
+| ff_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.039092 |  | met on the schematic |
+| sf_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 32.658 | mV | met on the schematic |
+| sf_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.04641 |  | met on the schematic |
+| sf_cold_low | trim | pedestal trim reach on either side of the untrimmed code | 41.988 | mV | met on the schematic |
+| sf_cold_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.050817 |  | met on the schematic |
+| sf_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 31.706 | mV | met on the schematic |
+| sf_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.03638 |  | met on the schematic |
+| sf_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 39.966 | mV | met on the schematic |
+| sf_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.034278 |  | met on the schematic |
+| fs_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 20.587 | mV | met on the schematic |
+| fs_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.036743 |  | met on the schematic |
+| fs_cold_low | trim | pedestal trim reach on either side of the untrimmed code | 26.247 | mV | met on the schematic |
+| fs_cold_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.05307 |  | met on the schematic |
+| fs_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 23.42 | mV | met on the schematic |
+| fs_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.041761 |  | met on the schematic |
+| fs_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 29.763 | mV | met on the schematic |
+| fs_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.04244 |  | met on the schematic |
+| ss_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 203.68 | uV | met on the schematic |
+| ss_cold_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 222.32 | uV | met on the schematic |
+| ss_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 242.07 | uV | met on the schematic |
+| ss_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 261.72 | uV | missed on the schematic |
+| ff_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 207.27 | uV | met on the schematic |
+| ff_cold_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 225.49 | uV | met on the schematic |
+| ff_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 245.34 | uV | met on the schematic |
+| ff_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 264.56 | uV | missed on the schematic |
+| sf_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 207.11 | uV | met on the schematic |
+| sf_cold_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 225.26 | uV | met on the schematic |
+| sf_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 244.86 | uV | met on the schematic |
+| sf_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 264.09 | uV | missed on the schematic |
+| fs_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 204.04 | uV | met on the schematic |
+| fs_cold_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 222.69 | uV | met on the schematic |
+| fs_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 242.61 | uV | met on the schematic |
+| fs_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 262.21 | uV | missed on the schematic |
+| ss_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 4.3909 to 5.1352 | ns | met on the schematic |
+| ss_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5752 | V | met on the schematic |
+| ss_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9005 | V | met on the schematic |
+| ss_cold_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.8267 to 4.5769 | ns | met on the schematic |
+| ss_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5853 | V | met on the schematic |
+| ss_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9158 | V | met on the schematic |
+| ss_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 4.3909 to 5.1352 | ns | met on the schematic |
+| ss_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5998 | V | met on the schematic |
+| ss_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9005 | V | met on the schematic |
+| ss_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.8267 to 4.5769 | ns | met on the schematic |
+| ss_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5757 | V | met on the schematic |
+| ss_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9158 | V | met on the schematic |
+| ff_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.8567 to 3.0962 | ns | met on the schematic |
+| ff_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5649 | V | met on the schematic |
+| ff_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.8978 | V | met on the schematic |
+| ff_cold_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.4701 to 2.698 | ns | met on the schematic |
+| ff_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5903 | V | met on the schematic |
+| ff_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9082 | V | met on the schematic |
+| ff_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.8567 to 3.0962 | ns | met on the schematic |
+| ff_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5708 | V | met on the schematic |
+| ff_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.8978 | V | met on the schematic |
+| ff_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.4701 to 2.698 | ns | met on the schematic |
+| ff_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.557 | V | met on the schematic |
+| ff_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9082 | V | met on the schematic |
+| sf_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.5363 to 4.1816 | ns | met on the schematic |
+| sf_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5618 | V | met on the schematic |
+| sf_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9002 | V | met on the schematic |
+| sf_cold_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.0029 to 3.7439 | ns | met on the schematic |
+| sf_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.567 | V | met on the schematic |
+| sf_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9096 | V | met on the schematic |
+| sf_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.5363 to 4.1816 | ns | met on the schematic |
+| sf_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5763 | V | met on the schematic |
+| sf_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9002 | V | met on the schematic |
+| sf_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.0029 to 3.7439 | ns | met on the schematic |
+| sf_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5761 | V | met on the schematic |
+| sf_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9096 | V | met on the schematic |
+| fs_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.9253 to 4.3895 | ns | met on the schematic |
+| fs_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5974 | V | met on the schematic |
+| fs_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9189 | V | met on the schematic |
+| fs_cold_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.4397 to 3.8145 | ns | met on the schematic |
+| fs_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5726 | V | met on the schematic |
+| fs_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9097 | V | met on the schematic |
+| fs_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.9253 to 4.3895 | ns | met on the schematic |
+| fs_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.594 | V | met on the schematic |
+| fs_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9189 | V | met on the schematic |
+| fs_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.4397 to 3.8145 | ns | met on the schematic |
+| fs_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.6214 | V | met on the schematic |
+| fs_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9097 | V | met on the schematic |
+| ff_cold_1v98 | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 1.8503 to 2.1045 | ns | met on the schematic |
+| ff_cold_1v98 | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9019 | V | met on the schematic |
+| ff_cold_1v98 | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9019 | V | met on the schematic |
+| fs_cold_1v98 | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.3011 to 2.4457 | ns | met on the schematic |
 | fs_cold_1v98 | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9026 | V | met on the schematic |
 | fs_cold_1v98 | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9026 | V | met on the schematic |
-| ss_cold_high | steering | dip of a pair drain node as the steering pair changes over | 40.159 | mV | missed on the schematic |
-| ss_cold_low | steering | dip of a pair drain node as the steering pair changes over | 40.225 | mV | missed on the schematic |
-| ss_hot_high | steering | dip of a pair drain node as the steering pair changes over | 36.737 | mV | missed on the schematic |
-| ss_hot_low | steering | dip of a pair drain node as the steering pair changes over | 36.79 | mV | missed on the schematic |
-| ff_cold_high | steering | dip of a pair drain node as the steering pair changes over | 45.083 | mV | missed on the schematic |
-| ff_cold_low | steering | dip of a pair drain node as the steering pair changes over | 44.912 | mV | missed on the schematic |
-| ff_hot_high | steering | dip of a pair drain node as the steering pair changes over | 43.822 | mV | missed on the schematic |
-| ff_hot_low | steering | dip of a pair drain node as the steering pair changes over | 44.238 | mV | missed on the schematic |
-| sf_cold_high | steering | dip of a pair drain node as the steering pair changes over | 47.188 | mV | missed on the schematic |
-| sf_cold_low | steering | dip of a pair drain node as the steering pair changes over | 47.239 | mV | missed on the schematic |
-| sf_hot_high | steering | dip of a pair drain node as the steering pair changes over | 45.937 | mV | missed on the schematic |
-| sf_hot_low | steering | dip of a pair drain node as the steering pair changes over | 46.338 | mV | missed on the schematic |
-| fs_cold_high | steering | dip of a pair drain node as the steering pair changes over | 38.543 | mV | missed on the schematic |
-| fs_cold_low | steering | dip of a pair drain node as the steering pair changes over | 38.552 | mV | missed on the schematic |
-| fs_hot_high | steering | dip of a pair drain node as the steering pair changes over | 36.023 | mV | missed on the schematic |
-| fs_hot_low | steering | dip of a pair drain node as the steering pair changes over | 36.076 | mV | missed on the schematic |
-| ss_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.6549 |  | missed on the schematic |
-| ss_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.6549 |  | met on the schematic |
-| ss_cold_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16331 |  | met on the schematic |
-| ss_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0013 to 0.0054 | mV | met on the schematic |
-| ss_cold_low | cycle | whole-circuit differential gain at the typical corner | 1.0808 |  | missed on the schematic |
-| ss_cold_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 1.0808 |  | met on the schematic |
-| ss_cold_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.17046 |  | met on the schematic |
-| ss_cold_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0004 to 0.0031 | mV | met on the schematic |
-| ss_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.56793 |  | missed on the schematic |
-| ss_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.56793 |  | met on the schematic |
-| ss_hot_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16811 |  | met on the schematic |
-| ss_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0011 to 0.0089 | mV | met on the schematic |
-| ss_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.921 |  | missed on the schematic |
-| ss_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.921 |  | met on the schematic |
-| ss_hot_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.17425 |  | met on the schematic |
-| ss_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0015 to 0.0129 | mV | met on the schematic |
-| ff_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.62816 |  | missed on the schematic |
-| ff_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.62816 |  | met on the schematic |
-| ff_cold_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16094 |  | met on the schematic |
-| ff_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0003 to 0.0027 | mV | met on the schematic |
+| ss_cold_high | steering | dip of a pair drain node as the steering pair changes over | 40.088 | mV | missed on the schematic |
+| ss_cold_low | steering | dip of a pair drain node as the steering pair changes over | 40.29 | mV | missed on the schematic |
+| ss_hot_high | steering | dip of a pair drain node as the steering pair changes over | 36.758 | mV | missed on the schematic |
+| ss_hot_low | steering | dip of a pair drain node as the steering pair changes over | 36.676 | mV | missed on the schematic |
+| ff_cold_high | steering | dip of a pair drain node as the steering pair changes over | 44.993 | mV | missed on the schematic |
+| ff_cold_low | steering | dip of a pair drain node as the steering pair changes over | 44.875 | mV | missed on the schematic |
+| ff_hot_high | steering | dip of a pair drain node as the steering pair changes over | 43.632 | mV | missed on the schematic |
+| ff_hot_low | steering | dip of a pair drain node as the steering pair changes over | 43.971 | mV | missed on the schematic |
+| sf_cold_high | steering | dip of a pair drain node as the steering pair changes over | 47.411 | mV | missed on the schematic |
+| sf_cold_low | steering | dip of a pair drain node as the steering pair changes over | 47.296 | mV | missed on the schematic |
+| sf_hot_high | steering | dip of a pair drain node as the steering pair changes over | 45.797 | mV | missed on the schematic |
+| sf_hot_low | steering | dip of a pair drain node as the steering pair changes over | 46.181 | mV | missed on the schematic |
+| fs_cold_high | steering | dip of a pair drain node as the steering pair changes over | 38.508 | mV | missed on the schematic |
+| fs_cold_low | steering | dip of a pair drain node as the steering pair changes over | 38.575 | mV | missed on the schematic |
+| fs_hot_high | steering | dip of a pair drain node as the steering pair changes over | 36.005 | mV | missed on the schematic |
+| fs_hot_low | steering | dip of a pair drain node as the steering pair changes over | 36.038 | mV | missed on the schematic |
+| ss_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.65528 |  | missed on the schematic |
+| ss_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.65528 |  | met on the schematic |
+| ss_cold_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16425 |  | met on the schematic |
+| ss_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0012 to 0.0058 | mV | met on the schematic |
+| ss_cold_low | cycle | whole-circuit differential gain at the typical corner | 1.0813 |  | missed on the schematic |
+| ss_cold_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 1.0813 |  | met on the schematic |
+| ss_cold_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.17058 |  | met on the schematic |
+| ss_cold_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0004 to 0.0041 | mV | met on the schematic |
+| ss_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.56819 |  | missed on the schematic |
+| ss_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.56819 |  | met on the schematic |
+| ss_hot_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16918 |  | met on the schematic |
+| ss_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0012 to 0.0097 | mV | met on the schematic |
+| ss_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.92043 |  | missed on the schematic |
+| ss_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.92043 |  | met on the schematic |
+| ss_hot_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.17479 |  | met on the schematic |
+| ss_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0015 to 0.0155 | mV | met on the schematic |
+| ff_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.628 |  | missed on the schematic |
+| ff_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.628 |  | met on the schematic |
+| ff_cold_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16201 |  | met on the schematic |
+| ff_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0002 to 0.003 | mV | met on the schematic |
 | ff_cold_low | cycle | whole-circuit differential gain at the typical corner | 1.0265 |  | missed on the schematic |
 | ff_cold_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 1.0265 |  | met on the schematic |
-| ff_cold_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16794 |  | met on the schematic |
-| ff_cold_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0003 to 0.0029 | mV | met on the schematic |
-| ff_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.54977 |  | missed on the schematic |
-| ff_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.54977 |  | met on the schematic |
-| ff_hot_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16625 |  | met on the schematic |
-| ff_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0006 to 0.0064 | mV | met on the schematic |
-| ff_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.88631 |  | missed on the schematic |
-| ff_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.88631 |  | met on the schematic |
-| ff_hot_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.17223 |  | met on the schematic |
-| ff_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0009 to 0.0093 | mV | met on the schematic |
-| sf_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.49621 |  | missed on the schematic |
-| sf_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.49621 |  | missed on the schematic |
-| sf_cold_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16103 |  | met on the schematic |
-| sf_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.00027 to 0.0086 | mV | met on the schematic |
-| sf_cold_low | cycle | whole-circuit differential gain at the typical corner | 1.0697 |  | missed on the schematic |
-| sf_cold_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 1.0697 |  | met on the schematic |
-| sf_cold_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16898 |  | met on the schematic |
-| sf_cold_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0004 to 0.0035 | mV | met on the schematic |
-| sf_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.55678 |  | missed on the schematic |
-| sf_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.55678 |  | met on the schematic |
-| sf_hot_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.1662 |  | met on the schematic |
-| sf_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0033 to 0.0038 | mV | met on the schematic |
-| sf_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.89735 |  | missed on the schematic |
-| sf_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.89735 |  | met on the schematic |
-| sf_hot_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.17301 |  | met on the schematic |
-| sf_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0011 to 0.0096 | mV | met on the schematic |
-| fs_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.62986 |  | missed on the schematic |
-| fs_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.62986 |  | met on the schematic |
-| fs_cold_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16342 |  | met on the schematic |
-| fs_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0045 to 0.013 | mV | met on the schematic |
+| ff_cold_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16832 |  | met on the schematic |
+| ff_cold_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0003 to 0.0035 | mV | met on the schematic |
+| ff_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.54986 |  | missed on the schematic |
+| ff_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.54986 |  | met on the schematic |
+| ff_hot_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16742 |  | met on the schematic |
+| ff_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0006 to 0.0068 | mV | met on the schematic |
+| ff_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.88622 |  | missed on the schematic |
+| ff_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.88622 |  | met on the schematic |
+| ff_hot_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.17299 |  | met on the schematic |
+| ff_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0009 to 0.01 | mV | met on the schematic |
+| sf_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.65383 |  | missed on the schematic |
+| sf_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.65383 |  | met on the schematic |
+| sf_cold_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16235 |  | met on the schematic |
+| sf_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0096 to 0.0126 | mV | met on the schematic |
+| sf_cold_low | cycle | whole-circuit differential gain at the typical corner | 1.0698 |  | missed on the schematic |
+| sf_cold_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 1.0698 |  | met on the schematic |
+| sf_cold_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.1692 |  | met on the schematic |
+| sf_cold_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0004 to 0.0045 | mV | met on the schematic |
+| sf_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.55697 |  | missed on the schematic |
+| sf_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.55697 |  | met on the schematic |
+| sf_hot_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16759 |  | met on the schematic |
+| sf_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0036 to 0.0045 | mV | met on the schematic |
+| sf_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.89738 |  | missed on the schematic |
+| sf_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.89738 |  | met on the schematic |
+| sf_hot_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.17365 |  | met on the schematic |
+| sf_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0011 to 0.0113 | mV | met on the schematic |
+| fs_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.62996 |  | missed on the schematic |
+| fs_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.62996 |  | met on the schematic |
+| fs_cold_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16419 |  | met on the schematic |
+| fs_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0044 to 0.0133 | mV | met on the schematic |
 | fs_cold_low | cycle | whole-circuit differential gain at the typical corner | 1.0346 |  | missed on the schematic |
 | fs_cold_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 1.0346 |  | met on the schematic |
-| fs_cold_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16946 |  | met on the schematic |
-| fs_cold_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0005 to 0.0036 | mV | met on the schematic |
-| fs_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.56275 |  | missed on the schematic |
-| fs_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.56275 |  | met on the schematic |
-| fs_hot_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16828 |  | met on the schematic |
-| fs_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0014 to 0.007 | mV | met on the schematic |
-| fs_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.91326 |  | missed on the schematic |
-| fs_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.91326 |  | met on the schematic |
-| fs_hot_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.17348 |  | met on the schematic |
-| fs_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0022 to 0.0127 | mV | met on the schematic |
+| fs_cold_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16974 |  | met on the schematic |
+| fs_cold_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0005 to 0.0042 | mV | met on the schematic |
+| fs_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.56353 |  | missed on the schematic |
+| fs_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.56353 |  | met on the schematic |
+| fs_hot_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16918 |  | met on the schematic |
+| fs_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0019 to 0.007 | mV | met on the schematic |
+| fs_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.9137 |  | missed on the schematic |
+| fs_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.9137 |  | met on the schematic |
+| fs_hot_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.17414 |  | met on the schematic |
+| fs_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0023 to 0.0139 | mV | met on the schematic |
 
 ## Runs
 
 | Run | Exit | Minutes |
 |---|---|---|
-| `signoff sim build/crossings/crossings.toml inl --corner ss_low --samples 10 -j 2 --out build/crossings/inl.ss_low.mismatch` | 1 | 29.2 |
-| `signoff sim build/crossings/crossings.toml inl --corner ss_cold_high --samples 0 -j 1 --out build/crossings/inl.ss_cold_high` | 0 | 4.8 |
-| `signoff sim build/crossings/crossings.toml inl --corner ss_cold_low --samples 0 -j 1 --out build/crossings/inl.ss_cold_low` | 0 | 4.6 |
-| `signoff sim build/crossings/crossings.toml inl --corner ss_hot_high --samples 0 -j 1 --out build/crossings/inl.ss_hot_high` | 1 | 4.4 |
-| `signoff sim build/crossings/crossings.toml inl --corner ss_hot_low --samples 0 -j 1 --out build/crossings/inl.ss_hot_low` | 0 | 4.3 |
-| `signoff sim build/crossings/crossings.toml inl --corner ff_cold_high --samples 0 -j 1 --out build/crossings/inl.ff_cold_high` | 0 | 5.0 |
-| `signoff sim build/crossings/crossings.toml inl --corner ff_cold_low --samples 0 -j 1 --out build/crossings/inl.ff_cold_low` | 0 | 5.0 |
-| `signoff sim build/crossings/crossings.toml inl --corner ff_hot_high --samples 0 -j 1 --out build/crossings/inl.ff_hot_high` | 0 | 4.3 |
-| `signoff sim build/crossings/crossings.toml inl --corner ff_hot_low --samples 0 -j 1 --out build/crossings/inl.ff_hot_low` | 0 | 4.4 |
-| `signoff sim build/crossings/crossings.toml inl --corner sf_cold_high --samples 0 -j 1 --out build/crossings/inl.sf_cold_high` | 0 | 5.3 |
-| `signoff sim build/crossings/crossings.toml inl --corner sf_cold_low --samples 0 -j 1 --out build/crossings/inl.sf_cold_low` | 1 | 5.5 |
-| `signoff sim build/crossings/crossings.toml inl --corner sf_hot_high --samples 0 -j 1 --out build/crossings/inl.sf_hot_high` | 0 | 4.9 |
-| `signoff sim build/crossings/crossings.toml inl --corner sf_hot_low --samples 0 -j 1 --out build/crossings/inl.sf_hot_low` | 0 | 4.6 |
-| `signoff sim build/crossings/crossings.toml inl --corner fs_cold_high --samples 0 -j 1 --out build/crossings/inl.fs_cold_high` | 0 | 5.4 |
-| `signoff sim build/crossings/crossings.toml inl --corner fs_cold_low --samples 0 -j 1 --out build/crossings/inl.fs_cold_low` | 0 | 5.8 |
-| `signoff sim build/crossings/crossings.toml inl --corner fs_hot_high --samples 0 -j 1 --out build/crossings/inl.fs_hot_high` | 1 | 5.2 |
-| `signoff sim build/crossings/crossings.toml inl --corner fs_hot_low --samples 0 -j 1 --out build/crossings/inl.fs_hot_low` | 0 | 5.0 |
-| `signoff sim build/crossings/crossings.toml startup --corner ss_cold_high --samples 0 -j 1 --out build/crossings/startup.ss_cold_high` | 0 | 1.0 |
-| `signoff sim build/crossings/crossings.toml startup --corner ss_cold_low --samples 0 -j 1 --out build/crossings/startup.ss_cold_low` | 0 | 1.0 |
-| `signoff sim build/crossings/crossings.toml startup --corner ss_hot_high --samples 0 -j 1 --out build/crossings/startup.ss_hot_high` | 0 | 1.0 |
-| `signoff sim build/crossings/crossings.toml startup --corner ss_hot_low --samples 0 -j 1 --out build/crossings/startup.ss_hot_low` | 0 | 0.9 |
-| `signoff sim build/crossings/crossings.toml startup --corner ff_cold_high --samples 0 -j 1 --out build/crossings/startup.ff_cold_high` | 0 | 0.8 |
-| `signoff sim build/crossings/crossings.toml startup --corner ff_cold_low --samples 0 -j 1 --out build/crossings/startup.ff_cold_low` | 0 | 0.9 |
-| `signoff sim build/crossings/crossings.toml startup --corner ff_hot_high --samples 0 -j 1 --out build/crossings/startup.ff_hot_high` | 0 | 1.0 |
-| `signoff sim build/crossings/crossings.toml startup --corner ff_hot_low --samples 0 -j 1 --out build/crossings/startup.ff_hot_low` | 0 | 1.0 |
-| `signoff sim build/crossings/crossings.toml startup --corner sf_cold_high --samples 0 -j 1 --out build/crossings/startup.sf_cold_high` | 0 | 1.1 |
-| `signoff sim build/crossings/crossings.toml startup --corner sf_cold_low --samples 0 -j 1 --out build/crossings/startup.sf_cold_low` | 0 | 0.9 |
-| `signoff sim build/crossings/crossings.toml startup --corner sf_hot_high --samples 0 -j 1 --out build/crossings/startup.sf_hot_high` | 0 | 1.0 |
-| `signoff sim build/crossings/crossings.toml startup --corner sf_hot_low --samples 0 -j 1 --out build/crossings/startup.sf_hot_low` | 0 | 0.8 |
-| `signoff sim build/crossings/crossings.toml startup --corner fs_cold_high --samples 0 -j 1 --out build/crossings/startup.fs_cold_high` | 0 | 0.9 |
-| `signoff sim build/crossings/crossings.toml startup --corner fs_cold_low --samples 0 -j 1 --out build/crossings/startup.fs_cold_low` | 0 | 0.9 |
-| `signoff sim build/crossings/crossings.toml startup --corner fs_hot_high --samples 0 -j 1 --out build/crossings/startup.fs_hot_high` | 0 | 0.8 |
-| `signoff sim build/crossings/crossings.toml startup --corner fs_hot_low --samples 0 -j 1 --out build/crossings/startup.fs_hot_low` | 0 | 0.9 |
-| `signoff sim build/crossings/crossings.toml trim --corner ss_cold_high --samples 0 -j 1 --out build/crossings/trim.ss_cold_high` | 0 | 3.1 |
-| `signoff sim build/crossings/crossings.toml trim --corner ss_cold_low --samples 0 -j 1 --out build/crossings/trim.ss_cold_low` | 0 | 2.9 |
-| `signoff sim build/crossings/crossings.toml trim --corner ss_hot_high --samples 0 -j 1 --out build/crossings/trim.ss_hot_high` | 0 | 2.8 |
-| `signoff sim build/crossings/crossings.toml trim --corner ss_hot_low --samples 0 -j 1 --out build/crossings/trim.ss_hot_low` | 0 | 2.6 |
-| `signoff sim build/crossings/crossings.toml trim --corner ff_cold_high --samples 0 -j 1 --out build/crossings/trim.ff_cold_high` | 0 | 3.3 |
-| `signoff sim build/crossings/crossings.toml trim --corner ff_cold_low --samples 0 -j 1 --out build/crossings/trim.ff_cold_low` | 0 | 3.3 |
-| `signoff sim build/crossings/crossings.toml trim --corner ff_hot_high --samples 0 -j 1 --out build/crossings/trim.ff_hot_high` | 0 | 3.0 |
-| `signoff sim build/crossings/crossings.toml trim --corner ff_hot_low --samples 0 -j 1 --out build/crossings/trim.ff_hot_low` | 0 | 3.0 |
-| `signoff sim build/crossings/crossings.toml trim --corner sf_cold_high --samples 0 -j 1 --out build/crossings/trim.sf_cold_high` | 0 | 3.4 |
-| `signoff sim build/crossings/crossings.toml trim --corner sf_cold_low --samples 0 -j 1 --out build/crossings/trim.sf_cold_low` | 0 | 3.5 |
-| `signoff sim build/crossings/crossings.toml trim --corner sf_hot_high --samples 0 -j 1 --out build/crossings/trim.sf_hot_high` | 0 | 3.0 |
-| `signoff sim build/crossings/crossings.toml trim --corner sf_hot_low --samples 0 -j 1 --out build/crossings/trim.sf_hot_low` | 0 | 2.8 |
-| `signoff sim build/crossings/crossings.toml trim --corner fs_cold_high --samples 0 -j 1 --out build/crossings/trim.fs_cold_high` | 0 | 3.4 |
-| `signoff sim build/crossings/crossings.toml trim --corner fs_cold_low --samples 0 -j 1 --out build/crossings/trim.fs_cold_low` | 0 | 3.1 |
-| `signoff sim build/crossings/crossings.toml trim --corner fs_hot_high --samples 0 -j 1 --out build/crossings/trim.fs_hot_high` | 0 | 2.9 |
-| `signoff sim build/crossings/crossings.toml trim --corner fs_hot_low --samples 0 -j 1 --out build/crossings/trim.fs_hot_low` | 0 | 2.9 |
-| `signoff sim build/crossings/crossings.toml noise --corner ss_cold_high --samples 0 -j 1 --out build/crossings/noise.ss_cold_high` | 0 | 0.0 |
+| `signoff sim build/crossings/crossings.toml inl --corner ss_low --samples 10 -j 2 --out build/crossings/inl.ss_low.mismatch` | 1 | 53.7 |
+| `signoff sim build/crossings/crossings.toml inl --corner ss_cold_high --samples 0 -j 1 --out build/crossings/inl.ss_cold_high` | 0 | 9.3 |
+| `signoff sim build/crossings/crossings.toml inl --corner ss_cold_low --samples 0 -j 1 --out build/crossings/inl.ss_cold_low` | 0 | 9.2 |
+| `signoff sim build/crossings/crossings.toml inl --corner ss_hot_high --samples 0 -j 1 --out build/crossings/inl.ss_hot_high` | 0 | 7.4 |
+| `signoff sim build/crossings/crossings.toml inl --corner ss_hot_low --samples 0 -j 1 --out build/crossings/inl.ss_hot_low` | 0 | 7.6 |
+| `signoff sim build/crossings/crossings.toml inl --corner ff_cold_high --samples 0 -j 1 --out build/crossings/inl.ff_cold_high` | 0 | 9.5 |
+| `signoff sim build/crossings/crossings.toml inl --corner ff_cold_low --samples 0 -j 1 --out build/crossings/inl.ff_cold_low` | 0 | 10.0 |
+| `signoff sim build/crossings/crossings.toml inl --corner ff_hot_high --samples 0 -j 1 --out build/crossings/inl.ff_hot_high` | 0 | 9.0 |
+| `signoff sim build/crossings/crossings.toml inl --corner ff_hot_low --samples 0 -j 1 --out build/crossings/inl.ff_hot_low` | 0 | 8.6 |
+| `signoff sim build/crossings/crossings.toml inl --corner sf_cold_high --samples 0 -j 1 --out build/crossings/inl.sf_cold_high` | 0 | 10.0 |
+| `signoff sim build/crossings/crossings.toml inl --corner sf_cold_low --samples 0 -j 1 --out build/crossings/inl.sf_cold_low` | 1 | 10.5 |
+| `signoff sim build/crossings/crossings.toml inl --corner sf_hot_high --samples 0 -j 1 --out build/crossings/inl.sf_hot_high` | 0 | 8.7 |
+| `signoff sim build/crossings/crossings.toml inl --corner sf_hot_low --samples 0 -j 1 --out build/crossings/inl.sf_hot_low` | 0 | 9.9 |
+| `signoff sim build/crossings/crossings.toml inl --corner fs_cold_high --samples 0 -j 1 --out build/crossings/inl.fs_cold_high` | 0 | 9.9 |
+| `signoff sim build/crossings/crossings.toml inl --corner fs_cold_low --samples 0 -j 1 --out build/crossings/inl.fs_cold_low` | 0 | 10.3 |
+| `signoff sim build/crossings/crossings.toml inl --corner fs_hot_high --samples 0 -j 1 --out build/crossings/inl.fs_hot_high` | 0 | 9.8 |
+| `signoff sim build/crossings/crossings.toml inl --corner fs_hot_low --samples 0 -j 1 --out build/crossings/inl.fs_hot_low` | 0 | 8.2 |
+| `signoff sim build/crossings/crossings.toml startup --corner ss_cold_high --samples 0 -j 1 --out build/crossings/startup.ss_cold_high` | 0 | 1.6 |
+| `signoff sim build/crossings/crossings.toml startup --corner ss_cold_low --samples 0 -j 1 --out build/crossings/startup.ss_cold_low` | 0 | 2.0 |
+| `signoff sim build/crossings/crossings.toml startup --corner ss_hot_high --samples 0 -j 1 --out build/crossings/startup.ss_hot_high` | 0 | 1.9 |
+| `signoff sim build/crossings/crossings.toml startup --corner ss_hot_low --samples 0 -j 1 --out build/crossings/startup.ss_hot_low` | 0 | 1.6 |
+| `signoff sim build/crossings/crossings.toml startup --corner ff_cold_high --samples 0 -j 1 --out build/crossings/startup.ff_cold_high` | 0 | 1.7 |
+| `signoff sim build/crossings/crossings.toml startup --corner ff_cold_low --samples 0 -j 1 --out build/crossings/startup.ff_cold_low` | 0 | 1.8 |
+| `signoff sim build/crossings/crossings.toml startup --corner ff_hot_high --samples 0 -j 1 --out build/crossings/startup.ff_hot_high` | 0 | 1.8 |
+| `signoff sim build/crossings/crossings.toml startup --corner ff_hot_low --samples 0 -j 1 --out build/crossings/startup.ff_hot_low` | 0 | 1.7 |
+| `signoff sim build/crossings/crossings.toml startup --corner sf_cold_high --samples 0 -j 1 --out build/crossings/startup.sf_cold_high` | 0 | 1.8 |
+| `signoff sim build/crossings/crossings.toml startup --corner sf_cold_low --samples 0 -j 1 --out build/crossings/startup.sf_cold_low` | 0 | 2.0 |
+| `signoff sim build/crossings/crossings.toml startup --corner sf_hot_high --samples 0 -j 1 --out build/crossings/startup.sf_hot_high` | 0 | 1.7 |
+| `signoff sim build/crossings/crossings.toml startup --corner sf_hot_low --samples 0 -j 1 --out build/crossings/startup.sf_hot_low` | 0 | 1.4 |
+| `signoff sim build/crossings/crossings.toml startup --corner fs_cold_high --samples 0 -j 1 --out build/crossings/startup.fs_cold_high` | 0 | 1.4 |
+| `signoff sim build/crossings/crossings.toml startup --corner fs_cold_low --samples 0 -j 1 --out build/crossings/startup.fs_cold_low` | 0 | 1.4 |
+| `signoff sim build/crossings/crossings.toml startup --corner fs_hot_high --samples 0 -j 1 --out build/crossings/startup.fs_hot_high` | 0 | 1.3 |
+| `signoff sim build/crossings/crossings.toml startup --corner fs_hot_low --samples 0 -j 1 --out build/crossings/startup.fs_hot_low` | 0 | 1.2 |
+| `signoff sim build/crossings/crossings.toml trim --corner ss_cold_high --samples 0 -j 1 --out build/crossings/trim.ss_cold_high` | 0 | 5.9 |
+| `signoff sim build/crossings/crossings.toml trim --corner ss_cold_low --samples 0 -j 1 --out build/crossings/trim.ss_cold_low` | 0 | 5.0 |
+| `signoff sim build/crossings/crossings.toml trim --corner ss_hot_high --samples 0 -j 1 --out build/crossings/trim.ss_hot_high` | 0 | 5.0 |
+| `signoff sim build/crossings/crossings.toml trim --corner ss_hot_low --samples 0 -j 1 --out build/crossings/trim.ss_hot_low` | 0 | 5.2 |
+| `signoff sim build/crossings/crossings.toml trim --corner ff_cold_high --samples 0 -j 1 --out build/crossings/trim.ff_cold_high` | 0 | 5.0 |
+| `signoff sim build/crossings/crossings.toml trim --corner ff_cold_low --samples 0 -j 1 --out build/crossings/trim.ff_cold_low` | 0 | 5.7 |
+| `signoff sim build/crossings/crossings.toml trim --corner ff_hot_high --samples 0 -j 1 --out build/crossings/trim.ff_hot_high` | 0 | 5.2 |
+| `signoff sim build/crossings/crossings.toml trim --corner ff_hot_low --samples 0 -j 1 --out build/crossings/trim.ff_hot_low` | 0 | 5.0 |
+| `signoff sim build/crossings/crossings.toml trim --corner sf_cold_high --samples 0 -j 1 --out build/crossings/trim.sf_cold_high` | 0 | 6.0 |
+| `signoff sim build/crossings/crossings.toml trim --corner sf_cold_low --samples 0 -j 1 --out build/crossings/trim.sf_cold_low` | 0 | 5.5 |
+| `signoff sim build/crossings/crossings.toml trim --corner sf_hot_high --samples 0 -j 1 --out build/crossings/trim.sf_hot_high` | 0 | 4.8 |
+| `signoff sim build/crossings/crossings.toml trim --corner sf_hot_low --samples 0 -j 1 --out build/crossings/trim.sf_hot_low` | 0 | 4.9 |
+| `signoff sim build/crossings/crossings.toml trim --corner fs_cold_high --samples 0 -j 1 --out build/crossings/trim.fs_cold_high` | 0 | 5.2 |
+| `signoff sim build/crossings/crossings.toml trim --corner fs_cold_low --samples 0 -j 1 --out build/crossings/trim.fs_cold_low` | 0 | 5.2 |
+| `signoff sim build/crossings/crossings.toml trim --corner fs_hot_high --samples 0 -j 1 --out build/crossings/trim.fs_hot_high` | 0 | 4.3 |
+| `signoff sim build/crossings/crossings.toml trim --corner fs_hot_low --samples 0 -j 1 --out build/crossings/trim.fs_hot_low` | 0 | 4.9 |
+| `signoff sim build/crossings/crossings.toml noise --corner ss_cold_high --samples 0 -j 1 --out build/crossings/noise.ss_cold_high` | 0 | 0.1 |
 | `signoff sim build/crossings/crossings.toml noise --corner ss_cold_low --samples 0 -j 1 --out build/crossings/noise.ss_cold_low` | 0 | 0.0 |
 | `signoff sim build/crossings/crossings.toml noise --corner ss_hot_high --samples 0 -j 1 --out build/crossings/noise.ss_hot_high` | 0 | 0.0 |
-| `signoff sim build/crossings/crossings.toml noise --corner ss_hot_low --samples 0 -j 1 --out build/crossings/noise.ss_hot_low` | 1 | 0.0 |
-| `signoff sim build/crossings/crossings.toml noise --corner ff_cold_high --samples 0 -j 1 --out build/crossings/noise.ff_cold_high` | 0 | 0.0 |
+| `signoff sim build/crossings/crossings.toml noise --corner ss_hot_low --samples 0 -j 1 --out build/crossings/noise.ss_hot_low` | 1 | 0.1 |
+| `signoff sim build/crossings/crossings.toml noise --corner ff_cold_high --samples 0 -j 1 --out build/crossings/noise.ff_cold_high` | 0 | 0.1 |
 | `signoff sim build/crossings/crossings.toml noise --corner ff_cold_low --samples 0 -j 1 --out build/crossings/noise.ff_cold_low` | 0 | 0.0 |
-| `signoff sim build/crossings/crossings.toml noise --corner ff_hot_high --samples 0 -j 1 --out build/crossings/noise.ff_hot_high` | 0 | 0.0 |
-| `signoff sim build/crossings/crossings.toml noise --corner ff_hot_low --samples 0 -j 1 --out build/crossings/noise.ff_hot_low` | 1 | 0.0 |
-| `signoff sim build/crossings/crossings.toml noise --corner sf_cold_high --samples 0 -j 1 --out build/crossings/noise.sf_cold_high` | 0 | 0.0 |
-| `signoff sim build/crossings/crossings.toml noise --corner sf_cold_low --samples 0 -j 1 --out build/crossings/noise.sf_cold_low` | 0 | 0.0 |
-| `signoff sim build/crossings/crossings.toml noise --corner sf_hot_high --samples 0 -j 1 --out build/crossings/noise.sf_hot_high` | 0 | 0.0 |
-| `signoff sim build/crossings/crossings.toml noise --corner sf_hot_low --samples 0 -j 1 --out build/crossings/noise.sf_hot_low` | 1 | 0.0 |
-| `signoff sim build/crossings/crossings.toml noise --corner fs_cold_high --samples 0 -j 1 --out build/crossings/noise.fs_cold_high` | 0 | 0.0 |
-| `signoff sim build/crossings/crossings.toml noise --corner fs_cold_low --samples 0 -j 1 --out build/crossings/noise.fs_cold_low` | 0 | 0.0 |
+| `signoff sim build/crossings/crossings.toml noise --corner ff_hot_high --samples 0 -j 1 --out build/crossings/noise.ff_hot_high` | 0 | 0.1 |
+| `signoff sim build/crossings/crossings.toml noise --corner ff_hot_low --samples 0 -j 1 --out build/crossings/noise.ff_hot_low` | 1 | 0.1 |
+| `signoff sim build/crossings/crossings.toml noise --corner sf_cold_high --samples 0 -j 1 --out build/crossings/noise.sf_cold_high` | 0 | 0.1 |
+| `signoff sim build/crossings/crossings.toml noise --corner sf_cold_low --samples 0 -j 1 --out build/crossings/noise.sf_cold_low` | 0 | 0.1 |
+| `signoff sim build/crossings/crossings.toml noise --corner sf_hot_high --samples 0 -j 1 --out build/crossings/noise.sf_hot_high` | 0 | 0.1 |
+| `signoff sim build/crossings/crossings.toml noise --corner sf_hot_low --samples 0 -j 1 --out build/crossings/noise.sf_hot_low` | 1 | 0.1 |
+| `signoff sim build/crossings/crossings.toml noise --corner fs_cold_high --samples 0 -j 1 --out build/crossings/noise.fs_cold_high` | 0 | 0.1 |
+| `signoff sim build/crossings/crossings.toml noise --corner fs_cold_low --samples 0 -j 1 --out build/crossings/noise.fs_cold_low` | 0 | 0.1 |
 | `signoff sim build/crossings/crossings.toml noise --corner fs_hot_high --samples 0 -j 1 --out build/crossings/noise.fs_hot_high` | 0 | 0.0 |
 | `signoff sim build/crossings/crossings.toml noise --corner fs_hot_low --samples 0 -j 1 --out build/crossings/noise.fs_hot_low` | 1 | 0.0 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ss_cold_high --samples 0 -j 1 --out build/crossings/clamp.ss_cold_high` | 0 | 3.0 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ss_cold_low --samples 0 -j 1 --out build/crossings/clamp.ss_cold_low` | 0 | 3.1 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ss_hot_high --samples 0 -j 1 --out build/crossings/clamp.ss_hot_high` | 0 | 3.2 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ss_hot_low --samples 0 -j 1 --out build/crossings/clamp.ss_hot_low` | 0 | 3.2 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ff_cold_high --samples 0 -j 1 --out build/crossings/clamp.ff_cold_high` | 0 | 3.4 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ff_cold_low --samples 0 -j 1 --out build/crossings/clamp.ff_cold_low` | 0 | 3.8 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ff_hot_high --samples 0 -j 1 --out build/crossings/clamp.ff_hot_high` | 0 | 3.8 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ff_hot_low --samples 0 -j 1 --out build/crossings/clamp.ff_hot_low` | 0 | 4.0 |
-| `signoff sim build/crossings/crossings.toml clamp --corner sf_cold_high --samples 0 -j 1 --out build/crossings/clamp.sf_cold_high` | 0 | 3.8 |
-| `signoff sim build/crossings/crossings.toml clamp --corner sf_cold_low --samples 0 -j 1 --out build/crossings/clamp.sf_cold_low` | 0 | 3.9 |
-| `signoff sim build/crossings/crossings.toml clamp --corner sf_hot_high --samples 0 -j 1 --out build/crossings/clamp.sf_hot_high` | 0 | 4.0 |
-| `signoff sim build/crossings/crossings.toml clamp --corner sf_hot_low --samples 0 -j 1 --out build/crossings/clamp.sf_hot_low` | 0 | 3.5 |
-| `signoff sim build/crossings/crossings.toml clamp --corner fs_cold_high --samples 0 -j 1 --out build/crossings/clamp.fs_cold_high` | 0 | 3.7 |
-| `signoff sim build/crossings/crossings.toml clamp --corner fs_cold_low --samples 0 -j 1 --out build/crossings/clamp.fs_cold_low` | 0 | 3.6 |
-| `signoff sim build/crossings/crossings.toml clamp --corner fs_hot_high --samples 0 -j 1 --out build/crossings/clamp.fs_hot_high` | 0 | 3.5 |
-| `signoff sim build/crossings/crossings.toml clamp --corner fs_hot_low --samples 0 -j 1 --out build/crossings/clamp.fs_hot_low` | 0 | 3.4 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ff_cold_1v98 --samples 0 -j 1 --out build/crossings/clamp.ff_cold_1v98` | 0 | 4.1 |
-| `signoff sim build/crossings/crossings.toml clamp --corner fs_cold_1v98 --samples 0 -j 1 --out build/crossings/clamp.fs_cold_1v98` | 0 | 3.9 |
-| `signoff sim build/crossings/crossings.toml steering --corner ss_cold_high --samples 0 -j 1 --out build/crossings/steering.ss_cold_high` | 1 | 0.4 |
-| `signoff sim build/crossings/crossings.toml steering --corner ss_cold_low --samples 0 -j 1 --out build/crossings/steering.ss_cold_low` | 1 | 0.5 |
-| `signoff sim build/crossings/crossings.toml steering --corner ss_hot_high --samples 0 -j 1 --out build/crossings/steering.ss_hot_high` | 1 | 0.4 |
-| `signoff sim build/crossings/crossings.toml steering --corner ss_hot_low --samples 0 -j 1 --out build/crossings/steering.ss_hot_low` | 1 | 0.4 |
-| `signoff sim build/crossings/crossings.toml steering --corner ff_cold_high --samples 0 -j 1 --out build/crossings/steering.ff_cold_high` | 1 | 0.4 |
-| `signoff sim build/crossings/crossings.toml steering --corner ff_cold_low --samples 0 -j 1 --out build/crossings/steering.ff_cold_low` | 1 | 0.4 |
-| `signoff sim build/crossings/crossings.toml steering --corner ff_hot_high --samples 0 -j 1 --out build/crossings/steering.ff_hot_high` | 1 | 0.4 |
-| `signoff sim build/crossings/crossings.toml steering --corner ff_hot_low --samples 0 -j 1 --out build/crossings/steering.ff_hot_low` | 1 | 0.4 |
-| `signoff sim build/crossings/crossings.toml steering --corner sf_cold_high --samples 0 -j 1 --out build/crossings/steering.sf_cold_high` | 1 | 0.4 |
-| `signoff sim build/crossings/crossings.toml steering --corner sf_cold_low --samples 0 -j 1 --out build/crossings/steering.sf_cold_low` | 1 | 0.6 |
-| `signoff sim build/crossings/crossings.toml steering --corner sf_hot_high --samples 0 -j 1 --out build/crossings/steering.sf_hot_high` | 1 | 0.5 |
-| `signoff sim build/crossings/crossings.toml steering --corner sf_hot_low --samples 0 -j 1 --out build/crossings/steering.sf_hot_low` | 1 | 0.4 |
-| `signoff sim build/crossings/crossings.toml steering --corner fs_cold_high --samples 0 -j 1 --out build/crossings/steering.fs_cold_high` | 1 | 0.5 |
-| `signoff sim build/crossings/crossings.toml steering --corner fs_cold_low --samples 0 -j 1 --out build/crossings/steering.fs_cold_low` | 1 | 0.5 |
-| `signoff sim build/crossings/crossings.toml steering --corner fs_hot_high --samples 0 -j 1 --out build/crossings/steering.fs_hot_high` | 1 | 0.5 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ss_cold_high --samples 0 -j 1 --out build/crossings/clamp.ss_cold_high` | 0 | 5.5 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ss_cold_low --samples 0 -j 1 --out build/crossings/clamp.ss_cold_low` | 0 | 5.1 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ss_hot_high --samples 0 -j 1 --out build/crossings/clamp.ss_hot_high` | 0 | 5.2 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ss_hot_low --samples 0 -j 1 --out build/crossings/clamp.ss_hot_low` | 0 | 5.0 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ff_cold_high --samples 0 -j 1 --out build/crossings/clamp.ff_cold_high` | 0 | 5.7 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ff_cold_low --samples 0 -j 1 --out build/crossings/clamp.ff_cold_low` | 0 | 5.1 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ff_hot_high --samples 0 -j 1 --out build/crossings/clamp.ff_hot_high` | 0 | 4.9 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ff_hot_low --samples 0 -j 1 --out build/crossings/clamp.ff_hot_low` | 0 | 4.6 |
+| `signoff sim build/crossings/crossings.toml clamp --corner sf_cold_high --samples 0 -j 1 --out build/crossings/clamp.sf_cold_high` | 0 | 4.9 |
+| `signoff sim build/crossings/crossings.toml clamp --corner sf_cold_low --samples 0 -j 1 --out build/crossings/clamp.sf_cold_low` | 0 | 5.1 |
+| `signoff sim build/crossings/crossings.toml clamp --corner sf_hot_high --samples 0 -j 1 --out build/crossings/clamp.sf_hot_high` | 0 | 4.7 |
+| `signoff sim build/crossings/crossings.toml clamp --corner sf_hot_low --samples 0 -j 1 --out build/crossings/clamp.sf_hot_low` | 0 | 4.6 |
+| `signoff sim build/crossings/crossings.toml clamp --corner fs_cold_high --samples 0 -j 1 --out build/crossings/clamp.fs_cold_high` | 0 | 4.6 |
+| `signoff sim build/crossings/crossings.toml clamp --corner fs_cold_low --samples 0 -j 1 --out build/crossings/clamp.fs_cold_low` | 0 | 4.4 |
+| `signoff sim build/crossings/crossings.toml clamp --corner fs_hot_high --samples 0 -j 1 --out build/crossings/clamp.fs_hot_high` | 0 | 4.7 |
+| `signoff sim build/crossings/crossings.toml clamp --corner fs_hot_low --samples 0 -j 1 --out build/crossings/clamp.fs_hot_low` | 0 | 4.6 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ff_cold_1v98 --samples 0 -j 1 --out build/crossings/clamp.ff_cold_1v98` | 0 | 5.2 |
+| `signoff sim build/crossings/crossings.toml clamp --corner fs_cold_1v98 --samples 0 -j 1 --out build/crossings/clamp.fs_cold_1v98` | 0 | 5.8 |
+| `signoff sim build/crossings/crossings.toml steering --corner ss_cold_high --samples 0 -j 1 --out build/crossings/steering.ss_cold_high` | 1 | 0.6 |
+| `signoff sim build/crossings/crossings.toml steering --corner ss_cold_low --samples 0 -j 1 --out build/crossings/steering.ss_cold_low` | 1 | 0.7 |
+| `signoff sim build/crossings/crossings.toml steering --corner ss_hot_high --samples 0 -j 1 --out build/crossings/steering.ss_hot_high` | 1 | 0.6 |
+| `signoff sim build/crossings/crossings.toml steering --corner ss_hot_low --samples 0 -j 1 --out build/crossings/steering.ss_hot_low` | 1 | 0.6 |
+| `signoff sim build/crossings/crossings.toml steering --corner ff_cold_high --samples 0 -j 1 --out build/crossings/steering.ff_cold_high` | 1 | 0.8 |
+| `signoff sim build/crossings/crossings.toml steering --corner ff_cold_low --samples 0 -j 1 --out build/crossings/steering.ff_cold_low` | 1 | 0.8 |
+| `signoff sim build/crossings/crossings.toml steering --corner ff_hot_high --samples 0 -j 1 --out build/crossings/steering.ff_hot_high` | 1 | 0.7 |
+| `signoff sim build/crossings/crossings.toml steering --corner ff_hot_low --samples 0 -j 1 --out build/crossings/steering.ff_hot_low` | 1 | 0.7 |
+| `signoff sim build/crossings/crossings.toml steering --corner sf_cold_high --samples 0 -j 1 --out build/crossings/steering.sf_cold_high` | 1 | 0.7 |
+| `signoff sim build/crossings/crossings.toml steering --corner sf_cold_low --samples 0 -j 1 --out build/crossings/steering.sf_cold_low` | 1 | 0.7 |
+| `signoff sim build/crossings/crossings.toml steering --corner sf_hot_high --samples 0 -j 1 --out build/crossings/steering.sf_hot_high` | 1 | 0.6 |
+| `signoff sim build/crossings/crossings.toml steering --corner sf_hot_low --samples 0 -j 1 --out build/crossings/steering.sf_hot_low` | 1 | 0.7 |
+| `signoff sim build/crossings/crossings.toml steering --corner fs_cold_high --samples 0 -j 1 --out build/crossings/steering.fs_cold_high` | 1 | 0.6 |
+| `signoff sim build/crossings/crossings.toml steering --corner fs_cold_low --samples 0 -j 1 --out build/crossings/steering.fs_cold_low` | 1 | 0.6 |
+| `signoff sim build/crossings/crossings.toml steering --corner fs_hot_high --samples 0 -j 1 --out build/crossings/steering.fs_hot_high` | 1 | 0.6 |
 | `signoff sim build/crossings/crossings.toml steering --corner fs_hot_low --samples 0 -j 1 --out build/crossings/steering.fs_hot_low` | 1 | 0.5 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ss_cold_high --samples 0 -j 1 --out build/crossings/cycle.ss_cold_high` | 1 | 1.6 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ss_cold_low --samples 0 -j 1 --out build/crossings/cycle.ss_cold_low` | 1 | 1.5 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ss_hot_high --samples 0 -j 1 --out build/crossings/cycle.ss_hot_high` | 1 | 1.3 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ss_hot_low --samples 0 -j 1 --out build/crossings/cycle.ss_hot_low` | 1 | 1.3 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ff_cold_high --samples 0 -j 1 --out build/crossings/cycle.ff_cold_high` | 1 | 1.6 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ff_cold_low --samples 0 -j 1 --out build/crossings/cycle.ff_cold_low` | 1 | 1.5 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ff_hot_high --samples 0 -j 1 --out build/crossings/cycle.ff_hot_high` | 1 | 1.3 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ff_hot_low --samples 0 -j 1 --out build/crossings/cycle.ff_hot_low` | 1 | 1.2 |
-| `signoff sim build/crossings/crossings.toml cycle --corner sf_cold_high --samples 0 -j 1 --out build/crossings/cycle.sf_cold_high` | 1 | 1.6 |
-| `signoff sim build/crossings/crossings.toml cycle --corner sf_cold_low --samples 0 -j 1 --out build/crossings/cycle.sf_cold_low` | 1 | 1.5 |
-| `signoff sim build/crossings/crossings.toml cycle --corner sf_hot_high --samples 0 -j 1 --out build/crossings/cycle.sf_hot_high` | 1 | 1.2 |
-| `signoff sim build/crossings/crossings.toml cycle --corner sf_hot_low --samples 0 -j 1 --out build/crossings/cycle.sf_hot_low` | 1 | 1.3 |
-| `signoff sim build/crossings/crossings.toml cycle --corner fs_cold_high --samples 0 -j 1 --out build/crossings/cycle.fs_cold_high` | 1 | 1.8 |
-| `signoff sim build/crossings/crossings.toml cycle --corner fs_cold_low --samples 0 -j 1 --out build/crossings/cycle.fs_cold_low` | 1 | 1.4 |
-| `signoff sim build/crossings/crossings.toml cycle --corner fs_hot_high --samples 0 -j 1 --out build/crossings/cycle.fs_hot_high` | 1 | 1.3 |
-| `signoff sim build/crossings/crossings.toml cycle --corner fs_hot_low --samples 0 -j 1 --out build/crossings/cycle.fs_hot_low` | 1 | 1.6 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ss_cold_high --samples 0 -j 1 --out build/crossings/cycle.ss_cold_high` | 1 | 2.0 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ss_cold_low --samples 0 -j 1 --out build/crossings/cycle.ss_cold_low` | 1 | 1.8 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ss_hot_high --samples 0 -j 1 --out build/crossings/cycle.ss_hot_high` | 1 | 1.5 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ss_hot_low --samples 0 -j 1 --out build/crossings/cycle.ss_hot_low` | 1 | 1.6 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ff_cold_high --samples 0 -j 1 --out build/crossings/cycle.ff_cold_high` | 1 | 2.4 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ff_cold_low --samples 0 -j 1 --out build/crossings/cycle.ff_cold_low` | 1 | 2.1 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ff_hot_high --samples 0 -j 1 --out build/crossings/cycle.ff_hot_high` | 1 | 1.8 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ff_hot_low --samples 0 -j 1 --out build/crossings/cycle.ff_hot_low` | 1 | 1.8 |
+| `signoff sim build/crossings/crossings.toml cycle --corner sf_cold_high --samples 0 -j 1 --out build/crossings/cycle.sf_cold_high` | 1 | 2.1 |
+| `signoff sim build/crossings/crossings.toml cycle --corner sf_cold_low --samples 0 -j 1 --out build/crossings/cycle.sf_cold_low` | 1 | 1.8 |
+| `signoff sim build/crossings/crossings.toml cycle --corner sf_hot_high --samples 0 -j 1 --out build/crossings/cycle.sf_hot_high` | 1 | 2.2 |
+| `signoff sim build/crossings/crossings.toml cycle --corner sf_hot_low --samples 0 -j 1 --out build/crossings/cycle.sf_hot_low` | 1 | 2.0 |
+| `signoff sim build/crossings/crossings.toml cycle --corner fs_cold_high --samples 0 -j 1 --out build/crossings/cycle.fs_cold_high` | 1 | 2.0 |
+| `signoff sim build/crossings/crossings.toml cycle --corner fs_cold_low --samples 0 -j 1 --out build/crossings/cycle.fs_cold_low` | 1 | 2.2 |
+| `signoff sim build/crossings/crossings.toml cycle --corner fs_hot_high --samples 0 -j 1 --out build/crossings/cycle.fs_hot_high` | 1 | 2.0 |
+| `signoff sim build/crossings/crossings.toml cycle --corner fs_hot_low --samples 0 -j 1 --out build/crossings/cycle.fs_hot_low` | 1 | 1.8 |
 
 ## Printed figures
 
 Every figure that each run printed, as signoff printed it.
 
 ```
-inl ss_low: window_end=8.2379e-08..8.2397e-08, pair_inp_end=0.097856..0.51467, pair_inn_end=0.096653..0.51429, return_holdp_end=0.1002..0.26602, return_holdn_end=0.096879..0.26572, tail_inp_end=0.056522..0.061895, tail_inn_end=0.056526..0.061894, cascode_inp_end=0.034663..0.32593, cascode_inn_end=0.034706..0.3258, margin_mv=34.663, inl_pct=0.48494, gain=1.0653, offset_mv=-2.0334, points=11
-inl ss_low mismatch: window_end=8.2354e-08..8.2425e-08(sigma 2.25e-11), pair_inp_end=0.087359..0.53547(sigma 0.13), pair_inn_end=0.088338..0.52197(sigma 0.13), return_holdp_end=0.092582..0.27229(sigma 0.0543), return_holdn_end=0.091357..0.26967(sigma 0.055), tail_inp_end=0.04358..0.073145(sigma 0.00809), tail_inn_end=0.043874..0.074922(sigma 0.00859), cascode_inp_end=0.026037..0.34334(sigma 0.0935), cascode_inn_end=0.023709..0.34051(sigma 0.0935), margin_mv=23.709..48.006(sigma 8.97), inl_pct=0.46003..0.53655(sigma 0.0218), gain=1.0618..1.0669(sigma 0.00154), offset_mv=-5.5629..4.6132(sigma 3.39), points=11
-inl ss_cold_high: window_end=8.2398e-08..8.2398e-08, pair_inp_end=0.012631..0.39135, pair_inn_end=0.012302..0.3911, return_holdp_end=0.11213..0.20731, return_holdn_end=0.11008..0.20704, tail_inp_end=0.05786..0.061378, tail_inn_end=0.057861..0.061377, cascode_inp_end=0.1086..0.41001, cascode_inn_end=0.1086..0.40994, margin_mv=12.302, inl_pct=0.33226, gain=0.64931, offset_mv=-1.5877, points=11
-inl ss_cold_low: window_end=8.2379e-08..8.2397e-08, pair_inp_end=0.097856..0.51467, pair_inn_end=0.096653..0.51429, return_holdp_end=0.1002..0.26602, return_holdn_end=0.096879..0.26572, tail_inp_end=0.056522..0.061895, tail_inn_end=0.056526..0.061894, cascode_inp_end=0.034663..0.32593, cascode_inn_end=0.034706..0.3258, margin_mv=34.663, inl_pct=0.48494, gain=1.0653, offset_mv=-2.0334, points=11
-inl ss_hot_high: window_end=8.2338e-08..8.2339e-08, pair_inp_end=-0.011302..0.38527, pair_inn_end=-0.011878..0.3851, return_holdp_end=0.097732..0.28049, return_holdn_end=0.095345..0.27915, tail_inp_end=0.057289..0.061509, tail_inn_end=0.05729..0.061506, cascode_inp_end=0.078375..0.36929, cascode_inn_end=0.07839..0.36913, margin_mv=-11.878, inl_pct=0.41667, gain=0.56217, offset_mv=-1.7798, points=11
-inl ss_hot_low: window_end=8.2338e-08..8.2339e-08, pair_inp_end=0.064785..0.51347, pair_inn_end=0.063512..0.51316, return_holdp_end=0.086815..0.37501, return_holdn_end=0.083398..0.37387, tail_inp_end=0.05393..0.061928, tail_inn_end=0.053942..0.061924, cascode_inp_end=0.0055892..0.2871, cascode_inn_end=0.005657..0.28693, margin_mv=5.5892, inl_pct=0.3017, gain=0.91337, offset_mv=-2.2207, points=11
-inl ff_cold_high: window_end=8.1898e-08..8.1898e-08, pair_inp_end=0.060088..0.46759, pair_inn_end=0.059024..0.4673, return_holdp_end=0.12144..0.27568, return_holdn_end=0.11892..0.2751, tail_inp_end=0.043011..0.046296, tail_inn_end=0.043012..0.046295, cascode_inp_end=0.14811..0.45302, cascode_inn_end=0.14812..0.45296, margin_mv=43.011, inl_pct=0.16539, gain=0.62533, offset_mv=-1.9228, points=11
-inl ff_cold_low: window_end=8.1898e-08..8.1898e-08, pair_inp_end=0.12021..0.59574, pair_inn_end=0.11836..0.59526, return_holdp_end=0.10423..0.34236, return_holdn_end=0.10046..0.34186, tail_inp_end=0.042483..0.046703, tail_inn_end=0.042486..0.046701, cascode_inp_end=0.071175..0.36402, cascode_inn_end=0.071243..0.36385, margin_mv=42.483, inl_pct=0.33487, gain=1.0164, offset_mv=-2.3858, points=11
-inl ff_hot_high: window_end=8.1884e-08..8.1884e-08, pair_inp_end=0.016882..0.46463, pair_inn_end=0.015644..0.4642, return_holdp_end=0.097342..0.29828, return_holdn_end=0.094751..0.29663, tail_inp_end=0.040651..0.044389, tail_inn_end=0.040652..0.044387, cascode_inp_end=0.12096..0.41625, cascode_inn_end=0.12096..0.4161, margin_mv=15.644, inl_pct=0.22298, gain=0.54685, offset_mv=-1.9108, points=11
-inl ff_hot_low: window_end=8.1884e-08..8.1884e-08, pair_inp_end=0.081928..0.59811, pair_inn_end=0.080325..0.59756, return_holdp_end=0.085888..0.40603, return_holdn_end=0.08227..0.40441, tail_inp_end=0.039457..0.044735, tail_inn_end=0.039462..0.044731, cascode_inp_end=0.045251..0.32888, cascode_inn_end=0.045319..0.3287, margin_mv=39.457, inl_pct=0.27282, gain=0.87978, offset_mv=-2.3419, points=11
-inl sf_cold_high: window_end=8.2233e-08..8.2233e-08, pair_inp_end=0.057616..0.47715, pair_inn_end=0.056405..0.47692, return_holdp_end=0.10887..0.18183, return_holdn_end=0.10701..0.18155, tail_inp_end=0.042583..0.045776, tail_inn_end=0.042583..0.045775, cascode_inp_end=0.14937..0.45399, cascode_inn_end=0.14936..0.45392, margin_mv=42.583, inl_pct=0.30819, gain=0.64781, offset_mv=-1.6629, points=11
-inl sf_cold_low: window_end=8.2233e-08..8.2233e-08, pair_inp_end=0.12024..0.61743, pair_inn_end=0.1185..0.61709, return_holdp_end=0.1049..0.24231, return_holdn_end=0.10158..0.24199, tail_inp_end=0.041731..0.046167, tail_inn_end=0.041733..0.046166, cascode_inp_end=0.059048..0.35108, cascode_inn_end=0.059067..0.35096, margin_mv=41.731, inl_pct=0.60027, gain=1.049, offset_mv=-2.0476, points=11
-inl sf_hot_high: window_end=8.2082e-08..8.2082e-08, pair_inp_end=0.011322..0.46818, pair_inn_end=0.010141..0.46775, return_holdp_end=0.10524..0.28073, return_holdn_end=0.10282..0.27961, tail_inp_end=0.04107..0.04471, tail_inn_end=0.041071..0.044707, cascode_inp_end=0.12144..0.41604, cascode_inn_end=0.12144..0.41587, margin_mv=10.141, inl_pct=0.21039, gain=0.55406, offset_mv=-1.6995, points=11
-inl sf_hot_low: window_end=8.2082e-08..8.2082e-08, pair_inp_end=0.084628..0.61536, pair_inn_end=0.083072..0.61488, return_holdp_end=0.098244..0.37027, return_holdn_end=0.094749..0.36942, tail_inp_end=0.039148..0.044973, tail_inn_end=0.039154..0.044969, cascode_inp_end=0.03171..0.31456, cascode_inn_end=0.031763..0.31439, margin_mv=31.71, inl_pct=0.21294, gain=0.89249, offset_mv=-2.0857, points=11
-inl fs_cold_high: window_end=8.2039e-08..8.2039e-08, pair_inp_end=0.0041706..0.38086, pair_inn_end=0.0039781..0.38067, return_holdp_end=0.11497..0.28931, return_holdn_end=0.11251..0.28851, tail_inp_end=0.057804..0.061449, tail_inn_end=0.057805..0.061448, cascode_inp_end=0.1043..0.40454, cascode_inn_end=0.10431..0.40448, margin_mv=3.9781, inl_pct=0.30617, gain=0.62571, offset_mv=-1.8208, points=11
-inl fs_cold_low: window_end=8.2039e-08..8.2039e-08, pair_inp_end=0.083062..0.48874, pair_inn_end=0.082379..0.48838, return_holdp_end=0.093143..0.35937, return_holdn_end=0.089556..0.35888, tail_inp_end=0.057139..0.062053, tail_inn_end=0.057146..0.062051, cascode_inp_end=0.046375..0.33829, cascode_inn_end=0.046482..0.33814, margin_mv=46.375, inl_pct=0.21471, gain=1.0301, offset_mv=-2.3377, points=11
-inl fs_hot_high: window_end=8.205e-08..8.205e-08, pair_inp_end=-0.01207..0.37929, pair_inn_end=-0.012558..0.37909, return_holdp_end=0.087706..0.29072, return_holdn_end=0.085169..0.28895, tail_inp_end=0.05636..0.060725, tail_inn_end=0.056361..0.060723, cascode_inp_end=0.075791..0.36664, cascode_inn_end=0.075799..0.3665, margin_mv=-12.558, inl_pct=0.45142, gain=0.55665, offset_mv=-1.979, points=11
-inl fs_hot_low: window_end=8.205e-08..8.205e-08, pair_inp_end=0.055073..0.4918, pair_inn_end=0.053942..0.49143, return_holdp_end=0.072415..0.40082, return_holdn_end=0.068893..0.39895, tail_inp_end=0.054493..0.06127, tail_inn_end=0.054503..0.061266, cascode_inp_end=0.01865..0.30101, cascode_inn_end=0.018732..0.30083, margin_mv=18.65, inl_pct=0.34238, gain=0.90456, offset_mv=-2.4806, points=11
-startup ss_cold_high: final=0.67296..1.387, arrival=9.5855e-07..1.1097e-06, hold_rise=1.2766e-06, hold_fall=1.3117e-06, first_output=0.25612, iref_peak_v=1.1853, arrival_ns_vbn_casc=958.55, arrival_ns_vbp_return=1109.7, arrival_ns_vbn_buf=967.45, arrival_ns_vcmi=1092.5, hold_ns=1276.6, gain=0.64031
-startup ss_cold_low: final=0.73443..1.251, arrival=8.6978e-07..1.0705e-06, hold_rise=1.2766e-06, hold_fall=1.3117e-06, first_output=0.41994, iref_peak_v=1.1752, arrival_ns_vbn_casc=924.65, arrival_ns_vbp_return=1009.9, arrival_ns_vbn_buf=869.78, arrival_ns_vcmi=1070.5, hold_ns=1276.6, gain=1.0499
-startup ss_hot_high: final=0.6777..1.3577, arrival=7.598e-07..1.0822e-06, hold_rise=1.2766e-06, hold_fall=1.3117e-06, first_output=0.22106, iref_peak_v=0.98267, arrival_ns_vbn_casc=856.47, arrival_ns_vbp_return=1082.2, arrival_ns_vbn_buf=759.8, arrival_ns_vcmi=1067, hold_ns=1276.6, gain=0.55265
-startup ss_hot_low: final=0.67795..1.2174, arrival=8.0965e-07..1.0876e-06, hold_rise=1.2766e-06, hold_fall=1.3117e-06, first_output=0.36081, iref_peak_v=0.94775, arrival_ns_vbn_casc=809.65, arrival_ns_vbp_return=1020.1, arrival_ns_vbn_buf=870.26, arrival_ns_vcmi=1087.6, hold_ns=1276.6, gain=0.90204
-startup ff_cold_high: final=0.70351..1.3808, arrival=9.4351e-07..1.1386e-06, hold_rise=1.2764e-06, hold_fall=1.3114e-06, first_output=0.24728, iref_peak_v=1.1757, arrival_ns_vbn_casc=943.51, arrival_ns_vbp_return=1138.6, arrival_ns_vbn_buf=1001.4, arrival_ns_vcmi=1123, hold_ns=1276.4, gain=0.61819
-startup ff_cold_low: final=0.70363..1.242, arrival=9.0592e-07..1.1269e-06, hold_rise=1.2764e-06, hold_fall=1.3114e-06, first_output=0.40142, iref_peak_v=1.1559, arrival_ns_vbn_casc=905.92, arrival_ns_vbp_return=1065.6, arrival_ns_vbn_buf=967.57, arrival_ns_vcmi=1126.9, hold_ns=1276.4, gain=1.0036
-startup ff_hot_high: final=0.64481..1.3522, arrival=8.3998e-07..1.1331e-06, hold_rise=1.2764e-06, hold_fall=1.3114e-06, first_output=0.21581, iref_peak_v=0.96402, arrival_ns_vbn_casc=839.98, arrival_ns_vbp_return=1133.1, arrival_ns_vbn_buf=987.87, arrival_ns_vcmi=1118, hold_ns=1276.4, gain=0.53953
-startup ff_hot_low: final=0.64508..1.2095, arrival=7.9568e-07..1.1206e-06, hold_rise=1.2764e-06, hold_fall=1.3114e-06, first_output=0.34785, iref_peak_v=0.92907, arrival_ns_vbn_casc=795.68, arrival_ns_vbp_return=1052.3, arrival_ns_vbn_buf=936.43, arrival_ns_vcmi=1120.6, hold_ns=1276.4, gain=0.86963
-startup sf_cold_high: final=0.61824..1.369, arrival=9.9175e-07..1.1407e-06, hold_rise=1.2765e-06, hold_fall=1.3117e-06, first_output=0.25583, iref_peak_v=1.2109, arrival_ns_vbn_casc=991.75, arrival_ns_vbp_return=1130.6, arrival_ns_vbn_buf=1000.1, arrival_ns_vcmi=1140.7, hold_ns=1276.5, gain=0.63956
-startup sf_cold_low: final=0.68022..1.2134, arrival=9.1229e-07..1.0689e-06, hold_rise=1.2765e-06, hold_fall=1.3117e-06, first_output=0.41255, iref_peak_v=1.2011, arrival_ns_vbn_casc=959.02, arrival_ns_vbp_return=1007, arrival_ns_vbn_buf=912.29, arrival_ns_vcmi=1068.9, hold_ns=1276.5, gain=1.0314
-startup sf_hot_high: final=0.63207..1.3406, arrival=8.8057e-07..1.0979e-06, hold_rise=1.2765e-06, hold_fall=1.3116e-06, first_output=0.21894, iref_peak_v=1.0218, arrival_ns_vbn_casc=880.57, arrival_ns_vbp_return=1090, arrival_ns_vbn_buf=914.51, arrival_ns_vcmi=1097.9, hold_ns=1276.5, gain=0.54736
-startup sf_hot_low: final=0.63232..1.181, arrival=8.3908e-07..1.0937e-06, hold_rise=1.2765e-06, hold_fall=1.3116e-06, first_output=0.35347, iref_peak_v=0.97958, arrival_ns_vbn_casc=839.08, arrival_ns_vbp_return=1025, arrival_ns_vbn_buf=891.16, arrival_ns_vcmi=1093.7, hold_ns=1276.5, gain=0.88368
-startup fs_cold_high: final=0.7485..1.3949, arrival=9.1328e-07..1.1076e-06, hold_rise=1.2765e-06, hold_fall=1.3115e-06, first_output=0.24665, iref_peak_v=1.1474, arrival_ns_vbn_casc=913.28, arrival_ns_vbp_return=1107.6, arrival_ns_vbn_buf=949.22, arrival_ns_vcmi=1069.8, hold_ns=1276.5, gain=0.61662
-startup fs_cold_low: final=0.74866..1.2785, arrival=8.7616e-07..1.1e-06, hold_rise=1.2765e-06, hold_fall=1.3115e-06, first_output=0.4077, iref_peak_v=1.1326, arrival_ns_vbn_casc=876.16, arrival_ns_vbp_return=1040.1, arrival_ns_vbn_buf=925.88, arrival_ns_vcmi=1100, hold_ns=1276.5, gain=1.0193
-startup fs_hot_high: final=0.69057..1.3665, arrival=8.1994e-07..1.1398e-06, hold_rise=1.2765e-06, hold_fall=1.3115e-06, first_output=0.2184, iref_peak_v=0.92933, arrival_ns_vbn_casc=819.94, arrival_ns_vbp_return=1139.8, arrival_ns_vbn_buf=995.73, arrival_ns_vcmi=1105.8, hold_ns=1276.5, gain=0.54599
-startup fs_hot_low: final=0.69083..1.2454, arrival=7.1659e-07..1.1218e-06, hold_rise=1.2765e-06, hold_fall=1.3115e-06, first_output=0.35687, iref_peak_v=0.8995, arrival_ns_vbn_casc=716.59, arrival_ns_vbp_return=1056.4, arrival_ns_vbn_buf=939.46, arrival_ns_vcmi=1121.8, hold_ns=1276.5, gain=0.89218
-trim ss_cold_high: output=-0.025137..0.020713, output_mv=-25.137..20.713, range_mv=22.25, step_mv=1.479, bit_error_lsb=0.043701
-trim ss_cold_low: output=-0.032271..0.026667, output_mv=-32.271..26.667, range_mv=28.601, step_mv=1.9012, bit_error_lsb=0.043691
-trim ss_hot_high: output=-0.027142..0.022137, output_mv=-27.142..22.137, range_mv=23.912, step_mv=1.5897, bit_error_lsb=0.042405
-trim ss_hot_low: output=-0.034397..0.028117, output_mv=-34.397..28.117, range_mv=30.333, step_mv=2.0166, bit_error_lsb=0.041772
-trim ff_cold_high: output=-0.033853..0.028194, output_mv=-33.853..28.194, range_mv=30.113, step_mv=2.0015, bit_error_lsb=0.045153
-trim ff_cold_low: output=-0.043129..0.035997, output_mv=-43.129..35.997, range_mv=38.405, step_mv=2.5525, bit_error_lsb=0.0462
-trim ff_hot_high: output=-0.034687..0.02894, output_mv=-34.687..28.94, range_mv=30.867, step_mv=2.0525, bit_error_lsb=0.038796
-trim ff_hot_low: output=-0.043781..0.036601, output_mv=-43.781..36.601, range_mv=38.996, step_mv=2.593, bit_error_lsb=0.039148
-trim sf_cold_high: output=-0.036304..0.030969, output_mv=-36.304..30.969, range_mv=32.655, step_mv=2.1701, bit_error_lsb=0.047698
-trim sf_cold_low: output=-0.046601..0.039865, output_mv=-46.601..39.865, range_mv=41.979, step_mv=2.7892, bit_error_lsb=0.050319
-trim sf_hot_high: output=-0.035355..0.030004, output_mv=-35.355..30.004, range_mv=31.702, step_mv=2.1083, bit_error_lsb=0.036523
-trim sf_hot_low: output=-0.044529..0.03789, output_mv=-44.529..37.89, range_mv=39.976, step_mv=2.6587, bit_error_lsb=0.036162
-trim fs_cold_high: output=-0.023613..0.018824, output_mv=-23.613..18.824, range_mv=20.6, step_mv=1.3689, bit_error_lsb=0.047975
-trim fs_cold_low: output=-0.030062..0.024018, output_mv=-30.062..24.018, range_mv=26.245, step_mv=1.7445, bit_error_lsb=0.044603
-trim fs_hot_high: output=-0.026822..0.02142, output_mv=-26.822..21.42, range_mv=23.408, step_mv=1.5562, bit_error_lsb=0.041549
-trim fs_hot_low: output=-0.034054..0.02724, output_mv=-34.054..27.24, range_mv=29.743, step_mv=1.9772, bit_error_lsb=0.042684
-noise ss_cold_high: tail_margin_mv=59.914, cascode_margin_mv=257.83, pair_margin_mv=203.37, return_margin_mv=178.88, net_holdp_na=-508.32, net_holdn_na=-502.39, noise_uv=203.94, window_uv=195.89, ktc_uv=56.736
-noise ss_cold_low: tail_margin_mv=60.204, cascode_margin_mv=175.73, pair_margin_mv=318.62, return_margin_mv=227.87, net_holdp_na=-561.34, net_holdn_na=-555.39, noise_uv=222.66, window_uv=215.31, ktc_uv=56.736
-noise ss_hot_high: tail_margin_mv=59.919, cascode_margin_mv=223.85, pair_margin_mv=191.54, return_margin_mv=187.65, net_holdp_na=-333.19, net_holdn_na=-327.66, noise_uv=242.46, window_uv=232.04, ktc_uv=70.319
-noise ss_hot_low: tail_margin_mv=59.932, cascode_margin_mv=140.81, pair_margin_mv=310.35, return_margin_mv=239.82, net_holdp_na=-323.57, net_holdn_na=-318.01, noise_uv=262.22, window_uv=252.62, ktc_uv=70.319
-noise ff_cold_high: tail_margin_mv=44.835, cascode_margin_mv=297.92, pair_margin_mv=275.2, return_margin_mv=209.78, net_holdp_na=-502.93, net_holdn_na=-495.38, noise_uv=207.54, window_uv=199.63, ktc_uv=56.736
-noise ff_cold_low: tail_margin_mv=45.086, cascode_margin_mv=213.48, pair_margin_mv=393.07, return_margin_mv=259.05, net_holdp_na=-490.55, net_holdn_na=-482.97, noise_uv=225.82, window_uv=218.58, ktc_uv=56.736
-noise ff_hot_high: tail_margin_mv=42.824, cascode_margin_mv=266.96, pair_margin_mv=257.66, return_margin_mv=190.89, net_holdp_na=-352.92, net_holdn_na=-346.52, noise_uv=245.77, window_uv=235.49, ktc_uv=70.319
-noise ff_hot_low: tail_margin_mv=42.893, cascode_margin_mv=182.12, pair_margin_mv=378.48, return_margin_mv=243.41, net_holdp_na=-283.89, net_holdn_na=-277.44, noise_uv=265.09, window_uv=255.59, ktc_uv=70.319
-noise sf_cold_high: tail_margin_mv=44.357, cascode_margin_mv=299.17, pair_margin_mv=285.78, return_margin_mv=157.55, net_holdp_na=-915.99, net_holdn_na=-908.16, noise_uv=207.39, window_uv=199.48, ktc_uv=56.736
-noise sf_cold_low: tail_margin_mv=44.546, cascode_margin_mv=200.76, pair_margin_mv=417.57, return_margin_mv=206.74, net_holdp_na=-975.1, net_holdn_na=-967.25, noise_uv=225.62, window_uv=218.37, ktc_uv=56.736
-noise sf_hot_high: tail_margin_mv=43.194, cascode_margin_mv=267.38, pair_margin_mv=259.55, return_margin_mv=188.6, net_holdp_na=-648.64, net_holdn_na=-642.31, noise_uv=245.3, window_uv=235.01, ktc_uv=70.319
-noise sf_hot_low: tail_margin_mv=43.11, cascode_margin_mv=168.13, pair_margin_mv=394.81, return_margin_mv=241.01, net_holdp_na=-641.77, net_holdn_na=-635.4, noise_uv=264.65, window_uv=255.13, ktc_uv=70.319
-noise fs_cold_high: tail_margin_mv=59.95, cascode_margin_mv=253.51, pair_margin_mv=192.23, return_margin_mv=212.85, net_holdp_na=-139.03, net_holdn_na=-133.36, noise_uv=204.29, window_uv=196.26, ktc_uv=56.736
-noise fs_cold_low: tail_margin_mv=60.37, cascode_margin_mv=187.85, pair_margin_mv=291.05, return_margin_mv=261.91, net_holdp_na=-120.93, net_holdn_na=-115.24, noise_uv=223.02, window_uv=215.68, ktc_uv=56.736
-noise fs_hot_high: tail_margin_mv=59.085, cascode_margin_mv=221.3, pair_margin_mv=185.5, return_margin_mv=186.64, net_holdp_na=-33.731, net_holdn_na=-28.415, noise_uv=242.99, window_uv=232.59, ktc_uv=70.319
-noise fs_hot_low: tail_margin_mv=59.317, cascode_margin_mv=154.67, pair_margin_mv=287.82, return_margin_mv=238.89, net_holdp_na=45.253, net_holdn_na=50.608, noise_uv=262.7, window_uv=253.11, ktc_uv=70.319
-clamp ss_cold_high temp=-40: settle_ns=6.5068, start_mv=146.01, clamp_ns=9.401, stress_v=1.5677, stress_device_count=52
-clamp ss_cold_high temp=85: settle_ns=5.0429, start_mv=123.03, clamp_ns=9.4596, stress_v=1.5564, stress_device_count=52
-clamp ss_cold_high: settle_ns=6.5068, start_mv=146.01, clamp_ns=9.401, stress_v=1.5677, stress_device_count=52
-clamp ss_cold_high temp=-40 vdd=1.98: settle_ns=3.3644, start_mv=136.07, clamp_ns=9.6889, stress_v=1.9034, stress_device_count=52
-clamp ss_cold_low temp=-40: settle_ns=4.9678, start_mv=238.44, clamp_ns=9.405, stress_v=1.5734, stress_device_count=52
-clamp ss_cold_low temp=85: settle_ns=4.2344, start_mv=198.38, clamp_ns=9.4579, stress_v=1.5645, stress_device_count=52
-clamp ss_cold_low: settle_ns=4.9678, start_mv=238.44, clamp_ns=9.405, stress_v=1.5734, stress_device_count=52
-clamp ss_cold_low temp=-40 vdd=1.98: settle_ns=2.8532, start_mv=214.51, clamp_ns=9.6876, stress_v=1.9069, stress_device_count=52
-clamp ss_hot_high temp=-40: settle_ns=6.5068, start_mv=146.01, clamp_ns=9.401, stress_v=1.5677, stress_device_count=52
-clamp ss_hot_high temp=85: settle_ns=5.0429, start_mv=123.03, clamp_ns=9.4596, stress_v=1.5564, stress_device_count=52
-clamp ss_hot_high: settle_ns=5.0429, start_mv=123.03, clamp_ns=9.4596, stress_v=1.5564, stress_device_count=52
-clamp ss_hot_high temp=-40 vdd=1.98: settle_ns=3.3644, start_mv=136.07, clamp_ns=9.6889, stress_v=1.9034, stress_device_count=52
-clamp ss_hot_low temp=-40: settle_ns=4.9678, start_mv=238.44, clamp_ns=9.405, stress_v=1.5734, stress_device_count=52
-clamp ss_hot_low temp=85: settle_ns=4.2344, start_mv=198.38, clamp_ns=9.4579, stress_v=1.5645, stress_device_count=52
-clamp ss_hot_low: settle_ns=4.2344, start_mv=198.38, clamp_ns=9.4579, stress_v=1.5645, stress_device_count=52
-clamp ss_hot_low temp=-40 vdd=1.98: settle_ns=2.8532, start_mv=214.51, clamp_ns=9.6876, stress_v=1.9069, stress_device_count=52
-clamp ff_cold_high temp=-40: settle_ns=3.2326, start_mv=141.85, clamp_ns=9.5577, stress_v=1.5607, stress_device_count=52
-clamp ff_cold_high temp=85: settle_ns=3.4804, start_mv=121.91, clamp_ns=9.5837, stress_v=1.5487, stress_device_count=52
-clamp ff_cold_high: settle_ns=3.2326, start_mv=141.85, clamp_ns=9.5577, stress_v=1.5607, stress_device_count=52
-clamp ff_cold_high temp=-40 vdd=1.98: settle_ns=2.1471, start_mv=132.1, clamp_ns=9.7404, stress_v=1.9015, stress_device_count=52
-clamp ff_cold_low temp=-40: settle_ns=2.6754, start_mv=226.49, clamp_ns=9.5416, stress_v=1.5647, stress_device_count=52
-clamp ff_cold_low temp=85: settle_ns=2.9878, start_mv=191.51, clamp_ns=9.581, stress_v=1.5561, stress_device_count=52
-clamp ff_cold_low: settle_ns=2.6754, start_mv=226.49, clamp_ns=9.5416, stress_v=1.5647, stress_device_count=52
-clamp ff_cold_low temp=-40 vdd=1.98: settle_ns=1.7946, start_mv=207.9, clamp_ns=9.7343, stress_v=1.907, stress_device_count=52
-clamp ff_hot_high temp=-40: settle_ns=3.2326, start_mv=141.85, clamp_ns=9.5577, stress_v=1.5607, stress_device_count=52
-clamp ff_hot_high temp=85: settle_ns=3.4804, start_mv=121.91, clamp_ns=9.5837, stress_v=1.5487, stress_device_count=52
-clamp ff_hot_high: settle_ns=3.4804, start_mv=121.91, clamp_ns=9.5837, stress_v=1.5487, stress_device_count=52
-clamp ff_hot_high temp=-40 vdd=1.98: settle_ns=2.1471, start_mv=132.1, clamp_ns=9.7404, stress_v=1.9015, stress_device_count=52
-clamp ff_hot_low temp=-40: settle_ns=2.6754, start_mv=226.49, clamp_ns=9.5416, stress_v=1.5647, stress_device_count=52
-clamp ff_hot_low temp=85: settle_ns=2.9878, start_mv=191.51, clamp_ns=9.581, stress_v=1.5561, stress_device_count=52
-clamp ff_hot_low: settle_ns=2.9878, start_mv=191.51, clamp_ns=9.581, stress_v=1.5561, stress_device_count=52
-clamp ff_hot_low temp=-40 vdd=1.98: settle_ns=1.7946, start_mv=207.9, clamp_ns=9.7343, stress_v=1.907, stress_device_count=52
-clamp sf_cold_high temp=-40: settle_ns=5.5941, start_mv=151.86, clamp_ns=9.4606, stress_v=1.5652, stress_device_count=52
-clamp sf_cold_high temp=85: settle_ns=3.9243, start_mv=127.52, clamp_ns=9.5455, stress_v=1.5566, stress_device_count=52
-clamp sf_cold_high: settle_ns=5.5941, start_mv=151.86, clamp_ns=9.4606, stress_v=1.5652, stress_device_count=52
-clamp sf_cold_high temp=-40 vdd=1.98: settle_ns=2.956, start_mv=140, clamp_ns=9.7178, stress_v=1.9007, stress_device_count=52
-clamp sf_cold_low temp=-40: settle_ns=4.1043, start_mv=239.52, clamp_ns=9.4573, stress_v=1.5671, stress_device_count=52
-clamp sf_cold_low temp=85: settle_ns=3.2712, start_mv=201.19, clamp_ns=9.5436, stress_v=1.5647, stress_device_count=52
-clamp sf_cold_low: settle_ns=4.1043, start_mv=239.52, clamp_ns=9.4573, stress_v=1.5671, stress_device_count=52
-clamp sf_cold_low temp=-40 vdd=1.98: settle_ns=2.524, start_mv=217.8, clamp_ns=9.7151, stress_v=1.9159, stress_device_count=52
-clamp sf_hot_high temp=-40: settle_ns=5.5941, start_mv=151.86, clamp_ns=9.4606, stress_v=1.5652, stress_device_count=52
-clamp sf_hot_high temp=85: settle_ns=3.9243, start_mv=127.52, clamp_ns=9.5455, stress_v=1.5566, stress_device_count=52
-clamp sf_hot_high: settle_ns=3.9243, start_mv=127.52, clamp_ns=9.5455, stress_v=1.5566, stress_device_count=52
-clamp sf_hot_high temp=-40 vdd=1.98: settle_ns=2.956, start_mv=140, clamp_ns=9.7178, stress_v=1.9007, stress_device_count=52
-clamp sf_hot_low temp=-40: settle_ns=4.1043, start_mv=239.52, clamp_ns=9.4573, stress_v=1.5671, stress_device_count=52
-clamp sf_hot_low temp=85: settle_ns=3.2712, start_mv=201.19, clamp_ns=9.5436, stress_v=1.5647, stress_device_count=52
-clamp sf_hot_low: settle_ns=3.2712, start_mv=201.19, clamp_ns=9.5436, stress_v=1.5647, stress_device_count=52
-clamp sf_hot_low temp=-40 vdd=1.98: settle_ns=2.524, start_mv=217.8, clamp_ns=9.7151, stress_v=1.9159, stress_device_count=52
-clamp fs_cold_high temp=-40: settle_ns=5.3253, start_mv=134.69, clamp_ns=9.5285, stress_v=1.5662, stress_device_count=52
-clamp fs_cold_high temp=85: settle_ns=4.5402, start_mv=117.52, clamp_ns=9.54, stress_v=1.5524, stress_device_count=52
-clamp fs_cold_high: settle_ns=5.3253, start_mv=134.69, clamp_ns=9.5285, stress_v=1.5662, stress_device_count=52
-clamp fs_cold_high temp=-40 vdd=1.98: settle_ns=2.6988, start_mv=127.32, clamp_ns=9.7271, stress_v=1.8989, stress_device_count=52
-clamp fs_cold_low temp=-40: settle_ns=4.1476, start_mv=222.62, clamp_ns=9.5273, stress_v=1.5658, stress_device_count=52
-clamp fs_cold_low temp=85: settle_ns=3.8713, start_mv=189.29, clamp_ns=9.5382, stress_v=1.558, stress_device_count=52
-clamp fs_cold_low: settle_ns=4.1476, start_mv=222.62, clamp_ns=9.5273, stress_v=1.5658, stress_device_count=52
-clamp fs_cold_low temp=-40 vdd=1.98: settle_ns=2.2459, start_mv=202.83, clamp_ns=9.7266, stress_v=1.9102, stress_device_count=52
-clamp fs_hot_high temp=-40: settle_ns=5.3253, start_mv=134.69, clamp_ns=9.5285, stress_v=1.5662, stress_device_count=52
-clamp fs_hot_high temp=85: settle_ns=4.5402, start_mv=117.52, clamp_ns=9.54, stress_v=1.5524, stress_device_count=52
-clamp fs_hot_high: settle_ns=4.5402, start_mv=117.52, clamp_ns=9.54, stress_v=1.5524, stress_device_count=52
-clamp fs_hot_high temp=-40 vdd=1.98: settle_ns=2.6988, start_mv=127.32, clamp_ns=9.7271, stress_v=1.8989, stress_device_count=52
-clamp fs_hot_low temp=-40: settle_ns=4.1476, start_mv=222.62, clamp_ns=9.5273, stress_v=1.5658, stress_device_count=52
-clamp fs_hot_low temp=85: settle_ns=3.8713, start_mv=189.29, clamp_ns=9.5382, stress_v=1.558, stress_device_count=52
-clamp fs_hot_low: settle_ns=3.8713, start_mv=189.29, clamp_ns=9.5382, stress_v=1.558, stress_device_count=52
-clamp fs_hot_low temp=-40 vdd=1.98: settle_ns=2.2459, start_mv=202.83, clamp_ns=9.7266, stress_v=1.9102, stress_device_count=52
-clamp ff_cold_1v98 temp=-40: settle_ns=1.9497, start_mv=163.77, clamp_ns=9.7344, stress_v=1.8993, stress_device_count=52
-clamp ff_cold_1v98 temp=85: settle_ns=2.1769, start_mv=142.93, clamp_ns=9.7211, stress_v=1.8872, stress_device_count=52
-clamp ff_cold_1v98: settle_ns=1.9497, start_mv=163.77, clamp_ns=9.7344, stress_v=1.8993, stress_device_count=52
-clamp ff_cold_1v98 temp=-40 vdd=1.98: settle_ns=1.9497, start_mv=163.77, clamp_ns=9.7344, stress_v=1.8993, stress_device_count=52
-clamp fs_cold_1v98 temp=-40: settle_ns=2.4464, start_mv=158.68, clamp_ns=9.7269, stress_v=1.9026, stress_device_count=52
-clamp fs_cold_1v98 temp=85: settle_ns=2.613, start_mv=140.17, clamp_ns=9.6989, stress_v=1.8979, stress_device_count=52
-clamp fs_cold_1v98: settle_ns=2.4464, start_mv=158.68, clamp_ns=9.7269, stress_v=1.9026, stress_device_count=52
-clamp fs_cold_1v98 temp=-40 vdd=1.98: settle_ns=2.4464, start_mv=158.68, clamp_ns=9.7269, stress_v=1.9026, stress_device_count=52
-steering ss_cold_high: edge_on=4.235e-08, edge_off=8.2398e-08, level_before=0.82612..0.85457, level_after=0.83128..0.85146, level_low=0.8012..0.85073, dip_mv=40.159
-steering ss_cold_low: edge_on=4.2365e-08, edge_off=8.2397e-08, level_before=0.81895..0.86011, level_after=0.82856..0.85493, level_low=0.79487..0.85494, dip_mv=40.225
-steering ss_hot_high: edge_on=4.2331e-08, edge_off=8.2338e-08, level_before=0.87836..0.91629, level_after=0.8871..0.91213, level_low=0.85595..0.91215, dip_mv=36.737
-steering ss_hot_low: edge_on=4.2327e-08, edge_off=8.2339e-08, level_before=0.86586..0.92295, level_after=0.88385..0.91637, level_low=0.84616..0.91641, dip_mv=36.79
-steering ff_cold_high: edge_on=4.1885e-08, edge_off=8.1898e-08, level_before=0.91425..0.95127, level_after=0.92624..0.94547, level_low=0.88491..0.94547, dip_mv=45.083
-steering ff_cold_low: edge_on=4.1885e-08, edge_off=8.1898e-08, level_before=0.89741..0.95828, level_after=0.92362..0.94872, level_low=0.87219..0.94872, dip_mv=44.912
-steering ff_hot_high: edge_on=4.1876e-08, edge_off=8.1884e-08, level_before=0.94899..1.0132, level_after=0.97665..0.99898, level_low=0.92723..0.99898, dip_mv=43.822
-steering ff_hot_low: edge_on=4.1884e-08, edge_off=8.1884e-08, level_before=0.92516..1.0239, level_after=0.97334..1.0023, level_low=0.91314..1.0024, dip_mv=44.238
-steering sf_cold_high: edge_on=4.2158e-08, edge_off=8.2233e-08, level_before=0.92154..0.96272, level_after=0.93806..0.95801, level_low=0.89119..0.95801, dip_mv=47.188
-steering sf_cold_low: edge_on=4.2158e-08, edge_off=8.2233e-08, level_before=0.89635..0.96908, level_after=0.93538..0.96139, level_low=0.87681..0.9614, dip_mv=47.239
-steering sf_hot_high: edge_on=4.2025e-08, edge_off=8.2082e-08, level_before=0.94767..1.0175, level_after=0.98018..1.003, level_low=0.92808..1.003, dip_mv=45.937
-steering sf_hot_low: edge_on=4.2025e-08, edge_off=8.2082e-08, level_before=0.9203..1.0285, level_after=0.97673..1.0064, level_low=0.91374..1.0064, dip_mv=46.338
-steering fs_cold_high: edge_on=4.2059e-08, edge_off=8.2039e-08, level_before=0.81055..0.83897, level_after=0.81551..0.83503, level_low=0.78752..0.83503, dip_mv=38.543
-steering fs_cold_low: edge_on=4.2058e-08, edge_off=8.2039e-08, level_before=0.80425..0.84495, level_after=0.81292..0.8384, level_low=0.78178..0.83841, dip_mv=38.552
-steering fs_hot_high: edge_on=4.2073e-08, edge_off=8.205e-08, level_before=0.86966..0.9059, level_after=0.87696..0.9012, level_low=0.84741..0.90121, dip_mv=36.023
-steering fs_hot_low: edge_on=4.2075e-08, edge_off=8.205e-08, level_before=0.85982..0.91293, level_after=0.87378..0.90534, level_low=0.83898..0.90536, dip_mv=36.076
-cycle ss_cold_high: eta=0.16331, hold_fall_first=1.2171e-07, hold_fall_second=2.2172e-07, hold_fall_third=3.2172e-07, out_first=0.12935, out_second=-0.13252, out_third=0.12952, gain=0.6549, out_first_mv=129.35, out_second_mv=-132.52, settle_high_first=0.12935, settle_low_first=0.12935, settle_high_second=-0.13252, settle_low_second=-0.13252, settle_high_third=0.12952, settle_low_third=0.12952, array_settle_mv=0.0013..0.0054
-cycle ss_cold_low: eta=0.17046, hold_fall_first=1.2171e-07, hold_fall_second=2.2172e-07, hold_fall_third=3.2172e-07, out_first=0.21403, out_second=-0.21815, out_third=0.21435, gain=1.0808, out_first_mv=214.03, out_second_mv=-218.15, settle_high_first=0.21404, settle_low_first=0.21403, settle_high_second=-0.21815, settle_low_second=-0.21815, settle_high_third=0.21435, settle_low_third=0.21434, array_settle_mv=0.0004..0.0031
-cycle ss_hot_high: eta=0.16811, hold_fall_first=1.2169e-07, hold_fall_second=2.2169e-07, hold_fall_third=3.2169e-07, out_first=0.11177, out_second=-0.11533, out_third=0.11191, gain=0.56793, out_first_mv=111.77, out_second_mv=-115.33, settle_high_first=0.11177, settle_low_first=0.11177, settle_high_second=-0.11533, settle_low_second=-0.11533, settle_high_third=0.11191, settle_low_third=0.1119, array_settle_mv=0.0011..0.0089
-cycle ss_hot_low: eta=0.17425, hold_fall_first=1.2169e-07, hold_fall_second=2.2169e-07, hold_fall_third=3.2169e-07, out_first=0.18193, out_second=-0.18637, out_third=0.18213, gain=0.921, out_first_mv=181.93, out_second_mv=-186.37, settle_high_first=0.18194, settle_low_first=0.18193, settle_high_second=-0.18637, settle_low_second=-0.18638, settle_high_third=0.18213, settle_low_third=0.18213, array_settle_mv=0.0015..0.0129
-cycle ff_cold_high: eta=0.16094, hold_fall_first=1.2145e-07, hold_fall_second=2.2145e-07, hold_fall_third=3.2145e-07, out_first=0.12366, out_second=-0.12754, out_third=0.12379, gain=0.62816, out_first_mv=123.66, out_second_mv=-127.54, settle_high_first=0.12366, settle_low_first=0.12366, settle_high_second=-0.12754, settle_low_second=-0.12754, settle_high_third=0.12379, settle_low_third=0.12378, array_settle_mv=0.0003..0.0027
-cycle ff_cold_low: eta=0.16794, hold_fall_first=1.2145e-07, hold_fall_second=2.2145e-07, hold_fall_third=3.2145e-07, out_first=0.20286, out_second=-0.20765, out_third=0.20306, gain=1.0265, out_first_mv=202.86, out_second_mv=-207.65, settle_high_first=0.20286, settle_low_first=0.20286, settle_high_second=-0.20765, settle_low_second=-0.20765, settle_high_third=0.20306, settle_low_third=0.20306, array_settle_mv=0.0003..0.0029
-cycle ff_hot_high: eta=0.16625, hold_fall_first=1.2143e-07, hold_fall_second=2.2143e-07, hold_fall_third=3.2143e-07, out_first=0.10801, out_second=-0.11184, out_third=0.10812, gain=0.54977, out_first_mv=108.01, out_second_mv=-111.84, settle_high_first=0.10802, settle_low_first=0.10801, settle_high_second=-0.11184, settle_low_second=-0.11185, settle_high_third=0.10812, settle_low_third=0.10812, array_settle_mv=0.0006..0.0064
-cycle ff_hot_low: eta=0.17223, hold_fall_first=1.2143e-07, hold_fall_second=2.2143e-07, hold_fall_third=3.2143e-07, out_first=0.17482, out_second=-0.17959, out_third=0.17504, gain=0.88631, out_first_mv=174.82, out_second_mv=-179.59, settle_high_first=0.17483, settle_low_first=0.17482, settle_high_second=-0.17959, settle_low_second=-0.1796, settle_high_third=0.17504, settle_low_third=0.17504, array_settle_mv=0.0009..0.0093
-cycle sf_cold_high: eta=0.16103, hold_fall_first=1.2166e-07, hold_fall_second=2.2166e-07, hold_fall_third=3.2166e-07, out_first=0.12911, out_second=-0.13247, out_third=0.0029106, gain=0.49621, out_first_mv=129.11, out_second_mv=-132.47, settle_high_first=0.12911, settle_low_first=0.1291, settle_high_second=-0.13247, settle_low_second=-0.13247, settle_high_third=0.0029106, settle_low_third=0.0029103, array_settle_mv=0.00027..0.0086
-cycle sf_cold_low: eta=0.16898, hold_fall_first=1.2166e-07, hold_fall_second=2.2166e-07, hold_fall_third=3.2166e-07, out_first=0.21189, out_second=-0.21592, out_third=0.21203, gain=1.0697, out_first_mv=211.89, out_second_mv=-215.92, settle_high_first=0.21189, settle_low_first=0.21188, settle_high_second=-0.21592, settle_low_second=-0.21592, settle_high_third=0.21203, settle_low_third=0.21203, array_settle_mv=0.0004..0.0035
-cycle sf_hot_high: eta=0.1662, hold_fall_first=1.2158e-07, hold_fall_second=2.2158e-07, hold_fall_third=3.2158e-07, out_first=0.10964, out_second=-0.11303, out_third=0.10973, gain=0.55678, out_first_mv=109.64, out_second_mv=-113.03, settle_high_first=0.10965, settle_low_first=0.10964, settle_high_second=-0.11303, settle_low_second=-0.11303, settle_high_third=0.10973, settle_low_third=0.10972, array_settle_mv=0.0033..0.0038
-cycle sf_hot_low: eta=0.17301, hold_fall_first=1.2158e-07, hold_fall_second=2.2158e-07, hold_fall_third=3.2158e-07, out_first=0.17735, out_second=-0.1815, out_third=0.17752, gain=0.89735, out_first_mv=177.35, out_second_mv=-181.5, settle_high_first=0.17736, settle_low_first=0.17735, settle_high_second=-0.1815, settle_low_second=-0.18151, settle_high_third=0.17752, settle_low_third=0.17752, array_settle_mv=0.0011..0.0096
-cycle fs_cold_high: eta=0.16342, hold_fall_first=1.2151e-07, hold_fall_second=2.215e-07, hold_fall_third=3.215e-07, out_first=0.12416, out_second=-0.12774, out_third=0.12425, gain=0.62986, out_first_mv=124.16, out_second_mv=-127.74, settle_high_first=0.12416, settle_low_first=0.12414, settle_high_second=-0.12774, settle_low_second=-0.12774, settle_high_third=0.12425, settle_low_third=0.12424, array_settle_mv=0.0045..0.013
-cycle fs_cold_low: eta=0.16946, hold_fall_first=1.2151e-07, hold_fall_second=2.215e-07, hold_fall_third=3.215e-07, out_first=0.20458, out_second=-0.20917, out_third=0.20475, gain=1.0346, out_first_mv=204.58, out_second_mv=-209.17, settle_high_first=0.20458, settle_low_first=0.20458, settle_high_second=-0.20916, settle_low_second=-0.20917, settle_high_third=0.20475, settle_low_third=0.20475, array_settle_mv=0.0005..0.0036
-cycle fs_hot_high: eta=0.16828, hold_fall_first=1.2152e-07, hold_fall_second=2.2151e-07, hold_fall_third=3.2151e-07, out_first=0.11054, out_second=-0.1145, out_third=0.11067, gain=0.56275, out_first_mv=110.54, out_second_mv=-114.5, settle_high_first=0.11054, settle_low_first=0.11054, settle_high_second=-0.1145, settle_low_second=-0.1145, settle_high_third=0.11067, settle_low_third=0.11066, array_settle_mv=0.0014..0.007
-cycle fs_hot_low: eta=0.17348, hold_fall_first=1.2152e-07, hold_fall_second=2.2151e-07, hold_fall_third=3.2151e-07, out_first=0.18009, out_second=-0.1851, out_third=0.18032, gain=0.91326, out_first_mv=180.09, out_second_mv=-185.1, settle_high_first=0.1801, settle_low_first=0.18009, settle_high_second=-0.1851, settle_low_second=-0.18511, settle_high_third=0.18033, settle_low_third=0.18032, array_settle_mv=0.0022..0.0127
+inl ss_low: window_end=8.2395e-08..8.2395e-08, pair_inp_end=0.099052..0.51627, pair_inn_end=0.097887..0.51601, return_holdp_end=0.1009..0.26612, return_holdn_end=0.097594..0.26582, tail_inp_end=0.048336..0.053346, tail_inn_end=0.048338..0.053345, cascode_inp_end=0.041455..0.33289, cascode_inn_end=0.041489..0.33278, margin_mv=41.455, inl_pct=0.48032, gain=1.0662, offset_mv=-2.0379, points=11
+inl ss_low mismatch: window_end=8.2342e-08..8.2425e-08(sigma 2.65e-11), pair_inp_end=0.094315..0.52811(sigma 0.131), pair_inn_end=0.08939..0.53091(sigma 0.131), return_holdp_end=0.09882..0.26918(sigma 0.0525), return_holdn_end=0.094259..0.27876(sigma 0.0547), tail_inp_end=0.035373..0.06222(sigma 0.00747), tail_inn_end=0.036109..0.062389(sigma 0.00703), cascode_inp_end=0.029486..0.34966(sigma 0.0934), cascode_inn_end=0.029588..0.34876(sigma 0.0934), margin_mv=29.486..46.019(sigma 5.18), inl_pct=0.44741..0.52223(sigma 0.0236), gain=1.0621..1.0718(sigma 0.00283), offset_mv=-9.8785..1.1851(sigma 3.7), points=11
+inl ss_cold_high: window_end=8.2395e-08..8.2395e-08, pair_inp_end=0.027949..0.40764, pair_inn_end=0.02767..0.40746, return_holdp_end=0.11237..0.20747, return_holdn_end=0.11032..0.2072, tail_inp_end=0.049128..0.052741, tail_inn_end=0.049128..0.05274, cascode_inp_end=0.10123..0.40366, cascode_inn_end=0.10125..0.40361, margin_mv=27.67, inl_pct=0.27292, gain=0.65092, offset_mv=-1.6035, points=11
+inl ss_cold_low: window_end=8.2395e-08..8.2395e-08, pair_inp_end=0.099052..0.51627, pair_inn_end=0.097887..0.51601, return_holdp_end=0.1009..0.26612, return_holdn_end=0.097594..0.26582, tail_inp_end=0.048336..0.053346, tail_inn_end=0.048338..0.053345, cascode_inp_end=0.041455..0.33289, cascode_inn_end=0.041489..0.33278, margin_mv=41.455, inl_pct=0.48032, gain=1.0662, offset_mv=-2.0379, points=11
+inl ss_hot_high: window_end=8.2332e-08..8.2332e-08, pair_inp_end=0.0076325..0.40702, pair_inn_end=0.0069773..0.40683, return_holdp_end=0.097704..0.28149, return_holdn_end=0.095299..0.28016, tail_inp_end=0.045635..0.050093, tail_inn_end=0.045637..0.050091, cascode_inp_end=0.06843..0.36187, cascode_inn_end=0.068447..0.36175, margin_mv=6.9773, inl_pct=0.2851, gain=0.56429, offset_mv=-1.7702, points=11
+inl ss_hot_low: window_end=8.2332e-08..8.2332e-08, pair_inp_end=0.073988..0.52318, pair_inn_end=0.07267..0.52288, return_holdp_end=0.087569..0.3754, return_holdn_end=0.084157..0.37427, tail_inp_end=0.042759..0.050557, tail_inn_end=0.042767..0.050554, cascode_inp_end=0.0070152..0.28864, cascode_inn_end=0.0070602..0.28849, margin_mv=7.0152, inl_pct=0.29346, gain=0.91298, offset_mv=-2.2049, points=11
+inl ff_cold_high: window_end=8.1893e-08..8.1893e-08, pair_inp_end=0.078728..0.48657, pair_inn_end=0.077654..0.48627, return_holdp_end=0.12184..0.27585, return_holdn_end=0.11933..0.27526, tail_inp_end=0.036334..0.039717, tail_inn_end=0.036334..0.039716, cascode_inp_end=0.13566..0.44066, cascode_inn_end=0.13567..0.4406, margin_mv=36.334, inl_pct=0.15143, gain=0.62554, offset_mv=-1.926, points=11
+inl ff_cold_low: window_end=8.1893e-08..8.1893e-08, pair_inp_end=0.12554..0.60151, pair_inn_end=0.12366..0.60106, return_holdp_end=0.10491..0.34248, return_holdn_end=0.10115..0.34198, tail_inp_end=0.036011..0.040202, tail_inn_end=0.036013..0.040201, cascode_inp_end=0.071724..0.3645, cascode_inn_end=0.071765..0.36436, margin_mv=36.011, inl_pct=0.33293, gain=1.0164, offset_mv=-2.3811, points=11
+inl ff_hot_high: window_end=8.1883e-08..8.1883e-08, pair_inp_end=0.03966..0.48908, pair_inn_end=0.038366..0.48864, return_holdp_end=0.097702..0.29901, return_holdn_end=0.095102..0.29737, tail_inp_end=0.031358..0.035291, tail_inn_end=0.031358..0.035289, cascode_inp_end=0.10565..0.40196, cascode_inn_end=0.10565..0.40185, margin_mv=31.358, inl_pct=0.17316, gain=0.54756, offset_mv=-1.904, points=11
+inl ff_hot_low: window_end=8.1883e-08..8.1883e-08, pair_inp_end=0.095656..0.61239, pair_inn_end=0.094022..0.61187, return_holdp_end=0.086502..0.40657, return_holdn_end=0.082887..0.40496, tail_inp_end=0.030184..0.03567, tail_inn_end=0.030188..0.035667, cascode_inp_end=0.039935..0.32345, cascode_inn_end=0.039977..0.3233, margin_mv=30.184, inl_pct=0.26433, gain=0.88004, offset_mv=-2.3385, points=11
+inl sf_cold_high: window_end=8.224e-08..8.224e-08, pair_inp_end=0.080104..0.50017, pair_inn_end=0.078899..0.49995, return_holdp_end=0.10922..0.18194, return_holdn_end=0.10735..0.18166, tail_inp_end=0.035631..0.038954, tail_inn_end=0.035632..0.038953, cascode_inp_end=0.13313..0.43786, cascode_inn_end=0.13313..0.4378, margin_mv=35.631, inl_pct=0.29489, gain=0.64791, offset_mv=-1.6529, points=11
+inl sf_cold_low: window_end=8.224e-08..8.224e-08, pair_inp_end=0.12278..0.62057, pair_inn_end=0.121..0.62024, return_holdp_end=0.10546..0.24241, return_holdn_end=0.10216..0.24209, tail_inp_end=0.035152..0.039476, tail_inn_end=0.035153..0.039475, cascode_inp_end=0.062392..0.35442, cascode_inn_end=0.062393..0.35432, margin_mv=35.152, inl_pct=0.60779, gain=1.0487, offset_mv=-2.0385, points=11
+inl sf_hot_high: window_end=8.2072e-08..8.2072e-08, pair_inp_end=0.03782..0.49691, pair_inn_end=0.036564..0.49647, return_holdp_end=0.10562..0.28136, return_holdn_end=0.10319..0.28023, tail_inp_end=0.031369..0.035258, tail_inn_end=0.03137..0.035257, cascode_inp_end=0.10227..0.39825, cascode_inn_end=0.10228..0.39813, margin_mv=31.369, inl_pct=0.15107, gain=0.55496, offset_mv=-1.7008, points=11
+inl sf_hot_low: window_end=8.2072e-08..8.2072e-08, pair_inp_end=0.095657..0.62698, pair_inn_end=0.094075..0.62653, return_holdp_end=0.098996..0.37057, return_holdn_end=0.095507..0.36972, tail_inp_end=0.029672..0.035613, tail_inn_end=0.029675..0.03561, cascode_inp_end=0.029287..0.31205, cascode_inn_end=0.029316..0.31191, margin_mv=29.287, inl_pct=0.20418, gain=0.89265, offset_mv=-2.0827, points=11
+inl fs_cold_high: window_end=8.2026e-08..8.2034e-08, pair_inp_end=0.016348..0.39418, pair_inn_end=0.016146..0.39399, return_holdp_end=0.11507..0.2897, return_holdn_end=0.1126..0.28891, tail_inp_end=0.049401..0.053116, tail_inn_end=0.049402..0.053115, cascode_inp_end=0.099441..0.40102, cascode_inn_end=0.099459..0.40097, margin_mv=16.146, inl_pct=0.22715, gain=0.62692, offset_mv=-1.7986, points=11
+inl fs_cold_low: window_end=8.2028e-08..8.2043e-08, pair_inp_end=0.086861..0.4927, pair_inn_end=0.086167..0.49238, return_holdp_end=0.093807..0.35948, return_holdn_end=0.090316..0.35901, tail_inp_end=0.049019..0.053759, tail_inn_end=0.049023..0.053757, cascode_inp_end=0.050497..0.34247, cascode_inn_end=0.050578..0.34235, margin_mv=49.019, inl_pct=0.20356, gain=1.0305, offset_mv=-2.3139, points=11
+inl fs_hot_high: window_end=8.2053e-08..8.2053e-08, pair_inp_end=0.0042031..0.39797, pair_inn_end=0.0036629..0.39775, return_holdp_end=0.087623..0.29195, return_holdn_end=0.085072..0.29018, tail_inp_end=0.045194..0.049742, tail_inn_end=0.045195..0.04974, cascode_inp_end=0.068455..0.36164, cascode_inn_end=0.068466..0.36154, margin_mv=3.6629, inl_pct=0.31905, gain=0.55912, offset_mv=-1.9856, points=11
+inl fs_hot_low: window_end=8.2053e-08..8.2053e-08, pair_inp_end=0.06677..0.50398, pair_inn_end=0.065603..0.50364, return_holdp_end=0.07306..0.40148, return_holdn_end=0.069542..0.39961, tail_inp_end=0.043418..0.05028, tail_inn_end=0.043425..0.050277, cascode_inp_end=0.017396..0.29981, cascode_inn_end=0.017456..0.29966, margin_mv=17.396, inl_pct=0.33119, gain=0.90529, offset_mv=-2.4833, points=11
+startup ss_cold_high: final=0.673..1.368, arrival=9.5966e-07..1.1076e-06, hold_rise=1.2763e-06, hold_fall=1.3112e-06, first_output=0.25713, iref_peak_v=1.1923, arrival_ns_vbn_casc=959.66, arrival_ns_vbp_return=1107.1, arrival_ns_vbn_buf=966.37, arrival_ns_vcmi=1107.6, hold_ns=1276.3, gain=0.64282
+startup ss_cold_low: final=0.73444..1.2488, arrival=8.716e-07..1.0533e-06, hold_rise=1.2763e-06, hold_fall=1.3112e-06, first_output=0.42013, iref_peak_v=1.1815, arrival_ns_vbn_casc=924.64, arrival_ns_vbp_return=1006.7, arrival_ns_vbn_buf=871.6, arrival_ns_vcmi=1053.3, hold_ns=1276.3, gain=1.0503
+startup ss_hot_high: final=0.67769..1.3321, arrival=7.6263e-07..1.0867e-06, hold_rise=1.2763e-06, hold_fall=1.3113e-06, first_output=0.22256, iref_peak_v=0.98865, arrival_ns_vbn_casc=858.33, arrival_ns_vbp_return=1081.8, arrival_ns_vbn_buf=762.63, arrival_ns_vcmi=1086.7, hold_ns=1276.3, gain=0.55639
+startup ss_hot_low: final=0.67796..1.2055, arrival=8.1258e-07..1.0717e-06, hold_rise=1.2763e-06, hold_fall=1.3113e-06, first_output=0.3609, iref_peak_v=0.95038, arrival_ns_vbn_casc=812.58, arrival_ns_vbp_return=1019.8, arrival_ns_vbn_buf=871.93, arrival_ns_vcmi=1071.7, hold_ns=1276.3, gain=0.90224
+startup ff_cold_high: final=0.70351..1.3586, arrival=9.4565e-07..1.142e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.24742, iref_peak_v=1.1751, arrival_ns_vbn_casc=945.65, arrival_ns_vbp_return=1138.1, arrival_ns_vbn_buf=1003.7, arrival_ns_vcmi=1142, hold_ns=1276.2, gain=0.61856
+startup ff_cold_low: final=0.70364..1.2347, arrival=9.0813e-07..1.1139e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.40148, iref_peak_v=1.1578, arrival_ns_vbn_casc=908.13, arrival_ns_vbp_return=1066.3, arrival_ns_vbn_buf=969.38, arrival_ns_vcmi=1113.9, hold_ns=1276.2, gain=1.0037
+startup ff_hot_high: final=0.6448..1.3235, arrival=8.4255e-07..1.1382e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.21632, iref_peak_v=0.96941, arrival_ns_vbn_casc=842.55, arrival_ns_vbp_return=1132, arrival_ns_vbn_buf=991.34, arrival_ns_vcmi=1138.2, hold_ns=1276.2, gain=0.54079
+startup ff_hot_low: final=0.64509..1.1921, arrival=7.9921e-07..1.1049e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.34789, iref_peak_v=0.93286, arrival_ns_vbn_casc=799.21, arrival_ns_vbp_return=1051.9, arrival_ns_vbn_buf=937.7, arrival_ns_vcmi=1104.9, hold_ns=1276.2, gain=0.86972
+startup sf_cold_high: final=0.61831..1.3419, arrival=9.9248e-07..1.1548e-06, hold_rise=1.2763e-06, hold_fall=1.3112e-06, first_output=0.25592, iref_peak_v=1.2172, arrival_ns_vbn_casc=992.48, arrival_ns_vbp_return=1127.3, arrival_ns_vbn_buf=998.55, arrival_ns_vcmi=1154.8, hold_ns=1276.3, gain=0.63979
+startup sf_cold_low: final=0.68022..1.2093, arrival=9.1363e-07..1.0458e-06, hold_rise=1.2763e-06, hold_fall=1.3112e-06, first_output=0.4124, iref_peak_v=1.2063, arrival_ns_vbn_casc=958.31, arrival_ns_vbp_return=999.8, arrival_ns_vbn_buf=913.63, arrival_ns_vcmi=1045.8, hold_ns=1276.3, gain=1.031
+startup sf_hot_high: final=0.63206..1.3068, arrival=8.8253e-07..1.117e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.21958, iref_peak_v=1.0226, arrival_ns_vbn_casc=882.53, arrival_ns_vbp_return=1087.6, arrival_ns_vbn_buf=915.53, arrival_ns_vcmi=1117, hold_ns=1276.2, gain=0.54896
+startup sf_hot_low: final=0.63233..1.1669, arrival=8.4118e-07..1.0772e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.35353, iref_peak_v=0.98354, arrival_ns_vbn_casc=841.18, arrival_ns_vbp_return=1024.1, arrival_ns_vbn_buf=890.99, arrival_ns_vcmi=1077.2, hold_ns=1276.2, gain=0.88382
+startup fs_cold_high: final=0.7485..1.3793, arrival=9.1549e-07..1.1087e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.2477, iref_peak_v=1.1499, arrival_ns_vbn_casc=915.49, arrival_ns_vbp_return=1108.7, arrival_ns_vbn_buf=955.07, arrival_ns_vcmi=1084.6, hold_ns=1276.2, gain=0.61926
+startup fs_cold_low: final=0.74867..1.2734, arrival=8.7817e-07..1.0873e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.40791, iref_peak_v=1.135, arrival_ns_vbn_casc=878.17, arrival_ns_vbp_return=1041, arrival_ns_vbn_buf=928.54, arrival_ns_vcmi=1087.3, hold_ns=1276.2, gain=1.0198
+startup fs_hot_high: final=0.69056..1.3447, arrival=8.2183e-07..1.1389e-06, hold_rise=1.2762e-06, hold_fall=1.3113e-06, first_output=0.22003, iref_peak_v=0.93538, arrival_ns_vbn_casc=821.83, arrival_ns_vbp_return=1138.9, arrival_ns_vbn_buf=999.09, arrival_ns_vcmi=1120.8, hold_ns=1276.2, gain=0.55007
+startup fs_hot_low: final=0.69084..1.2306, arrival=7.6347e-07..1.1067e-06, hold_rise=1.2762e-06, hold_fall=1.3113e-06, first_output=0.35726, iref_peak_v=0.90051, arrival_ns_vbn_casc=763.47, arrival_ns_vbp_return=1055.9, arrival_ns_vbn_buf=940.83, arrival_ns_vcmi=1106.7, hold_ns=1276.2, gain=0.89315
+trim ss_cold_high: output=-0.02515..0.020706, output_mv=-25.15..20.706, range_mv=22.254, step_mv=1.4792, bit_error_lsb=0.044328
+trim ss_cold_low: output=-0.032314..0.026676, output_mv=-32.314..26.676, range_mv=28.626, step_mv=1.9029, bit_error_lsb=0.043419
+trim ss_hot_high: output=-0.027125..0.022142, output_mv=-27.125..22.142, range_mv=23.907, step_mv=1.5893, bit_error_lsb=0.042399
+trim ss_hot_low: output=-0.034359..0.028129, output_mv=-34.358..28.129, range_mv=30.323, step_mv=2.0157, bit_error_lsb=0.042996
+trim ff_cold_high: output=-0.033867..0.028199, output_mv=-33.867..28.199, range_mv=30.122, step_mv=2.0021, bit_error_lsb=0.045121
+trim ff_cold_low: output=-0.043132..0.036008, output_mv=-43.132..36.008, range_mv=38.411, step_mv=2.5529, bit_error_lsb=0.04615
+trim ff_hot_high: output=-0.03469..0.028948, output_mv=-34.69..28.948, range_mv=30.871, step_mv=2.0528, bit_error_lsb=0.038252
+trim ff_hot_low: output=-0.043793..0.036619, output_mv=-43.794..36.619, range_mv=39.011, step_mv=2.594, bit_error_lsb=0.039092
+trim sf_cold_high: output=-0.036299..0.030986, output_mv=-36.299..30.986, range_mv=32.658, step_mv=2.1705, bit_error_lsb=0.04641
+trim sf_cold_low: output=-0.046597..0.039885, output_mv=-46.597..39.885, range_mv=41.988, step_mv=2.7898, bit_error_lsb=0.050817
+trim sf_hot_high: output=-0.035361..0.030006, output_mv=-35.361..30.006, range_mv=31.706, step_mv=2.1086, bit_error_lsb=0.03638
+trim sf_hot_low: output=-0.044522..0.037886, output_mv=-44.522..37.886, range_mv=39.966, step_mv=2.6583, bit_error_lsb=0.034278
+trim fs_cold_high: output=-0.023612..0.018831, output_mv=-23.612..18.831, range_mv=20.587, step_mv=1.3691, bit_error_lsb=0.036743
+trim fs_cold_low: output=-0.030029..0.024025, output_mv=-30.029..24.025, range_mv=26.247, step_mv=1.7437, bit_error_lsb=0.05307
+trim fs_hot_high: output=-0.026839..0.021429, output_mv=-26.839..21.429, range_mv=23.42, step_mv=1.557, bit_error_lsb=0.041761
+trim fs_hot_low: output=-0.034079..0.027258, output_mv=-34.079..27.258, range_mv=29.763, step_mv=1.9786, bit_error_lsb=0.04244
+noise ss_cold_high: tail_margin_mv=51.251, cascode_margin_mv=250.28, pair_margin_mv=219.54, return_margin_mv=178.91, net_holdp_na=-507.66, net_holdn_na=-501.73, noise_uv=203.68, window_uv=195.62, ktc_uv=56.736
+noise ss_cold_low: tail_margin_mv=51.68, cascode_margin_mv=182.41, pair_margin_mv=320.41, return_margin_mv=227.9, net_holdp_na=-560.07, net_holdn_na=-554.13, noise_uv=222.32, window_uv=214.95, ktc_uv=56.736
+noise ss_hot_high: tail_margin_mv=48.435, cascode_margin_mv=213.52, pair_margin_mv=213.31, return_margin_mv=187.68, net_holdp_na=-331.26, net_holdn_na=-325.73, noise_uv=242.07, window_uv=231.63, ktc_uv=70.319
+noise ss_hot_low: tail_margin_mv=48.568, cascode_margin_mv=142.12, pair_margin_mv=320.33, return_margin_mv=239.87, net_holdp_na=-320.32, net_holdn_na=-314.76, noise_uv=261.72, window_uv=252.09, ktc_uv=70.319
+noise ff_cold_high: tail_margin_mv=38.233, cascode_margin_mv=285.33, pair_margin_mv=294.32, return_margin_mv=209.81, net_holdp_na=-500.86, net_holdn_na=-493.31, noise_uv=207.27, window_uv=199.36, ktc_uv=56.736
+noise ff_cold_low: tail_margin_mv=38.586, cascode_margin_mv=213.73, pair_margin_mv=399.23, return_margin_mv=259.1, net_holdp_na=-487.44, net_holdn_na=-479.86, noise_uv=225.49, window_uv=218.23, ktc_uv=56.736
+noise ff_hot_high: tail_margin_mv=33.668, cascode_margin_mv=251.37, pair_margin_mv=282.28, return_margin_mv=190.9, net_holdp_na=-349.05, net_holdn_na=-342.64, noise_uv=245.34, window_uv=235.05, ktc_uv=70.319
+noise ff_hot_low: tail_margin_mv=33.803, cascode_margin_mv=176.5, pair_margin_mv=393.01, return_margin_mv=243.43, net_holdp_na=-277.98, net_holdn_na=-271.53, noise_uv=264.56, window_uv=255.04, ktc_uv=70.319
+noise sf_cold_high: tail_margin_mv=37.503, cascode_margin_mv=282.74, pair_margin_mv=309, return_margin_mv=157.57, net_holdp_na=-914.92, net_holdn_na=-907.09, noise_uv=207.11, window_uv=199.19, ktc_uv=56.736
+noise sf_cold_low: tail_margin_mv=37.866, cascode_margin_mv=203.9, pair_margin_mv=421, return_margin_mv=206.76, net_holdp_na=-973.27, net_holdn_na=-965.41, noise_uv=225.26, window_uv=218, ktc_uv=56.736
+noise sf_hot_high: tail_margin_mv=33.667, cascode_margin_mv=247.85, pair_margin_mv=288.48, return_margin_mv=188.62, net_holdp_na=-645.85, net_holdn_na=-639.52, noise_uv=244.86, window_uv=234.55, ktc_uv=70.319
+noise sf_hot_low: tail_margin_mv=33.738, cascode_margin_mv=165.44, pair_margin_mv=406.7, return_margin_mv=241.05, net_holdp_na=-637.25, net_holdn_na=-630.88, noise_uv=264.09, window_uv=254.56, ktc_uv=70.319
+noise fs_cold_high: tail_margin_mv=51.593, cascode_margin_mv=248.48, pair_margin_mv=205.58, return_margin_mv=212.88, net_holdp_na=-137.58, net_holdn_na=-131.92, noise_uv=204.04, window_uv=196, ktc_uv=56.736
+noise fs_cold_low: tail_margin_mv=52.088, cascode_margin_mv=191.78, pair_margin_mv=295.34, return_margin_mv=261.97, net_holdp_na=-118.71, net_holdn_na=-113.01, noise_uv=222.69, window_uv=215.34, ktc_uv=56.736
+noise fs_hot_high: tail_margin_mv=48.047, cascode_margin_mv=213.65, pair_margin_mv=204.15, return_margin_mv=186.66, net_holdp_na=-30.929, net_holdn_na=-25.612, noise_uv=242.61, window_uv=232.2, ktc_uv=70.319
+noise fs_hot_low: tail_margin_mv=48.315, cascode_margin_mv=153.17, pair_margin_mv=300.25, return_margin_mv=238.93, net_holdp_na=49.548, net_holdn_na=54.905, noise_uv=262.21, window_uv=252.61, ktc_uv=70.319
+clamp ss_cold_high temp=-40: settle_ns=5.1352, start_mv=147.07, clamp_ns=9.3982, stress_v=1.5752, stress_device_count=53
+clamp ss_cold_high temp=85: settle_ns=4.3909, start_mv=124.54, clamp_ns=9.4644, stress_v=1.5998, stress_device_count=53
+clamp ss_cold_high: settle_ns=5.1352, start_mv=147.07, clamp_ns=9.3982, stress_v=1.5752, stress_device_count=53
+clamp ss_cold_high temp=-40 vdd=1.98: settle_ns=3.0751, start_mv=137.25, clamp_ns=9.6761, stress_v=1.9005, stress_device_count=53
+clamp ss_cold_low temp=-40: settle_ns=4.5769, start_mv=239.2, clamp_ns=9.3953, stress_v=1.5853, stress_device_count=53
+clamp ss_cold_low temp=85: settle_ns=3.8267, start_mv=199.3, clamp_ns=9.4667, stress_v=1.5757, stress_device_count=53
+clamp ss_cold_low: settle_ns=4.5769, start_mv=239.2, clamp_ns=9.3953, stress_v=1.5853, stress_device_count=53
+clamp ss_cold_low temp=-40 vdd=1.98: settle_ns=2.7378, start_mv=215.96, clamp_ns=9.6744, stress_v=1.9158, stress_device_count=53
+clamp ss_hot_high temp=-40: settle_ns=5.1352, start_mv=147.07, clamp_ns=9.3982, stress_v=1.5752, stress_device_count=53
+clamp ss_hot_high temp=85: settle_ns=4.3909, start_mv=124.54, clamp_ns=9.4644, stress_v=1.5998, stress_device_count=53
+clamp ss_hot_high: settle_ns=4.3909, start_mv=124.54, clamp_ns=9.4644, stress_v=1.5998, stress_device_count=53
+clamp ss_hot_high temp=-40 vdd=1.98: settle_ns=3.0751, start_mv=137.25, clamp_ns=9.6761, stress_v=1.9005, stress_device_count=53
+clamp ss_hot_low temp=-40: settle_ns=4.5769, start_mv=239.2, clamp_ns=9.3953, stress_v=1.5853, stress_device_count=53
+clamp ss_hot_low temp=85: settle_ns=3.8267, start_mv=199.3, clamp_ns=9.4667, stress_v=1.5757, stress_device_count=53
+clamp ss_hot_low: settle_ns=3.8267, start_mv=199.3, clamp_ns=9.4667, stress_v=1.5757, stress_device_count=53
+clamp ss_hot_low temp=-40 vdd=1.98: settle_ns=2.7378, start_mv=215.96, clamp_ns=9.6744, stress_v=1.9158, stress_device_count=53
+clamp ff_cold_high temp=-40: settle_ns=2.8567, start_mv=142.44, clamp_ns=9.558, stress_v=1.5649, stress_device_count=53
+clamp ff_cold_high temp=85: settle_ns=3.0962, start_mv=122.75, clamp_ns=9.5877, stress_v=1.5708, stress_device_count=53
+clamp ff_cold_high: settle_ns=2.8567, start_mv=142.44, clamp_ns=9.558, stress_v=1.5649, stress_device_count=53
+clamp ff_cold_high temp=-40 vdd=1.98: settle_ns=1.9938, start_mv=133.25, clamp_ns=9.7349, stress_v=1.8978, stress_device_count=53
+clamp ff_cold_low temp=-40: settle_ns=2.4701, start_mv=227.24, clamp_ns=9.5408, stress_v=1.5903, stress_device_count=53
+clamp ff_cold_low temp=85: settle_ns=2.698, start_mv=192.19, clamp_ns=9.5749, stress_v=1.557, stress_device_count=53
+clamp ff_cold_low: settle_ns=2.4701, start_mv=227.24, clamp_ns=9.5408, stress_v=1.5903, stress_device_count=53
+clamp ff_cold_low temp=-40 vdd=1.98: settle_ns=1.732, start_mv=209.19, clamp_ns=9.734, stress_v=1.9082, stress_device_count=53
+clamp ff_hot_high temp=-40: settle_ns=2.8567, start_mv=142.44, clamp_ns=9.558, stress_v=1.5649, stress_device_count=53
+clamp ff_hot_high temp=85: settle_ns=3.0962, start_mv=122.75, clamp_ns=9.5877, stress_v=1.5708, stress_device_count=53
+clamp ff_hot_high: settle_ns=3.0962, start_mv=122.75, clamp_ns=9.5877, stress_v=1.5708, stress_device_count=53
+clamp ff_hot_high temp=-40 vdd=1.98: settle_ns=1.9938, start_mv=133.25, clamp_ns=9.7349, stress_v=1.8978, stress_device_count=53
+clamp ff_hot_low temp=-40: settle_ns=2.4701, start_mv=227.24, clamp_ns=9.5408, stress_v=1.5903, stress_device_count=53
+clamp ff_hot_low temp=85: settle_ns=2.698, start_mv=192.19, clamp_ns=9.5749, stress_v=1.557, stress_device_count=53
+clamp ff_hot_low: settle_ns=2.698, start_mv=192.19, clamp_ns=9.5749, stress_v=1.557, stress_device_count=53
+clamp ff_hot_low temp=-40 vdd=1.98: settle_ns=1.732, start_mv=209.19, clamp_ns=9.734, stress_v=1.9082, stress_device_count=53
+clamp sf_cold_high temp=-40: settle_ns=4.1816, start_mv=152.45, clamp_ns=9.445, stress_v=1.5618, stress_device_count=53
+clamp sf_cold_high temp=85: settle_ns=3.5363, start_mv=128.52, clamp_ns=9.5348, stress_v=1.5763, stress_device_count=53
+clamp sf_cold_high: settle_ns=4.1816, start_mv=152.45, clamp_ns=9.445, stress_v=1.5618, stress_device_count=53
+clamp sf_cold_high temp=-40 vdd=1.98: settle_ns=2.7004, start_mv=140.7, clamp_ns=9.7166, stress_v=1.9002, stress_device_count=53
+clamp sf_cold_low temp=-40: settle_ns=3.7439, start_mv=240.01, clamp_ns=9.4492, stress_v=1.567, stress_device_count=53
+clamp sf_cold_low temp=85: settle_ns=3.0029, start_mv=201.97, clamp_ns=9.5331, stress_v=1.5761, stress_device_count=53
+clamp sf_cold_low: settle_ns=3.7439, start_mv=240.01, clamp_ns=9.4492, stress_v=1.567, stress_device_count=53
+clamp sf_cold_low temp=-40 vdd=1.98: settle_ns=2.4202, start_mv=218.45, clamp_ns=9.7136, stress_v=1.9096, stress_device_count=53
+clamp sf_hot_high temp=-40: settle_ns=4.1816, start_mv=152.45, clamp_ns=9.445, stress_v=1.5618, stress_device_count=53
+clamp sf_hot_high temp=85: settle_ns=3.5363, start_mv=128.52, clamp_ns=9.5348, stress_v=1.5763, stress_device_count=53
+clamp sf_hot_high: settle_ns=3.5363, start_mv=128.52, clamp_ns=9.5348, stress_v=1.5763, stress_device_count=53
+clamp sf_hot_high temp=-40 vdd=1.98: settle_ns=2.7004, start_mv=140.7, clamp_ns=9.7166, stress_v=1.9002, stress_device_count=53
+clamp sf_hot_low temp=-40: settle_ns=3.7439, start_mv=240.01, clamp_ns=9.4492, stress_v=1.567, stress_device_count=53
+clamp sf_hot_low temp=85: settle_ns=3.0029, start_mv=201.97, clamp_ns=9.5331, stress_v=1.5761, stress_device_count=53
+clamp sf_hot_low: settle_ns=3.0029, start_mv=201.97, clamp_ns=9.5331, stress_v=1.5761, stress_device_count=53
+clamp sf_hot_low temp=-40 vdd=1.98: settle_ns=2.4202, start_mv=218.45, clamp_ns=9.7136, stress_v=1.9096, stress_device_count=53
+clamp fs_cold_high temp=-40: settle_ns=4.3895, start_mv=135.78, clamp_ns=9.5297, stress_v=1.5974, stress_device_count=53
+clamp fs_cold_high temp=85: settle_ns=3.9253, start_mv=118.94, clamp_ns=9.5437, stress_v=1.594, stress_device_count=53
+clamp fs_cold_high: settle_ns=4.3895, start_mv=135.78, clamp_ns=9.5297, stress_v=1.5974, stress_device_count=53
+clamp fs_cold_high temp=-40 vdd=1.98: settle_ns=2.4819, start_mv=128.7, clamp_ns=9.7251, stress_v=1.9189, stress_device_count=53
+clamp fs_cold_low temp=-40: settle_ns=3.8145, start_mv=223.39, clamp_ns=9.5091, stress_v=1.5726, stress_device_count=53
+clamp fs_cold_low temp=85: settle_ns=3.4397, start_mv=190.11, clamp_ns=9.5429, stress_v=1.6214, stress_device_count=53
+clamp fs_cold_low: settle_ns=3.8145, start_mv=223.39, clamp_ns=9.5091, stress_v=1.5726, stress_device_count=53
+clamp fs_cold_low temp=-40 vdd=1.98: settle_ns=2.1477, start_mv=204.62, clamp_ns=9.7245, stress_v=1.9097, stress_device_count=53
+clamp fs_hot_high temp=-40: settle_ns=4.3895, start_mv=135.78, clamp_ns=9.5297, stress_v=1.5974, stress_device_count=53
+clamp fs_hot_high temp=85: settle_ns=3.9253, start_mv=118.94, clamp_ns=9.5437, stress_v=1.594, stress_device_count=53
+clamp fs_hot_high: settle_ns=3.9253, start_mv=118.94, clamp_ns=9.5437, stress_v=1.594, stress_device_count=53
+clamp fs_hot_high temp=-40 vdd=1.98: settle_ns=2.4819, start_mv=128.7, clamp_ns=9.7251, stress_v=1.9189, stress_device_count=53
+clamp fs_hot_low temp=-40: settle_ns=3.8145, start_mv=223.39, clamp_ns=9.5091, stress_v=1.5726, stress_device_count=53
+clamp fs_hot_low temp=85: settle_ns=3.4397, start_mv=190.11, clamp_ns=9.5429, stress_v=1.6214, stress_device_count=53
+clamp fs_hot_low: settle_ns=3.4397, start_mv=190.11, clamp_ns=9.5429, stress_v=1.6214, stress_device_count=53
+clamp fs_hot_low temp=-40 vdd=1.98: settle_ns=2.1477, start_mv=204.62, clamp_ns=9.7245, stress_v=1.9097, stress_device_count=53
+clamp ff_cold_1v98 temp=-40: settle_ns=1.8503, start_mv=164.91, clamp_ns=9.7346, stress_v=1.9019, stress_device_count=53
+clamp ff_cold_1v98 temp=85: settle_ns=2.1045, start_mv=144.48, clamp_ns=9.716, stress_v=1.8886, stress_device_count=53
+clamp ff_cold_1v98: settle_ns=1.8503, start_mv=164.91, clamp_ns=9.7346, stress_v=1.9019, stress_device_count=53
+clamp ff_cold_1v98 temp=-40 vdd=1.98: settle_ns=1.8503, start_mv=164.91, clamp_ns=9.7346, stress_v=1.9019, stress_device_count=53
+clamp fs_cold_1v98 temp=-40: settle_ns=2.3011, start_mv=160.19, clamp_ns=9.7249, stress_v=1.9026, stress_device_count=53
+clamp fs_cold_1v98 temp=85: settle_ns=2.4457, start_mv=140.38, clamp_ns=9.7005, stress_v=1.9082, stress_device_count=53
+clamp fs_cold_1v98: settle_ns=2.3011, start_mv=160.19, clamp_ns=9.7249, stress_v=1.9026, stress_device_count=53
+clamp fs_cold_1v98 temp=-40 vdd=1.98: settle_ns=2.3011, start_mv=160.19, clamp_ns=9.7249, stress_v=1.9026, stress_device_count=53
+steering ss_cold_high: edge_on=4.2362e-08, edge_off=8.2395e-08, level_before=0.82606..0.85454, level_after=0.83116..0.85146, level_low=0.80121..0.85055, dip_mv=40.088
+steering ss_cold_low: edge_on=4.2367e-08, edge_off=8.2395e-08, level_before=0.81884..0.86007, level_after=0.82849..0.85494, level_low=0.79494..0.85494, dip_mv=40.29
+steering ss_hot_high: edge_on=4.233e-08, edge_off=8.2332e-08, level_before=0.87821..0.91626, level_after=0.88702..0.91214, level_low=0.85544..0.91217, dip_mv=36.758
+steering ss_hot_low: edge_on=4.2331e-08, edge_off=8.2332e-08, level_before=0.8656..0.9229, level_after=0.88375..0.91637, level_low=0.84606..0.91642, dip_mv=36.676
+steering ff_cold_high: edge_on=4.1881e-08, edge_off=8.1893e-08, level_before=0.91413..0.95121, level_after=0.92617..0.94547, level_low=0.88471..0.94547, dip_mv=44.993
+steering ff_cold_low: edge_on=4.1884e-08, edge_off=8.1893e-08, level_before=0.89709..0.95821, level_after=0.92351..0.94872, level_low=0.87196..0.94872, dip_mv=44.875
+steering ff_hot_high: edge_on=4.1881e-08, edge_off=8.1883e-08, level_before=0.94866..1.0131, level_after=0.97642..0.99897, level_low=0.92682..0.99898, dip_mv=43.632
+steering ff_hot_low: edge_on=4.188e-08, edge_off=8.1883e-08, level_before=0.92466..1.0237, level_after=0.97301..1.0023, level_low=0.91287..1.0023, dip_mv=43.971
+steering sf_cold_high: edge_on=4.2157e-08, edge_off=8.224e-08, level_before=0.92133..0.96266, level_after=0.93782..0.958, level_low=0.89106..0.95801, dip_mv=47.411
+steering sf_cold_low: edge_on=4.2159e-08, edge_off=8.224e-08, level_before=0.89587..0.96902, level_after=0.93507..0.96139, level_low=0.87663..0.96139, dip_mv=47.296
+steering sf_hot_high: edge_on=4.2026e-08, edge_off=8.2072e-08, level_before=0.94728..1.0173, level_after=0.9799..1.003, level_low=0.92763..1.003, dip_mv=45.797
+steering sf_hot_low: edge_on=4.2029e-08, edge_off=8.2072e-08, level_before=0.91973..1.0283, level_after=0.97635..1.0064, level_low=0.91333..1.0064, dip_mv=46.181
+steering fs_cold_high: edge_on=4.2064e-08, edge_off=8.2031e-08, level_before=0.8105..0.83894, level_after=0.81547..0.83503, level_low=0.78751..0.83503, dip_mv=38.508
+steering fs_cold_low: edge_on=4.2064e-08, edge_off=8.203e-08, level_before=0.80417..0.8449, level_after=0.81286..0.8384, level_low=0.78159..0.8384, dip_mv=38.575
+steering fs_hot_high: edge_on=4.208e-08, edge_off=8.2053e-08, level_before=0.86954..0.90587, level_after=0.87687..0.90121, level_low=0.84697..0.90124, dip_mv=36.005
+steering fs_hot_low: edge_on=4.2079e-08, edge_off=8.2053e-08, level_before=0.85963..0.91287, level_after=0.87368..0.90535, level_low=0.83875..0.9054, dip_mv=36.038
+cycle ss_cold_high: eta=0.16425, hold_fall_first=1.2124e-07, hold_fall_second=2.2124e-07, hold_fall_third=3.2124e-07, out_first=0.12946, out_second=-0.1326, out_third=0.12955, gain=0.65528, out_first_mv=129.46, out_second_mv=-132.6, settle_high_first=0.12946, settle_low_first=0.12946, settle_high_second=-0.1326, settle_low_second=-0.1326, settle_high_third=0.12955, settle_low_third=0.12955, array_settle_mv=0.0012..0.0058
+cycle ss_cold_low: eta=0.17058, hold_fall_first=1.2123e-07, hold_fall_second=2.2124e-07, hold_fall_third=3.2124e-07, out_first=0.2142, out_second=-0.21827, out_third=0.21433, gain=1.0813, out_first_mv=214.2, out_second_mv=-218.27, settle_high_first=0.2142, settle_low_first=0.2142, settle_high_second=-0.21827, settle_low_second=-0.21828, settle_high_third=0.21433, settle_low_third=0.21433, array_settle_mv=0.0004..0.0041
+cycle ss_hot_high: eta=0.16918, hold_fall_first=1.2128e-07, hold_fall_second=2.2128e-07, hold_fall_third=3.2128e-07, out_first=0.11184, out_second=-0.11535, out_third=0.112, gain=0.56819, out_first_mv=111.84, out_second_mv=-115.35, settle_high_first=0.11184, settle_low_first=0.11184, settle_high_second=-0.11535, settle_low_second=-0.11536, settle_high_third=0.112, settle_low_third=0.11199, array_settle_mv=0.0012..0.0097
+cycle ss_hot_low: eta=0.17479, hold_fall_first=1.2128e-07, hold_fall_second=2.2128e-07, hold_fall_third=3.2128e-07, out_first=0.18183, out_second=-0.18622, out_third=0.18208, gain=0.92043, out_first_mv=181.83, out_second_mv=-186.22, settle_high_first=0.18185, settle_low_first=0.18183, settle_high_second=-0.18622, settle_low_second=-0.18623, settle_high_third=0.18208, settle_low_third=0.18208, array_settle_mv=0.0015..0.0155
+cycle ff_cold_high: eta=0.16201, hold_fall_first=1.2118e-07, hold_fall_second=2.2118e-07, hold_fall_third=3.2118e-07, out_first=0.12366, out_second=-0.12749, out_third=0.12376, gain=0.628, out_first_mv=123.66, out_second_mv=-127.49, settle_high_first=0.12366, settle_low_first=0.12366, settle_high_second=-0.12749, settle_low_second=-0.12749, settle_high_third=0.12376, settle_low_third=0.12376, array_settle_mv=0.0002..0.003
+cycle ff_cold_low: eta=0.16832, hold_fall_first=1.2118e-07, hold_fall_second=2.2118e-07, hold_fall_third=3.2118e-07, out_first=0.20286, out_second=-0.20765, out_third=0.20306, gain=1.0265, out_first_mv=202.86, out_second_mv=-207.65, settle_high_first=0.20286, settle_low_first=0.20286, settle_high_second=-0.20765, settle_low_second=-0.20765, settle_high_third=0.20306, settle_low_third=0.20306, array_settle_mv=0.0003..0.0035
+cycle ff_hot_high: eta=0.16742, hold_fall_first=1.2121e-07, hold_fall_second=2.2121e-07, hold_fall_third=3.2121e-07, out_first=0.10803, out_second=-0.11186, out_third=0.10814, gain=0.54986, out_first_mv=108.03, out_second_mv=-111.86, settle_high_first=0.10804, settle_low_first=0.10803, settle_high_second=-0.11186, settle_low_second=-0.11187, settle_high_third=0.10814, settle_low_third=0.10814, array_settle_mv=0.0006..0.0068
+cycle ff_hot_low: eta=0.17299, hold_fall_first=1.2121e-07, hold_fall_second=2.2121e-07, hold_fall_third=3.2121e-07, out_first=0.17483, out_second=-0.17956, out_third=0.17503, gain=0.88622, out_first_mv=174.83, out_second_mv=-179.56, settle_high_first=0.17484, settle_low_first=0.17483, settle_high_second=-0.17956, settle_low_second=-0.17957, settle_high_third=0.17503, settle_low_third=0.17503, array_settle_mv=0.0009..0.01
+cycle sf_cold_high: eta=0.16235, hold_fall_first=1.2118e-07, hold_fall_second=2.2118e-07, hold_fall_third=3.2118e-07, out_first=0.12907, out_second=-0.13239, out_third=0.12922, gain=0.65383, out_first_mv=129.07, out_second_mv=-132.39, settle_high_first=0.12907, settle_low_first=0.12906, settle_high_second=-0.13238, settle_low_second=-0.13239, settle_high_third=0.12922, settle_low_third=0.1292, array_settle_mv=0.0096..0.0126
+cycle sf_cold_low: eta=0.1692, hold_fall_first=1.2118e-07, hold_fall_second=2.2118e-07, hold_fall_third=3.2118e-07, out_first=0.21188, out_second=-0.21591, out_third=0.21213, gain=1.0698, out_first_mv=211.88, out_second_mv=-215.91, settle_high_first=0.21188, settle_low_first=0.21187, settle_high_second=-0.21591, settle_low_second=-0.21592, settle_high_third=0.21213, settle_low_third=0.21213, array_settle_mv=0.0004..0.0045
+cycle sf_hot_high: eta=0.16759, hold_fall_first=1.2122e-07, hold_fall_second=2.2121e-07, hold_fall_third=3.2121e-07, out_first=0.10966, out_second=-0.11307, out_third=0.10977, gain=0.55697, out_first_mv=109.66, out_second_mv=-113.07, settle_high_first=0.10967, settle_low_first=0.10966, settle_high_second=-0.11307, settle_low_second=-0.11308, settle_high_third=0.10977, settle_low_third=0.10977, array_settle_mv=0.0036..0.0045
+cycle sf_hot_low: eta=0.17365, hold_fall_first=1.2122e-07, hold_fall_second=2.2121e-07, hold_fall_third=3.2122e-07, out_first=0.17734, out_second=-0.18151, out_third=0.17754, gain=0.89738, out_first_mv=177.34, out_second_mv=-181.51, settle_high_first=0.17735, settle_low_first=0.17734, settle_high_second=-0.18151, settle_low_second=-0.18152, settle_high_third=0.17754, settle_low_third=0.17754, array_settle_mv=0.0011..0.0113
+cycle fs_cold_high: eta=0.16419, hold_fall_first=1.2123e-07, hold_fall_second=2.2124e-07, hold_fall_third=3.2124e-07, out_first=0.1242, out_second=-0.12774, out_third=0.1243, gain=0.62996, out_first_mv=124.2, out_second_mv=-127.74, settle_high_first=0.1242, settle_low_first=0.12419, settle_high_second=-0.12773, settle_low_second=-0.12774, settle_high_third=0.1243, settle_low_third=0.12429, array_settle_mv=0.0044..0.0133
+cycle fs_cold_low: eta=0.16974, hold_fall_first=1.2123e-07, hold_fall_second=2.2124e-07, hold_fall_third=3.2124e-07, out_first=0.20461, out_second=-0.20914, out_third=0.2048, gain=1.0346, out_first_mv=204.61, out_second_mv=-209.14, settle_high_first=0.20461, settle_low_first=0.20461, settle_high_second=-0.20914, settle_low_second=-0.20914, settle_high_third=0.2048, settle_low_third=0.2048, array_settle_mv=0.0005..0.0042
+cycle fs_hot_high: eta=0.16918, hold_fall_first=1.2128e-07, hold_fall_second=2.2128e-07, hold_fall_third=3.2128e-07, out_first=0.11068, out_second=-0.11466, out_third=0.11083, gain=0.56353, out_first_mv=110.68, out_second_mv=-114.66, settle_high_first=0.11068, settle_low_first=0.11068, settle_high_second=-0.11466, settle_low_second=-0.11466, settle_high_third=0.11083, settle_low_third=0.11082, array_settle_mv=0.0019..0.007
+cycle fs_hot_low: eta=0.17414, hold_fall_first=1.2128e-07, hold_fall_second=2.2128e-07, hold_fall_third=3.2128e-07, out_first=0.18018, out_second=-0.18517, out_third=0.18043, gain=0.9137, out_first_mv=180.18, out_second_mv=-185.17, settle_high_first=0.18019, settle_low_first=0.18018, settle_high_second=-0.18517, settle_low_second=-0.18519, settle_high_third=0.18044, settle_low_third=0.18043, array_settle_mv=0.0023..0.0139
 ```

@@ -140,3 +140,13 @@ At ss, -40 C, 1.62 V the phase generator's test found HOLD rising 0.66 ns and fa
 | ff | 0.17 ns | 0.16 ns |
 
 HOLD still covers periods 9 to 15, one period after the window ends and one period before the next clamp. On the schematic the cycle bench's gain moved from 0.8391 to 0.8390 at tt and from 0.7327 to 0.7332 at ss.
+
+## INL at sf, -40 C with low passives and under mismatch
+
+The crossings run found the INL over its limit at sf, 1.62 V, -40 C with low passives, and in some mismatch samples at ss_low. Both are the symmetric cubic of the inl rows, which comes from the hold swing reaching the pair drains through the steering devices, and it is largest where the swing is largest. Besides the steering and return sizes above, we recorded three attempts.
+
+- In the static transfer bench at sf_cold_low, NMOS steering gates 0.4 V above VDDA keep the steering devices in triode over the whole window, and the transconductor's INL with the hold nodes at their swing fell from 0.60% to 0.53%. A gate level above the supply needs a booster on every steering line, so it was not built.
+- VCMI at 0.25 VREF from its divider raised the pair's sources with low passives, and the INL rose to 0.612% at sf_cold_low and 0.509% at ss_low.
+- The VCMI divider that is built gives 0.608% at sf_cold_low, 0.480% at ss_low and 0.447% to 0.522% over the ten mismatch samples there, against 0.600%, 0.485% and 0.460% to 0.537% before.
+
+Steering devices run as cascodes from a biased gate level would hold the pair drains still, but they need about 0.1 V across them at the bottom of the window where the triode devices need 30 mV, and the headroom row keeps only 3.7 to 49 mV over the crossings at 1.62 V. Both rows stay listed with these figures.
