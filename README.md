@@ -26,19 +26,19 @@ Every circuit is a hand-written SPICE subcircuit on the SKY130 kit's devices, an
 
 ## Results
 
-The figures below come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone, which took 24 minutes on this eight-core machine and ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and every other cell from its schematic, and every bench of this run uses the core. No figure comes from the model yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low) and ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
+The figures below come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone, which took 26 minutes on this eight-core machine and ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and every other cell from its schematic, and every bench of this run uses the core. No figure comes from the model yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low) and ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typical, gain at tt | 0.7125 to 0.7875 | 0.7308 | tt | extracted | met |
-| function_corners, gain | 0.5 to 1.1 | 0.655 (ss) to 1.081 (ss_low) | ss_low | extracted | met |
-| inl, % of full scale | at most 0.5 | 0.098 (tt), 0.332 (ss), 0.211 (ff), 0.485 (ss_low) | ss_low | extracted | met |
-| clamp_settle | at most 8 ns | 6.51 ns (-40 C), 5.04 ns (85 C) | ss, -40 C | extracted | met |
-| droop | at most 500 uV | 31.6 uV | ff | extracted | met |
-| pedestal, 60 mismatch samples | -20 to 20 mV | -8.27 to 4.01 mV | ss | extracted | met |
-| pedestal_sigma (stretch) | at most 3 mV | 2.66 mV | ss | extracted | met |
-| noise | at most 250 uV | 237.2 uV (tt), 203.9 uV (ss) | tt | extracted | met |
-| supply_current | at most 0.7 mA | 0.244 mA | tt | extracted | met |
+| function_typical, gain at tt | 0.7125 to 0.7875 | 0.7301 | tt | extracted | met |
+| function_corners, gain | 0.5 to 1.1 | 0.655 (ss), 0.860 (ff), 1.081 (ss_low) | ss_low | extracted | met |
+| inl, % of full scale | at most 0.5 | 0.089 (tt), 0.273 (ss), 0.207 (ff), 0.480 (ss_low) | ss_low | extracted | met |
+| clamp_settle | at most 8 ns | 5.14 ns (-40 C), 4.39 ns (85 C) | ss, -40 C | extracted | met |
+| droop | at most 500 uV | 32.1 uV | ff | extracted | met |
+| pedestal, 60 mismatch samples | -20 to 20 mV | -8.76 to 5.85 mV | ss | extracted | met |
+| pedestal_sigma (stretch) | at most 3 mV | 3.28 mV | ss | extracted | missed, gates nothing |
+| noise | at most 250 uV | 236.8 uV (tt), 203.7 uV (ss) | tt | extracted | met |
+| supply_current | at most 0.7 mA | 0.246 mA | tt | extracted | met |
 | trim_range, signed | at least 20 mV | 22.3 mV | ss | extracted | met |
 | model_gain, sndr | | not built | | | pending |
 | logic and flow rows | | not built | | | pending |
@@ -47,19 +47,19 @@ The project's own rows, from the design reviews and from the plan's verification
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| inl_low_passives | at most 0.5% | 0.485% | ss_low | extracted | met |
-| headroom, least Vds - Vdsat at full scale | at least 0 | 12.3 mV | ss | extracted | met |
-| pair_eta, gmb/gm of the pair | 0.05 to 0.3 | 0.163 to 0.172 | ss | extracted | met |
+| inl_low_passives | at most 0.5% | 0.480% | ss_low | extracted | met |
+| headroom, least Vds - Vdsat at full scale | at least 0 | 27.7 mV | ss | extracted | met |
+| pair_eta, gmb/gm of the pair | 0.05 to 0.3 | 0.164 to 0.173 | ss | extracted | met |
 | trim_bits, bit weight error | at most 0.5 steps | 0.044 steps | ss | extracted | met |
-| pedestal_repeat | at most 100 uV | 6.4 uV | tt | extracted | met |
-| pedestal_repeat_mismatch | at most 100 uV | 20.6 uV | ss | extracted | met |
-| first_window_start | at most 1 mV | 6.73 mV | tt | extracted | missed, pending |
-| steering_dip | at most 20 mV | 40.2 mV | ss | extracted | missed, pending |
-| hold_release | at most 300 uV | 218.7 uV | ff | extracted | met |
-| array_settle | at most 0.29 mV | 0.0054 mV | ss | extracted | met |
+| pedestal_repeat | at most 100 uV | 8.6 uV | tt | extracted | met |
+| pedestal_repeat_mismatch | at most 100 uV | 28.1 uV | ss | extracted | met |
+| first_window_start | at most 1 mV | 8.01 mV | tt | extracted | missed, pending |
+| steering_dip | at most 20 mV | 40.1 mV | ss | extracted | missed, pending |
+| hold_release | at most 300 uV | 217.3 uV | ff | extracted | met |
+| array_settle | at most 0.29 mV | 0.0058 mV | ss | extracted | met |
 | startup_gain, first valid hold after a supply ramp | 0.5 to 1.1 | 1.050 (ss_low), 0.848 (ff) | ss_low | extracted | met |
 | stress_fast, oxide voltage | at most 1.98 V | 1.894 V | ff | extracted | met |
-| stress_cold, oxide voltage | at most 1.98 V | 1.902 V | tt, -40 C, 1.98 V | extracted | met |
+| stress_cold, oxide voltage | at most 1.98 V | 1.906 V | tt, -40 C, 1.98 V | extracted | met |
 
 signoff prints these rows as judged "on the schematic" because the cells other than camis_core have no layout. The core in every one of these runs is the netlist that Magic extracted from build/gds/camis_core.gds.
 
@@ -69,11 +69,11 @@ The planted fault `tests/faults/swapped_steering.patch` fails function_typical, 
 
 INL is the largest distance of the 11 held outputs, for DC inputs from -400 to +400 mV in 80 mV steps, from their least-squares straight line, in % of the fitted full scale (the fitted slope times 800 mV). The INL extractor refuses a sweep that does not span -400 to +400 mV in 11 levels within 3 mV.
 
-The gain follows the kit's RC product, since it is set by the window, the degeneration resistor and the hold capacitance. It runs from 0.655 at ss to 1.081 at ss_low in the run above, and from 0.550 (ff, 1.62 V, 85 C, high passives) to 1.081 (ss, 1.62 V, -40 C, low passives) over the crossings in doc/crossings.md, leaving out the sf crossing whose third hold failed. The output full scale for an 800 mVpp input therefore spans about 440 to 865 mVpp, and the SAR's reference must cover the widest of these.
+The gain follows the kit's RC product, since it is set by the window, the degeneration resistor and the hold capacitance. It runs from 0.655 at ss to 1.081 at ss_low in the run above, and from 0.550 (ff, 1.62 V, 85 C, high passives) to 1.081 (ss, 1.62 V, -40 C, low passives) over the crossings in doc/crossings.md. The output full scale for an 800 mVpp input therefore spans about 440 to 865 mVpp, and the SAR's reference must cover the widest of these.
 
 ### Crossings
 
-`make crossings` runs, outside CI, each block's shortest bench and the inl bench at ss, ff, sf and fs at 1.62 V, at -40 C and 85 C, with res and cap both high and both low, the clamp bench at ff and fs with 1.98 V and -40 C, and the inl bench at ss_low with 10 fixed-seed mismatch samples. doc/crossings.md holds every figure of its one run, with the command that made it. Most rows hold at every crossing. The misses are listed in `signoff/pending` with their figures. At sf, -40 C with high passives the booster's gate did not fall after the second clamp, so the third hold failed. The INL is 0.600% at sf, -40 C with low passives and 0.460% to 0.537% over the mismatch samples at ss_low. A device leaves saturation by up to 12.6 mV at ss and fs, 85 C with high passives, the noise is 262 to 265 uV at 85 C with low passives, and the steering dip misses everywhere, as it does at ss. The cycle bench also judges function_typical, a tt row, at each crossing, where it is not meant to hold. Rows with temperatures or a supply of their own (clamp_settle, stress_cold) keep them at each crossing, so the clamp bench's figures show the crossing's process and passives only.
+`make crossings` runs, outside CI, each block's shortest bench and the inl bench at ss, ff, sf and fs at 1.62 V, at -40 C and 85 C, with res and cap both high and both low, the clamp bench at ff and fs with 1.98 V and -40 C, and the inl bench at ss_low with 10 fixed-seed mismatch samples. doc/crossings.md holds every figure of its one run, with the command that made it. Most rows hold at every crossing, and the least headroom there is 3.7 mV, at fs, 85 C with high passives. The misses are listed in `signoff/pending` with their figures and the attempts made. The INL is 0.608% at sf, -40 C with low passives and 0.447% to 0.522% over the mismatch samples at ss_low, the noise is 262 to 265 uV at 85 C with low passives, and the steering dip misses everywhere, as it does at ss. The cycle bench also judges function_typical, a tt row, at each crossing, where it is not meant to hold. Rows with temperatures or a supply of their own (clamp_settle, stress_cold) keep them at each crossing, so the clamp bench's figures show the crossing's process and passives only.
 
 ![Three cycles at tt](doc/cycle_tt.png)
 
@@ -141,13 +141,13 @@ make main    # the whole IP at tt: prints its gain and both outputs
 make test    # the project's tests
 ```
 
-`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone with an empty HOME that made the tables above took 24 minutes on this eight-core machine: 2.4 minutes of tests, under a minute for the layout and its sign-off, 20 minutes for the spec rows of camis and 1.5 minutes for its planted fault.
+`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone with an empty HOME that made the tables above took 26 minutes on this eight-core machine: 2.6 minutes of tests, under a minute for the layout and its sign-off, 21.6 minutes for the spec rows of camis and 1.8 minutes for its planted fault.
 
 While designing, `signoff sim signoff/camis.toml BENCH --corner tt` runs one bench at one corner. `make gmid` sweeps the gm/ID tables the devices were sized from, `make plots` redraws the figures in `doc/` from a sign-off run, `make layout-plot` redraws the layout picture, and `make crossings` runs the crossings into doc/crossings.md.
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet is listed in `signoff/pending`, with its figure and reason, and CI prints that list. The Python model, the calibration search and its flow, and the datasheet are still to come. The steering dip, the first window's start, the booster's unit-test plateau and the HOLD timing of the phase logic at ss are open misses, and so are the crossings listed above.
+Every row, cell and fault of the specification that is not met or not built yet is listed in `signoff/pending`, with its figure and reason, and CI prints that list. The Python model, the calibration search and its flow, and the datasheet are still to come. The steering dip and the first window's start are open misses after three recorded attempts each, and so are the crossings listed above.
 
 ## Files
 

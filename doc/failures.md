@@ -49,7 +49,7 @@ The cycle bench shows the pair drains dipping 37 to 51 mV below their settled le
 
 ## Hold nodes off VREF at the first window
 
-Both hold nodes sit 9.5 mV below VREF at tt when the first window opens, against 1 mV. The clamp switches' channel charge and gate overlap move both nodes together at turn-off, so their difference stays under 0.01 mV and the pedestal does not see it. Three changes to the booster's turn-off gave 8.65, 7.80 and 7.00 mV. Only charge of the opposite sign on each hold node, from dummy switches in the core, can cancel the rest, and the row stays open.
+Both hold nodes sit 9.5 mV below VREF at tt when the first window opens, against 1 mV. The clamp switches' channel charge and gate overlap move both nodes together at turn-off, so their difference stays under 0.01 mV and the pedestal does not see it. Three changes to the booster's turn-off gave 8.65, 7.80 and 7.00 mV. Only charge of the opposite sign on each hold node, from dummy switches in the core, can cancel the rest, and the row stays open. With the booster's turn-off rebuilt for its rail, the figure on the drawn core is 8.01 mV.
 
 ## Gain 9% low on the drawn core
 
@@ -150,3 +150,7 @@ The crossings run found the INL over its limit at sf, 1.62 V, -40 C with low pas
 - The VCMI divider that is built gives 0.608% at sf_cold_low, 0.480% at ss_low and 0.447% to 0.522% over the ten mismatch samples there, against 0.600%, 0.485% and 0.460% to 0.537% before.
 
 Steering devices run as cascodes from a biased gate level would hold the pair drains still, but they need about 0.1 V across them at the bottom of the window where the triode devices need 30 mV, and the headroom row keeps only 3.7 to 49 mV over the crossings at 1.62 V. Both rows stay listed with these figures.
+
+## Pedestal sigma above its stretch target
+
+With the VCMI divider, the rebuilt booster and the HOLD retiming in one CI run, the untrimmed pedestal's sigma over 60 mismatch samples at ss rose from 2.66 mV to 3.28 mV against the stretch target of 3 mV, and its range from -8.27..4.01 mV to -8.76..5.85 mV, well inside the trim reach of 22.3 mV. The stretch row gates nothing. We have not yet traced which of the three changes moved it.
