@@ -1,0 +1,167 @@
+import math
+
+import numpy as np
+import pytest
+
+from camis import MeasurementError
+from camis import model
+
+IDEAL = model.Parameters(
+    transconductance=50e-6, cubic=0.0, window=40e-9, hold_capacitance=2e-12, pedestal=0.0,
+    droop=0.0, current_noise=0.0, follower_noise=0.0, temperature=27.0)
+
+
+def with_changes(**changes):
+    values = {name: getattr(IDEAL, name) for name in IDEAL.__dataclass_fields__}
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+# TRANSFER
+
+def test_charge_gain_known_answer():
+    assert model.charge_gain(IDEAL) == pytest.approx(1.0, rel=1e-12)
+    assert model.charge_gain(with_changes(transconductance=25e-6)) == pytest.approx(0.5, rel=1e-12)
+    assert model.charge_gain(with_changes(hold_capacitance=4e-12)) == pytest.approx(0.5, rel=1e-12)
+
+
+def test_output_sign_pedestal_and_droop():
+    assert model.held_output(IDEAL, 0.1) == pytest.approx(0.1)
+    assert model.held_output(IDEAL, -0.1) == pytest.approx(-0.1)
+    shifted = with_changes(pedestal=2e-3, droop=0.01)
+    assert model.held_output(shifted, 0.0) == pytest.approx(2e-3 * 0.99)
+    assert model.held_output(shifted, 0.1) == pytest.approx((0.1 + 2e-3) * 0.99)
+
+
+def test_window_average_sinc():
+    assert model.window_average(1.0, 0.0, 40e-9) == 1.0
+    assert model.window_average(1.0, 1 / 40e-9, 40e-9) == pytest.approx(0.0, abs=1e-12)
+    assert model.window_average(1.0, 12.5e6, 40e-9) == pytest.approx(2 / math.pi, rel=1e-12)
+
+
+def test_cubic_inl_known_answer():
+    # 11 levels of 80 mV: the fitted slope is 1 + 0.11392 a3 and the largest
+    # residual sits at the ends, 0.018432 a3
+    assert model.cubic_inl_pct(-0.1) == pytest.approx(0.0018432 / (0.988608 * 0.8) * 100, rel=1e-4)
+    assert model.cubic_inl_pct(0.1) == pytest.approx(0.0018432 / (1.011392 * 0.8) * 100, rel=1e-4)
+    assert model.cubic_inl_pct(0.0) == pytest.approx(0.0, abs=1e-12)
+
+
+# NOISE
+
+def test_noise_breakdown_known_answers():
+    parameters = with_changes(current_noise=1e-24, follower_noise=50e-6)
+    breakdown = model.noise_breakdown(parameters)
+    assert breakdown.clamp_ktc == pytest.approx(math.sqrt(2 * 1.380649e-23 * 300.15 / 2e-12), rel=1e-9)
+    assert breakdown.clamp_ktc == pytest.approx(64.4e-6, rel=2e-3)
+    assert breakdown.window == pytest.approx(100e-6, rel=1e-9)
+    assert breakdown.follower == pytest.approx(math.sqrt(2) * 50e-6, rel=1e-9)
+    total = math.sqrt(breakdown.clamp_ktc ** 2 + 100e-6 ** 2 + 2 * 50e-6 ** 2)
+    assert breakdown.total == pytest.approx(total, rel=1e-12)
+
+
+# TONE
+
+def test_ideal_record_has_no_error():
+    tone = model.tone_record(IDEAL, seed=1, noise=False)
+    assert tone.frequency == pytest.approx(1.921e6, rel=1e-3)
+    assert model.sndr_db(tone.samples, model.TONE_BIN) > 200
+
+
+def test_cubic_third_harmonic_known_answer():
+    # u + a3 u^3 turns a tone of amplitude A into a fundamental of A (1 + 3 a3 A^2 / 4)
+    # and a third harmonic of a3 A^3 / 4; the third harmonic of bin 787 folds to
+    # bin 4096 - 3 * 787 = 1735 and is the only error.
+    cubic = -0.2
+    tone = model.tone_record(with_changes(cubic=cubic), seed=1, noise=False)
+    average = model.window_average(tone.input_amplitude, tone.frequency, IDEAL.window)
+    fundamental = average * (1 + 3 * cubic * average ** 2 / 4)
+    third = abs(cubic) * average ** 3 / 4
+    expected = 20 * math.log10(fundamental / third)
+    assert model.sndr_db(tone.samples, model.TONE_BIN) == pytest.approx(expected, abs=0.01)
+
+
+def test_noise_known_snr():
+    # A white 1 mV rms error with a gain of 1, and no kT/C at 0 K
+    current = (1e-3 * IDEAL.hold_capacitance) ** 2 / IDEAL.window
+    parameters = with_changes(current_noise=current, temperature=-model.ZERO_CELSIUS)
+    tone = model.tone_record(parameters, seed=7)
+    average = model.window_average(tone.input_amplitude, tone.frequency, IDEAL.window)
+    expected = 20 * math.log10(average / math.sqrt(2) / 1e-3)
+    assert model.sndr_db(tone.samples, model.TONE_BIN) == pytest.approx(expected, abs=0.3)
+
+
+
+def test_seed_fixes_the_record():
+    parameters = with_changes(current_noise=1e-22)
+    first = model.tone_record(parameters, seed=3).samples
+    again = model.tone_record(parameters, seed=3).samples
+    other = model.tone_record(parameters, seed=4).samples
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+
+
+def test_sndr_rejects_a_bin_outside_the_record():
+    with pytest.raises(MeasurementError):
+        model.sndr_db(np.ones(16), 9)
+
+
+# AGREEMENT AND WORST CORNER
+
+def test_gain_error_catches_a_halved_gain():
+    assert model.gain_error_pct(0.75, 0.75) == pytest.approx(0.0)
+    assert model.gain_error_pct(0.375, 0.75) == pytest.approx(50.0)
+    assert model.gain_error_pct(0.7575, 0.75) == pytest.approx(1.0)
+    with pytest.raises(MeasurementError):
+        model.gain_error_pct(0.75, 0.0)
+    with pytest.raises(MeasurementError):
+        model.gain_error_pct(math.nan, 0.75)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
+def test_worst_of_unequal_corners_in_both_orders(order):
+    sndr = {"tt": 52.0, "ss": 48.5}
+    errors = {"tt": 0.4, "ss": 1.7}
+    assert model.worst({name: sndr[name] for name in order}, larger_is_worse=False) == ("ss", 48.5)
+    assert model.worst({name: errors[name] for name in order}, larger_is_worse=True) == ("ss", 1.7)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        model.worst({}, larger_is_worse=True)
+
+
+# BLOCK RESULTS
+
+NAMES = ["transconductance", "hold_capacitance"]
+
+
+def test_block_figures_read():
+    text = "Circuit: transfer\ntransconductance = 5.26e-05\nnoise line\nhold_capacitance = 2.03e-12\n"
+    assert model.read_block_figures(text, NAMES, "transfer") == {
+        "transconductance": 5.26e-05, "hold_capacitance": 2.03e-12}
+
+
+@pytest.mark.parametrize("text, fragment", [
+    ("transconductance = 5.26e-05\n", "missing hold_capacitance"),
+    ("", "missing transconductance"),
+    ("transconductance = 5.26e-05\nhold_capacitance = abc\n", "not a number"),
+    ("transconductance = nan\nhold_capacitance = 2e-12\n", "not finite"),
+    ("transconductance = 1\ntransconductance = 2\nhold_capacitance = 2e-12\n", "printed twice"),
+])
+def test_block_figures_missing_or_garbled_fail(text, fragment):
+    with pytest.raises(MeasurementError, match=fragment):
+        model.read_block_figures(text, NAMES, "transfer")
+
+
+def test_parameters_need_every_figure():
+    figures = {name: 1.0 for name in IDEAL.__dataclass_fields__}
+    assert model.parameters_from(figures).window == 1.0
+    del figures["droop"]
+    with pytest.raises(MeasurementError, match="droop"):
+        model.parameters_from(figures)
+
+
+def test_sndr_of_a_record_without_tone_fails():
+    with pytest.raises(MeasurementError, match="no tone"):
+        model.sndr_db(np.zeros(4096), model.TONE_BIN)
