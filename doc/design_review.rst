@@ -151,11 +151,11 @@ crossings`` run recorded in ``doc/crossings.md``.
        at VREF, 0.37% at their swing, ss_low, on the extracted core before its
        hold units were trimmed). Narrower steering
        devices and wider return sources, with the architecture unchanged.
-       The INL on the extracted core is 0.098% at tt, 0.332% at ss, 0.211% at ff and 0.485% at ss_low. The hold units were trimmed to 7.55 um so that the drawn core's edges and wiring keep the gain at 0.731 at tt and 1.081 at ss_low. This closes S1 and the ss_low case of R2.
+       The hold units were trimmed to 7.55 um so that the drawn core's edges and wiring keep the gain at 0.730 at tt and 1.081 at ss_low. With VCMI's level taken partly from VREF the INL on the extracted core is 0.089% at tt, 0.273% at ss, 0.207% at ff and 0.480% at ss_low. This closes S1 and the ss_low case of R2.
      - Rows ``inl`` (every corner) and ``inl_low_passives`` (ss_low) of
        bench ``inl``; the inl bench at sixteen crossings and with ten
        mismatch samples at ss_low in ``doc/crossings.md``, where
-       the INL misses at sf, -40 C with low passives (0.600%) and in some mismatch samples at ss_low (0.460% to 0.537%). Both are listed in ``signoff/pending``.
+       the INL misses at sf, -40 C with low passives (0.608%) and in some mismatch samples at ss_low (0.447% to 0.522%). Both are listed in ``signoff/pending`` with three recorded attempts.
    * - F2
      - The booster put 2.03 V across an oxide at 1.98 V, checked by a
        pytest runner of its own.
