@@ -1,7 +1,7 @@
 CONFIG := signoff/camis.toml
 PYTHON ?= python3
 
-.PHONY: setup main test signoff gmid plots crossings layout layout-plot
+.PHONY: setup main test signoff gmid plots crossings layout layout-plot flow
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -36,3 +36,7 @@ layout: setup
 # Needs the klayout binary, whose Python has the LayoutView class
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/gds/camis_core.gds -rd png=doc/camis_core_layout.png
+
+# Calibration search through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) benches/flow.py

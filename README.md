@@ -130,6 +130,31 @@ A positive INP - INN gives a positive OUTP - OUTN, because the INP device sinks 
 | OUTP, OUTN | output | buffered hold voltages, 1 pF load each |
 | HOLD | output | high while OUTP and OUTN are valid, 45 to 80 ns of each cycle |
 
+## Calibration search
+
+`camis_calibration` finds the pedestal trim code at start-up. It is a small synchronous block in `rtl/camis_calibration.sv` that runs from CLK and drives TRIM4 to TRIM0 of the IP.
+
+| Port | Direction | Description |
+|---|---|---|
+| clock | input | CLK, 200 MHz |
+| reset_n | input | RST_N, active low, asserted asynchronously and released through two flops |
+| sample_valid | input | one-clock strobe for each new SAR result, once per 100 ns sample |
+| sign_positive | input | sign bit of the SAR result, high when OUTP - OUTN is positive |
+| trim[4:0] | output | trim code for TRIM4 to TRIM0 |
+| done | output | high once the code is final |
+
+We search by successive approximation, from bit 4 down to bit 0. Reset loads code 16, which is no trim with only bit 4 under test. For each bit the block discards the first two results after the code changes, since the SAR may still convert a hold taken with the previous code, and then counts the positive signs of 16 holds. A larger code moves OUTP - OUTN positive, so a majority of positive signs clears the bit under test and anything else keeps it. The next lower bit is then set for its own test. After bit 0 the code stays fixed and done rises. A search takes 5 decisions of 18 results each, 9 us from the release of reset.
+
+The number of averaged holds is 2^AVERAGE_LOG2 (default 4) and the number of discarded results is SETTLE_SAMPLES (default 2). A tie of 8 positive signs keeps the bit.
+
+The block assumes the following.
+
+- The input is held at zero for the whole search, so the held output is the pedestal alone.
+- sample_valid and sign_positive come from logic on CLK and need no synchroniser.
+- Once done is high the code does not change until the next reset.
+
+`python3 benches/reset_test.py` simulates the RTL in Icarus and prints how many output bits are unknown after reset. `make flow` takes the block through the stock OpenROAD flow for sky130hd in build/flow, with a 5 ns clock, the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate on early and late paths. After routing it extracts the parasitics and times the design with one corner's Liberty at a time. Both run as sign-off benches, `reset` and `flow`.
+
 ## Set-up and use
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, gdstk and pytest, GNU make, Magic, netgen and KLayout as the machine image has them, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/camis.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -147,15 +172,16 @@ While designing, `signoff sim signoff/camis.toml BENCH --corner tt` runs one ben
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet is listed in `signoff/pending`, with its figure and reason, and CI prints that list. The Python model, the calibration search and its flow, and the datasheet are still to come. The steering dip and the first window's start are open misses after three recorded attempts each, and so are the crossings listed above.
+Every row, cell and fault of the specification that is not met or not built yet is listed in `signoff/pending`, with its figure and reason, and CI prints that list. The Python model, the self-checking bench of the calibration search and the datasheet are still to come. The steering dip and the first window's start are open misses after three recorded attempts each, and so are the crossings listed above.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file, and camis.spice, which only wires them |
+| rtl/ | the calibration search in SystemVerilog |
 | layout/ | the gdstk script that draws camis_core, and the script for its picture |
-| benches/ | ngspice decks, one a row's bench, the shared fixture and the core's operating-point replica |
+| benches/ | ngspice decks, one a row's bench, the shared fixture and the core's operating-point replica, and the reset test and flow of the calibration search |
 | camis/ | the INL, settling, noise and stress extractors and the raw-file reader |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
