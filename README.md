@@ -157,7 +157,7 @@ The block assumes the following.
 
 ## Set-up and use
 
-The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, gdstk and pytest, GNU make, Magic, netgen and KLayout as the machine image has them, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/camis.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, gdstk and pytest, GNU make, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD with its flow scripts under `$FLOW_HOME` as the machine image has them, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/camis.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine two commands do all the set-up:
 
