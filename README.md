@@ -26,7 +26,7 @@ Every circuit is a hand-written SPICE subcircuit on the SKY130 kit's devices, an
 
 ## Results
 
-The figures below come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone, which took 26 minutes on this eight-core machine and ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and every other cell from its schematic, and every bench of this run uses the core. No figure comes from the model yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low) and ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
+The figures below come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone, which took 20 minutes on this eight-core machine and ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and every other cell from its schematic, and every bench of this run uses the core. No figure comes from the model yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low) and ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
@@ -41,7 +41,10 @@ The figures below come from the `signoff run signoff/camis.toml` of one `.ci/run
 | supply_current | at most 0.7 mA | 0.246 mA | tt | extracted | met |
 | trim_range, signed | at least 20 mV | 22.3 mV | ss | extracted | met |
 | model_gain, sndr | | not built | | | pending |
-| logic and flow rows | | not built | | | pending |
+| logic_bench | 0 failures | not built | | | pending |
+| logic_reset, unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.130 ns (slow), 0.097 ns (fast) | fast Liberty corner, hold | routed, 5% derate | met |
+| flow_violations, routing and antenna | 0 | 0 | | routed | met |
 
 The project's own rows, from the design reviews and from the plan's verification, are in the same run.
 
@@ -166,7 +169,7 @@ make main    # the whole IP at tt: prints its gain and both outputs
 make test    # the project's tests
 ```
 
-`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone with an empty HOME that made the tables above took 26 minutes on this eight-core machine: 2.6 minutes of tests, under a minute for the layout and its sign-off, 21.6 minutes for the spec rows of camis and 1.8 minutes for its planted fault.
+`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone with an empty HOME that made the tables above took 20 minutes on this eight-core machine: 2.4 minutes of tests, under a minute for the layout and its sign-off, 17 minutes for the spec rows of camis, the calibration flow among them, and 1.3 minutes for its planted fault.
 
 While designing, `signoff sim signoff/camis.toml BENCH --corner tt` runs one bench at one corner. `make gmid` sweeps the gm/ID tables the devices were sized from, `make plots` redraws the figures in `doc/` from a sign-off run, `make layout-plot` redraws the layout picture, and `make crossings` runs the crossings into doc/crossings.md.
 
