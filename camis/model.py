@@ -5,9 +5,7 @@ from dataclasses import dataclass, fields
 import numpy as np
 
 from camis import MeasurementError
-
-BOLTZMANN = 1.380649e-23
-ZERO_CELSIUS = 273.15
+from camis.noise import BOLTZMANN, ZERO_CELSIUS
 
 # TONE RECORD
 # 787 is odd, so the tone falls on one bin of the 4096-point record and every
