@@ -48,7 +48,6 @@ export PLATFORM = {PLATFORM}
 export VERILOG_FILES = {ROOT}/rtl/{DESIGN}.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = {BUILD}/constraint.sdc
-export CAMIS_SDC = {BUILD}/constraint.sdc
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 10 10 90 90
 export PLACE_DENSITY = 0.5
