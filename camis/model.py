@@ -5,7 +5,13 @@ from dataclasses import dataclass, fields
 import numpy as np
 
 from camis import MeasurementError
-from camis.noise import BOLTZMANN, ZERO_CELSIUS
+from camis.noise import BOLTZMANN, ZERO_CELSIUS, charge_variance
+
+# TRANSFER LEVELS
+# The model window bench pins the hold nodes at 11 differential inputs across the
+# input full scale, and the whole-IP run holds +/-200 mV.
+TRANSFER_LEVELS = np.linspace(-0.4, 0.4, 11)
+GAIN_INPUT = 0.2
 
 # TONE RECORD
 # 787 is odd, so the tone falls on one bin of the 4096-point record and every
@@ -23,8 +29,10 @@ class Parameters:
     cubic: float  # 1/V^2, third-order term of the transconductance
     window: float  # s
     hold_capacitance: float  # F, each hold node with its parasitics
+    follower_gain: float  # output differential per hold differential
     pedestal: float  # V, differential output at zero input
     droop: float  # share of the held differential lost over the hold
+    trim_current: float  # A, net differential hold current of one trim step
     current_noise: float  # A^2/Hz, one-sided white density on each hold node
     follower_noise: float  # V rms on each output, follower and SAR sampling
     temperature: float  # C
@@ -44,7 +52,18 @@ class NoiseBreakdown:
 # TRANSFER
 
 def charge_gain(parameters):
+    # hold differential per input volt
     return parameters.transconductance * parameters.window / parameters.hold_capacitance
+
+
+def gain(parameters):
+    # output differential per input volt
+    return charge_gain(parameters) * parameters.follower_gain
+
+
+def trim_step(parameters):
+    # output differential of one trim code
+    return parameters.trim_current * parameters.window / parameters.hold_capacitance * parameters.follower_gain
 
 
 def window_average(amplitude, frequency, window):
@@ -54,10 +73,11 @@ def window_average(amplitude, frequency, window):
 
 
 def held_output(parameters, average_input):
-    # Output at the end of the hold, for the window's average differential input
+    # Output at the end of the hold, for the window's average differential input. The
+    # pedestal is taken at the output at the end of the hold, so it has drooped already.
     u = np.asarray(average_input, dtype=float)
-    charge = charge_gain(parameters) * (u + parameters.cubic * u ** 3)
-    return (charge + parameters.pedestal) * (1 - parameters.droop)
+    signal = gain(parameters) * (u + parameters.cubic * u ** 3)
+    return signal * (1 - parameters.droop) + parameters.pedestal
 
 
 def cubic_inl_pct(cubic, full_scale=INPUT_FULL_SCALE, levels=11):
@@ -71,12 +91,12 @@ def cubic_inl_pct(cubic, full_scale=INPUT_FULL_SCALE, levels=11):
 # NOISE
 
 def noise_breakdown(parameters):
-    # Each clamp leaves kT/C on both hold nodes, and a white current density S on each
-    # node gives a differential variance of S T / C^2 over the window.
+    # At the output. Each clamp leaves kT/C on both hold nodes, and a white current
+    # density S on each node gives a differential variance of S T / C^2 over the window.
     kelvin = parameters.temperature + ZERO_CELSIUS
     capacitance = parameters.hold_capacitance
-    clamp = math.sqrt(2 * BOLTZMANN * kelvin / capacitance)
-    window = math.sqrt(parameters.current_noise * parameters.window) / capacitance
+    clamp = math.sqrt(2 * BOLTZMANN * kelvin / capacitance) * parameters.follower_gain
+    window = math.sqrt(parameters.current_noise * parameters.window) / capacitance * parameters.follower_gain
     follower = math.sqrt(2) * parameters.follower_noise
     return NoiseBreakdown(clamp, window, follower)
 
@@ -115,6 +135,11 @@ def sndr_db(samples, tone_bin):
     # An ideal record leaves only rounding, so the error is floored 300 dB down
     error = max(spectrum[1:].sum() - signal, signal * 1e-30)
     return 10 * math.log10(signal / error)
+
+
+def step_gain(parameters, level=GAIN_INPUT):
+    # gain between holds at +level and -level, as the whole-IP run takes it
+    return float((held_output(parameters, level) - held_output(parameters, -level)) / (2 * level))
 
 
 def gain_error_pct(model_gain, transistor_gain):
@@ -158,6 +183,50 @@ def read_block_figures(text, names, source):
     if missing:
         raise MeasurementError(f"{source}: missing {', '.join(missing)}")
     return found
+
+
+CURRENT_LINE = re.compile(r"^\s*current\s+(.*)$")
+
+
+def read_transfer_currents(text, source, levels=len(TRANSFER_LEVELS)):
+    # "current INDEX START END" lines: the net differential hold current with the
+    # hold nodes at VREF and at their end-of-window level
+    rows = {}
+    for line in text.splitlines():
+        match = CURRENT_LINE.match(line)
+        if not match:
+            continue
+        words = match.group(1).split()
+        try:
+            index, start, end = int(words[0]), float(words[1]), float(words[2])
+        except (ValueError, IndexError):
+            raise MeasurementError(f"{source}: garbled current line: {line.strip()!r}") from None
+        if len(words) != 3 or not (math.isfinite(start) and math.isfinite(end)):
+            raise MeasurementError(f"{source}: garbled current line: {line.strip()!r}")
+        if index in rows:
+            raise MeasurementError(f"{source}: current {index} printed twice")
+        rows[index] = (start, end)
+    if sorted(rows) != list(range(levels)):
+        raise MeasurementError(f"{source}: expected currents 0 to {levels - 1}, found {sorted(rows)}")
+    return np.array([rows[index] for index in range(levels)])
+
+
+def fit_transfer(inputs, currents):
+    # I = I0 + G (u + a3 u^3) + b u^2; the even term is left to the pedestal
+    inputs = np.asarray(inputs, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if inputs.shape != currents.shape or inputs.size < 5:
+        raise MeasurementError("the transfer needs at least 5 inputs, each with its current")
+    cubic, square, linear, offset = np.polyfit(inputs, currents, 3)
+    if linear == 0:
+        raise MeasurementError("the transfer has no slope")
+    return float(linear), float(cubic / linear)
+
+
+def window_current_noise(frequency, density, window):
+    # One-sided white density on each hold node with the same window variance as the
+    # differential current density given, in A^2/Hz
+    return charge_variance(frequency, density, window) / window
 
 
 def parameters_from(figures):

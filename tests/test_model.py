@@ -7,8 +7,8 @@ from camis import MeasurementError
 from camis import model
 
 IDEAL = model.Parameters(
-    transconductance=50e-6, cubic=0.0, window=40e-9, hold_capacitance=2e-12, pedestal=0.0,
-    droop=0.0, current_noise=0.0, follower_noise=0.0, temperature=27.0)
+    transconductance=50e-6, cubic=0.0, window=40e-9, hold_capacitance=2e-12, follower_gain=1.0,
+    pedestal=0.0, droop=0.0, trim_current=0.0, current_noise=0.0, follower_noise=0.0, temperature=27.0)
 
 
 def with_changes(**changes):
@@ -29,8 +29,17 @@ def test_output_sign_pedestal_and_droop():
     assert model.held_output(IDEAL, 0.1) == pytest.approx(0.1)
     assert model.held_output(IDEAL, -0.1) == pytest.approx(-0.1)
     shifted = with_changes(pedestal=2e-3, droop=0.01)
-    assert model.held_output(shifted, 0.0) == pytest.approx(2e-3 * 0.99)
-    assert model.held_output(shifted, 0.1) == pytest.approx((0.1 + 2e-3) * 0.99)
+    assert model.held_output(shifted, 0.0) == pytest.approx(2e-3)
+    assert model.held_output(shifted, 0.1) == pytest.approx(0.1 * 0.99 + 2e-3)
+    follower = with_changes(follower_gain=0.95)
+    assert model.gain(follower) == pytest.approx(0.95, rel=1e-12)
+    assert model.held_output(follower, -0.2) == pytest.approx(-0.19)
+
+
+def test_trim_step_known_answer():
+    # 100 nA over 40 ns on 2 pF is 2 mV on the hold nodes
+    assert model.trim_step(with_changes(trim_current=100e-9)) == pytest.approx(2e-3, rel=1e-12)
+    assert model.trim_step(with_changes(trim_current=100e-9, follower_gain=0.5)) == pytest.approx(1e-3, rel=1e-12)
 
 
 def test_window_average_sinc():
