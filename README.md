@@ -158,6 +158,8 @@ The block assumes the following.
 
 `python3 benches/reset_test.py` simulates the RTL in Icarus and prints how many output bits are unknown after reset. `make flow` takes the block through the stock OpenROAD flow for sky130hd in build/flow, with a 5 ns clock, the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate on early and late paths. After routing it extracts the parasitics and times the design with one corner's Liberty at a time. Both run as sign-off benches, `reset` and `flow`.
 
+The sign-off bench `logic`, `python3 benches/logic_bench.py`, draws 20 pedestals with a fixed seed for each corner of tests/cases/calibration_corners.csv, over the whole trim reach and two trim steps beyond, and Icarus gives the RTL the sign of pedestal + step * (code - 16) plus normal hold noise, each hold taken on the code of the sample before. A case fails when the code found is more than one from the code of least residual or leaves more than one trim step plus three sigma of the noise averaged over 16 holds, when a pedestal beyond the reach by more than that does not give the end code, or when done never rises or an output is unknown. The corner figures are provisional until the model bench writes them.
+
 ## Set-up and use
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, gdstk and pytest, GNU make, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD with its flow scripts under `$FLOW_HOME` as the machine image has them, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/camis.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
