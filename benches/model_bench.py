@@ -19,6 +19,7 @@ from camis.rawfile import read_vectors  # noqa: E402
 DECKS = {
     "window": ROOT / "benches/model_window.sp",
     "phases": ROOT / "benches/model_phases.sp",
+    "close": ROOT / "benches/model_close.sp",
     "follower": ROOT / "benches/model_follower.sp",
     "noise": ROOT / "benches/noise.sp",
     "whole": ROOT / "benches/model_whole.sp",
@@ -26,6 +27,7 @@ DECKS = {
 FIGURES = {
     "window": ["hold_capacitance_ff", "trim_lsb_na"],
     "phases": ["window_ns"],
+    "close": ["close_loss"],
     "follower": ["follower_gain", "follower_noise_uv"],
     "noise": [],
     "whole": ["transistor_gain", "pedestal_mv", "droop_share"],
@@ -129,6 +131,7 @@ def build_parameters(logs, folder, celsius):
         transconductance=transconductance,
         cubic=cubic,
         window=window,
+        close_loss=figures["close"]["close_loss"],
         hold_capacitance=figures["window"]["hold_capacitance_ff"] * 1e-15,
         follower_gain=figures["follower"]["follower_gain"],
         pedestal=figures["whole"]["pedestal_mv"] * 1e-3,
@@ -158,6 +161,7 @@ def evaluate(parameters, transistor_gain):
         "pedestal_mv": parameters.pedestal * 1e3,
         "trim_step_mv": model.trim_step(parameters) * 1e3,
         "window_ns": parameters.window * 1e9,
+        "close_loss_pct": parameters.close_loss * 100,
         "hold_capacitance_ff": parameters.hold_capacitance * 1e15,
         "transconductance_us": parameters.transconductance * 1e6,
         "follower_gain": parameters.follower_gain,

@@ -27,7 +27,8 @@ TONE_LEVEL_DB = -1.0
 class Parameters:
     transconductance: float  # S, net differential hold current per differential input volt
     cubic: float  # 1/V^2, third-order term of the transconductance
-    window: float  # s
+    window: float  # s, between the crossings of the steering gates
+    close_loss: float  # share of the held differential lost as the steering closes the window
     hold_capacitance: float  # F, each hold node with its parasitics
     follower_gain: float  # output differential per hold differential
     pedestal: float  # V, differential output at zero input
@@ -53,7 +54,8 @@ class NoiseBreakdown:
 
 def charge_gain(parameters):
     # hold differential per input volt
-    return parameters.transconductance * parameters.window / parameters.hold_capacitance
+    integrated = parameters.transconductance * parameters.window / parameters.hold_capacitance
+    return integrated * (1 - parameters.close_loss)
 
 
 def gain(parameters):

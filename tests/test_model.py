@@ -7,7 +7,7 @@ from camis import MeasurementError
 from camis import model
 
 IDEAL = model.Parameters(
-    transconductance=50e-6, cubic=0.0, window=40e-9, hold_capacitance=2e-12, follower_gain=1.0,
+    transconductance=50e-6, cubic=0.0, window=40e-9, close_loss=0.0, hold_capacitance=2e-12, follower_gain=1.0,
     pedestal=0.0, droop=0.0, trim_current=0.0, current_noise=0.0, follower_noise=0.0, temperature=27.0)
 
 
@@ -23,6 +23,7 @@ def test_charge_gain_known_answer():
     assert model.charge_gain(IDEAL) == pytest.approx(1.0, rel=1e-12)
     assert model.charge_gain(with_changes(transconductance=25e-6)) == pytest.approx(0.5, rel=1e-12)
     assert model.charge_gain(with_changes(hold_capacitance=4e-12)) == pytest.approx(0.5, rel=1e-12)
+    assert model.charge_gain(with_changes(close_loss=0.02)) == pytest.approx(0.98, rel=1e-12)
 
 
 def test_output_sign_pedestal_and_droop():
