@@ -158,6 +158,8 @@ The block assumes the following.
 
 `python3 benches/reset_test.py` simulates the RTL in Icarus and prints how many output bits are unknown after reset. `make flow` takes the block through the stock OpenROAD flow for sky130hd in build/flow, with a 5 ns clock, the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate on early and late paths. After routing it extracts the parasitics and times the design with one corner's Liberty at a time. Both run as sign-off benches, `reset` and `flow`.
 
+The `trim_search` bench runs the same search on transistors at zero input, with one held output for each decision in place of 16 signs, and keeps the mismatch of its run for every code it tries. It prints the output at code 16 (untrimmed_mv), the code found (code), the output there (trimmed_mv), the step to the next code up (step_mv) and the trimmed output in steps (residual_steps), and the trimmed_pedestal row holds the last to one step in each of 5 mismatch samples at ss. A positive output clears the bit, so the search ends at the largest code whose output is not positive, and the trimmed pedestal lies less than one step below zero unless the pedestal is beyond the trim's reach. The pedestal rows quote the offset before trim, and we give the trimmed figure beside it. In one `signoff sim signoff/camis.toml trim_search --corner ss --samples 5`, the untrimmed pedestals of -8.16 to -0.13 mV trimmed to -1.73 to -0.13 mV, which is 0.08 to 0.98 steps.
+
 ## Set-up and use
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, gdstk and pytest, GNU make, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD with its flow scripts under `$FLOW_HOME` as the machine image has them, and `signoff`, the sign-off command installed on the machine. `signoff run signoff/camis.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
