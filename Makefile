@@ -1,7 +1,7 @@
 CONFIG := signoff/camis.toml
 PYTHON ?= python3
 
-.PHONY: setup main test signoff gmid plots crossings layout layout-plot flow
+.PHONY: setup main test signoff gmid plots crossings layout layout-plot flow calibration-cases
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -40,3 +40,7 @@ layout-plot: layout
 # Calibration search through the stock OpenROAD flow, in build/flow
 flow:
 	$(PYTHON) benches/flow.py
+
+# The logic bench's corner figures, from the model bench at tt, ss and ff
+calibration-cases: layout
+	$(PYTHON) tools/calibration_cases.py

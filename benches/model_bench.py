@@ -1,4 +1,5 @@
-import math
+import dataclasses
+import json
 import os
 import re
 import subprocess
@@ -180,6 +181,8 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         logs = {name: simulate(name, folder, header, netlist) for name in DECKS}
         parameters, transistor_gain = build_parameters(logs, folder, celsius)
+        # For the datasheet's spectrum; no bench reads it
+        (folder / "model_parameters.json").write_text(json.dumps(dataclasses.asdict(parameters), indent=1) + "\n")
         figures = evaluate(parameters, transistor_gain)
     except (OSError, ValueError) as error:
         return fail(error)
