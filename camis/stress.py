@@ -8,12 +8,9 @@ import numpy as np
 from camis import ArgumentParser, MeasurementError, check_record, fail, print_figures, run_record
 from camis import rawfile
 
-TOP = "camis"
-# instance in the top cell: the devices checked in it, None for every MOS
-CHECKED = {
-    "xboost": None,
-    "xcore": ("xclamp_holdp", "xclamp_holdn"),
-}
+# Instance paths from the bench's top level. A path that ends at a subcircuit
+# stands for every MOS in it.
+CHECKED = ("xdut.xboost", "xdut.xcore.xclamp_holdp", "xdut.xcore.xclamp_holdn")
 GROUND = ("0", "gnd")
 KIT_MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 RECORD = "clamp_nodes.raw"
@@ -54,6 +51,7 @@ class Stress:
     terminal: str
     device_count: int
     device_stress_v: dict
+    clipped_v: float = None
 
 
 # NETLISTS
@@ -176,35 +174,36 @@ def vector_name(net, levels):
     return None if net in GROUND else f"v({net})"
 
 
-def devices(cells, fixture):
+def devices(cells, fixture, checked=CHECKED):
     cells = Path(cells)
     fixture = Path(fixture)
-    top = subcircuit(cells / f"{TOP}.spice", TOP)
     _, bench = read_netlist(fixture)
-    found = [instance for instance in bench if instance.model == TOP]
-    if len(found) != 1:
-        raise MeasurementError(f"{fixture}: {len(found)} instances of {TOP}, where one is needed")
-    dut = found[0]
-    dut_ports = port_map(top, dut, fixture)
-
-    checked = []
-    for name, wanted in CHECKED.items():
-        instance = only_instance(top.path, top.instances, name, TOP)
-        cell = subcircuit(cells / f"{instance.model}.spice", instance.model)
-        levels = [(dut.name, dut_ports), (instance.name, port_map(cell, instance, top.path))]
-        if wanted is None:
-            members = [device for device in cell.instances if is_mos(device)]
+    found = []
+    for path in checked:
+        names = path.lower().split(".")
+        instances, where, source = bench, "the bench", fixture
+        levels = []
+        members = None
+        for depth, name in enumerate(names):
+            instance = only_instance(source, instances, name, where)
+            if is_mos(instance):
+                if depth < len(names) - 1:
+                    raise MeasurementError(f"{source}: {instance.name} in {path} is a MOS, not a subcircuit")
+                members = [instance]
+                break
+            cell = subcircuit(cells / f"{instance.model}.spice", instance.model)
+            levels.append((instance.name, port_map(cell, instance, source)))
+            instances, where, source = cell.instances, cell.name, cell.path
+        if members is None:
+            members = [device for device in instances if is_mos(device)]
             if not members:
-                raise MeasurementError(f"{cell.path}: no MOS in {cell.name}")
-        else:
-            members = [only_instance(cell.path, cell.instances, device, cell.name) for device in wanted]
-            for device in members:
-                if not is_mos(device):
-                    raise MeasurementError(f"{cell.path}: {device.name} is a {device.model}, not a MOS")
+                raise MeasurementError(f"{source}: no MOS in {where}")
+        prefix = ".".join(level for level, _ in levels)
         for device in members:
-            drain, gate, source = (vector_name(net, levels) for net in device.nets[:3])
-            checked.append(Device(f"{instance.name}.{device.name}", gate, source, drain))
-    return checked
+            drain, gate, source_net = (vector_name(net, levels) for net in device.nets[:3])
+            name = f"{prefix}.{device.name}" if prefix else device.name
+            found.append(Device(name, gate, source_net, drain))
+    return found
 
 
 # RECORD
@@ -218,19 +217,28 @@ def transient_plot(path):
         f"{path}: no transient plot (no time vector) in {', '.join(repr(plot.name) for plot in plots)}")
 
 
-def measure(path, cells="cells", fixture="benches/camis_fixture.spice"):
+def measure(path, cells="cells", fixture="benches/camis_fixture.spice", checked=CHECKED,
+            boosted=None, supply="vdda"):
     path = Path(path)
-    checked = devices(cells, fixture)
+    checked = devices(cells, fixture, checked)
     plot = transient_plot(path)
     missing = [(device.name, terminal, vector) for device in checked
                for terminal, vector in device.terminals()
                if vector is not None and vector not in plot]
+    if boosted is not None and f"v({supply})" not in plot:
+        missing.append(("the clipping", "supply", f"v({supply})"))
     if missing:
         listed = "; ".join(f"{vector} ({terminal} of {name})" for name, terminal, vector in missing[:5])
         more = f" and {len(missing) - 5} more" if len(missing) > 5 else ""
         raise MeasurementError(f"{path}: no vector {listed}{more} in plot '{plot.name}'")
     time = plot["time"]
     names = sorted({vector for device in checked for _, vector in device.terminals() if vector})
+    boosted_vectors = {f"v({net.lower()})" for net in boosted or ()}
+    unknown = sorted(boosted_vectors - set(names))
+    if unknown:
+        raise MeasurementError(f"boosted {', '.join(unknown)} is no terminal of a checked device")
+    if boosted is not None:
+        names.append(f"v({supply})")
     vectors = {name: plot[name] for name in names}
     check_record(path, time, vectors)
 
@@ -253,7 +261,20 @@ def measure(path, cells="cells", fixture="benches/camis_fixture.spice"):
     for peak, name, _, _ in peaks:
         device_stress_v[name] = max(device_stress_v.get(name, 0.0), peak)
     stress_v, name, when, terminal = max(peaks, key=lambda peak: peak[0])
-    return Stress(stress_v, name, when, terminal, len(checked), device_stress_v)
+
+    # The stress that the circuit is designed to: every node held within the rails and
+    # the boosted nodes only above VSSA, which leaves out the overshoot of switching edges
+    clipped_v = None
+    if boosted is not None:
+        rail = vectors[f"v({supply})"]
+
+        def clipped(vector):
+            value = np.maximum(voltage(vector), 0.0)
+            return value if vector in boosted_vectors else np.minimum(value, rail)
+
+        clipped_v = max(float(np.max(np.abs(clipped(device.gate) - clipped(vector))))
+                        for device in checked for _, vector in device.terminals()[1:])
+    return Stress(stress_v, name, when, terminal, len(checked), device_stress_v, clipped_v)
 
 
 def main(arguments=None):
@@ -262,16 +283,25 @@ def main(arguments=None):
     parser.add_argument("--cells", default="cells", help="folder of the cell netlists")
     parser.add_argument("--fixture", default="benches/camis_fixture.spice",
                         help="bench file that instantiates the IP")
+    parser.add_argument("--check", action="append", metavar="PATH",
+                        help="instance path from the bench's top level, every MOS under it checked")
+    parser.add_argument("--boosted", action="append", metavar="NET",
+                        help="net that may rise above the supply, which also prints the clipped stress")
+    parser.add_argument("--supply", default="vdda", metavar="NET", help="upper rail of the clipping")
     arguments = parser.parse_args(arguments)
     try:
         raw = run_record(arguments.raw, RECORD)
-        result = measure(raw, arguments.cells, arguments.fixture)
+        result = measure(raw, arguments.cells, arguments.fixture, tuple(arguments.check or CHECKED),
+                         arguments.boosted, arguments.supply)
     except (OSError, ValueError) as error:
         return fail(error)
-    status = print_figures({
+    figures = {
         "stress_v": result.stress_v,
         "stress_device_count": result.device_count,
-    })
+    }
+    if result.clipped_v is not None:
+        figures["stress_clipped_v"] = result.clipped_v
+    status = print_figures(figures)
     if status == 0:
         print(f"worst device: {result.device} at {result.time * 1e9:.2f} ns, gate to {result.terminal}")
     return status

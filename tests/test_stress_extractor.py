@@ -105,22 +105,22 @@ def measure(path):
 def test_devices_and_their_vectors(netlists):
     devices = {device.name: device for device in
                stress.devices(netlists / "cells", netlists / "fixture.spice")}
-    assert list(devices) == ["xboost.xinvp", "xboost.xinvn", "xboost.xpass", "xboost.xlift",
-                             "xcore.xclamp_holdp", "xcore.xclamp_holdn"]
+    assert list(devices) == ["xdut.xboost.xinvp", "xdut.xboost.xinvn", "xdut.xboost.xpass", "xdut.xboost.xlift",
+                             "xdut.xcore.xclamp_holdp", "xdut.xcore.xclamp_holdn"]
     terminals = {name: (device.gate, device.source, device.drain)
                  for name, device in devices.items()}
-    assert terminals["xboost.xinvp"] == ("v(xdut.clamp)", "v(vdda)", "v(xdut.xboost.clampb)")
-    assert terminals["xboost.xinvn"] == ("v(xdut.clamp)", None, "v(xdut.xboost.clampb)")
-    assert terminals["xboost.xpass"] == ("v(xdut.xboost.pgate)", "v(xdut.xboost.top)", "v(xdut.gate)")
-    assert terminals["xboost.xlift"] == ("v(xdut.gate)", "v(vref)", "v(xdut.xboost.bot)")
-    assert terminals["xcore.xclamp_holdn"] == ("v(xdut.gate)", "v(vref)", "v(xdut.holdn)")
+    assert terminals["xdut.xboost.xinvp"] == ("v(xdut.clamp)", "v(vdda)", "v(xdut.xboost.clampb)")
+    assert terminals["xdut.xboost.xinvn"] == ("v(xdut.clamp)", None, "v(xdut.xboost.clampb)")
+    assert terminals["xdut.xboost.xpass"] == ("v(xdut.xboost.pgate)", "v(xdut.xboost.top)", "v(xdut.gate)")
+    assert terminals["xdut.xboost.xlift"] == ("v(xdut.gate)", "v(vref)", "v(xdut.xboost.bot)")
+    assert terminals["xdut.xcore.xclamp_holdn"] == ("v(xdut.gate)", "v(vref)", "v(xdut.holdn)")
 
 
 def test_quiet_record(write_record):
     result = measure(write_record())
     assert result.stress_v == pytest.approx(QUIET_STRESS, abs=1e-12)
     assert result.device_count == DEVICE_COUNT
-    assert result.device_stress_v["xcore.xclamp_holdn"] == pytest.approx(0.1, abs=1e-12)
+    assert result.device_stress_v["xdut.xcore.xclamp_holdn"] == pytest.approx(0.1, abs=1e-12)
 
 
 # KNOWN ANSWERS
@@ -133,7 +133,7 @@ def test_known_answer(write_record, sign, binary):
     top = sign * (triangle(30e-9, -1.7) + triangle(70e-9, 1.2))
     result = measure(write_record({"v(xdut.xboost.top)": top}, binary))
     assert result.stress_v == pytest.approx(1.7, abs=1e-9)
-    assert result.device == "xboost.xpass"
+    assert result.device == "xdut.xboost.xpass"
     assert result.terminal == "source"
     assert result.time == pytest.approx(30e-9, abs=STEP / 10)
 
@@ -142,21 +142,21 @@ def test_ground_port_reads_zero(write_record):
     result = measure(write_record({"v(xdut.clamp)": triangle(40e-9, 1.05)}))
     # 1.95 V to ground for the NMOS, 0.15 V to its source for the PMOS
     assert result.stress_v == pytest.approx(1.95, abs=1e-9)
-    assert result.device == "xboost.xinvn"
+    assert result.device == "xdut.xboost.xinvn"
     assert result.terminal == "source"
-    assert result.device_stress_v["xboost.xinvp"] == pytest.approx(1.05, abs=1e-9)
+    assert result.device_stress_v["xdut.xboost.xinvp"] == pytest.approx(1.05, abs=1e-9)
 
 
-@pytest.mark.parametrize("larger", ["xboost.xlift", "xboost.xpass"])
+@pytest.mark.parametrize("larger", ["xdut.xboost.xlift", "xdut.xboost.xpass"])
 def test_worst_device_either_order(write_record, larger):
-    bot, top = (1.8, 1.5) if larger == "xboost.xlift" else (1.5, 1.8)
+    bot, top = (1.8, 1.5) if larger == "xdut.xboost.xlift" else (1.5, 1.8)
     result = measure(write_record({"v(xdut.xboost.bot)": triangle(20e-9, bot),
                                    "v(xdut.xboost.top)": triangle(60e-9, -top)}))
     assert result.device == larger
     assert result.stress_v == pytest.approx(1.8, abs=1e-9)
-    assert result.time == pytest.approx(20e-9 if larger == "xboost.xlift" else 60e-9, abs=STEP / 10)
-    assert result.device_stress_v["xboost.xlift"] == pytest.approx(bot, abs=1e-9)
-    assert result.device_stress_v["xboost.xpass"] == pytest.approx(top, abs=1e-9)
+    assert result.time == pytest.approx(20e-9 if larger == "xdut.xboost.xlift" else 60e-9, abs=STEP / 10)
+    assert result.device_stress_v["xdut.xboost.xlift"] == pytest.approx(bot, abs=1e-9)
+    assert result.device_stress_v["xdut.xboost.xpass"] == pytest.approx(top, abs=1e-9)
 
 
 @pytest.mark.parametrize("terminal", ["drain", "source"])
@@ -166,7 +166,7 @@ def test_drain_or_source(write_record, terminal):
     result = measure(write_record({"v(xdut.xboost.pgate)": triangle(50e-9, 1.5),
                                    low: triangle(50e-9, -0.7)}))
     assert result.stress_v == pytest.approx(2.2, abs=1e-9)
-    assert result.device == "xboost.xpass"
+    assert result.device == "xdut.xboost.xpass"
     assert result.terminal == terminal
 
 
@@ -175,14 +175,14 @@ def test_drain_or_source(write_record, terminal):
 def test_missing_vector(write_record):
     path = write_record(drop=["v(xdut.xboost.top)"])
     with pytest.raises(ValueError, match=r"clamp_nodes.raw: no vector v\(xdut.xboost.top\) "
-                                         r"\(source of xboost.xpass\)"):
+                                         r"\(source of xdut.xboost.xpass\)"):
         measure(path)
 
 
 def test_every_missing_vector_is_named(write_record):
     path = write_record(drop=["v(vdda)", "v(xdut.holdn)"])
-    with pytest.raises(ValueError, match=r"v\(vdda\) \(source of xboost.xinvp\); "
-                                         r"v\(xdut.holdn\) \(drain of xcore.xclamp_holdn\)"):
+    with pytest.raises(ValueError, match=r"v\(vdda\) \(source of xdut.xboost.xinvp\); "
+                                         r"v\(xdut.holdn\) \(drain of xdut.xcore.xclamp_holdn\)"):
         measure(path)
 
 
@@ -246,7 +246,7 @@ def test_instance_with_wrong_port_count(write_record):
 def test_fixture_without_the_ip(write_record):
     path = write_record()
     (path.parent / "fixture.spice").write_text(FIXTURE.replace("xdut", "* xdut"))
-    with pytest.raises(ValueError, match="fixture.spice: 0 instances of camis, where one is needed"):
+    with pytest.raises(ValueError, match="fixture.spice: no instance xdut in the bench"):
         measure(path)
 
 
@@ -264,6 +264,94 @@ def test_unterminated_subcircuit(write_record):
     (path.parent / "cells" / "camis_boost.spice").write_text(BOOSTER.replace(".ENDS camis_boost", ""))
     with pytest.raises(ValueError, match="subcircuit camis_boost has no .ends"):
         measure(path)
+
+
+# BLOCK BENCH
+# The booster alone, with one clamp switch at the bench's top level
+
+BLOCK_BENCH = """\
+* block bench
+vsupply vdda 0 1.8
+xboost clamp gate vref vdda 0 camis_boost
+xclampp holdp gate vref 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15
+"""
+BLOCK_CHECKED = ("xboost", "xclampp")
+BLOCK_QUIET = {
+    "v(vdda)": 1.8,
+    "v(vref)": 1.0,
+    "v(clamp)": 0.9,
+    "v(gate)": 1.0,
+    "v(holdp)": 1.0,
+    "v(xboost.clampb)": 0.9,
+    "v(xboost.pgate)": 1.0,
+    "v(xboost.top)": 1.0,
+    "v(xboost.bot)": 1.0,
+}
+
+
+@pytest.fixture
+def block_record(netlists, write_raw):
+    (netlists / "block.sp").write_text(BLOCK_BENCH)
+
+    def write(bumps=None):
+        vectors = {"time": TIME}
+        for vector, level in BLOCK_QUIET.items():
+            vectors[vector] = np.full_like(TIME, level)
+        for vector, bump in (bumps or {}).items():
+            vectors[vector] = vectors[vector] + bump
+        return write_raw(netlists / "block.raw", vectors)
+    return write
+
+
+def measure_block(path, **options):
+    return stress.measure(path, path.parent / "cells", path.parent / "block.sp", BLOCK_CHECKED, **options)
+
+
+def test_block_devices(netlists):
+    (netlists / "block.sp").write_text(BLOCK_BENCH)
+    devices = {device.name: device for device in
+               stress.devices(netlists / "cells", netlists / "block.sp", BLOCK_CHECKED)}
+    assert list(devices) == ["xboost.xinvp", "xboost.xinvn", "xboost.xpass", "xboost.xlift", "xclampp"]
+    assert (devices["xboost.xpass"].gate, devices["xboost.xpass"].source) == ("v(xboost.pgate)", "v(xboost.top)")
+    assert (devices["xclampp"].gate, devices["xclampp"].source, devices["xclampp"].drain) == (
+        "v(gate)", "v(vref)", "v(holdp)")
+
+
+# An edge takes clampb to 2.9 V, 1.1 V over the supply, and holdp to -0.3 V, while
+# the boosted top plate rises 1.6 V over the pass device's gate. Clipping leaves 0.9 V
+# across the inverter, 1.0 V across the clamp switch and the whole 1.6 V of the top
+# plate, which a top plate clipped to the supply would bring down to 0.8 V.
+def test_clipped_known_answer(block_record):
+    path = block_record({"v(xboost.clampb)": triangle(20e-9, 2.0),
+                         "v(holdp)": triangle(40e-9, -1.3),
+                         "v(xboost.top)": triangle(60e-9, 1.6)})
+    plain = measure_block(path)
+    assert plain.stress_v == pytest.approx(2.0, abs=1e-9)
+    assert plain.clipped_v is None
+    result = measure_block(path, boosted=["gate", "xboost.top"])
+    assert result.stress_v == pytest.approx(2.0, abs=1e-9)
+    assert result.clipped_v == pytest.approx(1.6, abs=1e-9)
+
+
+def test_quiet_block_clipped(block_record):
+    result = measure_block(block_record(), boosted=["gate", "xboost.top"])
+    assert result.clipped_v == pytest.approx(0.9, abs=1e-12)
+
+
+def test_boosted_net_outside_the_checked_devices(block_record):
+    with pytest.raises(ValueError, match=r"boosted v\(nowhere\) is no terminal of a checked device"):
+        measure_block(block_record(), boosted=["gate", "nowhere"])
+
+
+def test_clipping_needs_its_supply(block_record):
+    with pytest.raises(ValueError, match=r"no vector v\(vddx\) \(supply of the clipping\)"):
+        measure_block(block_record(), boosted=["gate"], supply="vddx")
+
+
+def test_path_through_a_mos(block_record):
+    path = block_record()
+    with pytest.raises(ValueError, match="xclampp in xclampp.xinner is a MOS, not a subcircuit"):
+        stress.measure(path, path.parent / "cells", path.parent / "block.sp", ("xclampp.xinner",))
 
 
 # COMMAND LINE
@@ -284,7 +372,7 @@ def test_command_line(write_record, run_module):
     stress_v, count, worst = command_line_figures(run)
     assert stress_v == pytest.approx(1.7, abs=1e-5)
     assert count == DEVICE_COUNT
-    assert worst == "worst device: xboost.xpass at 30.00 ns, gate to source"
+    assert worst == "worst device: xdut.xboost.xpass at 30.00 ns, gate to source"
     renamed = path.rename(path.parent / "other.raw")
     stress_v, _, _ = command_line_figures(run_module("camis.stress", renamed, *options))
     assert stress_v == pytest.approx(1.7, abs=1e-5)
@@ -297,8 +385,22 @@ def test_command_line_errors(write_record, run_module, tmp_path):
         "clamp_nodes.raw: No such file")
     path = write_record(drop=["v(xdut.xboost.bot)"])
     run_module("camis.stress", path, *options).assert_error(
-        "no vector v(xdut.xboost.bot) (drain of xboost.xlift)")
+        "no vector v(xdut.xboost.bot) (drain of xdut.xboost.xlift)")
     path.write_bytes(path.read_bytes()[:-100])
     run_module("camis.stress", path, *options).assert_error("(truncated)")
     run_module("camis.stress", path, "--cells", tmp_path / "nowhere").assert_error(
         "camis.spice: No such file")
+
+
+def test_command_line_block_bench(block_record, run_module):
+    path = block_record({"v(xboost.clampb)": triangle(20e-9, 2.0), "v(xboost.top)": triangle(60e-9, 1.6)})
+    run = run_module("camis.stress", path, "--cells", path.parent / "cells", "--fixture", path.parent / "block.sp",
+                     "--check", "xboost", "--check", "xclampp", "--boosted", "gate", "--boosted", "xboost.top")
+    assert run.returncode == 0, run.stderr
+    *figures, worst = run.stdout.splitlines()
+    values = dict(line.split(" = ") for line in figures)
+    assert list(values) == ["stress_v", "stress_device_count", "stress_clipped_v"]
+    assert float(values["stress_v"]) == pytest.approx(2.0, abs=1e-5)
+    assert float(values["stress_clipped_v"]) == pytest.approx(1.6, abs=1e-5)
+    assert values["stress_device_count"] == "5"
+    assert worst == "worst device: xboost.xinvp at 20.00 ns, gate to drain"
