@@ -1,0 +1,173 @@
+* phases: the phase generator from reset through two cycles
+
+* SUPPLY
+vsupply vddd 0 {vdd}
+
+* CLOCK AND RESET
+* Reset is released between clock edges, 12.3 ns into the run.
+vclock clk_drive 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
+rclock clk_drive clk 50
+vreset rst_drive 0 pwl(0 0 12.3n 0 12.4n {vdd})
+rreset rst_drive rst_n 50
+
+* DEVICE UNDER TEST
+xdut clk rst_n int_n int_nb int_p int_pb clamp hold vddd 0 camis_phases
+
+* LOADS
+* Steering gates, booster input and hold pin, on top of the cell's own wire estimates
+cint_n int_n 0 150f
+cint_nb int_nb 0 150f
+cint_p int_p 0 100f
+cint_pb int_pb 0 100f
+cclamp clamp 0 10f
+chold hold 0 50f
+
+.control
+set num_threads=1
+save v(vddd) v(clk) v(rst_n) v(int_n) v(int_nb) v(int_p) v(int_pb) v(clamp) v(hold)
+tran 0.5n 230n
+let supply = v(vddd)[0]
+let half = supply / 2
+let low = supply * 0.1
+let high = supply * 0.9
+let period = 5n
+let cycle = 100n
+
+* EDGES
+* Two cycles follow the release, with a third clamp at the end of the run.
+meas tran release when v(rst_n)=$&half rise=1
+meas tran clock_first when v(clk)=$&half rise=1
+meas tran int_n_rise1 when v(int_n)=$&half rise=1
+meas tran int_n_rise2 when v(int_n)=$&half rise=2
+meas tran int_n_fall1 when v(int_n)=$&half fall=1
+meas tran int_n_fall2 when v(int_n)=$&half fall=2
+meas tran int_pb_fall1 when v(int_pb)=$&half fall=1
+meas tran int_pb_fall2 when v(int_pb)=$&half fall=2
+meas tran int_pb_rise1 when v(int_pb)=$&half rise=1
+meas tran int_pb_rise2 when v(int_pb)=$&half rise=2
+meas tran clamp_rise1 when v(clamp)=$&half rise=1
+meas tran clamp_rise2 when v(clamp)=$&half rise=2
+meas tran clamp_rise3 when v(clamp)=$&half rise=3
+meas tran clamp_fall1 when v(clamp)=$&half fall=1
+meas tran clamp_fall2 when v(clamp)=$&half fall=2
+meas tran hold_rise1 when v(hold)=$&half rise=1
+meas tran hold_rise2 when v(hold)=$&half rise=2
+meas tran hold_fall1 when v(hold)=$&half fall=1
+meas tran hold_fall2 when v(hold)=$&half fall=2
+
+* PULSE COUNTS
+* An output whose last edge is not the one counted above has a pulse too many.
+meas tran int_n_rise_last when v(int_n)=$&half rise=last
+meas tran int_n_fall_last when v(int_n)=$&half fall=last
+meas tran int_pb_fall_last when v(int_pb)=$&half fall=last
+meas tran int_pb_rise_last when v(int_pb)=$&half rise=last
+meas tran clamp_rise_last when v(clamp)=$&half rise=last
+meas tran clamp_fall_last when v(clamp)=$&half fall=last
+meas tran hold_rise_last when v(hold)=$&half rise=last
+meas tran hold_fall_last when v(hold)=$&half fall=last
+let pulse_count_errors = (abs(int_n_rise_last - int_n_rise2) gt 1p) + (abs(int_n_fall_last - int_n_fall2) gt 1p)
+let pulse_count_errors = pulse_count_errors + (abs(int_pb_fall_last - int_pb_fall2) gt 1p) + (abs(int_pb_rise_last - int_pb_rise2) gt 1p)
+let pulse_count_errors = pulse_count_errors + (abs(clamp_rise_last - clamp_rise3) gt 1p) + (abs(clamp_fall_last - clamp_fall2) gt 1p)
+let pulse_count_errors = pulse_count_errors + (abs(hold_rise_last - hold_rise2) gt 1p) + (abs(hold_fall_last - hold_fall2) gt 1p)
+print pulse_count_errors
+
+* RESET STATE
+meas tran reset_int_n max v(int_n) from=0.5n to=$&release
+meas tran reset_int_p max v(int_p) from=0.5n to=$&release
+meas tran reset_clamp max v(clamp) from=0.5n to=$&release
+meas tran reset_hold max v(hold) from=0.5n to=$&release
+meas tran reset_int_nb min v(int_nb) from=0.5n to=$&release
+meas tran reset_int_pb min v(int_pb) from=0.5n to=$&release
+let reset_excursion = reset_int_n
+foreach excursion reset_int_p reset_clamp reset_hold supply-reset_int_nb supply-reset_int_pb
+  if $excursion > reset_excursion
+    let reset_excursion = $excursion
+  end
+end
+let reset_excursion_pct = reset_excursion / supply * 100
+print reset_excursion_pct
+
+* CLAMP BEFORE THE FIRST WINDOW
+* The synchroniser lets the counter leave period 16 on the third clock edge after
+* the release, or on the fourth when the first edge comes too soon.
+let clamp_edge1 = clock_first + period * floor((clamp_rise1 - clock_first) / period)
+let first_window = clock_first + period * floor((int_n_rise1 - clock_first) / period)
+let release_to_clamp_ns = (clamp_edge1 - release) * 1e9
+let clamp_to_window_ns = (first_window - clamp_edge1) * 1e9
+print release_to_clamp_ns clamp_to_window_ns
+
+* INTEGRATION WINDOWS
+* Each cycle starts on the clock edge of period 0. INT_PB is low while INT_N is high.
+foreach k 1 2
+  let start = first_window + ($k - 1) * cycle
+  let window_delay_ns = (int_n_rise$k - start) * 1e9
+  print window_delay_ns
+  let window_ns = (int_n_fall$k - int_n_rise$k) * 1e9
+  print window_ns
+  let window_ns = (int_pb_rise$k - int_pb_fall$k) * 1e9
+  print window_ns
+  let window_skew_ps = abs(int_n_rise$k - int_pb_fall$k) * 1e12
+  print window_skew_ps
+  let window_skew_ps = abs(int_n_fall$k - int_pb_rise$k) * 1e12
+  print window_skew_ps
+end
+
+* MAKE BEFORE BREAK
+* Around each window edge the NMOS steering gates must cross high and the PMOS
+* gates low, so that each pair conducts through the changeover.
+foreach edge int_n_rise1 int_n_fall1 int_n_rise2 int_n_fall2
+  let from = $edge - 2n
+  let to = $edge + 2n
+  foreach count 1 last
+    meas tran nmos_meet when v(int_n)=v(int_nb) cross=$count from=$&from to=$&to
+    meas tran pmos_meet when v(int_p)=v(int_pb) cross=$count from=$&from to=$&to
+    meas tran nmos_level find v(int_n) at=$&nmos_meet
+    meas tran pmos_level find v(int_p) at=$&pmos_meet
+    let nmos_crossing_pct = nmos_level / supply * 100
+    let pmos_crossing_pct = pmos_level / supply * 100
+    print nmos_crossing_pct pmos_crossing_pct
+  end
+end
+
+* STEERING EDGES, 10 TO 90%
+foreach signal int_n int_nb int_p int_pb
+  foreach k 1 2
+    meas tran rise_time trig v($signal) val=$&low rise=$k targ v($signal) val=$&high rise=$k
+    meas tran fall_time trig v($signal) val=$&high fall=$k targ v($signal) val=$&low fall=$k
+    let edge_ns = rise_time * 1e9
+    print edge_ns
+    let edge_ns = fall_time * 1e9
+    print edge_ns
+  end
+end
+
+* CLAMP
+* Each clamp rises in period 17 of its cycle, after a gap that keeps it clear of
+* the window, and falls at the start of period 19. The third is cut off by the end of the run.
+foreach k 1 2 3
+  let edge = clock_first + period * floor((clamp_rise$k - clock_first) / period)
+  let clamp_delay_ns = (clamp_rise$k - edge) * 1e9
+  let periods = floor((edge - first_window) / period + 0.5)
+  let clamp_period = periods - 20 * floor(periods / 20)
+  print clamp_delay_ns clamp_period
+  if $k < 3
+    let clamp_width_ns = (clamp_fall$k - clamp_rise$k) * 1e9
+    let clamp_end_ns = (clamp_fall$k - edge - 2 * period) * 1e9
+    print clamp_width_ns clamp_end_ns
+  end
+end
+
+* HOLD
+* HOLD stays low until a complete CLAMP and INT have run, then rises 45 ns and
+* falls 80 ns into each cycle.
+meas tran hold_early max v(hold) from=0 to=$&int_n_fall1
+let hold_early_pct = hold_early / supply * 100
+print hold_early_pct
+foreach k 1 2
+  let start = first_window + ($k - 1) * cycle
+  let hold_rise_ns = (hold_rise$k - start) * 1e9
+  let hold_fall_ns = (hold_fall$k - start) * 1e9
+  print hold_rise_ns hold_fall_ns
+end
+.endc
+.end
