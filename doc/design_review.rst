@@ -27,8 +27,9 @@ Plan review
      - Reset holds period 16. The first CLAMP comes before the first window,
        and HOLD stays low until the first hold after a complete CLAMP and INT.
      - Rows ``pedestal_repeat`` (tt), ``pedestal_repeat_mismatch`` (ss, 60
-       samples) and ``first_window_start`` (tt) of bench ``pedestal``; test
-       ``tests/test_phases.py``.
+       samples) and ``first_window_start`` (tt) of bench ``pedestal``; rows
+       ``first_clamp``, ``clamp_before_window`` and ``hold_mask`` of bench
+       ``phases``.
    * - R2
      - A plain NMOS steering device ran as a source follower at ss, -40 C,
        and took the pair out of saturation at +400 mV.
@@ -200,10 +201,11 @@ crossings`` run recorded in ``doc/crossings.md``.
    * - F6
      - Unit benches run outside sign-off.
      - minor
-     - Not done in this round. The phase, booster and buffer unit tests
-       still run under pytest with their own limits.
-     - ``tests/test_phases.py``, ``tests/test_boost.py``,
-       ``tests/test_buffer.py``.
+     - The phase, booster and follower unit benches are sign-off benches
+       with project rows at the corners that bear on them, and pytest keeps
+       only the cases of project code that need no simulation.
+     - Benches ``phases``, ``recovery``, ``boost`` and ``buffer`` with their
+       rows; HOLD timing at ss is rows ``hold_rise`` and ``hold_fall``.
    * - F7
      - The definitions of INL and of the output full scale over corners were
        not stated.

@@ -175,3 +175,67 @@ def test_parameters_need_every_figure():
 def test_sndr_of_a_record_without_tone_fails():
     with pytest.raises(MeasurementError, match="no tone"):
         model.sndr_db(np.zeros(4096), model.TONE_BIN)
+
+
+# BLOCK TRANSFER
+
+def transfer_text(rows):
+    return "\n".join(f"current {index} {start:.6e} {end:.6e}" for index, (start, end) in enumerate(rows))
+
+
+def test_transfer_fit_known_cubic():
+    inputs = model.TRANSFER_LEVELS
+    currents = 1e-7 + 40e-6 * (inputs - 0.1 * inputs ** 3) + 2e-6 * inputs ** 2
+    transconductance, cubic = model.fit_transfer(inputs, currents)
+    assert transconductance == pytest.approx(40e-6, rel=1e-9)
+    assert cubic == pytest.approx(-0.1, rel=1e-9)
+    # a halved slope is seen as such
+    assert model.fit_transfer(inputs, currents / 2)[0] == pytest.approx(20e-6, rel=1e-9)
+
+
+def test_transfer_fit_sign_follows_the_current():
+    inputs = model.TRANSFER_LEVELS
+    assert model.fit_transfer(inputs, -40e-6 * inputs)[0] == pytest.approx(-40e-6, rel=1e-9)
+
+
+def test_transfer_currents_read_in_order():
+    rows = [(1e-6 * index, 2e-6 * index) for index in range(11)]
+    text = transfer_text(rows)
+    currents = model.read_transfer_currents("noise line\n" + text, "bench")
+    assert currents.shape == (11, 2)
+    assert currents[3, 1] == pytest.approx(6e-6)
+
+
+@pytest.mark.parametrize("text, fragment", [
+    (transfer_text([(1e-6, 1e-6)] * 10), "expected currents"),
+    (transfer_text([(1e-6, 1e-6)] * 11).replace("current 4 1.000000e-06", "current 4 one"), "garbled"),
+    (transfer_text([(1e-6, 1e-6)] * 11) + "\ncurrent 2 1e-6 1e-6", "twice"),
+    (transfer_text([(1e-6, 1e-6)] * 11).replace("current 7 1.000000e-06 1.000000e-06", "current 7 1e-6"), "garbled"),
+    ("", "expected currents"),
+])
+def test_transfer_currents_missing_or_garbled_fail(text, fragment):
+    with pytest.raises(MeasurementError, match=fragment):
+        model.read_transfer_currents(text, "bench")
+
+
+def test_window_current_noise_of_a_white_density():
+    # A one-sided white differential density D over a window T gives a charge
+    # variance of D T / 2, which is S T with S = D / 2 on each node.
+    frequency = np.geomspace(1e3, 1e11, 200)
+    density = np.full(frequency.size, 4e-24)
+    assert model.window_current_noise(frequency, density, 40e-9) == pytest.approx(2e-24, rel=5e-3)
+
+
+def test_step_gain_known_answers():
+    assert model.step_gain(IDEAL) == pytest.approx(1.0, rel=1e-12)
+    # +/-200 mV holds carry the cubic as 1 + a3 (0.2 V)^2, and the pedestal cancels
+    assert model.step_gain(with_changes(cubic=-0.5, pedestal=5e-3)) == pytest.approx(0.98, rel=1e-12)
+    assert model.step_gain(with_changes(follower_gain=0.5, droop=0.1)) == pytest.approx(0.45, rel=1e-12)
+
+
+def test_noise_breakdown_follows_the_follower_gain():
+    parameters = with_changes(current_noise=1e-24, follower_noise=50e-6, follower_gain=0.5)
+    breakdown = model.noise_breakdown(parameters)
+    assert breakdown.window == pytest.approx(50e-6, rel=1e-9)
+    assert breakdown.clamp_ktc == pytest.approx(0.5 * math.sqrt(2 * 1.380649e-23 * 300.15 / 2e-12), rel=1e-9)
+    assert breakdown.follower == pytest.approx(math.sqrt(2) * 50e-6, rel=1e-9)
