@@ -31,9 +31,10 @@ xarray_outn array_outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 set num_threads=1
 
 * NOISE
-* One output into its array capacitor, every device's noise to 10 GHz, which the
-* open sample switch then holds
-noise v(array_outp) vholdp dec 20 1k 10g
+* Differential, into the array capacitors, every device's noise to 10 GHz, which the
+* open sample switches then hold. The sinks' shared bias line moves both outputs
+* together and drops out.
+noise v(array_outp,array_outn) vholdp dec 20 1k 10g
 setplot noise2
 let follower_noise = sqrt(onoise_total^2)
 set noise_text = "$&follower_noise"

@@ -35,7 +35,7 @@ class Parameters:
     droop: float  # share of the held differential lost over the hold
     trim_current: float  # A, net differential hold current of one trim step
     current_noise: float  # A^2/Hz, one-sided white density on each hold node
-    follower_noise: float  # V rms on each output, follower and SAR sampling
+    follower_noise: float  # V rms differential at the output, follower and SAR sampling
     temperature: float  # C
 
 
@@ -99,7 +99,7 @@ def noise_breakdown(parameters):
     capacitance = parameters.hold_capacitance
     clamp = math.sqrt(2 * BOLTZMANN * kelvin / capacitance) * parameters.follower_gain
     window = math.sqrt(parameters.current_noise * parameters.window) / capacitance * parameters.follower_gain
-    follower = math.sqrt(2) * parameters.follower_noise
+    follower = parameters.follower_noise
     return NoiseBreakdown(clamp, window, follower)
 
 

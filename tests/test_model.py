@@ -65,8 +65,8 @@ def test_noise_breakdown_known_answers():
     assert breakdown.clamp_ktc == pytest.approx(math.sqrt(2 * 1.380649e-23 * 300.15 / 2e-12), rel=1e-9)
     assert breakdown.clamp_ktc == pytest.approx(64.4e-6, rel=2e-3)
     assert breakdown.window == pytest.approx(100e-6, rel=1e-9)
-    assert breakdown.follower == pytest.approx(math.sqrt(2) * 50e-6, rel=1e-9)
-    total = math.sqrt(breakdown.clamp_ktc ** 2 + 100e-6 ** 2 + 2 * 50e-6 ** 2)
+    assert breakdown.follower == pytest.approx(50e-6, rel=1e-9)
+    total = math.sqrt(breakdown.clamp_ktc ** 2 + 100e-6 ** 2 + 50e-6 ** 2)
     assert breakdown.total == pytest.approx(total, rel=1e-12)
 
 
@@ -238,4 +238,4 @@ def test_noise_breakdown_follows_the_follower_gain():
     breakdown = model.noise_breakdown(parameters)
     assert breakdown.window == pytest.approx(50e-6, rel=1e-9)
     assert breakdown.clamp_ktc == pytest.approx(0.5 * math.sqrt(2 * 1.380649e-23 * 300.15 / 2e-12), rel=1e-9)
-    assert breakdown.follower == pytest.approx(math.sqrt(2) * 50e-6, rel=1e-9)
+    assert breakdown.follower == pytest.approx(50e-6, rel=1e-9)
