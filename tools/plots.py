@@ -64,7 +64,8 @@ def plot_spectrum(folder, out, corner):
     axis.set_ylabel("dB below the tone")
     axis.set_ylim(-130, 5)
     axis.grid(True)
-    axis.set_title(f"Model, {corner}: {model.RECORD} samples, -1 dBFS at {tone.frequency / 1e6:.3f} MHz, SNDR {sndr:.1f} dB")
+    axis.set_title(f"Model, {corner}: {model.RECORD} samples, -1 dBFS at {tone.frequency / 1e6:.3f} MHz, "
+                   f"SNDR {sndr:.1f} dB", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

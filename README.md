@@ -26,7 +26,7 @@ Every circuit is a hand-written SPICE subcircuit on the SKY130 kit's devices, an
 
 ## Results
 
-The figures below come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone, which took 20 minutes on this eight-core machine and ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and every other cell from its schematic, and every bench of this run uses the core. No figure comes from the model yet. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low) and ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
+The datasheet, doc/datasheet.md, gives the IP's ports, timing and conditions of use with every figure below. The figures come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone at commit aadf08d, which took 33 minutes on this eight-core machine and ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and every other cell from its schematic, and every bench of this run uses the core. "Model" means camis/model.py with its parameters from block runs of the same run's bench model at each corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low) and ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
@@ -40,8 +40,9 @@ The figures below come from the `signoff run signoff/camis.toml` of one `.ci/run
 | noise | at most 250 uV | 236.8 uV (tt), 203.7 uV (ss) | tt | extracted | met |
 | supply_current | at most 0.7 mA | 0.246 mA | tt | extracted | met |
 | trim_range, signed | at least 20 mV | 22.3 mV | ss | extracted | met |
-| model_gain, sndr | | not built | | | pending |
-| logic_bench | 0 failures | not built | | | pending |
+| model_gain, model against transistors | at most 2% | 0.02% (tt), 0.37% (ss), 0.48% (ff), 0.61% (ss_low) | ss_low | model and extracted | met |
+| sndr (stretch), -1 dBFS at 1.921 MHz | at least 50 dB | 53.4 (tt), 51.1 (ss), 51.2 (ff), 49.2 (ss_low) dB | ss_low | model | missed, gates nothing |
+| logic_bench, 60 cases around the model | 0 failures | 0 | Icarus | RTL | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.130 ns (slow), 0.097 ns (fast) | fast Liberty corner, hold | routed, 5% derate | met |
 | flow_violations, routing and antenna | 0 | 0 | | routed | met |
@@ -54,6 +55,7 @@ The project's own rows, from the design reviews and from the plan's verification
 | headroom, least Vds - Vdsat at full scale | at least 0 | 27.7 mV | ss | extracted | met |
 | pair_eta, gmb/gm of the pair | 0.05 to 0.3 | 0.164 to 0.173 | ss | extracted | met |
 | trim_bits, bit weight error | at most 0.5 steps | 0.044 steps | ss | extracted | met |
+| trimmed_pedestal, 5 mismatch samples | at most 1 step | 0.08 to 0.98 steps | ss | extracted | met |
 | pedestal_repeat | at most 100 uV | 8.6 uV | tt | extracted | met |
 | pedestal_repeat_mismatch | at most 100 uV | 28.1 uV | ss | extracted | met |
 | first_window_start | at most 1 mV | 8.01 mV | tt | extracted | missed, pending |
@@ -66,7 +68,9 @@ The project's own rows, from the design reviews and from the plan's verification
 
 signoff prints these rows as judged "on the schematic" because the cells other than camis_core have no layout. The core in every one of these runs is the netlist that Magic extracted from build/gds/camis_core.gds.
 
-The planted fault `tests/faults/swapped_steering.patch` fails function_typical, as it must.
+The benches phases, recovery, boost and buffer judge the phase generator, the booster with both clamp switches and the output follower on their own, in 41 more rows at the corners that bear on each (tt, ss and ff for the phases, every corner for the booster and follower, and extra temperature and supply points where a figure is worst there). All 41 are met, and the closest are the booster's supply current at ff (10.82 uA against 11 uA) and the window's delay at ss (1.40 ns against 1.5 ns). signoff/camis.toml gives each row's limit and reason.
+
+The planted faults are caught in the same run. `tests/faults/swapped_steering.patch` fails function_typical, `tests/faults/small_boot_capacitor.patch` (the boot capacitor at a tenth of its area) fails model_gain, and `tests/faults/lower_bit_cleared.patch` (the search clears the bit below the one under test) fails logic_bench.
 
 ### Definitions
 
@@ -80,9 +84,9 @@ The gain follows the kit's RC product, since it is set by the window, the degene
 
 ![Three cycles at tt](doc/cycle_tt.png)
 
-![INL at tt](doc/inl_tt.png)
+![INL at ss_low](doc/inl_ss_low.png)
 
-The plots are drawn by `make plots` from the same run's tt records.
+`make plots` draws these and the datasheet's other curves from the same run's records.
 
 ## Layout
 
@@ -133,6 +137,21 @@ A positive INP - INN gives a positive OUTP - OUTN, because the INP device sinks 
 | OUTP, OUTN | output | buffered hold voltages, 1 pF load each |
 | HOLD | output | high while OUTP and OUTN are valid, 45 to 80 ns of each cycle |
 
+## Model
+
+camis/model.py is the IP's model of errors and noise. Its charge gain is Gm T (1 - L) / C times the follower's gain, its held output adds the cubic term, droop and pedestal, and its output noise is the clamp's kT/C, the window's current noise and the follower's noise into the sampling array, each shown on its own. The sign-off bench `model`, `python3 benches/model_bench.py`, takes every parameter from block runs at the corner it runs at, on the cells that sign-off gives with the core extracted.
+
+| Deck | Block run | Parameters |
+|---|---|---|
+| benches/model_window.sp | transconductor with the hold nodes pinned at VREF and at their end-of-window level, 11 inputs, and an AC run of the hold nodes with core, trim and follower attached | Gm, cubic term, hold capacitance, trim step current |
+| benches/model_phases.sp | phase generator driving the core's steering and the trim | window T between the crossings of INT_N and INT_NB |
+| benches/model_close.sp | core with its phases, clamp open, hold nodes free at 200 mV input | loss L across the window's closing edge |
+| benches/model_follower.sp | follower into the sampling arrays | DC gain and differential noise |
+| benches/noise.sp | the noise bench's own .noise run | window current noise density |
+| benches/model_whole.sp | whole IP, a +200 mV and a -200 mV hold | pedestal and droop, and the transistors' gain to compare |
+
+The bench prints the model's gain error against the transistors (row model_gain), the SNDR of a 4096-sample record of a -1 dBFS tone at 1.921 MHz with seeded noise (stretch row sndr), and the noise breakdown. It takes nothing from another bench's files. tests/test_model.py holds its known-answer cases.
+
 ## Calibration search
 
 `camis_calibration` finds the pedestal trim code at start-up. It is a small synchronous block in `rtl/camis_calibration.sv` that runs from CLK and drives TRIM4 to TRIM0 of the IP.
@@ -158,7 +177,7 @@ The block assumes the following.
 
 `python3 benches/reset_test.py` simulates the RTL in Icarus and prints how many output bits are unknown after reset. `make flow` takes the block through the stock OpenROAD flow for sky130hd in build/flow, with a 5 ns clock, the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate on early and late paths. After routing it extracts the parasitics and times the design with one corner's Liberty at a time. Both run as sign-off benches, `reset` and `flow`.
 
-The sign-off bench `logic`, `python3 benches/logic_bench.py`, draws 20 pedestals with a fixed seed for each corner of tests/cases/calibration_corners.csv, over the whole trim reach and two trim steps beyond, and Icarus gives the RTL the sign of pedestal + step * (code - 16) plus normal hold noise, each hold taken on the code of the sample before. A case fails when the code found is more than one from the code of least residual or leaves more than one trim step plus three sigma of the noise averaged over 16 holds, when a pedestal beyond the reach by more than that does not give the end code, or when done never rises or an output is unknown.
+The sign-off bench `logic`, `python3 benches/logic_bench.py`, draws 20 pedestals with a fixed seed for each corner of tests/cases/calibration_corners.csv, which `make calibration-cases` writes from the model bench at tt, ss and ff, over the whole trim reach and two trim steps beyond, and Icarus gives the RTL the sign of pedestal + step * (code - 16) plus normal hold noise, each hold taken on the code of the sample before. A case fails when the code found is more than one from the code of least residual or leaves more than one trim step plus three sigma of the noise averaged over 16 holds, when a pedestal beyond the reach by more than that does not give the end code, or when done never rises or an output is unknown.
 
 The `trim_search` bench runs the same search on transistors at zero input, with one held output for each decision in place of 16 signs, and keeps the mismatch of its run for every code it tries. It prints the output at code 16 (untrimmed_mv), the code found (code), the output there (trimmed_mv), the step to the next code up (step_mv) and the trimmed output in steps (residual_steps), and the trimmed_pedestal row holds the last to one step in each of 5 mismatch samples at ss. A positive output clears the bit, so the search ends at the largest code whose output is not positive, and the trimmed pedestal lies less than one step below zero unless the pedestal is beyond the trim's reach. The pedestal rows quote the offset before trim, and we give the trimmed figure beside it. In one `signoff sim signoff/camis.toml trim_search --corner ss --samples 5`, the untrimmed pedestals of -8.16 to -0.13 mV trimmed to -1.73 to -0.13 mV, which is 0.08 to 0.98 steps.
 
@@ -173,13 +192,13 @@ make main    # the whole IP at tt: prints its gain and both outputs
 make test    # the project's tests
 ```
 
-`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone with an empty HOME that made the tables above took 20 minutes on this eight-core machine: 2.4 minutes of tests, under a minute for the layout and its sign-off, 17 minutes for the spec rows of camis, the calibration flow among them, and 1.3 minutes for its planted fault.
+`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone with an empty HOME that made the tables above took 33 minutes on this eight-core machine, three more than CI aims at: 1.1 minutes of tests (240 passed), under a minute for the layout and its sign-off, 26 minutes for the spec rows of camis, in which the pedestal bench's 60 mismatch samples alone run for 23, and 6 minutes for its three planted faults.
 
-While designing, `signoff sim signoff/camis.toml BENCH --corner tt` runs one bench at one corner. `make gmid` sweeps the gm/ID tables the devices were sized from, `make plots` redraws the figures in `doc/` from a sign-off run, `make layout-plot` redraws the layout picture, and `make crossings` runs the crossings into doc/crossings.md.
+While designing, `signoff sim signoff/camis.toml BENCH --corner tt` runs one bench at one corner. `make gmid` sweeps the gm/ID tables the devices were sized from, `make plots` redraws the figures in `doc/` from a sign-off run, `make calibration-cases` rewrites the logic bench's corner figures from the model bench, `make layout-plot` redraws the layout picture, and `make crossings` runs the crossings into doc/crossings.md.
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet is listed in `signoff/pending`, with its figure and reason, and CI prints that list. The Python model, the self-checking bench of the calibration search and the datasheet are still to come. The steering dip and the first window's start are open misses after three recorded attempts each, and so are the crossings listed above.
+Every row, cell and fault of the specification that is not met or not built yet is listed in `signoff/pending`, with its figure and reason, and CI prints that list. Every part of the specification is built. The steering dip and the first window's start are open misses after three recorded attempts each, and so are the crossings listed above. The two stretch rows that miss, SNDR at ss_low and the pedestal's sigma, gate nothing and are listed there too.
 
 ## Files
 
@@ -188,9 +207,9 @@ Every row, cell and fault of the specification that is not met or not built yet 
 | cells/ | one subcircuit a file, and camis.spice, which only wires them |
 | rtl/ | the calibration search in SystemVerilog |
 | layout/ | the gdstk script that draws camis_core, and the script for its picture |
-| benches/ | ngspice decks, one a row's bench, the shared fixture and the core's operating-point replica, and the reset test and flow of the calibration search |
-| camis/ | the INL, settling, noise and stress extractors and the raw-file reader |
+| benches/ | ngspice decks, one a row's bench, the shared fixture and the core's operating-point replica, the model bench and its block decks, and the logic bench, reset test and flow of the calibration search |
+| camis/ | the model, the INL, settling, noise and stress extractors and the raw-file reader |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| tools/ | the gm/ID sweep, the plots and the crossings runner |
-| doc/ | design review findings, design failures, the crossings and plots |
+| tools/ | the gm/ID sweep, the plots, the crossings runner and the generator of the logic bench's corner figures |
+| doc/ | the datasheet, design review findings, design failures, the crossings and plots |

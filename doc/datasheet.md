@@ -1,0 +1,158 @@
+# CAMIS datasheet
+
+CAMIS is a windowed-integration sample-and-hold for the baseband of a low-IF receiver in SKY130, and it feeds a 10-bit SAR ADC at 10 MS/s. A gated NMOS transconductor with floating degeneration integrates the differential input for 40 ns onto two 2 pF MIM hold capacitors. NMOS source followers present the result to the SAR's sampling arrays for 45 ns, and a bootstrapped switch then clamps both capacitors to VREF. The input therefore sees a sinc filter with its first null at 25 MHz. A five-bit current trim on pins sets the pedestal, and a small synchronous block finds its code at start-up.
+
+Every figure below names the run that made it and is marked by its source.
+
+- **Extracted** means the whole IP with camis_core read from its drawn layout by C-only extraction, and every other cell from its schematic with junction areas and estimated wire loads.
+- **Schematic** means a block bench of cells that have no layout.
+- **Model** means camis/model.py with its parameters taken from block runs at the same corner, the core extracted.
+- **RTL** and **Routed** mean the calibration block in Icarus and after the OpenROAD flow.
+
+The CI run is `.ci/run` on a clean clone at commit aadf08d, whose `signoff run signoff/camis.toml` ended SIGNOFF OPEN with only the rows of signoff/pending missed.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA, VSSA | supply | analog, 1.62 to 1.98 V |
+| VDDD, VSSD | supply | phase logic, same range |
+| INP, INN | input | differential input, 800 mVpp full scale, common mode at VCMI |
+| VCMI | output | input common mode for the driver |
+| VREF | input | clamp reference and dump node, 1.08 V within 1% |
+| IREF | input | 10 uA reference current, sunk by the IP |
+| CLK | input | 200 MHz clock |
+| RST_N | input | reset, active low |
+| TRIM4 to TRIM0 | input | pedestal trim code, 16 gives no trim |
+| OUTP, OUTN | output | buffered hold voltages, 1 pF load each |
+| HOLD | output | high while OUTP and OUTN are valid |
+
+## Timing
+
+One cycle is 20 periods of CLK, 100 ns.
+
+| Phase | CLK periods | Time (ns) | What happens |
+|---|---|---|---|
+| INT | 0 to 7 | 0 to 40 | the input is integrated onto the hold capacitors |
+| hold | 8 to 16 | 40 to 85 | OUTP and OUTN hold the result, and HOLD is high in periods 9 to 15 |
+| CLAMP | 17 to 18 | 85 to 95 | both hold capacitors are reset to VREF |
+| gap | 19 | 95 to 100 | non-overlap gap before the next window |
+
+The SAR samples while HOLD is high and opens its sampling switches as HOLD falls, as the benches' sampling array does. While RST_N is low the phase counter waits in period 16, so the first CLAMP comes before the first window, and HOLD stays low until the first hold after a complete CLAMP and INT. The phase bench holds HOLD's rise and fall within 0.5 ns of 45 ns and 80 ns into the cycle at tt, ss and ff.
+
+## Conditions of use
+
+- VREF is 1.08 V within 1%, from a source that takes the dump currents of the steering pairs and a DC load of 0.8 to 1.5 uA. The benches drive it through 50 Ohm.
+- IREF is 10 uA from a source with compliance to VDDA. The start-up bench ramps the supplies from 0 V in 1 us with IREF present and releases RST_N after the ramp.
+- The input driver holds its common mode at VCMI and drives each input through at most 100 Ohm, as every bench does.
+- Each output drives one SAR sampling array of 1 pF through a transmission gate that closes while HOLD is high, reset to VDDA/2 between samples.
+- The calibration search assumes that the input is held at zero while it runs, about 9 us after RST_N rises.
+
+## Operation
+
+A positive INP - INN gives a positive OUTP - OUTN. The gain is set by the window, the degeneration resistor and the hold capacitance, so it follows the kit's RC product over corners rather than a trimmed value, and the SAR's reference must cover the widest output full scale below.
+
+| Corner | Gain, transistors | Output full scale at 800 mVpp in | Source, run |
+|---|---|---|---|
+| tt | 0.7301 | 584 mVpp | extracted, CI, bench cycle |
+| ss | 0.6553 | 524 mVpp | extracted, CI, bench cycle |
+| ff | 0.8599 | 688 mVpp | extracted, CI, bench cycle |
+| ss_low (1.62 V, -40 C, res and cap low) | 1.0813 | 865 mVpp | extracted, CI, bench cycle |
+
+The trim sinks 2^k unit currents from the hold node of OUTN when bit k is set and from that of OUTP when it is clear, so TRIM = 16 is balanced and a larger code moves OUTP - OUTN positive.
+
+## Pedestal and trim
+
+Offsets are quoted before trim. The trim's step and reach come from the trim bench at each corner without mismatch, and the trimmed residual from the trim_search bench, which runs the same successive approximation as the calibration block on transistors, in 5 fixed-seed mismatch samples at ss.
+
+| Figure | Value | Source, run |
+|---|---|---|
+| Untrimmed pedestal, 60 mismatch samples at ss | -8.76 to 5.85 mV, sigma 3.28 mV | extracted, CI, bench pedestal |
+| Untrimmed pedestal without mismatch, as the model takes it from the mean of a +200 and a -200 mV hold | -1.88 (tt), -1.63 (ss), -1.23 (ff), -2.14 (ss_low) mV | extracted, CI, bench model (its whole-IP run) |
+| Trim step, fitted over codes 0 to 31 | 1.977 (tt), 1.479 (ss), 2.584 (ff), 1.903 (ss_low) mV | extracted, CI, bench trim |
+| Trim reach on the shorter side of code 16 | 29.7 (tt), 22.3 (ss), 38.8 (ff), 28.6 (ss_low) mV | extracted, CI, bench trim |
+| Largest bit weight error | 0.044 steps (ss) | extracted, CI, bench trim |
+| Trimmed pedestal, 5 mismatch samples at ss | untrimmed -8.16 to -0.13 mV, trimmed -1.73 to -0.13 mV at codes 16 to 21, 0.08 to 0.98 steps | extracted, CI, bench trim_search |
+
+![Trim transfer](trim_transfer.png)
+
+The calibration block `camis_calibration` searches from bit 4 down to bit 0. For each bit it discards two SAR results after the code changes and counts the positive signs of 16 holds, and a majority clears the bit. A search takes 9 us, after which the code stays fixed and done rises. A sign-only search ends at the largest code whose output is not positive, so the trimmed pedestal lies between one step below zero and zero.
+
+| Calibration figure | Value | Source, run |
+|---|---|---|
+| Self-checking bench around the model, 60 cases at tt, ss and ff | 0 failures | RTL, CI, bench logic |
+| Outputs unknown after reset | 0 | RTL, CI, bench reset |
+| Worst setup or hold slack, slow and fast Liberty corners, 5% derate | 0.130 ns (slow), 0.097 ns (fast) | routed, CI, bench flow |
+| Routing and antenna violations | 0 | routed, CI, bench flow |
+
+## Results
+
+Rows of the specification, from the CI run named above.
+
+| Row | Limit | Figure | Worst at | Source |
+|---|---|---|---|---|
+| inl, % of full scale | at most 0.5 | 0.089 (tt), 0.273 (ss), 0.207 (ff), 0.480 (ss_low) | ss_low | extracted |
+| clamp_settle | at most 8 ns | 5.14 ns (-40 C), 4.39 ns (85 C) | ss, -40 C | extracted |
+| droop | at most 500 uV | 32.1 uV | ff | extracted |
+| pedestal, untrimmed, 60 mismatch samples | -20 to 20 mV | -8.76 to 5.85 mV | ss | extracted |
+| noise, estimate from .noise | at most 250 uV | 236.8 uV (tt), 203.7 uV (ss) | tt | extracted |
+| supply_current | at most 0.7 mA | 0.246 mA | tt | extracted |
+| model_gain, model against transistors | at most 2% | 0.02% (tt), 0.37% (ss), 0.48% (ff), 0.61% (ss_low) | ss_low | model and extracted |
+| trim_range | at least 20 mV | 22.3 mV | ss | extracted |
+| function_typical, gain | 0.7125 to 0.7875 | 0.7301 | tt | extracted |
+| function_corners, gain | 0.5 to 1.1 | 0.655 to 1.081 | ss_low | extracted |
+| logic_bench | 0 failures | 0 | | RTL |
+| logic_reset | 0 unknown outputs | 0 | | RTL |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.130 ns, 0.097 ns | fast corner, hold | routed |
+| flow_violations | 0 | 0 | | routed |
+| sndr (stretch) | at least 50 dB | 53.4 (tt), 51.1 (ss), 51.2 (ff), 49.2 (ss_low) dB | ss_low | model, missed |
+| pedestal_sigma (stretch) | at most 3 mV | 3.28 mV | ss | extracted, missed |
+
+Four planted faults are caught in the same run: swapped steering phases fail function_typical, a boot capacitor at a tenth of its area fails model_gain, a search that clears the wrong bit fails logic_bench, and in the core's own sign-off a column of hold units wired to the other side fails LVS.
+
+## Model
+
+The model's charge gain is Gm T (1 - L) / C times the follower's gain A. Gm and the cubic term a3 come from the transconductor's static transfer with the hold nodes pinned at VREF and at their end-of-window level, T from the crossings of the steering gates that the phase generator drives, L from the step of the hold differential across the closing edge with the hold nodes free, C from an AC run of the hold nodes with every block attached, and A from the follower's DC transfer into the sampling array. The held output is gain (u + a3 u^3) (1 - droop) + pedestal, with the pedestal and droop of a short whole-IP run. The output noise is the clamp's kT/C on both hold nodes, the window's current noise through the sinc of the window, and the follower's noise sampled onto the array, each shown in the breakdown below. A 4096-sample record of a -1 dBFS tone at 1.921 MHz (bin 787) with seeded noise gives the SNDR.
+
+All figures in these two tables are model figures from the CI run's bench model, on block runs of the extracted core at each corner, except the transistor gain, which is its whole-IP run.
+
+| Corner | Model gain | Transistor gain | Error | Window T | Closing loss L | C per node | SNDR |
+|---|---|---|---|---|---|---|---|
+| tt | 0.7301 | 0.7302 | 0.02% | 39.71 ns | 1.22% | 2266 fF | 53.4 dB |
+| ss | 0.6530 | 0.6555 | 0.37% | 39.47 ns | -0.20% | 2385 fF | 51.1 dB |
+| ff | 0.8640 | 0.8599 | 0.48% | 39.79 ns | 1.62% | 2071 fF | 51.2 dB |
+| ss_low | 1.0750 | 1.0817 | 0.61% | 39.47 ns | 0.06% | 1864 fF | 49.2 dB |
+
+Output noise, differential rms:
+
+| Corner | Clamp kT/C | Window | Follower and sampling | Total |
+|---|---|---|---|---|
+| tt | 58.4 uV | 193.6 uV | 138.3 uV | 245.0 uV |
+| ss | 50.1 uV | 157.3 uV | 116.8 uV | 202.2 uV |
+| ff | 66.6 uV | 238.5 uV | 160.6 uV | 295.1 uV |
+| ss_low | 56.7 uV | 221.1 uV | 127.7 uV | 261.6 uV |
+
+The noise row of the specification is the clamp and window terms from .noise, an estimate because ngspice has no periodic noise analysis, and it is met with 236.8 uV at tt and 203.7 uV at ss against 250 uV (extracted, CI, bench noise). The model's clamp and window terms use its own hold capacitance with parasitics and so differ a little from the row's, which takes 2 pF. The SNDR at ss_low is set by the cubic term, since the record gives 49.5 dB without noise and 60.2 dB without the cubic.
+
+![Model spectrum at ss_low](spectrum_ss_low.png)
+
+## Curves
+
+![INL at ss_low](inl_ss_low.png)
+
+![Clamp settling at ss](clamp_ss.png)
+
+![Three cycles at tt](cycle_tt.png)
+
+![camis_core layout](camis_core_layout.png)
+
+`make plots` draws the first four from the CI run's records, and `make layout-plot` the layout.
+
+## Not met
+
+These stay open in signoff/pending with their analysis, and the three recorded attempts of each are in doc/failures.md.
+
+- The steering dip, a project row from the design review, is 40.1 mV at ss against 20 mV (extracted, CI).
+- The hold nodes stand 8.01 mV from VREF as the first window opens, against 1 mV (extracted, CI), which moves both nodes together and leaves their difference under 0.01 mV.
+- Outside the configured corners, the crossings run of doc/crossings.md finds the INL at 0.608% at sf, 1.62 V, -40 C with low passives and up to 0.522% under mismatch at ss_low, the noise at 262 to 265 uV at 85 C with low passives, and the steering dip at every crossing (extracted, one run of `make crossings`).
+- The stretch rows SNDR (49.2 dB at ss_low, model) and pedestal sigma (3.28 mV, extracted) miss and gate nothing.
