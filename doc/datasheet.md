@@ -38,13 +38,13 @@ One cycle is 20 periods of CLK, 100 ns.
 | CLAMP | 17 to 18 | 85 to 95 | both hold capacitors are reset to VREF |
 | gap | 19 | 95 to 100 | non-overlap gap before the next window |
 
-The SAR samples while HOLD is high and opens its sampling switches as HOLD falls, as the benches' sampling array does. While RST_N is low the phase counter waits in period 16, so the first CLAMP comes before the first window, and HOLD stays low until the first hold after a complete CLAMP and INT. The phase bench holds HOLD's rise and fall within 0.5 ns of 45 ns and 80 ns into the cycle at tt, ss and ff.
+The SAR samples while HOLD is high and opens its sampling switches as HOLD falls, as the benches' sampling array does. While RST_N is low the phase counter waits in period 16, so the first CLAMP comes before the first window, and HOLD stays low until the first hold after a complete CLAMP and INT. The phase bench holds HOLD's rise and fall within 0.5 ns of 45 ns and 80 ns into the cycle at tt, ss and ff, and finds them at 45.34 ns and 80.25 ns at ss (schematic, CI, bench phases).
 
 ## Conditions of use
 
 - VREF is 1.08 V within 1%, from a source that takes the dump currents of the steering pairs and a DC load of 0.8 to 1.5 uA. The benches drive it through 50 Ohm.
 - IREF is 10 uA from a source with compliance to VDDA. The start-up bench ramps the supplies from 0 V in 1 us with IREF present and releases RST_N after the ramp.
-- The input driver holds its common mode at VCMI and drives each input through at most 100 Ohm, as every bench does.
+- The input driver holds its common mode at VCMI and drives each input through 100 Ohm, as every bench does.
 - Each output drives one SAR sampling array of 1 pF through a transmission gate that closes while HOLD is high, reset to VDDA/2 between samples.
 - The calibration search assumes that the input is held at zero while it runs, about 9 us after RST_N rises.
 
@@ -132,7 +132,7 @@ Output noise, differential rms:
 | ff | 66.6 uV | 238.5 uV | 160.6 uV | 295.1 uV |
 | ss_low | 56.7 uV | 221.1 uV | 127.7 uV | 261.6 uV |
 
-The noise row of the specification is the clamp and window terms from .noise, an estimate because ngspice has no periodic noise analysis, and it is met with 236.8 uV at tt and 203.7 uV at ss against 250 uV (extracted, CI, bench noise). The model's clamp and window terms use its own hold capacitance with parasitics and so differ a little from the row's, which takes 2 pF. The SNDR at ss_low is set by the cubic term, since the record gives 49.5 dB without noise and 60.2 dB without the cubic.
+The noise row of the specification is the clamp and window terms from .noise, an estimate because ngspice has no periodic noise analysis, and it is met with 236.8 uV at tt and 203.7 uV at ss against 250 uV (extracted, CI, bench noise). The model's clamp and window terms use its own hold capacitance with parasitics and so differ a little from the row's, which takes 2 pF. The SNDR at ss_low is set by the cubic term. The same record from the CI run's ss_low parameters, made with camis.model by hand, gives 49.5 dB without noise and 60.2 dB without the cubic term.
 
 ![Model spectrum at ss_low](spectrum_ss_low.png)
 
@@ -146,11 +146,11 @@ The noise row of the specification is the clamp and window terms from .noise, an
 
 ![camis_core layout](camis_core_layout.png)
 
-`make plots` draws the first four from the CI run's records, and `make layout-plot` the layout.
+`make plots` draws every curve of this sheet but the layout from the CI run's records, and `make layout-plot` draws the layout.
 
 ## Not met
 
-These stay open in signoff/pending with their analysis, and the three recorded attempts of each are in doc/failures.md.
+These stay open in signoff/pending with their analysis. The binding rows among them have three recorded attempts each in doc/failures.md, and the stretch rows gate nothing.
 
 - The steering dip, a project row from the design review, is 40.1 mV at ss against 20 mV (extracted, CI).
 - The hold nodes stand 8.01 mV from VREF as the first window opens, against 1 mV (extracted, CI), which moves both nodes together and leaves their difference under 0.01 mV.

@@ -158,3 +158,7 @@ With the VCMI divider, the rebuilt booster and the HOLD retiming in one CI run, 
 ## Model gain 2.1% high at ff
 
 The first model took its charge gain as Gm T / C, with Gm from the static transfer, T between the crossings of the steering gates and C from an AC run of the hold nodes, times the follower's DC gain. Against the whole-IP run it was 1.21% high at tt and 2.13% high at ff, over the 2% limit, and 0.56% low at ss and ss_low. In the whole-IP run at ff the hold differential ramped to 180.4 mV at the closing crossing and settled 3.2 mV lower within 0.5 ns. While both steering devices of a side conduct at the end of the window they join the hold node to VREF, which the core's own notes describe, and faster devices conduct harder in that overlap. The model now takes that loss from a block run of the core with its phases, clamp open and hold nodes free at 200 mV input, as the step of the hold differential across the closing edge. It is 1.22% at tt, 1.62% at ff and within 0.2% of zero at ss, and the model gain is then within 0.03% at tt, 0.48% at ff, 0.37% at ss and 0.61% at ss_low (`signoff sim signoff/camis.toml model` at each corner, drawn core extracted).
+
+## SNDR at ss_low below its stretch target
+
+The model's SNDR for a -1 dBFS tone at 1.921 MHz is 49.2 dB at ss_low against the stretch target of 50 dB, and 51.1 to 53.4 dB at the other corners (CI, bench model). Made from the same parameters, the record gives 49.5 dB without noise and 60.2 dB without the cubic term, so the miss is the transconductor's third harmonic, the same cubic that gives the INL of 0.480% there. The attempts on the INL at sf, -40 C with low passives bear on it, and no attempt was made on this row alone.
