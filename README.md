@@ -26,7 +26,7 @@ Every circuit is a hand-written SPICE subcircuit on the SKY130 kit's devices, an
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives the IP's ports, timing and conditions of use with every figure below. The figures come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone at commit aadf08d, which took 33 minutes on this eight-core machine and ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and every other cell from its schematic, and every bench of this run uses the core. "Model" means camis/model.py with its parameters from block runs of the same run's bench model at each corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low) and ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
+The datasheet, doc/datasheet.md, gives the IP's ports, timing and conditions of use with every figure below. The figures come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone at commit abef428, which took 36 minutes on this eight-core machine and ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and every other cell from its schematic, and every bench of this run uses the core. "Model" means camis/model.py with its parameters from block runs of the same run's bench model at each corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low) and ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
@@ -192,7 +192,7 @@ make main    # the whole IP at tt: prints its gain and both outputs
 make test    # the project's tests
 ```
 
-`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone with an empty HOME that made the tables above took 33 minutes on this eight-core machine, three more than CI aims at: 1.1 minutes of tests (240 passed), under a minute for the layout and its sign-off, 26 minutes for the spec rows of camis, in which the pedestal bench's 60 mismatch samples alone run for 23, and 6 minutes for its three planted faults.
+`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone with an empty HOME that made the tables above took 36 minutes on this eight-core machine, six more than CI aims at: 1.3 minutes of tests (250 passed), under a minute for the layout and its sign-off, 29 minutes for the spec rows of camis, in which the pedestal bench's 60 mismatch samples alone run for 25, and 6 minutes for its three planted faults.
 
 While designing, `signoff sim signoff/camis.toml BENCH --corner tt` runs one bench at one corner. `make gmid` sweeps the gm/ID tables the devices were sized from, `make plots` redraws the figures in `doc/` from a sign-off run, `make calibration-cases` rewrites the logic bench's corner figures from the model bench, `make layout-plot` redraws the layout picture, and `make crossings` runs the crossings into doc/crossings.md.
 

@@ -9,7 +9,7 @@ Every figure below names the run that made it and is marked by its source.
 - **Model** means camis/model.py with its parameters taken from block runs at the same corner, the core extracted.
 - **RTL** and **Routed** mean the calibration block in Icarus and after the OpenROAD flow.
 
-The CI run is `.ci/run` on a clean clone at commit aadf08d, whose `signoff run signoff/camis.toml` ended SIGNOFF OPEN with only the rows of signoff/pending missed.
+The CI run is `.ci/run` on a clean clone at commit abef428, whose `signoff run signoff/camis.toml` ended SIGNOFF OPEN with only the rows of signoff/pending missed.
 
 ## Ports
 
