@@ -6,24 +6,7 @@ module calibration_tb;
   localparam int RESET_CLOCKS = 4;
   localparam int CENTRE_CODE = 16;
 
-  logic       clock = 1'b0;
-  logic       reset_n = 1'b0;
-  logic       sample_valid = 1'b0;
-  logic       sign_positive = 1'b0;
-  logic [4:0] trim;
-  logic       done;
-
-  camis_calibration dut (
-    .clock(clock),
-    .reset_n(reset_n),
-    .sample_valid(sample_valid),
-    .sign_positive(sign_positive),
-    .trim(trim),
-    .done(done)
-  );
-
-  // 200 MHz
-  always #2.5 clock = ~clock;
+  `include "calibration_harness.svh"
 
   // STIMULUS FILE
   // The case count and the samples of a case, then for each case its corner,

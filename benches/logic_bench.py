@@ -243,7 +243,7 @@ def simulate(cases, work):
     stimulus = work / STIMULUS
     write_stimulus(cases, stimulus)
     image = work / "calibration_tb.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-s", "calibration_tb", "-o", str(image),
+    run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "benches"), "-s", "calibration_tb", "-o", str(image),
          *map(str, SOURCES)], work)
     simulation = run(["vvp", "-n", str(image), f"+stimulus={stimulus}"], work)
     (work / "logic_bench.log").write_text(simulation.stdout + simulation.stderr)

@@ -22,7 +22,7 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="reset_test_"))
     work.mkdir(parents=True, exist_ok=True)
     image = work / "calibration_reset.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-s", "calibration_reset_tb", "-o", str(image),
+    run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "benches"), "-s", "calibration_reset_tb", "-o", str(image),
          *map(str, SOURCES)], work)
     log = run(["vvp", "-n", str(image)], work)
     (work / "reset_test.log").write_text(log)
