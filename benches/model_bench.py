@@ -90,19 +90,22 @@ def kit_cells(names, defined):
     return lines
 
 
-def assemble(path, header, netlist):
+def subcircuits(netlist):
+    return {match.group(1) for line in Path(netlist).read_text().splitlines()
+            if (match := SUBCIRCUIT.match(line))}
+
+
+def assemble(path, header, netlist, defined):
     body = expand(path)
-    defined = {match.group(1) for line in Path(netlist).read_text().splitlines()
-               if (match := SUBCIRCUIT.match(line))}
     used = {match.group(1) for line in body if not line.startswith("*")
             if (match := INSTANCE_CELL.search(line))}
     return "\n".join([body[0], f".include {header}", f".include {netlist}",
                       *kit_cells(used, defined), *body[1:]]) + "\n"
 
 
-def simulate(name, folder, header, netlist):
+def simulate(name, folder, header, netlist, defined):
     deck = folder / f"model_{name}.sp"
-    deck.write_text(assemble(DECKS[name], header, netlist))
+    deck.write_text(assemble(DECKS[name], header, netlist, defined))
     try:
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                              timeout=SIMULATION_TIMEOUT)
@@ -179,7 +182,8 @@ def main():
         except ValueError:
             raise MeasurementError(f"SIGNOFF_TEMP={os.environ['SIGNOFF_TEMP']} is not a temperature") from None
         folder.mkdir(parents=True, exist_ok=True)
-        logs = {name: simulate(name, folder, header, netlist) for name in DECKS}
+        defined = subcircuits(netlist)
+        logs = {name: simulate(name, folder, header, netlist, defined) for name in DECKS}
         parameters, transistor_gain = build_parameters(logs, folder, celsius)
         # For the datasheet's spectrum; no bench reads it
         (folder / "model_parameters.json").write_text(json.dumps(dataclasses.asdict(parameters), indent=1) + "\n")
