@@ -1,6 +1,7 @@
 * core_droop: full-scale hold on the core alone, from the end of the window to the clamp
 .include cells/camis_tail.spice
 .include cells/camis_bias.spice
+.include cells/camis_steer.spice
 
 * SUPPLIES AND REFERENCES
 vsupply_analog vdda 0 {vdd}
@@ -18,7 +19,7 @@ rinp inp_source inp 100
 rinn inn_source inn 100
 
 * PHASES
-* The cycle starts at 20 ns: the window runs to 60 ns and the clamp starts 85.5 ns
+* The phase lines drive the core through its steering drivers. The cycle starts at 20 ns: the window runs to 60 ns and the clamp starts 85.5 ns
 * into the cycle, after the non-overlap gap. The clamp before the window resets
 * both hold nodes. Each steering pair is make-before-break, so the device that
 * turns on leads its partner by one edge.
@@ -39,11 +40,12 @@ rgate gate_drive gate 100
 * BIAS AND TAILS
 * The project's own bias and tails; the trim source is left out, so the return
 * sources' share of its common-mode current only moves both hold nodes together.
-xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
+xbias iref vbn_casc vbp_return vbp_steer vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
 xtail src_inp src_inn iref vbn_casc 0 camis_tail
+xsteer int_n int_nb int_p int_pb steer_n steer_nb steer_p steer_pb vbp_steer vdda 0 camis_steer
 
 * DEVICE UNDER TEST
-xdut inp inn src_inp src_inn holdp holdn vref int_n int_nb int_p int_pb gate vbp_return vdda 0 camis_core
+xdut inp inn src_inp src_inn holdp holdn vref steer_n steer_nb steer_p steer_pb gate vbp_return vdda 0 camis_core
 
 .control
 set num_threads=1
