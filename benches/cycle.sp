@@ -6,7 +6,7 @@
 
 * CORE REPLICA
 xreplica xdut.xcore.drain_inp xdut.xcore.drain_inn inp inn xdut.src_inp xdut.src_inn xdut.xcore.return_holdp xdut.xcore.return_holdn
-+ xdut.xcore.return_top_holdp xdut.xcore.return_top_holdn xdut.vbp_return vdda 0 core_replica
++ xdut.xcore.return_top_holdp xdut.xcore.return_top_holdn xdut.holdp xdut.holdn xdut.int_pb xdut.vbp_return vdda 0 core_replica
 
 * SIGNAL
 * The input changes in the middle of each hold, well away from the windows.

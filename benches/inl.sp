@@ -6,7 +6,7 @@
 
 * CORE REPLICA
 xreplica xdut.xcore.drain_inp xdut.xcore.drain_inn inp inn xdut.src_inp xdut.src_inn xdut.xcore.return_holdp xdut.xcore.return_holdn
-+ xdut.xcore.return_top_holdp xdut.xcore.return_top_holdn xdut.vbp_return vdda 0 core_replica
++ xdut.xcore.return_top_holdp xdut.xcore.return_top_holdn xdut.holdp xdut.holdn xdut.int_pb xdut.vbp_return vdda 0 core_replica
 
 * SIGNAL
 vsignal_p inp_source inp_common {differential/2}
@@ -19,6 +19,7 @@ save v(xdut.xcore.drain_inp) v(xdut.xcore.drain_inn) v(xdut.src_inp) v(xdut.src_
 save v(xdut.holdp) v(xdut.holdn) v(xdut.xcore.return_holdp) v(xdut.xcore.return_holdn) v(xdut.xcore.return_top_holdp) v(xdut.xcore.return_top_holdn)
 save @m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xreplica.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xreplica.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xreplica.xsteer_holdp.msky130_fd_pr__pfet_01v8[vdsat] @m.xreplica.xsteer_holdn.msky130_fd_pr__pfet_01v8[vdsat]
 save v(xdut.xtail.middle_inp) v(xdut.xtail.middle_inn) v(xdut.xtail.bottom_inp) v(xdut.xtail.bottom_inn)
 save @m.xdut.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail.xsource_inn.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail.xcascode_inn.msky130_fd_pr__nfet_01v8[vdsat]
@@ -51,7 +52,9 @@ foreach record inl_00.raw inl_01.raw inl_02.raw inl_03.raw inl_04.raw inl_05.raw
   let tail_inn = v(xdut.xtail.middle_inn) - v(xdut.xtail.bottom_inn) - @m.xdut.xtail.xsource_inn.msky130_fd_pr__nfet_01v8[vdsat]
   let cascode_inp = v(xdut.src_inp) - v(xdut.xtail.middle_inp) - @m.xdut.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat]
   let cascode_inn = v(xdut.src_inn) - v(xdut.xtail.middle_inn) - @m.xdut.xtail.xcascode_inn.msky130_fd_pr__nfet_01v8[vdsat]
-  foreach device pair_inp_end pair_inn_end return_holdp_end return_holdn_end tail_inp_end tail_inn_end cascode_inp_end cascode_inn_end
+  let steer_holdp = v(xdut.xcore.return_holdp) - v(xdut.holdp) - abs(@m.xreplica.xsteer_holdp.msky130_fd_pr__pfet_01v8[vdsat])
+  let steer_holdn = v(xdut.xcore.return_holdn) - v(xdut.holdn) - abs(@m.xreplica.xsteer_holdn.msky130_fd_pr__pfet_01v8[vdsat])
+  foreach device pair_inp_end pair_inn_end return_holdp_end return_holdn_end tail_inp_end tail_inn_end cascode_inp_end cascode_inn_end steer_holdp_end steer_holdn_end
     let $device = -10
   end
   meas tran pair_inp_end find pair_inp at=$&probe
@@ -62,7 +65,9 @@ foreach record inl_00.raw inl_01.raw inl_02.raw inl_03.raw inl_04.raw inl_05.raw
   meas tran tail_inn_end find tail_inn at=$&probe
   meas tran cascode_inp_end find cascode_inp at=$&probe
   meas tran cascode_inn_end find cascode_inn at=$&probe
-  foreach device pair_inp_end pair_inn_end return_holdp_end return_holdn_end tail_inp_end tail_inn_end cascode_inp_end cascode_inn_end
+  meas tran steer_holdp_end find steer_holdp at=$&probe
+  meas tran steer_holdn_end find steer_holdn at=$&probe
+  foreach device pair_inp_end pair_inn_end return_holdp_end return_holdn_end tail_inp_end tail_inn_end cascode_inp_end cascode_inn_end steer_holdp_end steer_holdn_end
     if $device > -10
       let landed = landed + 1
     end
@@ -72,8 +77,8 @@ foreach record inl_00.raw inl_01.raw inl_02.raw inl_03.raw inl_04.raw inl_05.raw
   end
   let step = step + 1
 end
-if landed < 99
-  echo "error: only $&landed of 99 headroom measures landed"
+if landed < 121
+  echo "error: only $&landed of 121 headroom measures landed"
   quit 1
 end
 let margin_mv = margin * 1000

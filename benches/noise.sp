@@ -9,10 +9,11 @@ ireference 0 iref 10u
 rreference_shunt iref 0 10meg
 
 * PHASES HELD IN THE WINDOW
+* The PMOS lines reach the core through their output inverters, low at VBP_STEER.
 vint_n int_n 0 {vdd}
 vint_nb int_nb 0 0
-vint_p int_p 0 {vdd}
-vint_pb int_pb 0 0
+vint_p_pre int_p_pre 0 0
+vint_pb_pre int_pb_pre 0 {vdd}
 vgate gate 0 0
 vtrim_high trim_high 0 {vdd}
 vtrim_low trim_low 0 0
@@ -29,11 +30,12 @@ vsense_holdp holdp vref 0
 vsense_holdn holdn vref 0
 hsense sense 0 poly(2) vsense_holdp vsense_holdn 0 1 -1
 
-xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
+xbias iref vbn_casc vbp_return vbp_steer vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
+xsteer int_p_pre int_pb_pre int_p int_pb vbp_steer vdda 0 camis_steer
 xtail src_inp src_inn iref vbn_casc 0 camis_tail
 .include benches/core_replica.spice
 xreplica xcore.drain_inp xcore.drain_inn inp inn src_inp src_inn xcore.return_holdp xcore.return_holdn
-+ xcore.return_top_holdp xcore.return_top_holdn vbp_return vdda 0 core_replica
++ xcore.return_top_holdp xcore.return_top_holdn holdp holdn int_pb vbp_return vdda 0 core_replica
 xcore inp inn src_inp src_inn holdp holdn vref int_n int_nb int_p int_pb gate vbp_return vdda 0 camis_core
 xtrim trim_low trim_low trim_low trim_low trim_high holdp holdn vref int_n int_nb vbn_trim vdda 0 camis_trim
 

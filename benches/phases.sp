@@ -1,7 +1,12 @@
-* phases: the phase generator from reset through two cycles
+* phases: the phase generator and the PMOS lines' drivers from reset through two cycles
 
-* SUPPLY
+* SUPPLIES AND REFERENCES
 vsupply vddd 0 {vdd}
+vsupply_analog vdda 0 {vdd}
+vreference vref_drive 0 1.08
+rreference vref_drive vref 50
+ireference 0 iref 10u
+rreference_shunt iref 0 10meg
 
 * CLOCK AND RESET
 * Reset is released between clock edges, 12.3 ns into the run.
@@ -10,21 +15,25 @@ rclock clk_drive clk 50
 vreset rst_drive 0 pwl(0 0 12.3n 0 12.4n {vdd})
 rreset rst_drive rst_n 50
 
-* DEVICE UNDER TEST
-xdut clk rst_n int_n int_nb int_p int_pb clamp hold vddd 0 camis_phases
+* DEVICES UNDER TEST
+xdut clk rst_n int_n int_nb int_p_pre int_pb_pre clamp hold vddd 0 camis_phases
+xsteer int_p_pre int_pb_pre int_p int_pb vbp_steer vdda 0 camis_steer
+xbias iref vbn_casc vbp_return vbp_steer vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
 
 * LOADS
-* Steering gates, booster input and hold pin, on top of the cell's own wire estimates
-cint_n int_n 0 150f
-cint_nb int_nb 0 150f
-cint_p int_p 0 100f
-cint_pb int_pb 0 100f
+* Steering gates, booster input and hold pin, on top of the cells' own wire estimates:
+* two nfet_01v8_lvt of 20/0.15 um and the trim's on each NMOS line, two pfet_01v8 of
+* 40/0.15 um on each PMOS line
+cint_n int_n 0 90f
+cint_nb int_nb 0 90f
+cint_p int_p 0 150f
+cint_pb int_pb 0 150f
 cclamp clamp 0 10f
 chold hold 0 50f
 
 .control
 set num_threads=1
-save v(vddd) v(clk) v(rst_n) v(int_n) v(int_nb) v(int_p) v(int_pb) v(clamp) v(hold)
+save v(vddd) v(clk) v(rst_n) v(int_n) v(int_nb) v(int_p) v(int_pb) v(clamp) v(hold) v(vbp_steer)
 tran 0.5n 230n
 let supply = v(vddd)[0]
 let half = supply / 2
@@ -32,6 +41,10 @@ let low = supply * 0.1
 let high = supply * 0.9
 let period = 5n
 let cycle = 100n
+
+* The PMOS lines swing between VBP_STEER and VDDA, and are timed at the middle of that.
+let bias_level = v(vbp_steer)[length(v(vbp_steer)) - 1]
+let pmos_half = (supply + bias_level) / 2
 
 * EDGES
 * Two cycles follow the release, with a third clamp at the end of the run.
@@ -41,10 +54,10 @@ meas tran int_n_rise1 when v(int_n)=$&half rise=1
 meas tran int_n_rise2 when v(int_n)=$&half rise=2
 meas tran int_n_fall1 when v(int_n)=$&half fall=1
 meas tran int_n_fall2 when v(int_n)=$&half fall=2
-meas tran int_pb_fall1 when v(int_pb)=$&half fall=1
-meas tran int_pb_fall2 when v(int_pb)=$&half fall=2
-meas tran int_pb_rise1 when v(int_pb)=$&half rise=1
-meas tran int_pb_rise2 when v(int_pb)=$&half rise=2
+meas tran int_pb_fall1 when v(int_pb)=$&pmos_half fall=1
+meas tran int_pb_fall2 when v(int_pb)=$&pmos_half fall=2
+meas tran int_pb_rise1 when v(int_pb)=$&pmos_half rise=1
+meas tran int_pb_rise2 when v(int_pb)=$&pmos_half rise=2
 meas tran clamp_rise1 when v(clamp)=$&half rise=1
 meas tran clamp_rise2 when v(clamp)=$&half rise=2
 meas tran clamp_rise3 when v(clamp)=$&half rise=3
@@ -59,8 +72,8 @@ meas tran hold_fall2 when v(hold)=$&half fall=2
 * An output whose last edge is not the one counted above has a pulse too many.
 meas tran int_n_rise_last when v(int_n)=$&half rise=last
 meas tran int_n_fall_last when v(int_n)=$&half fall=last
-meas tran int_pb_fall_last when v(int_pb)=$&half fall=last
-meas tran int_pb_rise_last when v(int_pb)=$&half rise=last
+meas tran int_pb_fall_last when v(int_pb)=$&pmos_half fall=last
+meas tran int_pb_rise_last when v(int_pb)=$&pmos_half rise=last
 meas tran clamp_rise_last when v(clamp)=$&half rise=last
 meas tran clamp_fall_last when v(clamp)=$&half fall=last
 meas tran hold_rise_last when v(hold)=$&half rise=last
@@ -79,7 +92,7 @@ meas tran reset_hold max v(hold) from=0.5n to=$&release
 meas tran reset_int_nb min v(int_nb) from=0.5n to=$&release
 meas tran reset_int_pb min v(int_pb) from=0.5n to=$&release
 let reset_excursion = reset_int_n
-foreach excursion reset_int_p reset_clamp reset_hold supply-reset_int_nb supply-reset_int_pb
+foreach excursion reset_int_p-bias_level reset_clamp reset_hold supply-reset_int_nb supply-reset_int_pb
   if $excursion > reset_excursion
     let reset_excursion = $excursion
   end
@@ -113,27 +126,46 @@ foreach k 1 2
 end
 
 * MAKE BEFORE BREAK
-* Around each window edge the NMOS steering gates must cross high and the PMOS
-* gates low, so that each pair conducts through the changeover.
-foreach edge int_n_rise1 int_n_fall1 int_n_rise2 int_n_fall2
-  let from = $edge - 2n
-  let to = $edge + 2n
-  foreach count 1 last
-    meas tran nmos_meet when v(int_n)=v(int_nb) cross=$count from=$&from to=$&to
-    meas tran pmos_meet when v(int_p)=v(int_pb) cross=$count from=$&from to=$&to
-    meas tran nmos_level find v(int_n) at=$&nmos_meet
-    meas tran pmos_level find v(int_p) at=$&pmos_meet
-    let nmos_crossing_pct = nmos_level / supply * 100
-    let pmos_crossing_pct = pmos_level / supply * 100
-    print nmos_crossing_pct pmos_crossing_pct
-  end
+* At each window edge the line turning its device on must lead the line turning its
+* partner off, so that the pair drain and the return source's drain always have a
+* path. Each overlap is that lead, with both lines timed at the middle of their
+* swings. Each dumped line's charge lifts VBP_STEER for a few ns, so the PMOS lines
+* are read against the bias as it stands at each instant.
+let hold_p_drive = v(int_pb) - (supply + v(vbp_steer)) / 2
+let dump_p_drive = v(int_p) - (supply + v(vbp_steer)) / 2
+foreach k 1 2
+  meas tran hold_n_on when v(int_n)=$&half rise=$k
+  meas tran dump_n_off when v(int_nb)=$&half fall=$k
+  meas tran hold_n_off when v(int_n)=$&half fall=$k
+  meas tran dump_n_on when v(int_nb)=$&half rise=$k
+  meas tran hold_p_on when hold_p_drive=0 fall=$k
+  meas tran dump_p_off when dump_p_drive=0 rise=$k
+  meas tran hold_p_off when hold_p_drive=0 rise=$k
+  meas tran dump_p_on when dump_p_drive=0 fall=$k
+  let nmos_overlap_ps = (dump_n_off - hold_n_on) * 1e12
+  print nmos_overlap_ps
+  let nmos_overlap_ps = (hold_n_off - dump_n_on) * 1e12
+  print nmos_overlap_ps
+  let pmos_overlap_ps = (dump_p_off - hold_p_on) * 1e12
+  print pmos_overlap_ps
+  let pmos_overlap_ps = (hold_p_off - dump_p_on) * 1e12
+  print pmos_overlap_ps
 end
 
-* STEERING EDGES, 10 TO 90%
+* STEERING EDGES, 10 TO 90% OF EACH LINE'S SWING
 foreach signal int_n int_nb int_p int_pb
+  let line_low = 0
+  if '$signal' eq 'int_p'
+    let line_low = bias_level
+  end
+  if '$signal' eq 'int_pb'
+    let line_low = bias_level
+  end
+  let edge_low = line_low + (supply - line_low) * 0.1
+  let edge_high = line_low + (supply - line_low) * 0.9
   foreach k 1 2
-    meas tran rise_time trig v($signal) val=$&low rise=$k targ v($signal) val=$&high rise=$k
-    meas tran fall_time trig v($signal) val=$&high fall=$k targ v($signal) val=$&low fall=$k
+    meas tran rise_time trig v($signal) val=$&edge_low rise=$k targ v($signal) val=$&edge_high rise=$k
+    meas tran fall_time trig v($signal) val=$&edge_high fall=$k targ v($signal) val=$&edge_low fall=$k
     let edge_ns = rise_time * 1e9
     print edge_ns
     let edge_ns = fall_time * 1e9

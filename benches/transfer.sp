@@ -11,10 +11,11 @@ ireference 0 iref 10u
 rreference_shunt iref 0 10meg
 
 * PHASES HELD IN THE WINDOW
+* The PMOS lines reach the core through their output inverters, low at VBP_STEER.
 vint_n int_n 0 {vdd}
 vint_nb int_nb 0 0
-vint_p int_p 0 {vdd}
-vint_pb int_pb 0 0
+vint_p_pre int_p_pre 0 0
+vint_pb_pre int_pb_pre 0 {vdd}
 vgate gate 0 0
 vtrim_high trim_high 0 {vdd}
 vtrim_low trim_low 0 0
@@ -36,11 +37,12 @@ vsense_holdn holdn vref {swing_n}
 vprobe probe 0 dc 0 ac 1
 xprobe probe 0 sky130_fd_pr__cap_mim_m3_1 w=30.2 l=30.2
 
-xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
+xbias iref vbn_casc vbp_return vbp_steer vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
+xsteer int_p_pre int_pb_pre int_p int_pb vbp_steer vdda 0 camis_steer
 xtail src_inp src_inn iref vbn_casc 0 camis_tail
 .include benches/core_replica.spice
 xreplica xcore.drain_inp xcore.drain_inn inp inn src_inp src_inn xcore.return_holdp xcore.return_holdn
-+ xcore.return_top_holdp xcore.return_top_holdn vbp_return vdda 0 core_replica
++ xcore.return_top_holdp xcore.return_top_holdn holdp holdn int_pb vbp_return vdda 0 core_replica
 xcore inp inn src_inp src_inn holdp holdn vref int_n int_nb int_p int_pb gate vbp_return vdda 0 camis_core
 xtrim trim_low trim_low trim_low trim_low trim_high holdp holdn vref int_n int_nb vbn_trim vdda 0 camis_trim
 
@@ -75,6 +77,7 @@ let margin_vref = 1
 let margin_swing = 1
 let return_least = 1
 let pair_least = 1
+let steer_least = 1
 let landed = 0
 let pass = 0
 while pass < 2
@@ -95,7 +98,7 @@ while pass < 2
     let pair = 2 * (@m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[id] - @m.xreplica.xpair_inn.msky130_fd_pr__nfet_01v8[id])
     let return_current = 16 * (abs(@m.xreplica.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[id]) - abs(@m.xreplica.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[id]))
     let margin = 1
-    let device_margin = vector(8)
+    let device_margin = vector(10)
     let device_margin[0] = @m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat]
     let device_margin[1] = @m.xreplica.xpair_inn.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
     let device_margin[2] = abs(@m.xreplica.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xreplica.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -104,9 +107,36 @@ while pass < 2
     let device_margin[5] = @m.xtail.xsource_inn.msky130_fd_pr__nfet_01v8[vds] - @m.xtail.xsource_inn.msky130_fd_pr__nfet_01v8[vdsat]
     let device_margin[6] = @m.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vds] - @m.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat]
     let device_margin[7] = @m.xtail.xcascode_inn.msky130_fd_pr__nfet_01v8[vds] - @m.xtail.xcascode_inn.msky130_fd_pr__nfet_01v8[vdsat]
+    let device_margin[8] = abs(@m.xreplica.xsteer_holdp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica.xsteer_holdp.msky130_fd_pr__pfet_01v8[vdsat])
+    let device_margin[9] = abs(@m.xreplica.xsteer_holdn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica.xsteer_holdn.msky130_fd_pr__pfet_01v8[vdsat])
     let margin = vecmin(device_margin)
+    * HEADROOM BUDGET
+    * Both stacks at the full-scale hold, the return side on HOLDP and the sink side on HOLDN.
+    if pass eq 1
+      if step eq 10
+        let budget_return_resistor_mv = (v(vdda) - v(xcore.return_top_holdp)) * 1000
+        let budget_return_source_mv = (v(xcore.return_top_holdp) - v(xcore.return_holdp)) * 1000
+        let budget_return_vdsat_mv = abs(@m.xreplica.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat]) * 1000
+        let budget_steer_p_mv = (v(xcore.return_holdp) - v(holdp)) * 1000
+        let budget_steer_p_vdsat_mv = abs(@m.xreplica.xsteer_holdp.msky130_fd_pr__pfet_01v8[vdsat]) * 1000
+        let budget_hold_high_mv = v(holdp) * 1000
+        let budget_hold_low_mv = v(holdn) * 1000
+        let budget_steer_n_mv = (v(holdn) - v(xcore.drain_inp)) * 1000
+        let budget_pair_mv = (v(xcore.drain_inp) - v(src_inp)) * 1000
+        let budget_pair_vdsat_mv = @m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat] * 1000
+        let budget_tail_cascode_mv = (v(src_inp) - v(xtail.middle_inp)) * 1000
+        let budget_tail_cascode_vdsat_mv = @m.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat] * 1000
+        let budget_tail_source_mv = (v(xtail.middle_inp) - v(xtail.bottom_inp)) * 1000
+        let budget_tail_source_vdsat_mv = @m.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vdsat] * 1000
+        let budget_tail_resistor_mv = v(xtail.bottom_inp) * 1000
+        print budget_return_resistor_mv budget_return_source_mv budget_return_vdsat_mv budget_steer_p_mv budget_steer_p_vdsat_mv budget_hold_high_mv
+        print budget_hold_low_mv budget_steer_n_mv budget_pair_mv budget_pair_vdsat_mv budget_tail_cascode_mv budget_tail_cascode_vdsat_mv budget_tail_source_mv budget_tail_source_vdsat_mv budget_tail_resistor_mv
+      end
+    end
     let return_margin = vecmin(device_margin[2,3])
     let pair_margin = vecmin(device_margin[0,1])
+    let steer_margin = vecmin(device_margin[8,9])
+    set steer_margin_value = "$&steer_margin"
     set return_margin_value = "$&return_margin"
     set pair_margin_value = "$&pair_margin"
     set net_p_value = "$&net_p"
@@ -122,6 +152,7 @@ while pass < 2
     let margin = $margin_value
     let return_margin = $return_margin_value
     let pair_margin = $pair_margin_value
+    let steer_margin = $steer_margin_value
     if pass eq 0
       let current_vref[step] = net_p - net_n
       let pair_vref[step] = pair
@@ -143,6 +174,9 @@ while pass < 2
       end
       if pair_margin < pair_least
         let pair_least = pair_margin
+      end
+      if steer_margin < steer_least
+        let steer_least = steer_margin
       end
     end
     let landed = landed + 1
@@ -183,7 +217,8 @@ let margin_vref_mv = margin_vref * 1000
 let margin_swing_mv = margin_swing * 1000
 let return_margin_mv = return_least * 1000
 let pair_margin_mv = pair_least * 1000
+let steer_margin_mv = steer_least * 1000
 print inl_vref_pct inl_swing_pct gm_vref_us gm_swing_us gm_loss_pct
-print pair_inl_pct return_inl_pct return_slope_pct swing_mv margin_vref_mv margin_swing_mv return_margin_mv pair_margin_mv
+print pair_inl_pct return_inl_pct return_slope_pct swing_mv margin_vref_mv margin_swing_mv return_margin_mv pair_margin_mv steer_margin_mv
 .endc
 .end

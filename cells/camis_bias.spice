@@ -26,22 +26,16 @@ xreplica_res VDDA replica_top VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ same
 xreplica VBP_RETURN VBP_RETURN replica_top VDDA sky130_fd_pr__pfet_01v8_lvt w=114 l=1.5 ad=33.1 as=33.1 pd=228.6 ps=228.6   $ 114/240 of a return source
 
 * STEERING CASCODE BIAS
-* A return resistor and a dense PMOS diode copy the drop from VDDA to the return source's
-* drain that keeps it just in saturation, and a PMOS follower of the same density
-* repeats the level on VBP_STEER. The follower can sink far more than its bias, which
-* the steering drivers need, since every window edge dumps a line's charge into it.
-xsteer_res VDDA steer_top VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ same drop as the return resistors
-xsteer_diode steer_level steer_level steer_top VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ dense, Vsg above a steering device's by the return source's Vdsat
-xsteer_shift steer_gate steer_gate steer_level VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ copy of the follower
-xsteer_sink_res VSSA steer_sink_bottom VSSA sky130_fd_pr__res_high_po_2p85 l=104   $ as the master
-xsteer_sink steer_sink_middle IREF steer_sink_bottom VSSA sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6   $ 10 uA
-xsteer_sink_cascode steer_gate VBN_CASC steer_sink_middle VSSA sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ as the master
-xsteer_feed_res1 VDDA steer_feed_top1 VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ as the replica
-xsteer_feed1 VBP_STEER VBP_RETURN steer_feed_top1 VDDA sky130_fd_pr__pfet_01v8_lvt w=114 l=1.5 ad=33.1 as=33.1 pd=228.6 ps=228.6   $ 10 uA
-xsteer_feed_res2 VDDA steer_feed_top2 VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ as the replica
-xsteer_feed2 VBP_STEER VBP_RETURN steer_feed_top2 VDDA sky130_fd_pr__pfet_01v8_lvt w=114 l=1.5 ad=33.1 as=33.1 pd=228.6 ps=228.6   $ 10 uA
-xsteer_follower VSSA steer_gate VBP_STEER VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 20 uA, twice xsteer_shift
-xsteer_decap VBP_STEER VSSA sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ 2 pF, holds each edge's step to tens of mV
+* A resistor and a dense PMOS diode copy the drop from VDDA to the return source's
+* drain that keeps it just in saturation. Every window edge dumps a steering line's
+* charge into VBP_STEER, which the sink takes away within a few ns while the
+* capacitor holds the step to tens of mV.
+xsteer_res VDDA steer_top VSSA sky130_fd_pr__res_high_po_2p85 l=26.3   $ same drop as the return resistors at 60 uA
+xsteer_diode VBP_STEER VBP_STEER steer_top VDDA sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ 18 times a steering device's density, Vsg above it by the return source's Vdsat
+xsteer_sink_res VSSA steer_sink_bottom VSSA sky130_fd_pr__res_high_po_2p85 l=17.3   $ the master's drop at 60 uA
+xsteer_sink steer_sink_middle IREF steer_sink_bottom VSSA sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ six times the master, 60 uA
+xsteer_sink_cascode VBP_STEER VBN_CASC steer_sink_middle VSSA sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6   $ six times the master's cascode
+xsteer_decap VBP_STEER VSSA sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7   $ 4 pF
 
 * PMOS FEEDS
 xfeed_buffer_res VDDA feed_buffer_top VSSA sky130_fd_pr__res_high_po_2p85 l=158   $ as the replica

@@ -1,5 +1,5 @@
 * camis_phases
-.subckt camis_phases CLK RST_N INT_N INT_NB INT_P INT_PB CLAMP HOLD VDDD VSSD
+.subckt camis_phases CLK RST_N INT_N INT_NB INT_P_PRE INT_PB_PRE CLAMP HOLD VDDD VSSD
 
 * CLOCK AND RESET
 * RST_N asserts every flop at once through the synchroniser's own reset and
@@ -81,23 +81,19 @@ Xtap_late_b late VSSD VSSD VDDD VDDD late_b sky130_fd_sc_hd__clkinv_1 $ one load
 
 * HOLD-SIDE DRIVERS
 * INT_PB takes one more inverter than INT_N. Its predriver runs at a lower
-* fanout to win that delay back, which holds both windows within 25 ps of
-* each other at every corner.
+* fanout to win that delay back. The PMOS lines' output inverters are in
+* camis_steer, whose low level is the cascode bias.
 Xn_pre middle VSSD VSSD VDDD VDDD n_pre sky130_fd_sc_hd__clkinv_2 $ fanout 8, matches INT_PB path
 Xn_out n_pre VSSD VSSD VDDD VDDD INT_N sky130_fd_sc_hd__clkinv_16 $ 210 fF in under 0.2 ns, even rise and fall
 Cn_wire INT_N VSSD 60f $ wire estimate, steering gate line
-Xpb_pre middle_b VSSD VSSD VDDD VDDD pb_pre sky130_fd_sc_hd__clkinv_4 $ fanout 3, matches INT_N path
-Xpb_out1 pb_pre VSSD VSSD VDDD VDDD INT_PB sky130_fd_sc_hd__clkinv_8 $ 160 fF in under 0.2 ns with pb_out2
-Xpb_out2 pb_pre VSSD VSSD VDDD VDDD INT_PB sky130_fd_sc_hd__clkinv_4 $ 160 fF in under 0.2 ns with pb_out1
-Cpb_wire INT_PB VSSD 60f $ wire estimate, steering gate line
+Xpb_pre middle_b VSSD VSSD VDDD VDDD INT_PB_PRE sky130_fd_sc_hd__clkinv_4 $ fanout 3, matches INT_N path
+Cpb_wire INT_PB_PRE VSSD 20f $ wire estimate, to camis_steer
 
 * DUMP-SIDE DRIVERS
 Xnb_gate early_b late_b VSSD VSSD VDDD VDDD nb_pre sky130_fd_sc_hd__nor2_4 $ strong series pull-up shortens the start overlap
 Xnb_out nb_pre VSSD VSSD VDDD VDDD INT_NB sky130_fd_sc_hd__clkinv_16 $ 210 fF in under 0.2 ns, as INT_N
 Cnb_wire INT_NB VSSD 60f $ wire estimate, steering gate line
-Xp_gate early late VSSD VSSD VDDD VDDD p_pre sky130_fd_sc_hd__nand2_2 $ drives 12x of clkinv
-Xp_out1 p_pre VSSD VSSD VDDD VDDD INT_P sky130_fd_sc_hd__clkinv_8 $ 160 fF in under 0.2 ns with p_out2
-Xp_out2 p_pre VSSD VSSD VDDD VDDD INT_P sky130_fd_sc_hd__clkinv_4 $ 160 fF in under 0.2 ns with p_out1
-Cp_wire INT_P VSSD 60f $ wire estimate, steering gate line
+Xp_gate early late VSSD VSSD VDDD VDDD INT_P_PRE sky130_fd_sc_hd__nand2_2 $ drives the output inverter in camis_steer
+Cp_wire INT_P_PRE VSSD 20f $ wire estimate, to camis_steer
 
 .ends camis_phases
