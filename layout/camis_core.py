@@ -1,5 +1,8 @@
+import itertools
+import json
 import math
 import sys
+from pathlib import Path
 
 import gdstk
 
@@ -41,6 +44,17 @@ BUS_WIDTH = 0.5
 TRUNK_PITCH = 1.2
 TRUNK_WIDTH = 0.6
 ROW_GAP = 8.0
+
+# WELLS
+# Each NMOS steering group sits in its own isolated p-well on its pair drain, with the
+# deep n-well on VDDA. Ring and well are drawn around the devices only, so that the
+# junction is no larger than the devices need, and the buses pass outside.
+WELL_MARGIN = 0.6  # threshold implant to p-tap ring
+DEEP_MARGIN = 1.6  # p-tap ring to deep n-well edge
+NWELL_OUTSIDE, NWELL_INSIDE = 0.4, 1.03  # n-well ring over the deep n-well edge
+WELL_GAP = 1.0  # n-well ring to the nearest bus
+WELL_SPACE = 13.0  # between the devices of two wells, for 6.3 um between deep n-wells
+wells = []
 
 cell = gdstk.Cell("camis_core")
 
@@ -138,8 +152,12 @@ def resistor(x, y, w, l, bottom, top):
     return [(centre, y + 1.0, bottom)], [(centre, y + 2 * head + l - 1.0, top)]
 
 
-def ring(x0, y0, x1, y1, implant, ties):
-    """A tap ring on met1, tied where its net's buses cross its left side."""
+def ring(x0, y0, x1, y1, implant, ties=(), sides_only=False, contacts=(), right_ties=()):
+    """A tap ring on met1, tied where its net's buses cross its left side, and its right side at right_ties.
+
+    With sides_only, the top and bottom stay on li so that drops on met1 can cross them,
+    and the ring meets its own net's drops through contacts at the given x on the bottom.
+    """
     box(TAP, x0, y0, x1, y0 + 0.5)
     box(TAP, x0, y1 - 0.5, x1, y1)
     box(TAP, x0, y0, x0 + 0.5, y1)
@@ -149,17 +167,23 @@ def ring(x0, y0, x1, y1, implant, ties):
     box(implant, x0 - 0.125, y0 - 0.125, x0 + 0.625, y1 + 0.125)
     box(implant, x1 - 0.625, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     for layer in (LI, MET1):
-        box(layer, x0, y0, x1, y0 + 0.5)
-        box(layer, x0, y1 - 0.5, x1, y1)
+        if layer == LI or not sides_only:
+            box(layer, x0, y0, x1, y0 + 0.5)
+            box(layer, x0, y1 - 0.5, x1, y1)
         box(layer, x0, y0, x0 + 0.5, y1)
         box(layer, x1 - 0.5, y0, x1, y1)
     for cut, size, space in ((LICON, 0.17, 0.23), (MCON, 0.17, 0.23)):
-        cuts(cut, size, space, x0 + 0.6, y0 + 0.08, x1 - 0.6, y0 + 0.42)
-        cuts(cut, size, space, x0 + 0.6, y1 - 0.42, x1 - 0.6, y1 - 0.08)
+        if cut == LICON or not sides_only:
+            cuts(cut, size, space, x0 + 0.6, y0 + 0.08, x1 - 0.6, y0 + 0.42)
+            cuts(cut, size, space, x0 + 0.6, y1 - 0.42, x1 - 0.6, y1 - 0.08)
         cuts(cut, size, space, x0 + 0.08, y0 + 0.6, x0 + 0.42, y1 - 0.6)
         cuts(cut, size, space, x1 - 0.42, y0 + 0.6, x1 - 0.08, y1 - 0.6)
     for y in ties:
         box(VIA1, x0 + 0.175, y - 0.075, x0 + 0.325, y + 0.075)
+    for y in right_ties:
+        box(VIA1, x1 - 0.325, y - 0.075, x1 - 0.175, y + 0.075)
+    for x in contacts:
+        box(MCON, x - 0.085, y0 + 0.165, x + 0.085, y0 + 0.335)
 
 
 # FLOORPLAN
@@ -174,12 +198,20 @@ def abba(count, first, second):
 MOST_FINGER_WIDTH = 15.0
 
 
-def mos_group(kind, size, devices, dummy, mirror=True):
-    """devices maps a letter to (source, gate, drain); the pattern is ABBA with a dummy at each end."""
+def mos_group(kind, size, devices, dummy, alternating=False):
+    """devices maps a letter to (source, gate, drain); a dummy stands at each end.
+
+    The pattern is ABBA with its second half mirrored. With alternating it is ABAB with
+    every B mirrored, so that the group is its own mirror image with A and B exchanged.
+    """
     count = 2 * math.ceil(size["w"] / (2 * MOST_FINGER_WIDTH))
-    pattern = ["dummy"] + abba(count, "A", "B") + ["dummy"]
+    pattern = ["dummy"] + (["A", "B"] * count if alternating else abba(count, "A", "B")) + ["dummy"]
     fingers = [(letter, devices.get(letter, (dummy, dummy, dummy))) for letter in pattern]
-    return dict(kind="mos", type=kind, w=size["w"] / count, l=size["l"], fingers=fingers, mirror=mirror)
+    if alternating:
+        mirrored = [letter == "B" for letter in pattern]
+    else:
+        mirrored = [k >= len(fingers) / 2 for k in range(len(fingers))]
+    return dict(kind="mos", type=kind, w=size["w"] / count, l=size["l"], fingers=fingers, mirrored=mirrored)
 
 
 def res_group(size, chains, dummy):
@@ -211,7 +243,7 @@ return_holdp, return_holdn = interleaved(2 * RETURN_RES["segments"])
 degeneration = list(range(DEGENERATION["segments"]))
 
 ROWS = [
-    [mos_group("n", CLAMP, {"A": ("VREF", "GATE", "HOLDP"), "B": ("VREF", "GATE", "HOLDN")}, "VSSA")],
+    [mos_group("n", CLAMP, {"A": ("VREF", "GATE", "HOLDP"), "B": ("VREF", "GATE", "HOLDN")}, "VSSA", alternating=True)],
     [steer_p, steer_n],
     [mos_group("p", STEER_P, {"A": ("return_holdp", "INT_PB", "HOLDP"), "B": ("return_holdp", "INT_P", "VREF")}, "VDDA"),
      mos_group("p", STEER_P, {"A": ("return_holdn", "INT_PB", "HOLDN"), "B": ("return_holdn", "INT_P", "VREF")}, "VDDA")],
@@ -232,24 +264,66 @@ def group_nets(group):
 
 row_nets = [set().union(*map(group_nets, row)) | {"VSSA", "VDDA"} for row in ROWS]
 shared = {net for net in set().union(*row_nets) if sum(net in nets for nets in row_nets) > 1 or net in PORTS}
+
+# HOLD ROUTING
+# HOLDP and HOLDN are routed alike, so that their wiring to ground and to VREF agree.
+# Each has a trunk and, in every row that reaches it, a track at the bottom of the bus,
+# and both are flanked by VSSA on either side over their whole length. The shields are
+# tracks and trunks of VSSA, tied at the hold array. The rows that carry the hold nets
+# are their own mirror images with the sides exchanged, as draw_row describes.
+HOLD_NETS = ["HOLDP", "HOLDN"]
+SHIELDS = ["VSSA", "VSSA:between", "VSSA:outside"]
+
+
+def hold_drops(row):
+    return sum(net in HOLD_NETS for group in row if group["kind"] == "mos" for _, (source, _, drain) in group["fingers"]
+               for net in (source, drain))
+
+
+# The lower hold track's drops are longer and cross two more tracks, which adds about
+# 0.2 fF to the net for each drop. The rows are shared out between the two hold nets so that each
+# has as many drops on the lower track.
+LOWER = min(itertools.product(HOLD_NETS, repeat=len(ROWS)),
+            key=lambda choice: abs(sum(hold_drops(row) * (1 if net == HOLD_NETS[0] else -1)
+                                       for row, net in zip(ROWS, choice))))
+
 # Each pair of matched nets is kept apart by a quiet trunk, for less coupling between the sides.
-TRUNKS = ["VREF", "HOLDP", "VSSA", "HOLDN", "GATE", "drain_inp", "VDDA", "drain_inn", "INT_N", "INT_NB", "return_holdp",
-          "VBP_RETURN", "return_holdn", "INT_PB", "INT_P", "return_top_holdp", "SRC_INP", "return_top_holdn", "SRC_INN",
-          "INP", "INN"]
+TRUNKS = ["VSSA", "HOLDP", "VSSA:between", "HOLDN", "VSSA:outside", "VREF", "GATE", "drain_inp", "VDDA", "drain_inn",
+          "INT_N", "INT_NB", "return_holdp", "VBP_RETURN", "return_holdn", "INT_PB", "INT_P", "return_top_holdp",
+          "SRC_INP", "return_top_holdn", "SRC_INN", "INP", "INN"]
 assert shared <= set(TRUNKS), shared - set(TRUNKS)
-trunk_x = {net: TRUNK_PITCH * k + TRUNK_WIDTH / 2 for k, net in enumerate(TRUNKS)}
+# One trunk place is left empty beside the shields.
+places = [k if k < len(HOLD_NETS + SHIELDS) else k + 1 for k in range(len(TRUNKS))]
+trunk_x = {net: TRUNK_PITCH * place + TRUNK_WIDTH / 2 for net, place in zip(TRUNKS, places)}
 trunk_span = {net: [] for net in TRUNKS}
-left_edge = TRUNK_PITCH * len(TRUNKS) + 4.0
+left_edge = max(trunk_x.values()) + TRUNK_WIDTH / 2 + 4.0
 
 
-def tracks(requests):
-    """Bus tracks for one side of a row: each trunk net its own, local nets packed."""
-    order, spans = [], {}
+def tracks(requests, reach=None, lower=None):
+    """Bus tracks for one side of a row: each trunk net its own, local nets packed.
+
+    Given reach, every track runs on to it. Where the hold nets are among the requests,
+    they and their shields take the lowest tracks, lower first, and one is left empty above.
+    """
+    spans = {}
     for x, net in requests:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
-    rows = []
-    for net in sorted(spans, key=lambda n: (n not in TRUNKS, spans[n][0])):
+    if reach is not None:
+        spans = {net: (low, max(high, reach)) for net, (low, high) in spans.items()}
+    order, rows = [], []
+    stack = []
+    if spans.keys() & set(HOLD_NETS):
+        upper = next(net for net in HOLD_NETS if net != lower)
+        stack = [SHIELDS[0], lower, SHIELDS[1], upper, SHIELDS[2]]
+        start = min(trunk_x[net] for net in stack) - 0.5
+        end = max(spans[net][1] for net in stack if net in spans)
+        for net in stack:
+            order.append((net, len(rows), start, end))
+            rows.append([(-math.inf, math.inf)])
+        rows.append([(-math.inf, math.inf)])
+    # VREF takes the next track, so that no other drop runs beside a hold drop where it crosses VREF.
+    for net in sorted(set(spans) - set(stack), key=lambda n: (n != "VREF", n not in TRUNKS, spans[n][0])):
         low, high = spans[net]
         if net in TRUNKS:
             low = trunk_x[net] - 0.5
@@ -264,17 +338,38 @@ def tracks(requests):
     return order, len(rows)
 
 
-def draw_row(row, y0):
+def well_frame(start, end, bottom, top):
+    """Rings and wells of an isolated p-well around diffusion from start to end and bottom to top."""
+    inner = (start - 0.25 - WELL_MARGIN, bottom - 0.4 - WELL_MARGIN, end + 0.25 + WELL_MARGIN, top + 0.6 + WELL_MARGIN)
+    tap = (inner[0] - 0.5, inner[1] - 0.5, inner[2] + 0.5, inner[3] + 0.5)
+    deep = (tap[0] - DEEP_MARGIN, tap[1] - DEEP_MARGIN, tap[2] + DEEP_MARGIN, tap[3] + DEEP_MARGIN)
+    outer = (deep[0] - NWELL_OUTSIDE, deep[1] - NWELL_OUTSIDE, deep[2] + NWELL_OUTSIDE, deep[3] + NWELL_OUTSIDE)
+    hole = (deep[0] + NWELL_INSIDE, deep[1] + NWELL_INSIDE, deep[2] - NWELL_INSIDE, deep[3] - NWELL_INSIDE)
+    guard = (deep[0] - 0.215, deep[1] - 0.215, deep[2] + 0.215, deep[3] + 0.215)
+    return dict(tap=tap, deep=deep, outer=outer, hole=hole, guard=guard)
+
+
+# Room between the diffusion of a well group and the buses below and above it
+WELL_BELOW = -well_frame(0.0, 0.0, 0.0, 0.0)["outer"][1] + WELL_GAP
+WELL_ABOVE = well_frame(0.0, 0.0, 0.0, 0.0)["outer"][3] + WELL_GAP
+
+
+def draw_row(row, y0, lower):
     # PLACEMENT
+    # In a row that carries the hold nets each ring leaves the same room on both sides, and
+    # every track runs as far past the last ring as the first ring lies from the trunks, so
+    # that the row is its own mirror image with the two sides exchanged.
+    carries = any(net in HOLD_NETS for group in row for net in group_nets(group))
+    room = 2.5 if carries else 0.0
     x = left_edge + 3.0
     placed = []
-    for group in row:
+    for k, group in enumerate(row):
+        if k:
+            x += WELL_SPACE if group.get("well") or row[k - 1].get("well") else 8.0 + room
         start = x
-        bottoms, tops, heights, items = [], [], [], []
+        items = []
         if group["kind"] == "mos":
-            count = len(group["fingers"])
-            for k, (letter, (source, gate, drain)) in enumerate(group["fingers"]):
-                mirrored = group["mirror"] and k >= count / 2
+            for (letter, (source, gate, drain)), mirrored in zip(group["fingers"], group["mirrored"]):
                 items.append(("finger", x, letter, source, gate, drain, mirrored))
                 x += 0.58 + group["l"] + 0.5
             x -= 0.5
@@ -286,7 +381,14 @@ def draw_row(row, y0):
             x -= 1.0
             height = group["l"] + 4.16
         placed.append((group, start, x, items, height))
-        x += 16.0 if group.get("well") else 8.0
+
+    def ring_sides(group, start, end):
+        if group.get("well"):
+            return well_frame(start, end, 0.0, 0.0)["guard"][0::2]
+        return start - 1.2 - 2.5, end + 1.2 + room
+
+    first, last = ring_sides(*placed[0][:3]), ring_sides(*placed[-1][:3])
+    reach = last[1] + first[0] - (max(trunk_x.values()) + TRUNK_WIDTH / 2) if carries else None
 
     # BUS TRACKS
     bottom_requests, top_requests = [], []
@@ -302,37 +404,49 @@ def draw_row(row, y0):
                 _, sx, low, high = item
                 bottom_requests.append((sx + group["w"] / 2, low))
                 top_requests.append((sx + group["w"] / 2, high))
-        ring_net = "VDDA" if group.get("type") == "p" or group.get("well") else "VSSA"
-        bottom_requests.append((start - 2.0, ring_net))
         if group.get("well"):
-            bottom_requests.append((start - 1.0, group["well"]))
-    bottom, bottom_count = tracks(bottom_requests)
-    top, top_count = tracks(top_requests)
+            # the guard ring's straps to VDDA drop from both its sides
+            guard = well_frame(start, end, 0.0, 0.0)["guard"]
+            bottom_requests += [(guard[0] + 0.25, "VDDA"), (guard[2] - 0.25, "VDDA")]
+        else:
+            bottom_requests.append((start - 2.0, "VDDA" if group.get("type") == "p" else "VSSA"))
+    bottom, bottom_count = tracks(bottom_requests, reach, lower)
+    top, top_count = tracks(top_requests, reach)
     tallest = max(height for *_, height in placed)
-    device_y = y0 + bottom_count * BUS_PITCH + 1.5
-    top_y = device_y + tallest + 1.5
-    bus_y = {}
+    isolated = any(group.get("well") for group in row)
+    device_y = y0 + bottom_count * BUS_PITCH + (WELL_BELOW if isolated else 1.5)
+    top_y = device_y + tallest + (WELL_ABOVE if isolated else 1.5)
+    bus_y, bus_end = {}, {}
     for side, base in ((bottom, y0), (top, top_y)):
         for net, k, low, high in side:
             y = base + k * BUS_PITCH + BUS_WIDTH / 2
             box(MET2, low, y - BUS_WIDTH / 2, high + 0.2, y + BUS_WIDTH / 2)
             bus_y.setdefault(net, []).append(y)
+            bus_end[net, y] = high
             if net in TRUNKS:
                 via2(trunk_x[net], y)
                 trunk_span[net].append(y)
     bottom_y = {net: y0 + k * BUS_PITCH + BUS_WIDTH / 2 for net, k, *_ in bottom}
     gate_y = {net: top_y + k * BUS_PITCH + BUS_WIDTH / 2 for net, k, *_ in top}
     row_top = top_y + top_count * BUS_PITCH
+    # In a row that carries the hold nets every other drop runs down to the lowest of
+    # the other tracks, so that each hold drop has the same neighbours in either group.
+    floor = {net: y for net, y in bottom_y.items()}
+    if carries:
+        lowest = min(y for net, y in bottom_y.items() if net not in HOLD_NETS + SHIELDS)
+        floor = {net: y if net in HOLD_NETS else min(y, lowest) for net, y in bottom_y.items()}
 
     # DEVICES AND DROPS
     for group, start, end, items, height in placed:
+        drops = []
         for item in items:
             if item[0] == "finger":
                 _, fx, _, source, gate, drain, mirrored = item
                 columns, (gx, gnet), width = finger(fx, device_y, group["w"], group["l"], source, gate, drain, mirrored)
                 for cx, net in columns:
-                    box(MET1, cx - 0.145, bottom_y[net] - 0.16, cx + 0.145, device_y + group["w"] - 0.02)
+                    box(MET1, cx - 0.145, floor[net] - 0.16, cx + 0.145, device_y + group["w"] - 0.02)
                     via1(cx, bottom_y[net], 0.145)
+                    drops.append((cx, net))
                 box(MET1, gx - 0.145, device_y + group["w"] + 0.19, gx + 0.145, gate_y[gnet] + 0.16)
                 via1(gx, gate_y[gnet], 0.145)
             else:
@@ -344,8 +458,6 @@ def draw_row(row, y0):
                 via1(tx, gate_y[tnet])
 
         # IMPLANTS AND WELLS
-        margin = 1.2
-        x0, x1 = start - margin, end + margin
         if group["kind"] == "mos":
             implant = NSDM if group["type"] == "n" else PSDM
             box(implant, start - 0.125, device_y - 0.125, end + 0.125, device_y + group["w"] + 0.125)
@@ -355,24 +467,31 @@ def draw_row(row, y0):
             box(RPM, start - 0.2, device_y - 0.2, end + 0.2, device_y + height + 0.2)
             box(PSDM, start - 0.11, device_y - 0.11, end + 0.11, device_y + height + 0.11)
             box(NPC, start - 0.095, device_y - 0.095, end + 0.095, device_y + height + 0.095)
-        ry0, ry1 = y0 - 1.5, row_top + 1.0
-        rx0 = x0 - 2.5
+        (rx0, rx1), (ry0, ry1) = ring_sides(group, start, end), (y0 - 1.5, row_top + 1.0)
         if group.get("well"):
-            ring(rx0, ry0, x1, ry1, PSDM, bus_y.get(group["well"], []))
-            well = (rx0 - 1.6, ry0 - 1.6, x1 + 1.6, ry1 + 1.6)
-            box(DNWELL, *well)
-            outer = (well[0] - 0.4, well[1] - 0.4, well[2] + 0.4, well[3] + 0.4)
-            inner = (well[0] + 1.03, well[1] + 1.03, well[2] - 1.03, well[3] - 1.03)
-            box(NWELL, outer[0], outer[1], outer[2], inner[1])
-            box(NWELL, outer[0], inner[3], outer[2], outer[3])
-            box(NWELL, outer[0], outer[1], inner[0], outer[3])
-            box(NWELL, inner[2], outer[1], outer[2], outer[3])
-            ring(well[0] - 0.215, well[1] - 0.215, well[2] + 0.215, well[3] + 0.215, NSDM, bus_y.get("VDDA", []))
-        elif group.get("type") == "p":
-            ring(rx0, ry0, x1, ry1, NSDM, bus_y.get("VDDA", []))
-            box(NWELL, rx0 - 0.5, ry0 - 0.5, x1 + 0.5, ry1 + 0.5)
+            frame = well_frame(start, end, device_y, device_y + group["w"])
+            # The p-well ring meets the well's net where that net's drops cross it.
+            ring(*frame["tap"], PSDM, sides_only=True, contacts=[cx for cx, net in drops if net == group["well"]])
+            box(DNWELL, *frame["deep"])
+            outer, hole = frame["outer"], frame["hole"]
+            box(NWELL, outer[0], outer[1], outer[2], hole[1])
+            box(NWELL, outer[0], hole[3], outer[2], outer[3])
+            box(NWELL, outer[0], outer[1], hole[0], outer[3])
+            box(NWELL, hole[2], outer[1], outer[2], outer[3])
+            guard = frame["guard"]
+            ring(*guard, NSDM, sides_only=True)
+            for side in (guard[0], guard[2] - 0.5):
+                box(MET1, side, floor["VDDA"] - 0.16, side + 0.5, guard[1] + 0.5)
+                via1(side + 0.25, bottom_y["VDDA"], 0.25)
+            across, along = hole[2] - hole[0], hole[3] - hole[1]
+            wells.append(dict(net=group["well"], supply="VDDA", area_um2=round(across * along, 2),
+                              perimeter_um=round(2 * (across + along), 2)))
         else:
-            ring(rx0, ry0, x1, ry1, PSDM, bus_y.get("VSSA", []))
+            net, implant = ("VDDA", NSDM) if group.get("type") == "p" else ("VSSA", PSDM)
+            ties = bus_y.get(net, [])
+            ring(rx0, ry0, rx1, ry1, implant, ties, right_ties=[y for y in ties if bus_end[net, y] > rx1])
+            if group.get("type") == "p":
+                box(NWELL, rx0 - 0.5, ry0 - 0.5, rx1 + 0.5, ry1 + 0.5)
     return row_top + 2.0
 
 
@@ -410,23 +529,29 @@ def hold_array(x0, y0):
         box(MET4, ux + side / 2 - 0.6, y0 + pitch + 0.195, ux + side / 2 + 0.6, y0 + (rows - 1) * pitch - space - 0.195)
         via4(ux + side / 2, buses[net])
     for net, y in buses.items():
-        box(MET5, trunk_x[net] - 0.8, y - 0.8, x0 + 9 * pitch, y + 0.8)
+        box(MET5, min(trunk_x[name] for name in HOLD_NETS) - 0.8, y - 0.8, x0 + 9 * pitch, y + 0.8)
         via4(trunk_x[net], y)
         via3(trunk_x[net], y)
         trunk_span[net].append(y)
     ground = y0 + height + margin - 1.0
     box(MET2, trunk_x["VSSA"] - 0.25, ground - 0.25, x0, ground + 0.25)
-    via2(trunk_x["VSSA"], ground)
+    for net in SHIELDS:
+        via2(trunk_x[net], ground)
+        trunk_span[net].append(ground)
     cuts(VIA2, 0.2, 0.2, x0 - margin + 0.3, ground - 0.1, x0 - 0.5, ground + 0.1)
     box(MET2, x0 - margin, ground - 0.25, x0 - 0.3, ground + 0.25)
-    trunk_span["VSSA"].append(ground)
     return y0 + height + margin
 
 
 # ASSEMBLY
 y = hold_array(left_edge + 3.0, 0.0) + ROW_GAP
-for row in ROWS:
-    y = draw_row(row, y) + ROW_GAP
+for row, lower in zip(ROWS, LOWER):
+    y = draw_row(row, y, lower) + ROW_GAP
+
+# The hold trunks and their shields all run the full height of either hold trunk.
+hold_span = [y for net in HOLD_NETS + SHIELDS[1:] for y in trunk_span[net]]
+for net in HOLD_NETS + SHIELDS:
+    trunk_span[net] += [min(hold_span), max(hold_span)]
 
 for net, spans in trunk_span.items():
     if spans:
@@ -437,4 +562,12 @@ for net, spans in trunk_span.items():
 
 library = gdstk.Library("camis_core", unit=1e-6, precision=1e-9)
 library.add(cell)
-library.write_gds(sys.argv[1] if len(sys.argv) > 1 else "build/gds/camis_core.gds")
+gds = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/camis_core.gds")
+library.write_gds(gds)
+
+# WELL REPORT
+# Area and perimeter of each isolated p-well, for its junction to the deep n-well
+report = gds.with_name(gds.stem + "_wells.json")
+report.write_text(json.dumps(wells, indent=1) + "\n")
+for well in wells:
+    print(f"p-well on {well['net']}: {well['area_um2']} um2, {well['perimeter_um']} um")
