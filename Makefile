@@ -29,9 +29,13 @@ plots: setup
 crossings: layout
 	$(PYTHON) -m tools.crossings
 
+# The core's GDS, its extraction and the extraction with the steering's well junctions,
+# which both sign-off configurations simulate
 layout: setup
 	mkdir -p build/gds
 	$(PYTHON) layout/camis_core.py build/gds/camis_core.gds
+	signoff extract signoff/camis_core.toml camis_core -D junctions= --out build/signoff/extract
+	$(PYTHON) layout/junctions.py build/gds/camis_core_wells.json build/extracted/camis_core.spice build/extracted/camis_core_junctions.spice
 
 # Needs the klayout binary, whose Python has the LayoutView class
 layout-plot: layout
