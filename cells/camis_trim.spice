@@ -69,4 +69,9 @@ xsteer_holdp_hold HOLDP INT_N sink_holdp sink_holdp sky130_fd_pr__nfet_01v8_lvt 
 xsteer_holdp_dump VREF INT_NB sink_holdp sink_holdp sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ matched
 xsteer_holdn_hold HOLDN INT_N sink_holdn sink_holdn sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ 1.4 uA at most
 xsteer_holdn_dump VREF INT_NB sink_holdn sink_holdn sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ matched
+* Each side's pair sits in its own isolated p-well on its sink node, with the deep
+* n-well on VDDA. The kit's well diode stalls the transient solver, so the junction
+* is an estimated capacitance instead.
+Cwell_holdp sink_holdp VDDA 18f   $ isolated p-well junction estimate, 28 um2 and 21 um of edge around two 0.42 um devices and their ring
+Cwell_holdn sink_holdn VDDA 18f   $ isolated p-well junction estimate, 28 um2 and 21 um of edge around two 0.42 um devices and their ring
 .ends camis_trim
