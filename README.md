@@ -90,18 +90,47 @@ The gain follows the kit's RC product, since it is set by the window, the degene
 
 ## Layout
 
-layout/camis_core.py draws camis_core with gdstk, and `make layout` writes build/gds/camis_core.gds. The input pair and the return sources are ABBA rows of equal fingers with dummies, the steering pairs and clamp switches sit in matched groups, and each group has its own guard ring and taps. Each hold capacitor is sixteen 7.55 um MIM units, interleaved by column between the two sides inside a ring of dummy units, and the two hold nodes are routed alike. No GDS is committed.
+layout/camis_core.py draws camis_core with gdstk. `make layout` writes build/gds/camis_core.gds, extracts it, and adds the steering's well junctions to the extraction in build/extracted/camis_core_junctions.spice, the netlist that both sign-off configurations simulate for the core. The input pair and the return sources are ABBA rows of equal fingers with dummies, the steering pairs and clamp switches sit in matched groups, and each group has its own guard ring and taps. Each hold capacitor is sixteen 7.55 um MIM units, interleaved by column between the two sides inside a ring of dummy units. No GDS is committed.
 
-`signoff run signoff/camis_core.toml` signs off the core alone: DRC in the kit's KLayout deck and in Magic, LVS with netgen, C-only extraction, and the core_droop bench, which drives the core's phase and gate pins with real edges and measures a full-scale differential hold's droop over 45 ns at ff. Its planted fault `tests/faults/hold_column_swapped.patch` wires one column of hold units to the other side and must fail LVS.
+### Steering wells
 
-| Check | Figure | Run |
+Each NMOS steering group sits in its own isolated p-well on its pair drain, inside a deep n-well on VDDA. The p-tap ring and the deep n-well are drawn around the group's six fingers only, and the buses pass outside its n-well ring, so each p-well is 153.7 um2 with 50.1 um of edge.
+
+C-only extraction carries no well junction, so we add it to the extraction. The layout script writes each well's area and perimeter to build/gds/camis_core_wells.json, and layout/junctions.py appends one capacitor for each well to the netlist that `signoff extract` writes, with a comment giving the area and perimeter. It takes the kit's pw2dn figures at tt and zero bias, 0.3824 fF/um2 and 0.3743 fF/um, which come to 77.5 fF from each of drain_inp and drain_inn to VDDA. At the half volt or more of reverse bias that the wells see, the junction is about 15% smaller at tt.
+
+The `[[cell]] camis_core` blocks of signoff/camis_core.toml and signoff/camis.toml name this netlist as `extracted`, so the junctions are in every simulation of the core. signoff accepts it because it matches the schematic and holds all of Magic's capacitance. `make layout` extracts with `-D junctions=` first, since the configuration names the file that the next step writes. Sign-off reads the netlist as it stands, so we run `make layout` after every change to the layout script.
+
+### Hold wiring
+
+HOLDP and HOLDN are routed alike, so that their wiring to ground and to VREF agree.
+
+- Each has a met3 trunk and, in each row that reaches it, a met2 track at the bottom of the bus. VSSA shields flank both over their whole length.
+- The clamp group is ABAB with every B finger mirrored, and the two steering groups of a row are alike. Each row that carries the hold nets is therefore its own mirror image with the two sides exchanged.
+- In those rows the rings leave the same room on both sides, every track runs on past the last ring, every other drop runs down to the same track, and VREF takes the track just above the hold nets.
+- The lower hold track's drops are longer, so the rows are shared out between the two nets to give each the same number of drops on it.
+
+The sign-off bench hold_wiring (`python3 -m camis.wiring`) reads the capacitors of the extracted netlist it is given. It prints the HOLDP and HOLDN totals to every other net and to VREF, and their relative differences in % of their mean, which the rows hold_ground_match and hold_vref_match hold to 2%. tests/test_wiring.py holds its known-answer cases.
+
+### Sign-off
+
+`signoff run signoff/camis_core.toml` signs off the core alone: DRC in the kit's KLayout deck and in Magic, LVS with netgen, C-only extraction, the hold_wiring bench, and the core_droop bench, which drives the core's phase and gate pins with real edges and measures a full-scale differential hold's droop over 45 ns at ff. Its planted fault `tests/faults/hold_column_swapped.patch` wires one column of hold units to the other side and must fail LVS.
+
+The figures below come from one `signoff run signoff/camis_core.toml` at commit 5f52ee3, which ended SIGNOFF PASS.
+
+| Check | Figure | Limit |
 |---|---|---|
-| Area | 38,445 um2 | CI, `signoff run signoff/camis_core.toml` |
-| DRC, KLayout deck and Magic | no violation | same |
-| LVS | 19 devices and 15 ports match | same |
-| Extraction, C only | 1230 fF of wiring | same |
-| core_droop at ff, limit 500 uV | 16.7 uV | same, extracted |
-| hold_column_swapped fault | caught by LVS | same |
+| Area | 43,692 um2 | |
+| DRC, KLayout deck and Magic | no violation | |
+| LVS | 19 devices and 15 ports match | |
+| Extraction, C only | 1471 fF of wiring | |
+| Well junctions | 77.5 fF on each of drain_inp and drain_inn, from 153.7 um2 and 50.1 um | |
+| Wiring that sign-off simulates | 1626 fF, the extraction and the junctions | |
+| HOLDP and HOLDN to every other net | 142.83 and 142.77 fF, 0.041% apart | at most 2% |
+| HOLDP and HOLDN to VREF | 2.734 and 2.736 fF, 0.054% apart | at most 2% |
+| core_droop at ff | 196.2 uV | at most 500 uV |
+| hold_column_swapped fault | caught by LVS | |
+
+Of each hold node's 142.8 fF, 103.8 to 104.4 fF is to VSSA, most of it from the MIM array's edges and the shields, and 8.7 fF is to the other hold node.
 
 ![camis_core layout](doc/camis_core_layout.png)
 
@@ -206,9 +235,9 @@ Every row, cell and fault of the specification that is not met or not built yet 
 |---|---|
 | cells/ | one subcircuit a file, and camis.spice, which only wires them |
 | rtl/ | the calibration search in SystemVerilog |
-| layout/ | the gdstk script that draws camis_core, and the script for its picture |
+| layout/ | the gdstk script that draws camis_core, the script that adds its well junctions to the extraction, and the script for its picture |
 | benches/ | ngspice decks, one a row's bench, the shared fixture and the core's operating-point replica, the model bench and its block decks, and the logic bench, reset test and flow of the calibration search |
-| camis/ | the model, the INL, settling, noise and stress extractors and the raw-file reader |
+| camis/ | the model, the INL, settling, noise and stress extractors, the hold wiring reader and the raw-file reader |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | tools/ | the gm/ID sweep, the plots, the crossings runner and the generator of the logic bench's corner figures |
