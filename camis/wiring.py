@@ -60,7 +60,7 @@ def capacitors(path, cell=CELL):
 
 
 def wiring(path, cell=CELL):
-    # Every net but the node itself counts as ground, since they hold still during the window.
+    # The ground total takes every other net as ground.
     found = capacitors(path, cell)
     result = {}
     for node in HOLD_NODES:
