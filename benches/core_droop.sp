@@ -19,17 +19,17 @@ rinp inp_source inp 100
 rinn inn_source inn 100
 
 * PHASES
-* The PMOS lines reach the core through their output inverters, low at VBP_STEER,
-* so their predriver inputs take the opposite polarity. The cycle starts at 20 ns: the window runs to 60 ns and the clamp starts 85.5 ns
+* The lines reach the core through their output inverters, so the predriver inputs
+* take the opposite polarity, and the PMOS lines' low level is VBP_STEER. The cycle starts at 20 ns: the window runs to 60 ns and the clamp starts 85.5 ns
 * into the cycle, after the non-overlap gap. The clamp before the window resets
 * both hold nodes. Each steering pair is make-before-break, so the device that
 * turns on leads its partner by one edge.
-vint_n int_n_drive 0 pwl(0 0 20n 0 20.1n {vdd} 60.1n {vdd} 60.2n 0)
-vint_nb int_nb_drive 0 pwl(0 {vdd} 20.1n {vdd} 20.2n 0 60n 0 60.1n {vdd})
+vint_n_pre int_n_drive 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 60.1n 0 60.2n {vdd})
+vint_nb_pre int_nb_drive 0 pwl(0 0 20.1n 0 20.2n {vdd} 60n {vdd} 60.1n 0)
 vint_pb_pre int_pb_drive 0 pwl(0 0 20n 0 20.1n {vdd} 60.1n {vdd} 60.2n 0)
 vint_p_pre int_p_drive 0 pwl(0 {vdd} 20.1n {vdd} 20.2n 0 60n 0 60.1n {vdd})
-rint_n int_n_drive int_n 100
-rint_nb int_nb_drive int_nb 100
+rint_n int_n_drive int_n_pre 100
+rint_nb int_nb_drive int_nb_pre 100
 rint_pb int_pb_drive int_pb_pre 100
 rint_p int_p_drive int_p_pre 100
 
@@ -43,7 +43,7 @@ rgate gate_drive gate 100
 * sources' share of its common-mode current only moves both hold nodes together.
 xbias iref vbn_casc vbp_return vbp_steer vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
 xtail src_inp src_inn iref vbn_casc 0 camis_tail
-xsteer int_p_pre int_pb_pre int_p int_pb vbp_steer vdda 0 camis_steer
+xsteer int_n_pre int_nb_pre int_p_pre int_pb_pre int_n int_nb int_p int_pb vbp_steer vdda 0 camis_steer
 
 * DEVICE UNDER TEST
 xdut inp inn src_inp src_inn holdp holdn vref int_n int_nb int_p int_pb gate vbp_return vdda 0 camis_core

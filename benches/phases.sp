@@ -1,4 +1,4 @@
-* phases: the phase generator and the PMOS lines' drivers from reset through two cycles
+* phases: the phase generator and the steering drivers from reset through two cycles
 
 * SUPPLIES AND REFERENCES
 vsupply vddd 0 {vdd}
@@ -16,8 +16,8 @@ vreset rst_drive 0 pwl(0 0 12.3n 0 12.4n {vdd})
 rreset rst_drive rst_n 50
 
 * DEVICES UNDER TEST
-xdut clk rst_n int_n int_nb int_p_pre int_pb_pre clamp hold vddd 0 camis_phases
-xsteer int_p_pre int_pb_pre int_p int_pb vbp_steer vdda 0 camis_steer
+xdut clk rst_n int_n_pre int_nb_pre int_p_pre int_pb_pre clamp hold vddd 0 camis_phases
+xsteer int_n_pre int_nb_pre int_p_pre int_pb_pre int_n int_nb int_p int_pb vbp_steer vdda 0 camis_steer
 xbias iref vbn_casc vbp_return vbp_steer vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
 
 * LOADS

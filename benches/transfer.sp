@@ -11,9 +11,10 @@ ireference 0 iref 10u
 rreference_shunt iref 0 10meg
 
 * PHASES HELD IN THE WINDOW
-* The PMOS lines reach the core through their output inverters, low at VBP_STEER.
-vint_n int_n 0 {vdd}
-vint_nb int_nb 0 0
+* The lines reach the core through their output inverters, and the PMOS lines' low
+* level is VBP_STEER.
+vint_n_pre int_n_pre 0 0
+vint_nb_pre int_nb_pre 0 {vdd}
 vint_p_pre int_p_pre 0 0
 vint_pb_pre int_pb_pre 0 {vdd}
 vgate gate 0 0
@@ -38,7 +39,7 @@ vprobe probe 0 dc 0 ac 1
 xprobe probe 0 sky130_fd_pr__cap_mim_m3_1 w=30.2 l=30.2
 
 xbias iref vbn_casc vbp_return vbp_steer vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
-xsteer int_p_pre int_pb_pre int_p int_pb vbp_steer vdda 0 camis_steer
+xsteer int_n_pre int_nb_pre int_p_pre int_pb_pre int_n int_nb int_p int_pb vbp_steer vdda 0 camis_steer
 xtail src_inp src_inn iref vbn_casc 0 camis_tail
 .include benches/core_replica.spice
 xreplica xcore.drain_inp xcore.drain_inn inp inn src_inp src_inn xcore.return_holdp xcore.return_holdn

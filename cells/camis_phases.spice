@@ -1,5 +1,5 @@
 * camis_phases
-.subckt camis_phases CLK RST_N INT_N INT_NB INT_P_PRE INT_PB_PRE CLAMP HOLD VDDD VSSD
+.subckt camis_phases CLK RST_N INT_N_PRE INT_NB_PRE INT_P_PRE INT_PB_PRE CLAMP HOLD VDDD VSSD
 
 * CLOCK AND RESET
 * RST_N asserts every flop at once through the synchroniser's own reset and
@@ -81,19 +81,17 @@ Xtap_late_b late VSSD VSSD VDDD VDDD late_b sky130_fd_sc_hd__clkinv_1 $ one load
 
 * HOLD-SIDE DRIVERS
 * INT_PB takes one more inverter than INT_N. Its predriver runs at a lower
-* fanout to win that delay back. The PMOS lines' output inverters are in
-* camis_steer, whose low level is the cascode bias.
-Xn_pre middle VSSD VSSD VDDD VDDD n_pre sky130_fd_sc_hd__clkinv_2 $ fanout 8, matches INT_PB path
-Xn_out n_pre VSSD VSSD VDDD VDDD INT_N sky130_fd_sc_hd__clkinv_16 $ 210 fF in under 0.2 ns, even rise and fall
-Cn_wire INT_N VSSD 60f $ wire estimate, steering gate line
-Xpb_pre middle_b VSSD VSSD VDDD VDDD INT_PB_PRE sky130_fd_sc_hd__clkinv_4 $ fanout 3, matches INT_N path
+* fanout to win that delay back. The four lines' output inverters are in
+* camis_steer, on VDDA, and the PMOS lines' low level is the cascode bias.
+Xn_pre middle VSSD VSSD VDDD VDDD INT_N_PRE sky130_fd_sc_hd__clkinv_2 $ fanout 8, matches INT_PB path
+Cn_wire INT_N_PRE VSSD 20f $ wire estimate, to camis_steer
+Xpb_pre middle_b VSSD VSSD VDDD VDDD INT_PB_PRE sky130_fd_sc_hd__clkinv_8 $ fanout 3, matches INT_N path
 Cpb_wire INT_PB_PRE VSSD 20f $ wire estimate, to camis_steer
 
 * DUMP-SIDE DRIVERS
-Xnb_gate early_b late_b VSSD VSSD VDDD VDDD nb_pre sky130_fd_sc_hd__nor2_4 $ strong series pull-up shortens the start overlap
-Xnb_out nb_pre VSSD VSSD VDDD VDDD INT_NB sky130_fd_sc_hd__clkinv_16 $ 210 fF in under 0.2 ns, as INT_N
-Cnb_wire INT_NB VSSD 60f $ wire estimate, steering gate line
-Xp_gate early late VSSD VSSD VDDD VDDD INT_P_PRE sky130_fd_sc_hd__nand2_2 $ drives the output inverter in camis_steer
+Xnb_gate early_b late_b VSSD VSSD VDDD VDDD INT_NB_PRE sky130_fd_sc_hd__nor2_4 $ strong series pull-up shortens the start overlap
+Cnb_wire INT_NB_PRE VSSD 20f $ wire estimate, to camis_steer
+Xp_gate early late VSSD VSSD VDDD VDDD INT_P_PRE sky130_fd_sc_hd__nand2_4 $ drives the output inverter in camis_steer
 Cp_wire INT_P_PRE VSSD 20f $ wire estimate, to camis_steer
 
 .ends camis_phases
