@@ -11,14 +11,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from camis import MeasurementError, fail, print_figures  # noqa: E402
-from camis import model  # noqa: E402
+from camis import inl, model  # noqa: E402
 from camis.rawfile import read_vectors  # noqa: E402
 
 # BLOCK DECKS
 # Each runs on the cells that sign-off gives for this corner. The noise deck is the
-# noise bench's own, so the model's window noise is the figure that row judges.
+# noise bench's own, so the model's window noise is the figure that row judges. The
+# levels deck writes the inl bench's records, one for each input level.
 DECKS = {
     "window": ROOT / "benches/model_window.sp",
+    "levels": ROOT / "benches/model_levels.sp",
     "phases": ROOT / "benches/model_phases.sp",
     "close": ROOT / "benches/model_close.sp",
     "follower": ROOT / "benches/model_follower.sp",
@@ -27,6 +29,7 @@ DECKS = {
 }
 FIGURES = {
     "window": ["hold_capacitance_ff", "trim_lsb_na"],
+    "levels": [],
     "phases": ["window_ns"],
     "close": ["close_loss"],
     "follower": ["follower_gain", "follower_noise_uv"],
@@ -36,7 +39,7 @@ FIGURES = {
 NOISE_RECORD = "noise.raw"
 NOISE_SPECTRUM = "onoise_spectrum"
 
-# A safety net for a hung simulator; the slowest deck takes a few minutes.
+# A safety net for a hung simulator; the levels deck takes about 8 minutes at one corner.
 SIMULATION_TIMEOUT = 1800
 # Seed of the tone record's noise
 TONE_SEED = 1
@@ -122,13 +125,21 @@ def simulate(name, folder, header, netlist, defined):
 
 # MODEL FROM THE BLOCKS
 
+@dataclasses.dataclass(frozen=True)
+class Transistors:
+    gain: float
+    inl_pct: float
+
+
 def build_parameters(logs, folder, celsius):
     figures = {name: model.read_block_figures(logs[name], FIGURES[name], f"model_{name}")
                for name in FIGURES}
     window = figures["phases"]["window_ns"] * 1e-9
     currents = model.read_transfer_currents(logs["window"], "model_window")
     # The window's mean current lies between the hold nodes at VREF and at their end level.
-    transconductance, cubic = model.fit_transfer(model.TRANSFER_LEVELS, currents.mean(axis=1))
+    transconductance, _ = model.fit_transfer(model.TRANSFER_LEVELS, currents.mean(axis=1))
+    # The cubic is the one that the windowed levels hold, with the hold nodes free.
+    _, cubic = model.fit_transfer(*model.read_window_levels(folder))
     frequency, spectrum = read_vectors(folder / NOISE_RECORD, ("frequency", NOISE_SPECTRUM))
     current_noise = model.window_current_noise(frequency, abs(spectrum) ** 2, window)
     parameters = model.Parameters(
@@ -145,23 +156,29 @@ def build_parameters(logs, folder, celsius):
         follower_noise=figures["follower"]["follower_noise_uv"] * 1e-6,
         temperature=celsius,
     )
-    return parameters, figures["whole"]["transistor_gain"]
+    # The levels' array differential as HOLD falls, read as the inl bench reads it
+    transistors = Transistors(gain=figures["whole"]["transistor_gain"], inl_pct=inl.measure(folder).inl_pct)
+    return parameters, transistors
 
 
-def evaluate(parameters, transistor_gain):
+def evaluate(parameters, transistors):
     model_gain = model.step_gain(parameters)
+    model_inl = model.inl_pct(parameters)
     tone = model.tone_record(parameters, TONE_SEED)
     breakdown = model.noise_breakdown(parameters)
     return {
-        "gain_error_pct": model.gain_error_pct(model_gain, transistor_gain),
+        "gain_error_pct": model.gain_error_pct(model_gain, transistors.gain),
         "gain": model_gain,
-        "transistor_gain": transistor_gain,
+        "transistor_gain": transistors.gain,
+        "inl_error_pct": model.inl_error_pct(model_inl, transistors.inl_pct),
+        "model_inl_pct": model_inl,
+        "transistor_inl_pct": transistors.inl_pct,
+        "cubic": parameters.cubic,
         "sndr_db": model.sndr_db(tone.samples, model.TONE_BIN),
         "noise_clamp_uv": breakdown.clamp_ktc * 1e6,
         "noise_window_uv": breakdown.window * 1e6,
         "noise_follower_uv": breakdown.follower * 1e6,
         "noise_total_uv": breakdown.total * 1e6,
-        "cubic_inl_pct": model.cubic_inl_pct(parameters.cubic),
         "pedestal_mv": parameters.pedestal * 1e3,
         "trim_step_mv": model.trim_step(parameters) * 1e3,
         "window_ns": parameters.window * 1e9,
@@ -184,10 +201,10 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         defined = subcircuits(netlist)
         logs = {name: simulate(name, folder, header, netlist, defined) for name in DECKS}
-        parameters, transistor_gain = build_parameters(logs, folder, celsius)
+        parameters, transistors = build_parameters(logs, folder, celsius)
         # For the datasheet's spectrum; no bench reads it
         (folder / "model_parameters.json").write_text(json.dumps(dataclasses.asdict(parameters), indent=1) + "\n")
-        figures = evaluate(parameters, transistor_gain)
+        figures = evaluate(parameters, transistors)
     except (OSError, ValueError) as error:
         return fail(error)
     return print_figures(figures)

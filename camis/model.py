@@ -1,15 +1,17 @@
 import math
 import re
 from dataclasses import dataclass, fields
+from pathlib import Path
 
 import numpy as np
 
-from camis import MeasurementError
+from camis import MeasurementError, check_record, first_crossing, inl, midpoint
 from camis.noise import BOLTZMANN, ZERO_CELSIUS, charge_variance
+from camis.rawfile import read_vectors
 
 # TRANSFER LEVELS
-# The model window bench pins the hold nodes at 11 differential inputs across the
-# input full scale, and the whole-IP run holds +/-200 mV.
+# The inl bench's 11 differential inputs, which the model window bench pins and the
+# model levels bench runs on the whole IP. The whole-IP run holds +/-200 mV.
 TRANSFER_LEVELS = np.linspace(-0.4, 0.4, 11)
 GAIN_INPUT = 0.2
 
@@ -82,12 +84,10 @@ def held_output(parameters, average_input):
     return signal * (1 - parameters.droop) + parameters.pedestal
 
 
-def cubic_inl_pct(cubic, full_scale=INPUT_FULL_SCALE, levels=11):
-    # INL of u + a3 u^3 over 11 levels, as the inl bench defines it
-    u = np.linspace(-full_scale / 2, full_scale / 2, levels)
-    y = u + cubic * u ** 3
-    slope, offset = np.polyfit(u, y, 1)
-    return float(np.max(np.abs(y - slope * u - offset)) / (abs(slope) * full_scale) * 100)
+def inl_pct(parameters, levels=TRANSFER_LEVELS):
+    # held outputs of the inl bench's DC levels, judged by that bench's own fit
+    levels = np.asarray(levels, dtype=float)
+    return inl.fit(levels, held_output(parameters, levels)).inl_pct
 
 
 # NOISE
@@ -148,6 +148,13 @@ def gain_error_pct(model_gain, transistor_gain):
     if not (math.isfinite(model_gain) and math.isfinite(transistor_gain)) or transistor_gain == 0:
         raise MeasurementError(f"gains {model_gain} and {transistor_gain} cannot be compared")
     return abs(model_gain / transistor_gain - 1) * 100
+
+
+def inl_error_pct(model_inl, transistor_inl):
+    # both in % of full scale, so the error is their difference
+    if not (math.isfinite(model_inl) and math.isfinite(transistor_inl)):
+        raise MeasurementError(f"INLs {model_inl} and {transistor_inl} cannot be compared")
+    return abs(model_inl - transistor_inl)
 
 
 def worst(figures, larger_is_worse):
@@ -213,16 +220,50 @@ def read_transfer_currents(text, source, levels=len(TRANSFER_LEVELS)):
     return np.array([rows[index] for index in range(levels)])
 
 
-def fit_transfer(inputs, currents):
-    # I = I0 + G (u + a3 u^3) + b u^2; the even term is left to the pedestal
+def fit_transfer(inputs, outputs):
+    # y = y0 + G (u + a3 u^3) + b u^2; the even term is left to the pedestal
     inputs = np.asarray(inputs, dtype=float)
-    currents = np.asarray(currents, dtype=float)
-    if inputs.shape != currents.shape or inputs.size < 5:
-        raise MeasurementError("the transfer needs at least 5 inputs, each with its current")
-    cubic, square, linear, offset = np.polyfit(inputs, currents, 3)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.shape != outputs.shape or inputs.size < 5:
+        raise MeasurementError("the transfer needs at least 5 inputs, each with its output")
+    cubic, square, linear, offset = np.polyfit(inputs, outputs, 3)
     if linear == 0:
         raise MeasurementError("the transfer has no slope")
     return float(linear), float(cubic / linear)
+
+
+# WINDOWED LEVELS
+# The model levels bench writes one record for each of the inl bench's levels, under
+# that bench's record names.
+LEVEL_VECTORS = ("time", "v(inp)", "v(inn)", "v(xdut.int_n)", "v(xdut.holdp)", "v(xdut.holdn)")
+# The hold differential is read where the droop's share starts, 1 ns after INT_N falls
+# and past the closing edge's step, so that the cubic is the window's alone and the
+# droop is not counted twice.
+HOLD_READ_DELAY = 1e-9
+
+
+def read_window_level(path):
+    time, inp, inn, int_n, holdp, holdn = read_vectors(path, LEVEL_VECTORS)
+    check_record(path, time, dict(zip(LEVEL_VECTORS[1:], (inp, inn, int_n, holdp, holdn))))
+    window_end = first_crossing(time, int_n, midpoint(int_n, f"{path}: INT_N"), "fall")
+    if window_end is None:
+        raise MeasurementError(f"{path}: INT_N never falls, so the window never ends")
+    read = window_end + HOLD_READ_DELAY
+    if read > time[-1]:
+        raise MeasurementError(f"{path}: the record ends {(read - time[-1]) * 1e9:.3f} ns before the hold is read")
+    return float(np.interp(read, time, inp - inn)), float(np.interp(read, time, holdp - holdn))
+
+
+def read_window_levels(folder, levels=len(TRANSFER_LEVELS)):
+    # input and hold differentials of each level, in rising order of input
+    folder = Path(folder)
+    paths = [folder / inl.record_name(index) for index in range(levels)]
+    missing = [path.name for path in paths if not path.is_file()]
+    if missing:
+        raise MeasurementError(f"{folder}: missing {', '.join(missing)} of {levels} windowed levels")
+    inputs, holds = zip(*(read_window_level(path) for path in paths))
+    inl.check_levels(inputs)
+    return np.array(inputs), np.array(holds)
 
 
 def window_current_noise(frequency, density, window):

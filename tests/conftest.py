@@ -13,6 +13,8 @@ CASES = REPOSITORY / "tests" / "cases"
 # pytest puts tests/ on the path, not the repository root that holds the package
 sys.path.insert(0, str(REPOSITORY))
 
+from camis import inl  # noqa: E402
+
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -122,3 +124,40 @@ def ngspice():
         assert completed.returncode == 0, completed.stdout + completed.stderr
         return Path(folder)
     return run
+
+
+# WINDOWED LEVELS
+# One record for each of the inl bench's levels, as the model levels bench writes them.
+# The window runs from 41 to 81 ns, the hold differential stays put from then on, and
+# HOLD is high from 86 to 121 ns with the array settled from 96 ns.
+
+WINDOW_LEVELS = np.linspace(-0.4, 0.4, 11)
+WINDOW_TIME = np.arange(0, 135e-9 + 0.1e-9, 0.2e-9)
+
+
+def window_record(vin, hold, array, window_end=81.0):
+    def steps(points):
+        times, values = zip(*points)
+        return np.interp(WINDOW_TIME, np.array(times) * 1e-9, values)
+    int_n = steps([(40.9, 0), (41.1, 1.8), (window_end - 0.1, 1.8), (window_end + 0.1, 0)])
+    hold_pin = steps([(85.9, 0), (86.1, 1.8), (120.9, 1.8), (121.1, 0)])
+    held = steps([(41, 0), (81, hold), (126, hold), (130, 0)])
+    sampled = steps([(86, 0), (96, array), (122, array), (123, 0)])
+    return {
+        "time": WINDOW_TIME,
+        "v(array_outp)": 0.81 + sampled / 2, "v(array_outn)": 0.81 - sampled / 2, "v(hold)": hold_pin,
+        "v(inp)": np.full(WINDOW_TIME.size, 0.9 + vin / 2), "v(inn)": np.full(WINDOW_TIME.size, 0.9 - vin / 2),
+        "v(xdut.int_n)": int_n, "v(xdut.holdp)": 1.08 + held / 2, "v(xdut.holdn)": 1.08 - held / 2,
+    }
+
+
+@pytest.fixture(scope="session")
+def write_window_levels():
+    # hold and array give the hold and array differentials of each input level, and
+    # window_end the INT_N fall in ns
+    def write(folder, hold, array, levels=WINDOW_LEVELS, window_end=81.0):
+        for index, vin in enumerate(levels):
+            record = window_record(vin, hold(vin), array(vin), window_end)
+            Path(folder, inl.record_name(index)).write_bytes(raw_bytes(record))
+        return Path(folder)
+    return write

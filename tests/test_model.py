@@ -49,12 +49,35 @@ def test_window_average_sinc():
     assert model.window_average(1.0, 12.5e6, 40e-9) == pytest.approx(2 / math.pi, rel=1e-12)
 
 
-def test_cubic_inl_known_answer():
+def cubic_inl(cubic):
     # 11 levels of 80 mV: the fitted slope is 1 + 0.11392 a3 and the largest
-    # residual sits at the ends, 0.018432 a3
-    assert model.cubic_inl_pct(-0.1) == pytest.approx(0.0018432 / (0.988608 * 0.8) * 100, rel=1e-4)
-    assert model.cubic_inl_pct(0.1) == pytest.approx(0.0018432 / (1.011392 * 0.8) * 100, rel=1e-4)
-    assert model.cubic_inl_pct(0.0) == pytest.approx(0.0, abs=1e-12)
+    # residual sits at the ends, 0.018432 |a3|
+    return 0.018432 * abs(cubic) / ((1 + 0.11392 * cubic) * 0.8) * 100
+
+
+def test_model_inl_known_answer():
+    assert model.inl_pct(with_changes(cubic=-0.2)) == pytest.approx(0.471544, rel=1e-5)
+    assert model.inl_pct(with_changes(cubic=-0.2)) == pytest.approx(cubic_inl(-0.2), rel=1e-9)
+    assert model.inl_pct(with_changes(cubic=0.2)) == pytest.approx(cubic_inl(0.2), rel=1e-9)
+    assert model.inl_pct(with_changes(cubic=-0.1)) == pytest.approx(cubic_inl(-0.1), rel=1e-9)
+    assert model.inl_pct(IDEAL) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_model_inl_is_in_full_scale_of_the_fitted_slope():
+    # gain, follower gain, droop and pedestal scale or shift the line and leave the INL
+    reference = model.inl_pct(with_changes(cubic=-0.2))
+    scaled = with_changes(cubic=-0.2, transconductance=20e-6, follower_gain=0.9, droop=0.01, pedestal=-5e-3)
+    assert model.inl_pct(scaled) == pytest.approx(reference, rel=1e-9)
+    reversed_gain = with_changes(cubic=-0.2, follower_gain=-1.0)
+    assert model.inl_pct(reversed_gain) == pytest.approx(reference, rel=1e-9)
+
+
+def test_model_inl_uses_the_inl_bench_levels():
+    # A +/-200 mV sweep of the same cubic leaves an eighth of the residual, and the
+    # full scale is still the slope times 800 mV.
+    narrow = np.linspace(-0.2, 0.2, 11)
+    assert model.inl_pct(with_changes(cubic=-0.2), narrow) == pytest.approx(
+        0.018432 * 0.2 / 8 / ((1 - 0.11392 * 0.2 / 4) * 0.8) * 100, rel=1e-9)
 
 
 # NOISE
@@ -126,6 +149,16 @@ def test_gain_error_catches_a_halved_gain():
         model.gain_error_pct(0.75, 0.0)
     with pytest.raises(MeasurementError):
         model.gain_error_pct(math.nan, 0.75)
+
+
+def test_inl_error_is_a_magnitude_in_points_of_full_scale():
+    assert model.inl_error_pct(0.47, 0.48) == pytest.approx(0.01)
+    assert model.inl_error_pct(0.48, 0.47) == pytest.approx(0.01)
+    assert model.inl_error_pct(0.24, 0.48) == pytest.approx(0.24)
+    with pytest.raises(MeasurementError):
+        model.inl_error_pct(math.nan, 0.48)
+    with pytest.raises(MeasurementError):
+        model.inl_error_pct(0.47, math.inf)
 
 
 @pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
@@ -239,3 +272,67 @@ def test_noise_breakdown_follows_the_follower_gain():
     assert breakdown.window == pytest.approx(50e-6, rel=1e-9)
     assert breakdown.clamp_ktc == pytest.approx(0.5 * math.sqrt(2 * 1.380649e-23 * 300.15 / 2e-12), rel=1e-9)
     assert breakdown.follower == pytest.approx(50e-6, rel=1e-9)
+
+
+# WINDOWED LEVELS
+
+def window_hold(cubic):
+    # hold differential of a window gain of 1.08 and an offset of 1 mV
+    return lambda vin: 1.08 * (vin + cubic * vin ** 3) + 1e-3
+
+
+def test_window_levels_read_after_the_window(tmp_path, write_window_levels):
+    folder = write_window_levels(tmp_path, window_hold(-0.2), lambda vin: 0.0)
+    inputs, holds = model.read_window_levels(folder)
+    assert inputs == pytest.approx(model.TRANSFER_LEVELS, abs=1e-12)
+    assert holds[0] == pytest.approx(1.08 * (-0.4 + 0.2 * 0.064) + 1e-3, rel=1e-9)
+    assert holds[10] == pytest.approx(1.08 * (0.4 - 0.2 * 0.064) + 1e-3, rel=1e-9)
+    gain, cubic = model.fit_transfer(inputs, holds)
+    assert gain == pytest.approx(1.08, rel=1e-9)
+    assert cubic == pytest.approx(-0.2, rel=1e-9)
+
+
+def test_window_levels_give_the_sign_of_the_cubic(tmp_path, write_window_levels):
+    folder = write_window_levels(tmp_path, window_hold(0.2), lambda vin: 0.0)
+    assert model.fit_transfer(*model.read_window_levels(folder))[1] == pytest.approx(0.2, rel=1e-9)
+
+
+def test_window_levels_read_before_the_clamp(tmp_path, write_window_levels):
+    # A reading at the window's closing edge or at the clamp would see half the hold.
+    folder = write_window_levels(tmp_path, lambda vin: vin, lambda vin: 0.0)
+    assert model.read_window_levels(folder)[1] == pytest.approx(model.TRANSFER_LEVELS, abs=1e-12)
+
+
+def test_fewer_window_levels_fail(tmp_path, write_window_levels):
+    folder = write_window_levels(tmp_path, window_hold(-0.2), lambda vin: 0.0, levels=model.TRANSFER_LEVELS[:10])
+    with pytest.raises(MeasurementError, match="missing inl_10.raw"):
+        model.read_window_levels(folder)
+
+
+def test_missing_window_level_fails(tmp_path, write_window_levels):
+    folder = write_window_levels(tmp_path, window_hold(-0.2), lambda vin: 0.0)
+    (folder / "inl_04.raw").unlink()
+    with pytest.raises(MeasurementError, match="missing inl_04.raw"):
+        model.read_window_levels(folder)
+
+
+def test_garbled_window_level_fails(tmp_path, write_window_levels):
+    folder = write_window_levels(tmp_path, lambda vin: math.nan if vin > 0.35 else vin, lambda vin: 0.0)
+    with pytest.raises(MeasurementError, match="inl_10.raw: v\\(xdut.holdp\\) holds values that are not finite"):
+        model.read_window_levels(folder)
+
+
+def test_window_level_at_a_wrong_input_fails(tmp_path, write_window_levels):
+    levels = model.TRANSFER_LEVELS.copy()
+    levels[3] += 0.01
+    folder = write_window_levels(tmp_path, window_hold(-0.2), lambda vin: 0.0, levels=levels)
+    with pytest.raises(MeasurementError, match="input level 3"):
+        model.read_window_levels(folder)
+
+
+@pytest.mark.parametrize("window_end, fragment", [
+    (200.0, "INT_N never falls"), (134.5, "ends 0.500 ns before the hold is read")])
+def test_window_level_without_a_window_end_fails(tmp_path, write_window_levels, window_end, fragment):
+    folder = write_window_levels(tmp_path, window_hold(-0.2), lambda vin: 0.0, window_end=window_end)
+    with pytest.raises(MeasurementError, match=fragment):
+        model.read_window_levels(folder)
