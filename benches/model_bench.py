@@ -137,6 +137,8 @@ def build_parameters(logs, folder, celsius):
     window = figures["phases"]["window_ns"] * 1e-9
     currents = model.read_transfer_currents(logs["window"], "model_window")
     # The window's mean current lies between the hold nodes at VREF and at their end level.
+    # Gm stays with this static transfer, so the gain that model_gain judges is not a fit
+    # to the whole IP.
     transconductance, _ = model.fit_transfer(model.TRANSFER_LEVELS, currents.mean(axis=1))
     # The cubic is the one that the windowed levels hold, with the hold nodes free.
     _, cubic = model.fit_transfer(*model.read_window_levels(folder))
