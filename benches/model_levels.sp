@@ -13,8 +13,9 @@ save v(array_outp) v(array_outn) v(hold) v(inp) v(inn) v(xdut.int_n) v(xdut.hold
 
 * INPUT LEVELS
 * As the inl bench runs them, each a fresh run from reset read at the first valid hold.
-* That bench's core replica is left out, since it only copies node voltages for its
-* headroom figure and loads the core with nothing.
+* That bench's core replica is left out, since it reaches into the core's nets and only
+* copies node voltages for its headroom figure. Its nodes still take part in the time
+* step control, so a level can differ from that bench's by up to about 50 uV.
 let step = 0
 foreach record inl_00.raw inl_01.raw inl_02.raw inl_03.raw inl_04.raw inl_05.raw inl_06.raw inl_07.raw inl_08.raw inl_09.raw inl_10.raw
   let level = -0.4 + 0.08 * step
