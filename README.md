@@ -139,18 +139,33 @@ A positive INP - INN gives a positive OUTP - OUTN, because the INP device sinks 
 
 ## Model
 
-camis/model.py is the IP's model of errors and noise. Its charge gain is Gm T (1 - L) / C times the follower's gain, its held output adds the cubic term, droop and pedestal, and its output noise is the clamp's kT/C, the window's current noise and the follower's noise into the sampling array, each shown on its own. The sign-off bench `model`, `python3 benches/model_bench.py`, takes every parameter from block runs at the corner it runs at, on the cells that sign-off gives with the core extracted.
+camis/model.py is the IP's model of errors and noise. Its charge gain is Gm T (1 - L) / C times the follower's gain, its held output adds the cubic term, droop and pedestal, and its output noise is the clamp's kT/C, the window's current noise and the follower's noise into the sampling array, each shown on its own. The sign-off bench `model`, `python3 benches/model_bench.py`, takes every parameter from runs at the corner it runs at, on the cells that sign-off gives with the core extracted.
 
 | Deck | Block run | Parameters |
 |---|---|---|
-| benches/model_window.sp | transconductor with the hold nodes pinned at VREF and at their end-of-window level, 11 inputs, and an AC run of the hold nodes with core, trim and follower attached | Gm, cubic term, hold capacitance, trim step current |
+| benches/model_window.sp | transconductor with the hold nodes pinned at VREF and at their end-of-window level, 11 inputs, and an AC run of the hold nodes with core, trim and follower attached | Gm, hold capacitance, trim step current |
+| benches/model_levels.sp | whole IP through the sign-off fixture at the inl bench's 11 DC inputs, each a windowed run from reset with the hold nodes free | cubic term, and the transistors' INL to compare |
 | benches/model_phases.sp | phase generator driving the core's steering and the trim | window T between the crossings of INT_N and INT_NB |
 | benches/model_close.sp | core with its phases, clamp open, hold nodes free at 200 mV input | loss L across the window's closing edge |
 | benches/model_follower.sp | follower into the sampling arrays | DC gain and differential noise |
 | benches/noise.sp | the noise bench's own .noise run | window current noise density |
 | benches/model_whole.sp | whole IP, a +200 mV and a -200 mV hold | pedestal and droop, and the transistors' gain to compare |
 
-The bench prints the model's gain error against the transistors (row model_gain), the SNDR of a 4096-sample record of a -1 dBFS tone at 1.921 MHz with seeded noise (stretch row sndr), and the noise breakdown. It takes nothing from another bench's files. tests/test_model.py holds its known-answer cases.
+The cubic term is the whole IP's. The levels deck runs the inl bench's 11 inputs from -400 to +400 mV as that bench does, and we fit a3 to the hold differential 1 ns after the window closes, where the droop's share starts. Gm stays with the static transfer, so the gain that row model_gain judges is built from blocks and not fitted to the whole IP. The same records, read on the sampling array as HOLD falls, give the transistors' INL through the inl bench's own extractor, and the model's INL is that extractor's fit over the model's held outputs at the same levels. The deck leaves out the inl bench's core replica, which reaches into the core's nets for the headroom figure. The replica loads nothing, but its nodes take part in the time step control, so at ss_low three of the 11 levels differ from the inl bench's by 24 to 47 uV and the transistors' INL is 0.478% here against 0.480% there. The 11 levels take about 8 of the bench's 12 minutes at one corner.
+
+The bench prints the model's gain error against the transistors (row model_gain), the difference between the model's INL and the transistors' (row model_inl), the SNDR of a 4096-sample record of a -1 dBFS tone at 1.921 MHz with seeded noise (stretch row sndr), and the noise breakdown. It takes nothing from another bench's files. tests/test_model.py and tests/test_model_bench.py hold its known-answer cases.
+
+With the windowed cubic, `signoff sim signoff/camis.toml model` at tt and ss_low on the extracted core at commit 41a26fc gives the figures below. They are newer than the CI run of the Results section, whose model rows still carry the cubic of the static transfer.
+
+| Figure | tt | ss_low |
+|---|---|---|
+| a3, windowed, 1/V^2 | -0.0289 | -0.191 |
+| a3 of the static transfer, for comparison | -0.0535 | -0.106 |
+| model_inl_pct | 0.067% | 0.450% |
+| transistor_inl_pct | 0.089% | 0.478% |
+| inl_error_pct, row model_inl, at most 0.05 | 0.022 | 0.028 |
+| gain_error_pct, row model_gain, at most 2% | 0.07% | 0.95% |
+| sndr_db, stretch row sndr, at least 50 dB | 55.9 dB | 44.3 dB |
 
 ## Calibration search
 

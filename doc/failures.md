@@ -162,3 +162,28 @@ The first model took its charge gain as Gm T / C, with Gm from the static transf
 ## SNDR at ss_low below its stretch target
 
 The model's SNDR for a -1 dBFS tone at 1.921 MHz is 49.2 dB at ss_low against the stretch target of 50 dB, and 51.1 to 53.4 dB at the other corners (CI, bench model). Made from the same parameters, the record gives 49.5 dB without noise and 60.2 dB without the cubic term, so the miss is the transconductor's third harmonic, the same cubic that gives the INL of 0.480% there. The attempts on the INL at sf, -40 C with low passives bear on it, and no attempt was made on this row alone.
+
+## Model cubic from static operating points
+
+The model took its cubic term a3 from the transconductor's static transfer, with the hold nodes pinned at VREF and at their end-of-window level and the two currents averaged. At ss_low that cubic gave an INL of 0.248%, while the inl bench gave 0.480% on the whole IP. With the hold nodes free in a windowed run, the whole IP's cubic at ss_low is -0.191 /V^2 against -0.106 /V^2 from the static transfer, so the static cubic was about half the windowed one. Even the pass pinned at the end-of-window level alone gives only -0.137 /V^2. At tt the two differ the other way, -0.029 /V^2 windowed against -0.054 /V^2 static.
+
+The model bench now runs the inl bench's 11 levels on the whole IP through the sign-off fixture, each a fresh run from reset, and fits a3 to the hold differential 1 ns after the window closes. Gm still comes from the static transfer. The same records read on the sampling array give the transistors' INL through the inl bench's extractor, and the row model_inl holds the model's INL within 0.05 points of it. The figures below come from `signoff sim signoff/camis.toml model --corner tt` and `--corner ss_low` at commit 41a26fc, with the core extracted (model and extracted).
+
+| Figure | tt | ss_low |
+|---|---|---|
+| Model INL | 0.067% | 0.450% |
+| Transistors' INL | 0.089% | 0.478% |
+| Difference, row model_inl | 0.022 | 0.028 |
+| Model gain error, row model_gain | 0.07% | 0.95% |
+| SNDR, stretch row sndr | 55.9 dB | 44.3 dB |
+
+We split the difference by hand on the same run's records with the inl bench's fit. The model has no even term, since the pedestal takes it, and most of the remainder is the square term at the hold nodes and the follower's own cubic.
+
+| Share of the difference, points of full scale | tt | ss_low |
+|---|---|---|
+| Square term of the hold differential | 0.016 | 0.012 |
+| Orders above the cubic | 0.003 | -0.001 |
+| Droop from the window's end to the HOLD fall | 0.000 | 0.001 |
+| Follower and sampling array | 0.003 | 0.016 |
+
+The model gain error at ss_low rose from 0.61% to 0.95%, because the +/-200 mV step of the model carries the larger cubic. The model's SNDR at ss_low fell from 49.2 dB to 44.3 dB, and the figures of the entry on the SNDR above came from the static cubic. From this run's ss_low parameters the record gives 44.4 dB without noise and 60.2 dB without the cubic term, so the model's miss is its cubic term, the one that comes within 0.028 points of the transistors' INL. We have no transistor run of the tone, so the transistors' own distortion at 1.921 MHz is not checked against it.
