@@ -16,7 +16,7 @@ rreference_shunt iref 0 10meg
 vholdp holdp vref dc {differential/2} ac 1
 vholdn vref holdn {differential/2}
 
-xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
+xbias iref vbn_casc vbp_return vbp_steer vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
 xbuffer holdp holdn outp outn vbn_buf vdda 0 camis_buffer
 
 * SAMPLING ARRAY WITH ITS SWITCHES CLOSED

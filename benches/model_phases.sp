@@ -30,8 +30,9 @@ rinn inp_common inn 100
 * The steering and trim gates load the phase lines as in the IP.
 vsense_holdp holdp vref 0
 vsense_holdn holdn vref 0
-xphases clk rst_n int_n int_nb int_p int_pb clamp hold vddd 0 camis_phases
-xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
+xphases clk rst_n int_n_pre int_nb_pre int_p_pre int_pb_pre clamp hold vddd 0 camis_phases
+xsteer int_n_pre int_nb_pre int_p_pre int_pb_pre int_n int_nb int_p int_pb vbp_steer vdda 0 camis_steer
+xbias iref vbn_casc vbp_return vbp_steer vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
 xtail src_inp src_inn iref vbn_casc 0 camis_tail
 xcore inp inn src_inp src_inn holdp holdn vref int_n int_nb int_p int_pb 0 vbp_return vdda 0 camis_core
 xtrim trim0 trim1 trim2 trim3 trim4 holdp holdn vref int_n int_nb vbn_trim vdda 0 camis_trim

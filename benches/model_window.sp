@@ -12,10 +12,12 @@ ireference 0 iref 10u
 rreference_shunt iref 0 10meg
 
 * PHASES HELD IN THE WINDOW
-vint_n int_n 0 {vdd}
-vint_nb int_nb 0 0
-vint_p int_p 0 {vdd}
-vint_pb int_pb 0 0
+* The lines reach the core through their output inverters, so the predriver inputs
+* take the opposite polarity.
+vint_n_pre int_n_pre 0 0
+vint_nb_pre int_nb_pre 0 {vdd}
+vint_p_pre int_p_pre 0 0
+vint_pb_pre int_pb_pre 0 {vdd}
 vgate gate 0 0
 vtrim4 trim4 0 {vdd*trim4}
 vtrim3 trim3 0 {vdd*trim3}
@@ -38,7 +40,8 @@ vsense_holdn holdn vref dc {swing_n} ac -1
 
 * BLOCKS ON THE HOLD NODES
 * The follower carries its window load, the open sample switch and its wiring.
-xbias iref vbn_casc vbp_return vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
+xbias iref vbn_casc vbp_return vbp_steer vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
+xsteer int_n_pre int_nb_pre int_p_pre int_pb_pre int_n int_nb int_p int_pb vbp_steer vdda 0 camis_steer
 xtail src_inp src_inn iref vbn_casc 0 camis_tail
 xcore inp inn src_inp src_inn holdp holdn vref int_n int_nb int_p int_pb gate vbp_return vdda 0 camis_core
 xtrim trim0 trim1 trim2 trim3 trim4 holdp holdn vref int_n int_nb vbn_trim vdda 0 camis_trim

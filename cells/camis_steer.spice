@@ -12,13 +12,18 @@ xdump_n_down INT_NB INT_NB_PRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2
 
 * PMOS STEERING LINES
 * The pull-downs return to VBP_STEER rather than VSSA, so a conducting PMOS steering
-* device holds its return source's drain still while the hold node swings. They are
-* wide low-threshold devices, since their gate drive is only VDDA less the bias, 0.9 V
-* at ff.
-xhold_p_up INT_PB INT_PB_PRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ 210 fF in under 0.2 ns
-xhold_p_down INT_PB INT_PB_PRE VBP_STEER VSSA sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ to the bias within 0.3 ns at ff
-xdump_p_up INT_P INT_P_PRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ as the hold line
-xdump_p_down INT_P INT_P_PRE VBP_STEER VSSA sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ as the hold line
+* device holds its return source's drain still while the hold node swings. Their gate
+* drive is only VDDA less the bias, 0.9 V at ff, so they are wide low-threshold devices
+* in isolated p-wells tied to VBP_STEER, free of body effect.
+xhold_p_up INT_PB INT_PB_PRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 210 fF in under 0.2 ns
+xhold_p_down INT_PB INT_PB_PRE VBP_STEER VBP_STEER sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ to the bias within 0.3 ns at ff
+xdump_p_up INT_P INT_P_PRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ as the hold line
+xdump_p_down INT_P INT_P_PRE VBP_STEER VBP_STEER sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ as the hold line
+
+* WELL JUNCTIONS
+* p-well to deep n-well of each pull-down's well, about 60 um2 and 32 um of edge
+cwell_hold VBP_STEER VDDA 35f
+cwell_dump VBP_STEER VDDA 35f
 
 * WIRE ESTIMATES
 cwire_hold_n INT_N VSSA 60f   $ steering gate line

@@ -12,7 +12,7 @@ import gdstk
 # Fingers are at most 15 um wide. Wider ones put p-diffusion beyond Magic's 15 um
 # latch-up distance from the tap ring.
 PAIR = dict(w=30, l=0.5)  # xpair_inp, xpair_inn
-STEER_N = dict(w=20, l=0.15)  # xsteer_inp_*, xsteer_inn_*
+STEER_N = dict(w=3, l=0.15)  # xsteer_inp_*, xsteer_inn_*
 STEER_P = dict(w=40, l=0.15)  # xsteer_return_*
 RETURN = dict(w=240, l=1.5)  # xreturn_holdp, xreturn_holdn
 CLAMP = dict(w=8, l=0.15)  # xclamp_holdp, xclamp_holdn
