@@ -89,7 +89,12 @@ Xpb_pre middle_b VSSD VSSD VDDD VDDD INT_PB_PRE sky130_fd_sc_hd__clkinv_8 $ fano
 Cpb_wire INT_PB_PRE VSSD 20f $ wire estimate, to camis_steer
 
 * DUMP-SIDE DRIVERS
-Xnb_gate early_b late_b VSSD VSSD VDDD VDDD INT_NB_PRE sky130_fd_sc_hd__nor2_4 $ strong series pull-up shortens the start overlap
+* The dump side's turn-on at the window's end comes two buffers after the early
+* tap. While both NMOS devices of a side conduct there, they join the hold node to
+* VREF, and a full tap of that cost 0.03 to 0.14 points of INL at 1.62 V.
+Xdump_lag1 early_b VSSD VSSD VDDD VDDD early_b_lag1 sky130_fd_sc_hd__clkbuf_1 $ one load
+Xdump_lag2 early_b_lag1 VSSD VSSD VDDD VDDD early_b_lag sky130_fd_sc_hd__clkbuf_1 $ one load
+Xnb_gate early_b_lag late_b VSSD VSSD VDDD VDDD INT_NB_PRE sky130_fd_sc_hd__nor2_4 $ strong series pull-up shortens the start overlap
 Cnb_wire INT_NB_PRE VSSD 20f $ wire estimate, to camis_steer
 Xp_gate early late VSSD VSSD VDDD VDDD INT_P_PRE sky130_fd_sc_hd__nand2_4 $ drives the output inverter in camis_steer
 Cp_wire INT_P_PRE VSSD 20f $ wire estimate, to camis_steer
