@@ -29,16 +29,21 @@ HIGH_SUPPLY = 1.98
 BLOCK_BENCHES = ("cycle", "steering", "clamp", "noise", "trim", "startup", "inl")
 STRESS_BENCH = "clamp"
 
-MISMATCH_CORNER = "ss_low"
-MISMATCH_SAMPLES = 10
+# The low-supply yield is shown in fixed-seed mismatch at the two configured corners
+# where the INL is largest.
+MISMATCH_CORNERS = ("ss_low", "sf_cold_low")
+MISMATCH_SAMPLES = 20
 MISMATCH_CORES = 2
 
 
 def crossing_corners():
+    # sf and fs, cold with low passives, are configured corners and keep their own names.
+    configured = configured_corners()
     corners = {}
     for process, (label, temp), passives in itertools.product(PROCESSES, TEMPERATURES.items(), PASSIVES):
-        corners[f"{process}_{label}_{passives}"] = {
-            "process": process, "vdd": LOW_SUPPLY, "temp": temp, "res": passives, "cap": passives}
+        name = f"{process}_{label}_{passives}"
+        if name not in configured:
+            corners[name] = {"process": process, "vdd": LOW_SUPPLY, "temp": temp, "res": passives, "cap": passives}
     for name, process in STRESS_CORNERS.items():
         corners[name] = {"process": process, "vdd": HIGH_SUPPLY, "temp": TEMPERATURES["cold"]}
     return corners
@@ -55,16 +60,22 @@ def write_config(path, corners):
         lines += [f"{key} = {toml_value(value)}" for key, value in settings.items()]
         lines.append("")
     # The locked inl row has no samples, so this row adds the mismatch run.
+    mismatch_corners = ", ".join(f'"{corner}"' for corner in MISMATCH_CORNERS)
     lines += ["[[spec]]", 'name = "inl_mismatch"', 'figure = "inl.inl_pct"', "max = 0.5", 'unit = "%"',
-              f'corners = ["{MISMATCH_CORNER}"]', f"samples = {MISMATCH_SAMPLES}",
-              'reason = "fixed-seed mismatch where the headroom binds"',
-              'about = "INL over 11 DC inputs in each mismatch sample at ss_low"', ""]
+              f"corners = [{mismatch_corners}]", f"samples = {MISMATCH_SAMPLES}",
+              'reason = "fixed-seed mismatch where the INL is largest at 1.62 V"',
+              'about = "INL over 11 DC inputs in each mismatch sample"', ""]
     path.write_text("\n".join(lines))
 
 
 def configured_benches():
     with CONFIG.open("rb") as handle:
         return {bench["name"] for bench in tomllib.load(handle).get("bench", [])}
+
+
+def configured_corners():
+    with CONFIG.open("rb") as handle:
+        return {corner["name"] for corner in tomllib.load(handle).get("corner", [])}
 
 
 # RUNS
@@ -171,9 +182,9 @@ def main():
     with ThreadPoolExecutor(arguments.jobs) as pool:
         futures = []
         if "inl" in wanted_benches:
-            # the mismatch run starts first and takes two cores of its own
-            futures.append(pool.submit(run, config, "inl", MISMATCH_CORNER,
-                                       FOLDER / f"inl.{MISMATCH_CORNER}.mismatch", MISMATCH_CORES, MISMATCH_SAMPLES))
+            # the mismatch runs start first and take two cores each
+            futures += [pool.submit(run, config, "inl", corner, FOLDER / f"inl.{corner}.mismatch", MISMATCH_CORES,
+                                    MISMATCH_SAMPLES) for corner in MISMATCH_CORNERS]
         futures += [pool.submit(run, config, bench, corner, FOLDER / f"{bench}.{corner}", 1, 0)
                     for bench, corner in jobs]
         for future in futures:
