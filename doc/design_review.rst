@@ -35,7 +35,7 @@ Plan review
        and took the pair out of saturation at +400 mV.
      - serious
      - The NMOS steering devices are nfet_01v8_lvt with bodies tied to their
-       sources, W/L of 40.
+       sources, 3 um by 0.15 um (W/L 20).
      - Row ``headroom`` (bench ``inl``, every corner, pair and return devices
        at the end of a full-scale window); rows ``inl`` and
        ``inl_low_passives``.
@@ -52,8 +52,9 @@ Plan review
      - serious
      - The booster lifts the gate to about VREF + 0.88 VDDA and the switch is
        sized for the lower drive.
-     - ``tests/test_stress.py`` (bench ``clamp`` at ff and at tt, -40 C,
-       1.98 V); row ``clamp_settle`` (ss, -40 C and 85 C).
+     - Rows ``stress_fast`` (ff) and ``stress_cold`` (tt, -40 C, 1.98 V) of
+       bench ``clamp``, rows ``booster_stress`` and ``booster_stress_cold`` of
+       bench ``boost``; row ``clamp_settle`` (ss, -40 C and 85 C).
    * - R5
      - The gain equation left out the pair's body effect and the hold
        node's parasitics, so tt came out near 0.63.
@@ -329,3 +330,180 @@ common mode.
      - minor
      - The README's port table says so for both pins.
      - README, Ports.
+
+Review of the drawn and modelled IP
+-----------------------------------
+
+The drawn core, the model, the calibration search and the datasheet were
+reviewed by reading them and by short runs of the project's transfer and phases
+benches with the core extracted. These rows give the findings and what now
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The INL at 1.62 V had too little margin, 0.608% at sf, -40 C with low
+       passives and up to 0.577% under mismatch at ss_low, and the largest
+       share that the hold swing added was in the PMOS return sources.
+     - serious
+     - The PMOS steering devices run as switched cascodes whose low gate
+       level is VBP_STEER, so the return sources' drains stay put. The NMOS
+       steering stays at 3 um and its dump side turns on two buffers after
+       the early tap at the window's end. doc/failures.md, "Swing share of
+       the INL in the return sources", gives the split before and after.
+     - Rows ``inl``, ``inl_margin`` (at most 0.4%) and ``headroom`` of bench
+       ``inl`` at all six corners; ``make crossings`` with 20 mismatch samples
+       at ss_low and at sf_cold_low.
+   * - G2
+     - The model's cubic came from static operating points and gave half
+       the transistors' INL at ss_low.
+     - serious
+     - The model bench fits the cubic to windowed whole-IP runs at the inl
+       bench's 11 levels.
+     - Row ``model_inl`` (at most 0.05 points) of bench ``model`` at all six
+       corners.
+   * - G3
+     - The steering-edge rows were never judged at sf and fs, where the
+       standard cells' rise and fall part, and the overlap rows bounded one
+       side only.
+     - serious
+     - sf_cold_low and fs_cold_low are configured corners. The overlaps are
+       times in ps at the steering lines, bounded on both sides.
+     - Rows ``nmos_overlap``, ``pmos_overlap``, ``window_skew`` and
+       ``window_width`` of bench ``phases`` at tt, ss, ff, sf_cold_low and
+       fs_cold_low.
+   * - G4
+     - The NMOS steering's isolated wells were drawn around bus tracks too,
+       and no well junction reached the simulated core.
+     - serious
+     - Each well is drawn around its own devices, and ``make layout``
+       appends its junction to VDDA, from the drawn area and edge, to the
+       extraction that sign-off simulates (77.5 fF on each pair drain). The
+       trim cell carries an 18 fF estimate on each sink node.
+     - ``signoff run signoff/camis_core.toml`` (LVS and extraction); benches
+       ``steering`` and ``inl``.
+   * - G5
+     - The two open project rows had a known remedy that was not tried.
+     - minor
+     - The steering dip was measured with the new drivers. Dummy switches on
+       the clamp's complementary edge were not built, so
+       ``first_window_start`` stays open.
+     - Rows ``steering_dip`` (bench ``steering``, ss) and
+       ``first_window_start`` (bench ``pedestal``, tt), both in
+       ``signoff/pending``.
+   * - G6
+     - Rows R2 and R4 above were out of date, and the hold nodes were not
+       routed alike (101.8 and 94.8 fF of wiring, 12.6 and 5.2 fF to VREF).
+     - minor
+     - R2 and R4 are corrected. The hold nets run between VSSA shields in
+       mirror-image rows. The core's floorplan is not changed here.
+     - Rows ``hold_ground_mismatch`` and ``hold_vref_mismatch`` (at most 2%)
+       of ``signoff/camis_core.toml``.
+   * - G7
+     - The noise row holds the window and clamp terms only, while the
+       follower and sampling array add 116 to 161 uV.
+     - minor
+     - The row stays as the specification gives it, and the datasheet and the
+       model bench give the whole output noise.
+     - Bench ``model`` (noise breakdown); the datasheet's noise table.
+
+Switched-cascode steering
+-------------------------
+
+The PMOS steering devices conduct as cascodes during the window. Their gate
+line falls to VBP_STEER, which a resistor and a dense PMOS diode in camis_bias
+place one return-source Vdsat below the return resistor's drop, so the return
+source sits just in saturation and the hold node's swing lands on the cascode.
+Each steering line has its own output inverter in camis_steer on VDDA, fed by
+the phase generator's predrivers, and the PMOS lines' pull-downs return to
+VBP_STEER. A 60 uA sink and 4 pF hold that line against the charge that each
+falling PMOS line dumps into it. The NMOS steering stays a 3 um triode switch,
+because wider devices join the hold node to VREF through a large,
+voltage-dependent path while both devices of a side overlap at the window's
+end.
+
+Both stacks at a full-scale hold give this budget, in mV. The figures are the
+transfer bench's budget_* figures with the hold nodes pinned at their
+end-of-window swing (``signoff sim signoff/camis.toml transfer``, commit
+fc2f072, core extracted). The pinned swing is the one the MIM alone would
+reach, a few percent above the real one, so the cascode figures are a little
+pessimistic. fs_hot_high is fs at 1.62 V, 85 C with res and cap high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - ss_low
+     - sf_cold_low
+     - fs_hot_high
+   * - VDDA
+     - 1620
+     - 1620
+     - 1620
+   * - return resistor
+     - 141
+     - 139
+     - 209
+   * - return source, Vds (Vdsat)
+     - 109 (69)
+     - 87 (67)
+     - 147 (110)
+   * - PMOS steering cascode, Vds (Vdsat)
+     - 56 (66)
+     - 93 (60)
+     - 45 (100)
+   * - hold node, high side
+     - 1315
+     - 1301
+     - 1219
+   * - hold node, low side
+     - 799
+     - 787
+     - 932
+   * - NMOS steering, triode drop
+     - 45
+     - 21
+     - 95
+   * - pair, Vds (Vdsat)
+     - 134 (61)
+     - 140 (60)
+     - 86 (93)
+   * - tail cascode, Vds (Vdsat)
+     - 391 (58)
+     - 411 (57)
+     - 447 (87)
+   * - tail source, Vds (Vdsat)
+     - 130 (77)
+     - 116 (77)
+     - 163 (114)
+   * - tail resistor
+     - 99
+     - 99
+     - 141
+
+The millivolts the cascode needs came from these places, each with its cost.
+
+- The switched cascode replaces a triode drop of about 30 mV, so it costs only
+  its Vdsat less that drop, about 35 mV at -40 C.
+- VREF stays at 1.08 V. At 1.05 V the PMOS stack gained 30 mV in the static
+  bench, but the pair lost the same and its share rose from 0.25% to 0.28%.
+- The return resistor's drop stays at 0.18 V at tt. A drop of 0.12 V would
+  free 30 mV at ss_low and 60 mV at tt, but the return sources' noise would
+  rise by half and the noise row at tt, 237 uV against 250 uV before the
+  change, would not hold.
+- The cascodes are 40 um wide, with a Vdsat of 60 to 66 mV at -40 C. At 80 um
+  they would save about 10 mV for twice the charge on VBP_STEER.
+- The tail cascode keeps 330 to 360 mV above its Vdsat, set by VCMI. That slack
+  could go to the pair through a lower VCMI, but once the pair has about 70 mV
+  its INL stops falling, since at low passives its own modulation gives 0.18%.
+
+At fs_hot_high the PMOS cascode and the pair are both short of saturation in
+this static view, and the whole-IP figures at that crossing are in
+doc/crossings.md.

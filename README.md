@@ -1,6 +1,6 @@
 # CAMIS
 
-CAMIS is a windowed-integration sample-and-hold in SKY130 for the baseband of a low-IF receiver, and it feeds a 10-bit SAR ADC at 10 MS/s. A gated NMOS transconductor with a floating res_high_po degeneration resistor integrates the differential input for 40 ns onto two 2 pF MIM hold capacitors. The result is held for 45 ns while NMOS source followers present it to the SAR's 1 pF sampling arrays, and a bootstrapped NMOS switch then clamps both capacitors back to VREF. Because the input is integrated over the window rather than sampled, it sees a sinc filter with its first null at 25 MHz, and clock jitter only moves the window's width.
+CAMIS is a windowed-integration sample-and-hold in SKY130 for the baseband of a low-IF receiver, and it feeds a 10-bit SAR ADC at 10 MS/s. A gated NMOS transconductor with a floating res_high_po degeneration resistor integrates the differential input for 40 ns onto two 2 pF MIM hold capacitors. PMOS sources return the tail current to the hold nodes through steering devices that run as cascodes during the window, so the hold swing does not reach them. The result is held for 45 ns while NMOS source followers present it to the SAR's 1 pF sampling arrays, and a bootstrapped NMOS switch then clamps both capacitors back to VREF. Because the input is integrated over the window rather than sampled, it sees a sinc filter with its first null at 25 MHz, and clock jitter only moves the window's width.
 
 Every circuit is a hand-written SPICE subcircuit on the SKY130 kit's devices, and the phase logic is built from sky130_fd_sc_hd cells. The core (input pair, degeneration, steering pairs, return sources, clamp switches and hold capacitors) is drawn by a short gdstk script, and every whole-IP figure below reads the core from its extracted layout. The other cells are simulated from their schematics with junction areas and estimated wire loads.
 
@@ -15,14 +15,17 @@ Every circuit is a hand-written SPICE subcircuit on the SKY130 kit's devices, an
  INP --->+--------------------v---------------------+    +--------------+
  INN --->| camis_core (drawn)                       |--->| camis_buffer |---> OUTP, OUTN
          |  input pair, floating degeneration       |    +--------------+     (1 pF SAR array each)
-         |  NMOS and PMOS steering pairs            |
+         |  NMOS steering, PMOS steering cascodes   |
          |  return sources, clamp switches          |
          |  2 x 2 pF hold capacitors                |
-         +-----^-------------^-------------^--------+
-          camis_tail    camis_trim     camis_boost
-                             ^ TRIM[4:0]   ^ CLAMP
- CLK, RST_N --> camis_phases (sky130_fd_sc_hd) --> INT_N, INT_NB, INT_P, INT_PB, CLAMP, HOLD
+         +-----^-------------^--------^------^------+
+          camis_tail    camis_trim  camis_steer  camis_boost
+                             ^ TRIM[4:0]  ^ VBP_STEER from camis_bias
+                                          ^ four predriver lines  ^ CLAMP
+ CLK, RST_N --> camis_phases (sky130_fd_sc_hd) --> predrivers, CLAMP, HOLD
 ```
+
+camis_steer holds the output inverters of the four steering lines, INT_N, INT_NB, INT_P and INT_PB, on VDDA. The PMOS lines swing between VDDA and VBP_STEER, the cascode bias that camis_bias makes.
 
 ## Results
 

@@ -187,3 +187,32 @@ We split the difference by hand on the same run's records with the inl bench's f
 | Follower and sampling array | 0.003 | 0.016 |
 
 The model gain error at ss_low rose from 0.61% to 0.95%, because the +/-200 mV step of the model carries the larger cubic. The model's SNDR at ss_low fell from 49.2 dB to 44.3 dB, and the figures of the entry on the SNDR above came from the static cubic. From this run's ss_low parameters the record gives 44.4 dB without noise and 60.2 dB without the cubic term, so the model's miss is its cubic term, the one that comes within 0.028 points of the transistors' INL. We have no transistor run of the tone, so the transistors' own distortion at 1.921 MHz is not checked against it.
+
+## Swing share of the INL in the return sources
+
+At 1.62 V with low passives the return sources sat behind fully-on PMOS steering switches with about 54 mV above saturation at the top of the swing, so their output conductance followed the hold node. We split the INL with the transfer bench (hold nodes pinned at VREF, then at their end-of-window swing, each share fitted on its own current) and the inl bench on the whole IP, with the core extracted, before any change (`signoff sim signoff/camis.toml transfer` and `inl` at each corner, commit 145aa12 with the skew corners added).
+
+| Corner | INL, pinned at VREF | INL, pinned at swing | Pair share | Return share | Whole IP | Dynamic rest |
+|---|---|---|---|---|---|---|
+| ss_low | 0.182% | 0.467% | 0.249% | 0.217% | 0.480% | 0.013% |
+| sf_cold_low | 0.171% | 0.460% | 0.256% | 0.195% | 0.608% | 0.148% |
+| fs_cold_low | 0.184% | 0.488% | 0.244% | 0.244% | 0.204% | -0.284% |
+
+The pair's share is mostly its own modulation, since the INL with the hold nodes at VREF is already 0.18%. The return share was the largest part that the hold swing added, and the dynamic rest decided which skew corner failed.
+
+The PMOS steering devices now run as switched cascodes from VBP_STEER, and the steering lines have their own output inverters in camis_steer. We recorded these attempts on the way, each on the inl bench with the core extracted unless it says otherwise.
+
+- PMOS cascodes with the NMOS steering widened from 3 um to 20 um, for a lower drop at the bottom of the swing, gave 0.706% at ss_low on the schematic. While both NMOS devices of a side overlap at the window's end they join the hold node to VREF, and at 20 um that path carries a large, voltage-dependent charge. The gain at tt fell to 0.667 on the drawn core.
+- The NMOS steering back at 3 um gave 0.398% at ss_low and 0.420% at sf_cold_low.
+- A weak pull-up on the NMOS dump line, which shortens the end-of-window overlap, gave 0.362% and 0.271%, but its edges took 0.7 ns at ss.
+- The dump line's turn-on at the window's end taken one buffer after the early tap gave 0.371% and 0.279%, and two buffers 0.354% and 0.283% with edges under 0.23 ns. The two-buffer lag is built.
+
+We also ran two changes on the static transfer bench alone and did not build them. NMOS switched cascodes from a biased level gave a pair share of 0.23% against 0.25% at 68 mV of pair margin, and their bias would need a follower that does not fit under 1.62 V. VREF at 1.05 V gave the PMOS stack 30 mV but took it from the pair, whose share rose to 0.28%.
+
+After the change the transfer bench gives these figures (`signoff sim signoff/camis.toml transfer`, commit fc2f072, core extracted).
+
+| Corner | INL, pinned at VREF | INL, pinned at swing | Pair share | Return share |
+|---|---|---|---|---|
+| ss_low | 0.182% | 0.322% | 0.257% | 0.064% |
+| sf_cold_low | 0.171% | 0.317% | 0.267% | 0.041% |
+| fs_cold_low | 0.184% | 0.346% | 0.257% | 0.089% |
