@@ -14,16 +14,6 @@ vsignal_n inn_source inp_common {-differential/2}
 
 .control
 set num_threads=1
-save v(array_outp) v(array_outn) v(hold) v(inp) v(inn) v(xdut.int_n)
-save v(xdut.xcore.drain_inp) v(xdut.xcore.drain_inn) v(xdut.src_inp) v(xdut.src_inn)
-save v(xdut.holdp) v(xdut.holdn) v(xdut.xcore.return_holdp) v(xdut.xcore.return_holdn) v(xdut.xcore.return_top_holdp) v(xdut.xcore.return_top_holdn)
-save @m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xreplica.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xreplica.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xreplica.xsteer_holdp.msky130_fd_pr__pfet_01v8[vdsat] @m.xreplica.xsteer_holdn.msky130_fd_pr__pfet_01v8[vdsat]
-save v(xdut.xtail.middle_inp) v(xdut.xtail.middle_inn) v(xdut.xtail.bottom_inp) v(xdut.xtail.bottom_inn)
-save @m.xdut.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail.xsource_inn.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail.xcascode_inn.msky130_fd_pr__nfet_01v8[vdsat]
-
 * INPUT LEVELS
 * Each level is a fresh run from reset, read at the first valid hold.
 * A failed measure keeps the value set before it, so each is counted.
@@ -34,6 +24,16 @@ foreach record inl_00.raw inl_01.raw inl_02.raw inl_03.raw inl_04.raw inl_05.raw
   let level = -0.4 + 0.08 * step
   alterparam differential = $&level
   reset
+  * reset drops the save list, so it is given again for each run
+  save v(array_outp) v(array_outn) v(hold) v(inp) v(inn) v(xdut.int_n)
+  save v(xdut.xcore.drain_inp) v(xdut.xcore.drain_inn) v(xdut.src_inp) v(xdut.src_inn)
+  save v(xdut.holdp) v(xdut.holdn) v(xdut.xcore.return_holdp) v(xdut.xcore.return_holdn) v(xdut.xcore.return_top_holdp) v(xdut.xcore.return_top_holdn)
+  save @m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xreplica.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xreplica.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xreplica.xreturn_holdn.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  save @m.xreplica.xsteer_holdp.msky130_fd_pr__pfet_01v8[vdsat] @m.xreplica.xsteer_holdn.msky130_fd_pr__pfet_01v8[vdsat]
+  save v(xdut.xtail.middle_inp) v(xdut.xtail.middle_inn) v(xdut.xtail.bottom_inp) v(xdut.xtail.bottom_inn)
+  save @m.xdut.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail.xsource_inn.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xdut.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail.xcascode_inn.msky130_fd_pr__nfet_01v8[vdsat]
   tran 200p 135n
   write $record v(array_outp) v(array_outn) v(hold) v(inp) v(inn)
 

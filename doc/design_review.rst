@@ -507,3 +507,97 @@ The millivolts the cascode needs came from these places, each with its cost.
 At fs_hot_high the PMOS cascode and the pair are both short of saturation in
 this static view, and the whole-IP figures at that crossing are in
 doc/crossings.md.
+
+The change was then reviewed by working concrete cases through it on the drawn
+core's extraction, at the configured corners and at fs and ss at 1.62 V, 85 C
+with high passives, on a snapshot with the steering bias diode at 7 um. The
+review edited no file and ran its own copies of the benches. It found the
+return sources in range at ss_low, the hold nodes inside the followers' range
+(0.824 to 1.269 V at ss_low, 0.944 to 1.190 V at fs, 85 C, high passives), no
+edge that leaves a return source's drain or a pair drain without a path,
+start-up with a first valid hold of gain 1.046 at ss_low and 0.869 at ff,
+supply current 0.301 mA at tt and noise 235.3 uV at tt and 203.3 uV at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V5
+     - Headroom -6.6 mV at sf_cold_low and -10.2 mV at fs_cold_low: the
+       return source on the high hold node left saturation at +-400 mV while
+       the PMOS cascode had 83 to 120 mV to spare. VBP_STEER sat too high
+       at the cold skew corners, and the 0.15 um cascode lets the return
+       source's drain move by about a twelfth of the hold swing.
+     - serious
+     - The bias diode is 5 um, which lowers VBP_STEER and gives the return
+       source 16.4 mV at fs_cold_low and 21.2 mV at sf_cold_low in the CI
+       run. A bias from a replica of the return source and longer cascodes
+       were not tried.
+     - Row ``headroom`` of bench ``inl`` at all six corners.
+   * - V6
+     - The inl bench read each device's Vdsat at the end of the run, because
+       ngspice's ``reset`` drops the save list, so the PMOS cascode's margin
+       came out 23 to 34 mV high.
+     - serious
+     - The bench gives its save list again after each ``reset``.
+     - Row ``headroom``; ``tests/test_bench_counts.py`` still cuts the bench
+       short and sees it fail.
+   * - V7
+     - At 85 C with high passives the pair and the cascode run out of room:
+       at fs the headroom is -1.9 mV (pair) with 3.9 mV on the cascode, at ss
+       0.7 mV, and the INL is 0.378% and 0.355% against 0.319% and 0.285%
+       before the change.
+     - minor
+     - Not mended. The cold skew corners want VBP_STEER lower and these
+       crossings want it higher, so a fixed-ratio diode cannot serve both.
+     - ``make crossings`` (inl bench at fs_hot_high and ss_hot_high,
+       doc/crossings.md).
+   * - V8
+     - Each window edge lifts VBP_STEER by 36 to 51 mV, which decays in 18 to
+       31 ns, not within a few ns as the bias cell said. With 1 nF in its
+       place the INL at sf_cold_low moved from 0.427% to 0.430%, so the bump
+       costs about 3 mV of headroom and 0.6% of gain and no INL.
+     - minor
+     - The cell's comments give the bump, its decay and its cost.
+     - Not covered by a row.
+   * - V9
+     - The overlap rows still named the crossing levels, which the phases
+       bench no longer printed, so they were measured at no corner.
+     - serious
+     - The rows judge the overlaps in ps at five corners, each bounded on both
+       sides. The PMOS overlap is timed at the middle of its swing, and the
+       review found the PMOS lines crossing within 1 to 3 mV of VBP_STEER at
+       the cold corners, where both cascodes still conduct.
+     - Rows ``nmos_overlap`` and ``pmos_overlap`` of bench ``phases``.
+   * - V10
+     - The window rows ran at tt, ss and ff only. At fs_cold_low the window
+       skew was 70.6 ps and the width 39.896 ns.
+     - minor
+     - The window and overlap rows run at sf_cold_low and fs_cold_low too.
+       The skew (72.1 ps at ss) and the width (39.894 ns at fs_cold_low) miss
+       and are listed with their attempts.
+     - Rows ``window_skew`` and ``window_width``; ``signoff/pending``.
+   * - V11
+     - The steering lines' output inverters see 2.020 V gate to drain at tt,
+       -40 C, 1.98 V and 2.008 V at ff, as each line overshoots VDDA by about
+       0.1 V.
+     - minor
+     - Not mended.
+     - ``signoff/pending`` (steering_driver_stress); no row yet.
+   * - V12
+     - The startup bench does not follow VBP_STEER, which each window bumps.
+     - minor
+     - Not mended. The first valid hold's gain, which needs VBP_STEER, is
+       held at ss_low and ff.
+     - Row ``startup_gain``.
+   * - V13
+     - ``signoff/pending`` listed the INL at sf_cold_low as missed and an old
+       steering-dip figure.
+     - minor
+     - The list gives this design's figures.
+     - ``signoff/pending``.

@@ -167,7 +167,7 @@ def test_same_level_everywhere(write_levels):
 # INPUT LEVELS
 
 def test_half_span_fails(write_levels):
-    # a +/-200 mV sweep of the same cubic reports a quarter of its INL
+    # a +/-200 mV sweep of the same cubic reports an eighth of its INL
     folder = write_levels(lambda x: 0.75 * x + 0.1 * x**3, levels=LEVELS / 2)
     with pytest.raises(ValueError, match="input level 0 is -200.0 mV where -400.0 mV is due"):
         inl.measure(folder)

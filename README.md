@@ -29,22 +29,22 @@ camis_steer holds the output inverters of the four steering lines, INT_N, INT_NB
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives the IP's ports, timing and conditions of use with every figure below. The figures come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone at commit abef428, which took 36 minutes on this eight-core machine and ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and every other cell from its schematic, and every bench of this run uses the core. "Model" means camis/model.py with its parameters from block runs of the same run's bench model at each corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low) and ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
+The datasheet, doc/datasheet.md, gives the IP's ports, timing and conditions of use with every figure below. The figures come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone at commit 0d62deb, which took CI_MINUTES minutes on this eight-core machine while the crossings run below shared it, and ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and the steering wells' junctions added, and every other cell from its schematic, and every bench of this run uses the core. "Model" means camis/model.py with its parameters from block runs of the same run's bench model at each corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low), ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there, and sf_cold_low and fs_cold_low (sf and fs at 1.62 V, -40 C, res and cap low), where the standard cells' rise and fall part and the steering edges with them. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typical, gain at tt | 0.7125 to 0.7875 | 0.7301 | tt | extracted | met |
-| function_corners, gain | 0.5 to 1.1 | 0.655 (ss), 0.860 (ff), 1.081 (ss_low) | ss_low | extracted | met |
-| inl, % of full scale | at most 0.5 | 0.089 (tt), 0.273 (ss), 0.207 (ff), 0.480 (ss_low) | ss_low | extracted | met |
-| clamp_settle | at most 8 ns | 5.14 ns (-40 C), 4.39 ns (85 C) | ss, -40 C | extracted | met |
-| droop | at most 500 uV | 32.1 uV | ff | extracted | met |
-| pedestal, 60 mismatch samples | -20 to 20 mV | -8.76 to 5.85 mV | ss | extracted | met |
-| pedestal_sigma (stretch) | at most 3 mV | 3.28 mV | ss | extracted | missed, gates nothing |
-| noise | at most 250 uV | 236.8 uV (tt), 203.7 uV (ss) | tt | extracted | met |
-| supply_current | at most 0.7 mA | 0.246 mA | tt | extracted | met |
+| function_typical, gain at tt | 0.7125 to 0.7875 | 0.7541 | tt | extracted | met |
+| function_corners, gain | 0.5 to 1.1 | 0.656 (ss), 0.901 (ff), 1.084 (ss_low), 1.043 (sf_cold_low), 1.068 (fs_cold_low) | ss_low | extracted | met |
+| inl, % of full scale | at most 0.5 | 0.091 (tt), 0.225 (ss), 0.190 (ff), 0.350 (ss_low), 0.296 (sf_cold_low), 0.305 (fs_cold_low) | ss_low | extracted | met |
+| clamp_settle | at most 8 ns | 5.13 ns (-40 C), 4.48 ns (85 C) | ss, -40 C | extracted | met |
+| droop | at most 500 uV | 143.5 uV | ff | extracted | met |
+| pedestal, 60 mismatch samples | -20 to 20 mV | -10.35 to 3.18 mV | ss | extracted | met |
+| pedestal_sigma (stretch) | at most 3 mV | 3.32 mV | ss | extracted | missed, gates nothing |
+| noise | at most 250 uV | 235.7 uV (tt), 203.6 uV (ss) | tt | extracted | met |
+| supply_current | at most 0.7 mA | 0.302 mA | tt | extracted | met |
 | trim_range, signed | at least 20 mV | 22.3 mV | ss | extracted | met |
-| model_gain, model against transistors | at most 2% | 0.02% (tt), 0.37% (ss), 0.48% (ff), 0.61% (ss_low) | ss_low | model and extracted | met |
-| sndr (stretch), -1 dBFS at 1.921 MHz | at least 50 dB | 53.4 (tt), 51.1 (ss), 51.2 (ff), 49.2 (ss_low) dB | ss_low | model | missed, gates nothing |
+| model_gain, model against transistors | at most 2% | 0.32% (tt), 0.35% (ss), 0.07% (ff), 0.46% (ss_low), 0.86% (sf_cold_low), 0.18% (fs_cold_low) | sf_cold_low | model and extracted | met |
+| sndr (stretch), -1 dBFS at 1.921 MHz | at least 50 dB | 55.6 (tt), 50.5 (ss), 51.3 (ff), 47.1 (ss_low), 47.9 (sf_cold_low), 48.3 (fs_cold_low) dB | ss_low | model | missed, gates nothing |
 | logic_bench, 60 cases around the model | 0 failures | 0 | Icarus | RTL | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.130 ns (slow), 0.097 ns (fast) | fast Liberty corner, hold | routed, 5% derate | met |
@@ -54,24 +54,28 @@ The project's own rows, from the design reviews and from the plan's verification
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| inl_low_passives | at most 0.5% | 0.480% | ss_low | extracted | met |
-| headroom, least Vds - Vdsat at full scale | at least 0 | 27.7 mV | ss | extracted | met |
+| inl_low_passives | at most 0.5% | 0.350% | ss_low | extracted | met |
+| inl_margin | at most 0.4% | 0.350% | ss_low | extracted | met |
+| model_inl, model against transistors | at most 0.05 points | 0.014 (tt) to 0.033 (fs_cold_low) | fs_cold_low | model and extracted | met |
+| headroom, least Vds - Vdsat at full scale | at least 0 | 16.4 mV | fs_cold_low | extracted | met |
 | pair_eta, gmb/gm of the pair | 0.05 to 0.3 | 0.164 to 0.173 | ss | extracted | met |
-| trim_bits, bit weight error | at most 0.5 steps | 0.044 steps | ss | extracted | met |
-| trimmed_pedestal, 5 mismatch samples | at most 1 step | 0.08 to 0.98 steps | ss | extracted | met |
-| pedestal_repeat | at most 100 uV | 8.6 uV | tt | extracted | met |
-| pedestal_repeat_mismatch | at most 100 uV | 28.1 uV | ss | extracted | met |
-| first_window_start | at most 1 mV | 8.01 mV | tt | extracted | missed, pending |
-| steering_dip | at most 20 mV | 40.1 mV | ss | extracted | missed, pending |
-| hold_release | at most 300 uV | 217.3 uV | ff | extracted | met |
-| array_settle | at most 0.29 mV | 0.0058 mV | ss | extracted | met |
-| startup_gain, first valid hold after a supply ramp | 0.5 to 1.1 | 1.050 (ss_low), 0.848 (ff) | ss_low | extracted | met |
+| trim_bits, bit weight error | at most 0.5 steps | 0.049 steps | fs_cold_low | extracted | met |
+| trimmed_pedestal, 5 mismatch samples | at most 1 step | 0.13 to 0.46 steps | ss | extracted | met |
+| pedestal_repeat | at most 100 uV | 15.7 uV | tt | extracted | met |
+| pedestal_repeat_mismatch | at most 100 uV | 96.8 uV | ss | extracted | met |
+| first_window_start | at most 1 mV | 7.41 mV | tt | extracted | missed, pending |
+| steering_dip | at most 20 mV | 41.8 mV | ss | extracted | missed, pending |
+| hold_release | at most 300 uV | 247 uV | ff | extracted | met |
+| array_settle | at most 0.29 mV | 0.0078 mV | ss | extracted | met |
+| startup_gain, first valid hold after a supply ramp | 0.5 to 1.1 | 1.055 (ss_low), 0.883 (ff) | ss_low | extracted | met |
 | stress_fast, oxide voltage | at most 1.98 V | 1.894 V | ff | extracted | met |
 | stress_cold, oxide voltage | at most 1.98 V | 1.906 V | tt, -40 C, 1.98 V | extracted | met |
 
-signoff prints these rows as judged "on the schematic" because the cells other than camis_core have no layout. The core in every one of these runs is the netlist that Magic extracted from build/gds/camis_core.gds.
+signoff prints these rows as judged "on the schematic" because the cells other than camis_core have no layout. The core in every one of these runs is the netlist that Magic extracted from build/gds/camis_core.gds, with the wells' junctions added.
 
-The benches phases, recovery, boost and buffer judge the phase generator, the booster with both clamp switches and the output follower on their own, in 41 more rows at the corners that bear on each (tt, ss and ff for the phases, every corner for the booster and follower, and extra temperature and supply points where a figure is worst there). All 41 are met, and the closest are the booster's supply current at ff (10.82 uA against 11 uA) and the window's delay at ss (1.40 ns against 1.5 ns). signoff/camis.toml gives each row's limit and reason.
+The headroom figure above comes from the inl bench as it stood in that run, which read each device's Vdsat at the end of the run rather than at the end of the window, because ngspice's `reset` drops the save list. The bench now gives its save list again after each reset. With it the headroom is 43.0 (tt), 25.7 (ss), 34.7 (ff), 31.9 (ss_low), 20.3 (sf_cold_low) and 15.2 mV (fs_cold_low), one `signoff sim signoff/camis.toml inl --corner CORNER` at each corner on the committed bench, with the same INL figures. The PMOS cascodes keep at least 36.7 mV, at ss_low.
+
+The benches phases, recovery, boost and buffer judge the phase generator with the steering drivers, the booster with both clamp switches and the output follower on their own, in 40 more rows at the corners that bear on each (tt, ss, ff, sf_cold_low and fs_cold_low for the steering edges, tt, ss and ff for the rest of the phases, tt, ss, ff and ss_low for the booster and follower, and extra temperature and supply points where a figure is worst there). Two miss and are listed in `signoff/pending`: the skew between the NMOS and PMOS windows, 72.1 ps at ss against 50 ps, and the NMOS window's width at fs_cold_low, 39.894 ns against its 39.9 ns floor. The closest of the rest are the booster's supply current at ff (10.82 uA against 11 uA) and the window's delay at ss (1.48 ns against 1.5 ns). signoff/camis.toml gives each row's limit and reason.
 
 The planted faults are caught in the same run. `tests/faults/swapped_steering.patch` fails function_typical, `tests/faults/small_boot_capacitor.patch` (the boot capacitor at a tenth of its area) fails model_gain, and `tests/faults/lower_bit_cleared.patch` (the search clears the bit below the one under test) fails logic_bench.
 
@@ -79,7 +83,7 @@ The planted faults are caught in the same run. `tests/faults/swapped_steering.pa
 
 INL is the largest distance of the 11 held outputs, for DC inputs from -400 to +400 mV in 80 mV steps, from their least-squares straight line, in % of the fitted full scale (the fitted slope times 800 mV). The INL extractor refuses a sweep that does not span -400 to +400 mV in 11 levels within 3 mV.
 
-The gain follows the kit's RC product, since it is set by the window, the degeneration resistor and the hold capacitance. It runs from 0.655 at ss to 1.081 at ss_low in the run above, and from 0.550 (ff, 1.62 V, 85 C, high passives) to 1.081 (ss, 1.62 V, -40 C, low passives) over the crossings in doc/crossings.md. The output full scale for an 800 mVpp input therefore spans about 440 to 865 mVpp, and the SAR's reference must cover the widest of these.
+The gain follows the kit's RC product, since it is set by the window, the degeneration resistor and the hold capacitance. It runs from 0.656 at ss to 1.084 at ss_low in the run above, so the output full scale for an 800 mVpp input spans about 525 to 867 mVpp there, and the SAR's reference must cover the widest. The crossings in doc/crossings.md reach further, and their gains are printed there.
 
 ### Crossings
 
@@ -97,9 +101,9 @@ layout/camis_core.py draws camis_core with gdstk. `make layout` writes build/gds
 
 ### Steering wells
 
-Each NMOS steering group sits in its own isolated p-well on its pair drain, inside a deep n-well on VDDA. The p-tap ring and the deep n-well are drawn around the group's six fingers only, and the buses pass outside its n-well ring, so each p-well is 153.7 um2 with 50.1 um of edge.
+Each NMOS steering group sits in its own isolated p-well on its pair drain, inside a deep n-well on VDDA. The p-tap ring and the deep n-well are drawn around the group's fingers only, and the buses pass outside its n-well ring, so each p-well is 62.6 um2 with 33.1 um of edge.
 
-C-only extraction carries no well junction, so we add it to the extraction. The layout script writes each well's area and perimeter to build/gds/camis_core_wells.json, and layout/junctions.py appends one capacitor for each well to the netlist that `signoff extract` writes, with a comment giving the area and perimeter. It takes the kit's pw2dn figures at tt and zero bias, 0.3824 fF/um2 and 0.3743 fF/um, which come to 77.5 fF from each of drain_inp and drain_inn to VDDA. At the half volt or more of reverse bias that the wells see, the junction is about 15% smaller at tt.
+C-only extraction carries no well junction, so we add it to the extraction. The layout script writes each well's area and perimeter to build/gds/camis_core_wells.json, and layout/junctions.py appends one capacitor for each well to the netlist that `signoff extract` writes, with a comment giving the area and perimeter. It takes the kit's pw2dn figures at tt and zero bias, 0.3824 fF/um2 and 0.3743 fF/um, which come to 36.3 fF from each of drain_inp and drain_inn to VDDA. At the half volt or more of reverse bias that the wells see, the junction is about 15% smaller at tt.
 
 The `[[cell]] camis_core` blocks of signoff/camis_core.toml and signoff/camis.toml name this netlist as `extracted`, so the junctions are in every simulation of the core. signoff accepts it because it matches the schematic and holds all of Magic's capacitance. `make layout` extracts with `-D junctions=` first, since the configuration names the file that the next step writes. Sign-off reads the netlist as it stands, so we run `make layout` after every change to the layout script.
 
@@ -118,22 +122,21 @@ The sign-off bench hold_wiring (`python3 -m camis.wiring`) reads the capacitors 
 
 `signoff run signoff/camis_core.toml` signs off the core alone: DRC in the kit's KLayout deck and in Magic, LVS with netgen, C-only extraction, the hold_wiring bench, and the core_droop bench, which drives the core's phase and gate pins with real edges and measures a full-scale differential hold's droop over 45 ns at ff. Its planted fault `tests/faults/hold_column_swapped.patch` wires one column of hold units to the other side and must fail LVS.
 
-The figures below come from one `signoff run signoff/camis_core.toml` at commit 5f52ee3, which ended SIGNOFF PASS.
+The figures below come from the `signoff run signoff/camis_core.toml` of the clean-clone CI run at commit 0d62deb, which ended SIGNOFF PASS.
 
 | Check | Figure | Limit |
 |---|---|---|
-| Area | 43,692 um2 | |
+| Area | 42,580 um2 | |
 | DRC, KLayout deck and Magic | no violation | |
-| LVS | 19 devices and 15 ports match | |
-| Extraction, C only | 1471 fF of wiring | |
-| Well junctions | 77.5 fF on each of drain_inp and drain_inn, from 153.7 um2 and 50.1 um | |
-| Wiring that sign-off simulates | 1626 fF, the extraction and the junctions | |
-| HOLDP and HOLDN to every other net | 142.83 and 142.77 fF, 0.041% apart | at most 2% |
+| LVS | 34 devices and 15 ports match | |
+| Extraction, C only | 1392 fF of wiring | |
+| Well junctions | 36.3 fF on each of drain_inp and drain_inn, from 62.6 um2 and 33.1 um | |
+| Wiring that sign-off simulates | 1465 fF, the extraction and the junctions | |
+| HOLDP and HOLDN to every other net | 136.12 and 136.05 fF, 0.051% apart | at most 2% |
 | HOLDP and HOLDN to VREF | 2.734 and 2.736 fF, 0.054% apart | at most 2% |
-| core_droop at ff | 196.2 uV | at most 500 uV |
+| core_droop at ff | 137.7 uV | at most 500 uV |
 | hold_column_swapped fault | caught by LVS | |
 
-Of each hold node's 142.8 fF, 103.8 to 104.4 fF is to VSSA, most of it from the MIM array's edges and the shields, and 8.7 fF is to the other hold node.
 
 ![camis_core layout](doc/camis_core_layout.png)
 
@@ -150,6 +153,8 @@ One cycle is 20 periods of the 200 MHz CLK. A ten-stage Johnson counter decodes 
 | gap | 19 | 95 to 100 | non-overlap gap before the next window |
 
 While RST_N is low the counter is held in period 16, so the first CLAMP comes before the first window. HOLD stays low until the first hold that follows a complete CLAMP and INT.
+
+The window's edges come from three taps of one retimed flop, and the phase generator's predrivers feed the four steering lines' output inverters in camis_steer. The hold sides switch at the middle tap. Each steering pair makes before it breaks, so the side turning on leads the side turning off at both edges. The NMOS dump side's turn-on at the window's end comes two buffers after the early tap, because while both NMOS devices of a side conduct they join the hold node to VREF. The PMOS lines fall to VBP_STEER rather than to VSSA, so the conducting PMOS steering device runs as a cascode and holds its return source's drain still while the hold node swings. VBP_STEER comes from a resistor and a dense PMOS diode in camis_bias that leave the return source just in saturation, with a 4 pF capacitor and a 60 uA sink that take the charge each falling line dumps into it.
 
 A positive INP - INN gives a positive OUTP - OUTN, because the INP device sinks from the hold node that drives OUTN. The trim sinks 2^k unit currents from the hold node of OUTN when bit k is set and from that of OUTP when it is clear, and one more unit always from that of OUTP. TRIM = 16 is therefore balanced, and a larger code moves OUTP - OUTN positive.
 

@@ -1,15 +1,15 @@
 # CAMIS datasheet
 
-CAMIS is a windowed-integration sample-and-hold for the baseband of a low-IF receiver in SKY130, and it feeds a 10-bit SAR ADC at 10 MS/s. A gated NMOS transconductor with floating degeneration integrates the differential input for 40 ns onto two 2 pF MIM hold capacitors. NMOS source followers present the result to the SAR's sampling arrays for 45 ns, and a bootstrapped switch then clamps both capacitors to VREF. The input therefore sees a sinc filter with its first null at 25 MHz. A five-bit current trim on pins sets the pedestal, and a small synchronous block finds its code at start-up.
+CAMIS is a windowed-integration sample-and-hold for the baseband of a low-IF receiver in SKY130, and it feeds a 10-bit SAR ADC at 10 MS/s. A gated NMOS transconductor with floating degeneration integrates the differential input for 40 ns onto two 2 pF MIM hold capacitors, and PMOS sources return its tail current through steering devices that run as cascodes during the window. NMOS source followers present the result to the SAR's sampling arrays for 45 ns, and a bootstrapped switch then clamps both capacitors to VREF. The input therefore sees a sinc filter with its first null at 25 MHz. A five-bit current trim on pins sets the pedestal, and a small synchronous block finds its code at start-up.
 
 Every figure below names the run that made it and is marked by its source.
 
-- **Extracted** means the whole IP with camis_core read from its drawn layout by C-only extraction, and every other cell from its schematic with junction areas and estimated wire loads.
+- **Extracted** means the whole IP with camis_core read from its drawn layout by C-only extraction with its steering wells' junctions added, and every other cell from its schematic with junction areas and estimated wire loads.
 - **Schematic** means a block bench of cells that have no layout.
 - **Model** means camis/model.py with its parameters taken from block runs at the same corner, the core extracted.
 - **RTL** and **Routed** mean the calibration block in Icarus and after the OpenROAD flow.
 
-The CI run is `.ci/run` on a clean clone at commit abef428, whose `signoff run signoff/camis.toml` ended SIGNOFF OPEN with only the rows of signoff/pending missed.
+The CI run is `.ci/run` on a clean clone at commit 0d62deb, whose `signoff run signoff/camis.toml` ended SIGNOFF OPEN with only the rows of signoff/pending missed. Its corners are tt, ss, ff, ss_low (ss at 1.62 V, -40 C, res and cap low), and sf_cold_low and fs_cold_low (sf and fs at the same conditions).
 
 ## Ports
 
@@ -38,7 +38,7 @@ One cycle is 20 periods of CLK, 100 ns.
 | CLAMP | 17 to 18 | 85 to 95 | both hold capacitors are reset to VREF |
 | gap | 19 | 95 to 100 | non-overlap gap before the next window |
 
-The SAR samples while HOLD is high and opens its sampling switches as HOLD falls, as the benches' sampling array does. While RST_N is low the phase counter waits in period 16, so the first CLAMP comes before the first window, and HOLD stays low until the first hold after a complete CLAMP and INT. The phase bench holds HOLD's rise and fall within 0.5 ns of 45 ns and 80 ns into the cycle at tt, ss and ff, and finds them at 45.34 ns and 80.25 ns at ss (schematic, CI, bench phases).
+The SAR samples while HOLD is high and opens its sampling switches as HOLD falls, as the benches' sampling array does. While RST_N is low the phase counter waits in period 16, so the first CLAMP comes before the first window, and HOLD stays low until the first hold after a complete CLAMP and INT. The phase bench holds HOLD's rise and fall within 0.5 ns of 45 ns and 80 ns into the cycle at tt, ss and ff, and finds them at 45.34 ns and 80.25 ns at ss (schematic, CI, bench phases). The steering lines' windows are 39.89 to 40.07 ns long at tt, ss, ff, sf_cold_low and fs_cold_low, and the NMOS and PMOS windows' edges lie within 72.1 ps of each other (schematic, CI, bench phases).
 
 ## Conditions of use
 
@@ -54,10 +54,12 @@ A positive INP - INN gives a positive OUTP - OUTN. The gain is set by the window
 
 | Corner | Gain, transistors | Output full scale at 800 mVpp in | Source, run |
 |---|---|---|---|
-| tt | 0.7301 | 584 mVpp | extracted, CI, bench cycle |
-| ss | 0.6553 | 524 mVpp | extracted, CI, bench cycle |
-| ff | 0.8599 | 688 mVpp | extracted, CI, bench cycle |
-| ss_low (1.62 V, -40 C, res and cap low) | 1.0813 | 865 mVpp | extracted, CI, bench cycle |
+| tt | 0.7541 | 603 mVpp | extracted, CI, bench cycle |
+| ss | 0.6564 | 525 mVpp | extracted, CI, bench cycle |
+| ff | 0.9009 | 721 mVpp | extracted, CI, bench cycle |
+| ss_low | 1.0838 | 867 mVpp | extracted, CI, bench cycle |
+| sf_cold_low | 1.0432 | 835 mVpp | extracted, CI, bench cycle |
+| fs_cold_low | 1.0682 | 855 mVpp | extracted, CI, bench cycle |
 
 The trim sinks 2^k unit currents from the hold node of OUTN when bit k is set and from that of OUTP when it is clear, so TRIM = 16 is balanced and a larger code moves OUTP - OUTN positive.
 
@@ -67,12 +69,12 @@ Offsets are quoted before trim. The trim's step and reach come from the trim ben
 
 | Figure | Value | Source, run |
 |---|---|---|
-| Untrimmed pedestal, 60 mismatch samples at ss | -8.76 to 5.85 mV, sigma 3.28 mV | extracted, CI, bench pedestal |
-| Untrimmed pedestal without mismatch, as the model takes it from the mean of a +200 and a -200 mV hold | -1.88 (tt), -1.63 (ss), -1.23 (ff), -2.14 (ss_low) mV | extracted, CI, bench model (its whole-IP run) |
-| Trim step, fitted over codes 0 to 31 | 1.977 (tt), 1.479 (ss), 2.584 (ff), 1.903 (ss_low) mV | extracted, CI, bench trim |
-| Trim reach on the shorter side of code 16 | 29.7 (tt), 22.3 (ss), 38.8 (ff), 28.6 (ss_low) mV | extracted, CI, bench trim |
-| Largest bit weight error | 0.044 steps (ss) | extracted, CI, bench trim |
-| Trimmed pedestal, 5 mismatch samples at ss | untrimmed -8.16 to -0.13 mV, trimmed -1.73 to -0.13 mV at codes 16 to 21, 0.08 to 0.98 steps | extracted, CI, bench trim_search |
+| Untrimmed pedestal, 60 mismatch samples at ss | -10.35 to 3.18 mV, sigma 3.32 mV | extracted, CI, bench pedestal |
+| Untrimmed pedestal without mismatch, as the model takes it from the mean of a +200 and a -200 mV hold | -4.19 (tt), -3.44 (ss), -3.97 (ff), -4.41 (ss_low), -4.16 (sf_cold_low), -4.79 (fs_cold_low) mV | extracted, CI, bench model (its whole-IP run) |
+| Trim step, fitted over codes 0 to 31 | 2.038 (tt), 1.479 (ss), 2.688 (ff), 1.898 (ss_low), 2.696 (sf_cold_low), 1.801 (fs_cold_low) mV | extracted, CI, bench trim |
+| Trim reach on the shorter side of code 16 | 30.6 (tt), 22.3 (ss), 40.3 (ff), 28.6 (ss_low), 40.6 (sf_cold_low), 27.1 (fs_cold_low) mV | extracted, CI, bench trim |
+| Largest bit weight error | 0.049 steps (fs_cold_low) | extracted, CI, bench trim |
+| Trimmed pedestal, 5 mismatch samples at ss | untrimmed -7.90 to -0.67 mV, trimmed -0.72 to -0.17 mV, 0.13 to 0.46 steps | extracted, CI, bench trim_search |
 
 ![Trim transfer](trim_transfer.png)
 
@@ -91,48 +93,52 @@ Rows of the specification, from the CI run named above.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| inl, % of full scale | at most 0.5 | 0.089 (tt), 0.273 (ss), 0.207 (ff), 0.480 (ss_low) | ss_low | extracted |
-| clamp_settle | at most 8 ns | 5.14 ns (-40 C), 4.39 ns (85 C) | ss, -40 C | extracted |
-| droop | at most 500 uV | 32.1 uV | ff | extracted |
-| pedestal, untrimmed, 60 mismatch samples | -20 to 20 mV | -8.76 to 5.85 mV | ss | extracted |
-| noise, estimate from .noise | at most 250 uV | 236.8 uV (tt), 203.7 uV (ss) | tt | extracted |
-| supply_current | at most 0.7 mA | 0.246 mA | tt | extracted |
-| model_gain, model against transistors | at most 2% | 0.02% (tt), 0.37% (ss), 0.48% (ff), 0.61% (ss_low) | ss_low | model and extracted |
+| inl, % of full scale | at most 0.5 | 0.091 (tt), 0.225 (ss), 0.190 (ff), 0.350 (ss_low), 0.296 (sf_cold_low), 0.305 (fs_cold_low) | ss_low | extracted |
+| clamp_settle | at most 8 ns | 5.13 ns (-40 C), 4.48 ns (85 C) | ss, -40 C | extracted |
+| droop | at most 500 uV | 143.5 uV | ff | extracted |
+| pedestal, untrimmed, 60 mismatch samples | -20 to 20 mV | -10.35 to 3.18 mV | ss | extracted |
+| noise, estimate from .noise | at most 250 uV | 235.7 uV (tt), 203.6 uV (ss) | tt | extracted |
+| supply_current | at most 0.7 mA | 0.302 mA | tt | extracted |
+| model_gain, model against transistors | at most 2% | 0.32% (tt), 0.35% (ss), 0.07% (ff), 0.46% (ss_low), 0.86% (sf_cold_low), 0.18% (fs_cold_low) | sf_cold_low | model and extracted |
 | trim_range | at least 20 mV | 22.3 mV | ss | extracted |
-| function_typical, gain | 0.7125 to 0.7875 | 0.7301 | tt | extracted |
-| function_corners, gain | 0.5 to 1.1 | 0.655 to 1.081 | ss_low | extracted |
+| function_typical, gain | 0.7125 to 0.7875 | 0.7541 | tt | extracted |
+| function_corners, gain | 0.5 to 1.1 | 0.656 to 1.084 | ss_low | extracted |
 | logic_bench | 0 failures | 0 | | RTL |
 | logic_reset | 0 unknown outputs | 0 | | RTL |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.130 ns, 0.097 ns | fast corner, hold | routed |
 | flow_violations | 0 | 0 | | routed |
-| sndr (stretch) | at least 50 dB | 53.4 (tt), 51.1 (ss), 51.2 (ff), 49.2 (ss_low) dB | ss_low | model, missed |
-| pedestal_sigma (stretch) | at most 3 mV | 3.28 mV | ss | extracted, missed |
+| sndr (stretch) | at least 50 dB | 55.6 (tt), 50.5 (ss), 51.3 (ff), 47.1 (ss_low), 47.9 (sf_cold_low), 48.3 (fs_cold_low) dB | ss_low | model, missed |
+| pedestal_sigma (stretch) | at most 3 mV | 3.32 mV | ss | extracted, missed |
 
-Four planted faults are caught in the same run: swapped steering phases fail function_typical, a boot capacitor at a tenth of its area fails model_gain, a search that clears the wrong bit fails logic_bench, and in the core's own sign-off a column of hold units wired to the other side fails LVS.
+The project holds the INL to 0.4% at every corner (row inl_margin, 0.350% at ss_low), so that mismatch and the crossings stay inside the specification's 0.5%. Four planted faults are caught in the same run: swapped steering phases fail function_typical, a boot capacitor at a tenth of its area fails model_gain, a search that clears the wrong bit fails logic_bench, and in the core's own sign-off a column of hold units wired to the other side fails LVS.
 
 ## Model
 
-The model's charge gain is Gm T (1 - L) / C times the follower's gain A. Gm and the cubic term a3 come from the transconductor's static transfer with the hold nodes pinned at VREF and at their end-of-window level, T from the crossings of the steering gates that the phase generator drives, L from the step of the hold differential across the closing edge with the hold nodes free, C from an AC run of the hold nodes with every block attached, and A from the follower's DC transfer into the sampling array. The held output is gain (u + a3 u^3) (1 - droop) + pedestal, with the pedestal and droop of a short whole-IP run. The output noise is the clamp's kT/C on both hold nodes, the window's current noise through the sinc of the window, and the follower's noise sampled onto the array, each shown in the breakdown below. A 4096-sample record of a -1 dBFS tone at 1.921 MHz (bin 787) with seeded noise gives the SNDR.
+The model's charge gain is Gm T (1 - L) / C times the follower's gain A. Gm and the trim step come from the transconductor's static transfer with the hold nodes pinned at VREF and at their end-of-window level, T from the crossings of the steering lines that the phase generator drives, L from the step of the hold differential across the closing edge with the hold nodes free, C from an AC run of the hold nodes with every block attached, and A from the follower's DC transfer into the sampling array. The cubic term a3 is fitted to the hold differential of 11 windowed whole-IP runs at the inl bench's levels, 1 ns after the window closes. The held output is gain (u + a3 u^3) (1 - droop) + pedestal, with the pedestal and droop of a short whole-IP run. The output noise is the clamp's kT/C on both hold nodes, the window's current noise through the sinc of the window, and the follower's noise sampled onto the array, each shown in the breakdown below. A 4096-sample record of a -1 dBFS tone at 1.921 MHz (bin 787) with seeded noise gives the SNDR.
 
-All figures in these two tables are model figures from the CI run's bench model, on block runs of the extracted core at each corner, except the transistor gain, which is its whole-IP run.
+All figures in these two tables are model figures from the CI run's bench model, on block runs of the extracted core at each corner, except the transistor gain and INL, which come from its whole-IP runs.
 
-| Corner | Model gain | Transistor gain | Error | Window T | Closing loss L | C per node | SNDR |
-|---|---|---|---|---|---|---|---|
-| tt | 0.7301 | 0.7302 | 0.02% | 39.71 ns | 1.22% | 2266 fF | 53.4 dB |
-| ss | 0.6530 | 0.6555 | 0.37% | 39.47 ns | -0.20% | 2385 fF | 51.1 dB |
-| ff | 0.8640 | 0.8599 | 0.48% | 39.79 ns | 1.62% | 2071 fF | 51.2 dB |
-| ss_low | 1.0750 | 1.0817 | 0.61% | 39.47 ns | 0.06% | 1864 fF | 49.2 dB |
+| Corner | Model gain | Transistor gain | Error | Model INL | Transistor INL | a3 (1/V^2) | Window T | Closing loss L | C per node | SNDR |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.7566 | 0.7542 | 0.32% | 0.077% | 0.091% | -0.033 | 39.72 ns | 0.35% | 2214 fF | 55.6 dB |
+| ss | 0.6543 | 0.6566 | 0.35% | 0.202% | 0.225% | -0.087 | 39.42 ns | -0.07% | 2376 fF | 50.5 dB |
+| ff | 0.9016 | 0.9009 | 0.07% | 0.177% | 0.190% | -0.076 | 39.81 ns | 0.28% | 2020 fF | 51.3 dB |
+| ss_low | 1.0794 | 1.0844 | 0.46% | 0.321% | 0.350% | -0.137 | 39.43 ns | 0.02% | 1854 fF | 47.1 dB |
+| sf_cold_low | 1.0522 | 1.0432 | 0.86% | 0.289% | 0.295% | -0.124 | 39.54 ns | 0.43% | 1876 fF | 47.9 dB |
+| fs_cold_low | 1.0659 | 1.0678 | 0.18% | 0.276% | 0.308% | -0.118 | 39.61 ns | 0.12% | 1861 fF | 48.3 dB |
 
 Output noise, differential rms:
 
 | Corner | Clamp kT/C | Window | Follower and sampling | Total |
 |---|---|---|---|---|
-| tt | 58.4 uV | 193.6 uV | 138.3 uV | 245.0 uV |
-| ss | 50.1 uV | 157.3 uV | 116.8 uV | 202.2 uV |
-| ff | 66.6 uV | 238.5 uV | 160.6 uV | 295.1 uV |
-| ss_low | 56.7 uV | 221.1 uV | 127.7 uV | 261.6 uV |
+| tt | 59.1 uV | 197.1 uV | 138.3 uV | 248.0 uV |
+| ss | 50.2 uV | 157.7 uV | 116.8 uV | 202.6 uV |
+| ff | 67.4 uV | 242.9 uV | 160.6 uV | 298.9 uV |
+| ss_low | 56.9 uV | 221.8 uV | 127.7 uV | 262.2 uV |
+| sf_cold_low | 56.3 uV | 221.7 uV | 129.2 uV | 262.7 uV |
+| fs_cold_low | 56.6 uV | 220.5 uV | 128.1 uV | 261.2 uV |
 
-The noise row of the specification is the clamp and window terms from .noise, an estimate because ngspice has no periodic noise analysis, and it is met with 236.8 uV at tt and 203.7 uV at ss against 250 uV (extracted, CI, bench noise). The model's clamp and window terms use its own hold capacitance with parasitics and so differ a little from the row's, which takes 2 pF. The SNDR at ss_low is set by the cubic term. The same record from the CI run's ss_low parameters, made with camis.model by hand, gives 49.5 dB without noise and 60.2 dB without the cubic term.
+The noise row of the specification is the clamp and window terms from .noise, an estimate because ngspice has no periodic noise analysis, and it is met with 235.7 uV at tt and 203.6 uV at ss against 250 uV (extracted, CI, bench noise). The model's clamp and window terms use its own hold capacitance with parasitics and so differ a little from the row's, which takes 2 pF. The model's INL comes within 0.033 points of the transistors' at every corner (row model_inl), so its SNDR carries the transistors' cubic. The SNDR misses 50 dB at the three low-passive corners, where the cubic is largest.
 
 ![Model spectrum at ss_low](spectrum_ss_low.png)
 
@@ -150,9 +156,11 @@ The noise row of the specification is the clamp and window terms from .noise, an
 
 ## Not met
 
-These stay open in signoff/pending with their analysis. The binding rows among them have three recorded attempts each in doc/failures.md, and the stretch rows gate nothing.
+These stay open in signoff/pending with their analysis and recorded attempts, which doc/failures.md describes. The stretch rows gate nothing.
 
-- The steering dip, a project row from the design review, is 40.1 mV at ss against 20 mV (extracted, CI).
-- The hold nodes stand 8.01 mV from VREF as the first window opens, against 1 mV (extracted, CI), which moves both nodes together and leaves their difference under 0.01 mV.
-- Outside the configured corners, the crossings run of doc/crossings.md finds the INL at 0.608% at sf, 1.62 V, -40 C with low passives and up to 0.522% under mismatch at ss_low, the noise at 262 to 265 uV at 85 C with low passives, and the steering dip at every crossing (extracted, one run of `make crossings`).
-- The stretch rows SNDR (49.2 dB at ss_low, model) and pedestal sigma (3.28 mV, extracted) miss and gate nothing.
+- The steering dip, a project row from the design review, is 41.8 mV at ss against 20 mV (extracted, CI).
+- The hold nodes stand 7.41 mV from VREF as the first window opens, against 1 mV (extracted, CI), which moves both nodes together and leaves their difference under 0.01 mV.
+- The skew between the NMOS and PMOS steering windows is 72.1 ps at ss against 50 ps, and the NMOS window at fs_cold_low is 39.894 ns against its 39.9 ns floor (schematic, CI, bench phases). Both move only common-mode charge.
+- The steering lines' output inverters see up to 2.02 V at 1.98 V, which no row judges yet.
+- CROSSINGS_NOT_MET
+- The stretch rows SNDR (47.1 dB at ss_low, model) and pedestal sigma (3.32 mV, extracted) miss and gate nothing.

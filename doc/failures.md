@@ -161,7 +161,7 @@ The first model took its charge gain as Gm T / C, with Gm from the static transf
 
 ## SNDR at ss_low below its stretch target
 
-The model's SNDR for a -1 dBFS tone at 1.921 MHz is 49.2 dB at ss_low against the stretch target of 50 dB, and 51.1 to 53.4 dB at the other corners (CI, bench model). Made from the same parameters, the record gives 49.5 dB without noise and 60.2 dB without the cubic term, so the miss is the transconductor's third harmonic, the same cubic that gives the INL of 0.480% there. The attempts on the INL at sf, -40 C with low passives bear on it, and no attempt was made on this row alone.
+The model's SNDR for a -1 dBFS tone at 1.921 MHz is 49.2 dB at ss_low against the stretch target of 50 dB, and 51.1 to 53.4 dB at the other corners (CI, bench model). Made from the same parameters, the record gives 49.5 dB without noise and 60.2 dB without the cubic term, so the miss was the model's cubic term. That cubic came from static operating points and gave 0.248% INL, while the inl bench gave 0.480%, so this record did not show the transistors' distortion (see the entry on the model's cubic below). The attempts on the INL at sf, -40 C with low passives bear on it, and no attempt was made on this row alone.
 
 ## Model cubic from static operating points
 
@@ -209,10 +209,16 @@ The PMOS steering devices now run as switched cascodes from VBP_STEER, and the s
 
 We also ran two changes on the static transfer bench alone and did not build them. NMOS switched cascodes from a biased level gave a pair share of 0.23% against 0.25% at 68 mV of pair margin, and their bias would need a follower that does not fit under 1.62 V. VREF at 1.05 V gave the PMOS stack 30 mV but took it from the pair, whose share rose to 0.28%.
 
-After the change the transfer bench gives these figures (`signoff sim signoff/camis.toml transfer`, commit fc2f072, core extracted).
+After the change the transfer bench (`signoff sim signoff/camis.toml transfer`, commit fc2f072) and the inl bench of the clean-clone CI run at commit 0d62deb give these figures, with the core extracted.
 
-| Corner | INL, pinned at VREF | INL, pinned at swing | Pair share | Return share |
-|---|---|---|---|---|
-| ss_low | 0.182% | 0.322% | 0.257% | 0.064% |
-| sf_cold_low | 0.171% | 0.317% | 0.267% | 0.041% |
-| fs_cold_low | 0.184% | 0.346% | 0.257% | 0.089% |
+| Corner | INL, pinned at VREF | INL, pinned at swing | Pair share | Return share | Whole IP | Dynamic rest |
+|---|---|---|---|---|---|---|
+| ss_low | 0.182% | 0.322% | 0.257% | 0.064% | 0.350% | 0.028% |
+| sf_cold_low | 0.171% | 0.317% | 0.267% | 0.041% | 0.296% | -0.021% |
+| fs_cold_low | 0.184% | 0.346% | 0.257% | 0.089% | 0.305% | -0.041% |
+
+The return share fell to a fifth and the dynamic rest to under 0.05 points at all three corners, so the skew corners no longer decide the figure. The pair's own share is what is left.
+
+## Window skew with the PMOS lines on VBP_STEER
+
+Once the PMOS lines fell to VBP_STEER instead of VSSA, INT_PB lagged INT_N by 24 to 162 ps at the five corners of the phases bench, against 50 ps, because the pull-downs' gate drive is VDDA less the bias, which is 1.09 V at ff. We moved all four lines' output inverters into camis_steer and sized them together, widened the pull-downs and put them in wells tied to VBP_STEER, and strengthened the phase generator's PMOS predrivers. The worst skew came down to 162, 141, 91 and then 74 ps, and the clean-clone CI run gives 72.1 ps at ss, with the INT_N window 39.894 ns long at fs_cold_low against its 39.9 ns floor. Both rows stay open. The skew moves only common-mode charge, since the return current is the same on both sides, and the INL at fs_cold_low is 0.305%.
