@@ -21,9 +21,10 @@ xsteer int_n_pre int_nb_pre int_p_pre int_pb_pre int_n int_nb int_p int_pb vbp_s
 xbias iref vbn_casc vbp_return vbp_steer vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
 
 * LOADS
-* Steering gates, booster input and hold pin, on top of the cells' own wire estimates:
-* two nfet_01v8_lvt of 20/0.15 um and the trim's on each NMOS line, two pfet_01v8 of
-* 40/0.15 um on each PMOS line
+* Steering gates, booster input and hold pin, on top of the cells' own wire estimates.
+* Each PMOS line carries two pfet_01v8 of 40/0.15 um. The NMOS lines' 90 fF was sized
+* for 20 um steering devices and is kept, which is more than the two 3/0.15 um devices
+* and the trim's now take.
 cint_n int_n 0 90f
 cint_nb int_nb 0 90f
 cint_p int_p 0 150f

@@ -188,21 +188,11 @@ camis/model.py is the IP's model of errors and noise. Its charge gain is Gm T (1
 | benches/noise.sp | the noise bench's own .noise run | window current noise density |
 | benches/model_whole.sp | whole IP, a +200 mV and a -200 mV hold | pedestal and droop, and the transistors' gain to compare |
 
-The cubic term is the whole IP's. The levels deck runs the inl bench's 11 inputs from -400 to +400 mV as that bench does, and we fit a3 to the hold differential 1 ns after the window closes, where the droop's share starts. Gm stays with the static transfer, so the gain that row model_gain judges is built from blocks and not fitted to the whole IP. The same records, read on the sampling array as HOLD falls, give the transistors' INL through the inl bench's own extractor, and the model's INL is that extractor's fit over the model's held outputs at the same levels. The deck leaves out the inl bench's core replica, which reaches into the core's nets for the headroom figure. The replica loads nothing, but its nodes take part in the time step control, so at ss_low three of the 11 levels differ from the inl bench's by 24 to 47 uV and the transistors' INL is 0.478% here against 0.480% there. The 11 levels take about 8 of the bench's 12 minutes at one corner.
+The cubic term is the whole IP's. The levels deck runs the inl bench's 11 inputs from -400 to +400 mV as that bench does, and we fit a3 to the hold differential 1 ns after the window closes, where the droop's share starts. Gm stays with the static transfer, so the gain that row model_gain judges is built from blocks and not fitted to the whole IP. The same records, read on the sampling array as HOLD falls, give the transistors' INL through the inl bench's own extractor, and the model's INL is that extractor's fit over the model's held outputs at the same levels. The deck leaves out the inl bench's core replica, which reaches into the core's nets for the headroom figure. The replica loads nothing, but its nodes take part in the time step control, so a few of the 11 levels differ from the inl bench's by tens of uV, and at fs_cold_low the transistors' INL is 0.308% here against 0.305% there. The 11 levels take about 8 of the bench's 12 minutes at one corner.
 
 The bench prints the model's gain error against the transistors (row model_gain), the difference between the model's INL and the transistors' (row model_inl), the SNDR of a 4096-sample record of a -1 dBFS tone at 1.921 MHz with seeded noise (stretch row sndr), and the noise breakdown. It takes nothing from another bench's files. tests/test_model.py and tests/test_model_bench.py hold its known-answer cases.
 
-With the windowed cubic, `signoff sim signoff/camis.toml model` at tt and ss_low on the extracted core at commit 41a26fc gives the figures below. They are newer than the CI run of the Results section, whose model rows still carry the cubic of the static transfer.
-
-| Figure | tt | ss_low |
-|---|---|---|
-| a3, windowed, 1/V^2 | -0.0289 | -0.191 |
-| a3 of the static transfer, for comparison | -0.0535 | -0.106 |
-| model_inl_pct | 0.067% | 0.450% |
-| transistor_inl_pct | 0.089% | 0.478% |
-| inl_error_pct, row model_inl, at most 0.05 | 0.022 | 0.028 |
-| gain_error_pct, row model_gain, at most 2% | 0.07% | 0.95% |
-| sndr_db, stretch row sndr, at least 50 dB | 55.9 dB | 44.3 dB |
+The model's figures at every corner are in the Results section and in the datasheet's Model section. Its INL comes within 0.033 points of the transistors' at every corner (0.014 at tt to 0.033 at fs_cold_low), and its gain within 0.86% (sf_cold_low).
 
 ## Calibration search
 
@@ -250,13 +240,13 @@ While designing, `signoff sim signoff/camis.toml BENCH --corner tt` runs one ben
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet is listed in `signoff/pending`, with its figure and reason, and CI prints that list. Every part of the specification is built. The steering dip and the first window's start are open misses after three recorded attempts each, and so are the crossings listed above. The two stretch rows that miss, SNDR at ss_low and the pedestal's sigma, gate nothing and are listed there too.
+Every row, cell and fault of the specification that is not met or not built yet is listed in `signoff/pending`, with its figure and reason, and CI prints that list. Every part of the specification is built. The steering dip and the first window's start are open misses after their recorded attempts, and so are the skew between the NMOS and PMOS windows, the NMOS window's width at fs_cold_low and the crossings listed there. The review of the switched-cascode steering found the steering drivers' oxide stress at 1.98 V, which no row judges yet, and the list carries it. The two stretch rows that miss, SNDR at the low-passive corners and the pedestal's sigma, gate nothing and are listed there too.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file, and camis.spice, which only wires them |
+| cells/ | one subcircuit a file, the steering lines' output inverters among them, and camis.spice, which only wires them |
 | rtl/ | the calibration search in SystemVerilog |
 | layout/ | the gdstk script that draws camis_core, the script that adds its well junctions to the extraction, and the script for its picture |
 | benches/ | ngspice decks, one a row's bench, the shared fixture and the core's operating-point replica, the model bench and its block decks, and the logic bench, reset test and flow of the calibration search |
