@@ -87,7 +87,9 @@ The gain follows the kit's RC product, since it is set by the window, the degene
 
 ### Crossings
 
-`make crossings` runs, outside CI, each block's shortest bench and the inl bench at ss, ff, sf and fs at 1.62 V, at -40 C and 85 C, with res and cap both high and both low, the clamp bench at ff and fs with 1.98 V and -40 C, and the inl bench at ss_low with 10 fixed-seed mismatch samples. doc/crossings.md holds every figure of its one run, with the command that made it. Most rows hold at every crossing, and the least headroom there is 3.7 mV, at fs, 85 C with high passives. The misses are listed in `signoff/pending` with their figures and the attempts made. The INL is 0.608% at sf, -40 C with low passives and 0.447% to 0.522% over the mismatch samples at ss_low, the noise is 262 to 265 uV at 85 C with low passives, and the steering dip misses everywhere, as it does at ss. The cycle bench also judges function_typical, a tt row, at each crossing, where it is not meant to hold. Rows with temperatures or a supply of their own (clamp_settle, stress_cold) keep them at each crossing, so the clamp bench's figures show the crossing's process and passives only.
+`make crossings` runs, outside CI, each block's shortest bench and the inl bench at ss, ff, sf and fs at 1.62 V, at -40 C and 85 C, with res and cap both high and both low (sf and fs cold with low passives are configured corners and run in CI instead), the clamp bench at ff and fs with 1.98 V and -40 C, and the inl bench in 20 fixed-seed mismatch samples at ss_low and at sf_cold_low. On this design we ran it for the inl bench alone, `python3 -m tools.crossings --bench inl` at commit fc2f072, which is the design of the Results section with its inl bench before the Vdsat fix, so its INL figures stand and its headroom figures read the PMOS cascodes' Vdsat late. doc/crossings.md holds every figure of that run with the commands that made it. The other block benches were not rerun at the crossings on this design, and the pending list says which of their earlier figures it still carries.
+
+The run had not finished when these notes were written, so doc/crossings.md still holds the crossings run of the design before the steering cascodes, and the figures below come from the finished runs' own records in build/crossings. The INL is 0.191 to 0.433% at ten of the eleven crossings that had finished, and 0.521% at fs, 85 C with low passives, against 0.331% before the change. The hot crossings got worse (ss, 85 C, high passives 0.419% against 0.285%, fs 0.434% against 0.319%), because VBP_STEER comes from a fixed-ratio diode that sits too low for the hot corners once it is low enough for the cold skew corners. In mismatch, 18 of the 20 samples at ss_low give 0.336 to 0.392% and 16 of the 20 at sf_cold_low give 0.272 to 0.316%, all under 0.5%. At ss_low two samples did not finish within signoff's 30-minute limit while the machine was shared, so they have no figure, and the sf crossings and ss, 85 C with low passives were still running.
 
 ![Three cycles at tt](doc/cycle_tt.png)
 

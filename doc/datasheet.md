@@ -162,5 +162,5 @@ These stay open in signoff/pending with their analysis and recorded attempts, wh
 - The hold nodes stand 7.41 mV from VREF as the first window opens, against 1 mV (extracted, CI), which moves both nodes together and leaves their difference under 0.01 mV.
 - The skew between the NMOS and PMOS steering windows is 72.1 ps at ss against 50 ps, and the NMOS window at fs_cold_low is 39.894 ns against its 39.9 ns floor (schematic, CI, bench phases). Both move only common-mode charge.
 - The steering lines' output inverters see up to 2.02 V at 1.98 V, which no row judges yet.
-- CROSSINGS_NOT_MET
+- Outside the configured corners, the unfinished crossings run of the inl bench finds the INL at 0.521% at fs, 1.62 V, 85 C with low passives against 0.5%, and 0.336 to 0.392% over 18 of 20 mismatch samples at ss_low (extracted). The earlier crossings figures of doc/crossings.md are of the design before the steering cascodes.
 - The stretch rows SNDR (47.1 dB at ss_low, model) and pedestal sigma (3.32 mV, extracted) miss and gate nothing.
