@@ -29,7 +29,7 @@ camis_steer holds the output inverters of the four steering lines, INT_N, INT_NB
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives the IP's ports, timing and conditions of use with every figure below. The figures come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone at commit 0d62deb, which took CI_MINUTES minutes on this eight-core machine while the crossings run below shared it, and ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and the steering wells' junctions added, and every other cell from its schematic, and every bench of this run uses the core. "Model" means camis/model.py with its parameters from block runs of the same run's bench model at each corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low), ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there, and sf_cold_low and fs_cold_low (sf and fs at 1.62 V, -40 C, res and cap low), where the standard cells' rise and fall part and the steering edges with them. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
+The datasheet, doc/datasheet.md, gives the IP's ports, timing and conditions of use with every figure below. The figures come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone at commit 0d62deb, which took 80 minutes on this eight-core machine while the crossings run below and a review shared it. It ended SIGNOFF PASS for camis_core and SIGNOFF FAIL for camis, on one row that signoff/pending did not list yet, the NMOS window's width at fs_cold_low, which it now lists. Every other missed row was on the list, and 3 of 3 planted faults were caught. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and the steering wells' junctions added, and every other cell from its schematic, and every bench of this run uses the core. "Model" means camis/model.py with its parameters from block runs of the same run's bench model at each corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low), ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there, and sf_cold_low and fs_cold_low (sf and fs at 1.62 V, -40 C, res and cap low), where the standard cells' rise and fall part and the steering edges with them. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The gain follows the kit's RC product, since it is set by the window, the degene
 
 `make crossings` runs, outside CI, each block's shortest bench and the inl bench at ss, ff, sf and fs at 1.62 V, at -40 C and 85 C, with res and cap both high and both low (sf and fs cold with low passives are configured corners and run in CI instead), the clamp bench at ff and fs with 1.98 V and -40 C, and the inl bench in 20 fixed-seed mismatch samples at ss_low and at sf_cold_low. On this design we ran it for the inl bench alone, `python3 -m tools.crossings --bench inl` at commit fc2f072, which is the design of the Results section with its inl bench before the Vdsat fix, so its INL figures stand and its headroom figures read the PMOS cascodes' Vdsat late. doc/crossings.md holds every figure of that run with the commands that made it. The other block benches were not rerun at the crossings on this design, and the pending list says which of their earlier figures it still carries.
 
-The run had not finished when these notes were written, so doc/crossings.md still holds the crossings run of the design before the steering cascodes, and the figures below come from the finished runs' own records in build/crossings. The INL is 0.191 to 0.433% at ten of the eleven crossings that had finished, and 0.521% at fs, 85 C with low passives, against 0.331% before the change. The hot crossings got worse (ss, 85 C, high passives 0.419% against 0.285%, fs 0.434% against 0.319%), because VBP_STEER comes from a fixed-ratio diode that sits too low for the hot corners once it is low enough for the cold skew corners. In mismatch, 18 of the 20 samples at ss_low give 0.336 to 0.392% and 16 of the 20 at sf_cold_low give 0.272 to 0.316%, all under 0.5%. At ss_low two samples did not finish within signoff's 30-minute limit while the machine was shared, so they have no figure, and the sf crossings and ss, 85 C with low passives were still running.
+The run had not finished when these notes were written, so doc/crossings.md still holds the crossings run of the design before the steering cascodes, and the figures below come from the finished runs' own records in build/crossings. The INL is 0.191 to 0.434% at nine of the ten crossings that had finished, and 0.521% at fs, 85 C with low passives, against 0.331% before the change. The hot crossings got worse (ss, 85 C, high passives 0.419% against 0.285%, fs 0.434% against 0.319%), because VBP_STEER comes from a fixed-ratio diode that sits too low for the hot corners once it is low enough for the cold skew corners. In mismatch, 18 of the 20 samples at ss_low give 0.336 to 0.392% and 16 of the 20 at sf_cold_low give 0.272 to 0.316%, all under 0.5%. At ss_low two samples did not finish within signoff's 30-minute limit while the machine was shared, so they have no figure, and the sf crossings and ss, 85 C with low passives were still running.
 
 ![Three cycles at tt](doc/cycle_tt.png)
 
@@ -236,7 +236,7 @@ make main    # the whole IP at tt: prints its gain and both outputs
 make test    # the project's tests
 ```
 
-`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone with an empty HOME that made the tables above took 36 minutes on this eight-core machine, six more than CI aims at: 1.3 minutes of tests (250 passed), under a minute for the layout and its sign-off, 29 minutes for the spec rows of camis, in which the pedestal bench's 60 mismatch samples alone run for 25, and 6 minutes for its three planted faults.
+`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone with an empty HOME that made the tables above took 80 minutes while other runs shared the machine: 1.2 minutes of tests (286 passed), under a minute for the layout and its sign-off, 51 minutes for the spec rows of camis at six corners and 28 minutes for its three planted faults. We have not timed it on an idle machine since the skew corners were added.
 
 While designing, `signoff sim signoff/camis.toml BENCH --corner tt` runs one bench at one corner. `make gmid` sweeps the gm/ID tables the devices were sized from, `make plots` redraws the figures in `doc/` from a sign-off run, `make calibration-cases` rewrites the logic bench's corner figures from the model bench, `make layout-plot` redraws the layout picture, and `make crossings` runs the crossings into doc/crossings.md.
 
