@@ -73,7 +73,7 @@ The project's own rows, from the design reviews and from the plan's verification
 
 signoff prints these rows as judged "on the schematic" because the cells other than camis_core have no layout. The core in every one of these runs is the netlist that Magic extracted from build/gds/camis_core.gds, with the wells' junctions added.
 
-The headroom figure above comes from the inl bench as it stood in that run, which read each device's Vdsat at the end of the run rather than at the end of the window, because ngspice's `reset` drops the save list. The bench now gives its save list again after each reset. With it the headroom is 43.0 (tt), 25.7 (ss), 34.7 (ff), 31.9 (ss_low), 20.3 (sf_cold_low) and 15.2 mV (fs_cold_low), with the same INL figures, in a second clean-clone `.ci/run` at commit 63ef988. That run's spec rows of camis ended OPEN, every miss on the list and every other figure as in the first run, and its planted faults were still running when these notes were written. The PMOS cascodes keep at least 36.7 mV, at ss_low.
+The headroom figure above comes from the inl bench as it stood in that run, which read each device's Vdsat at the end of the run rather than at the end of the window, because ngspice's `reset` drops the save list. The bench now gives its save list again after each reset. With it the headroom is 43.0 (tt), 25.7 (ss), 34.7 (ff), 31.9 (ss_low), 20.3 (sf_cold_low) and 15.2 mV (fs_cold_low), with the same INL figures, in a second clean-clone `.ci/run` at commit 63ef988. That run took 69 minutes while the crossings run shared the machine, caught 3 of 3 planted faults, and ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis, with every miss on the list and every other figure as in the first run. The PMOS cascodes keep at least 36.7 mV, at ss_low.
 
 The benches phases, recovery, boost and buffer judge the phase generator with the steering drivers, the booster with both clamp switches and the output follower on their own, in 40 more rows at the corners that bear on each (tt, ss, ff, sf_cold_low and fs_cold_low for the steering edges, tt, ss and ff for the rest of the phases, tt, ss, ff and ss_low for the booster and follower, and extra temperature and supply points where a figure is worst there). Two miss and are listed in `signoff/pending`: the skew between the NMOS and PMOS windows, 72.1 ps at ss against 50 ps, and the NMOS window's width at fs_cold_low, 39.894 ns against its 39.9 ns floor. The closest of the rest are the booster's supply current at ff (10.82 uA against 11 uA) and the window's delay at ss (1.48 ns against 1.5 ns). signoff/camis.toml gives each row's limit and reason.
 
