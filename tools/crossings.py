@@ -38,11 +38,11 @@ MISMATCH_CORES = 2
 
 def crossing_corners():
     # sf and fs, cold with low passives, are configured corners and keep their own names.
-    configured = configured_corners()
+    configured_corners = configured("corner")
     corners = {}
     for process, (label, temp), passives in itertools.product(PROCESSES, TEMPERATURES.items(), PASSIVES):
         name = f"{process}_{label}_{passives}"
-        if name not in configured:
+        if name not in configured_corners:
             corners[name] = {"process": process, "vdd": LOW_SUPPLY, "temp": temp, "res": passives, "cap": passives}
     for name, process in STRESS_CORNERS.items():
         corners[name] = {"process": process, "vdd": HIGH_SUPPLY, "temp": TEMPERATURES["cold"]}
@@ -68,14 +68,10 @@ def write_config(path, corners):
     path.write_text("\n".join(lines))
 
 
-def configured_benches():
+def configured(table):
+    # names of the configuration's own [[bench]] or [[corner]] entries
     with CONFIG.open("rb") as handle:
-        return {bench["name"] for bench in tomllib.load(handle).get("bench", [])}
-
-
-def configured_corners():
-    with CONFIG.open("rb") as handle:
-        return {corner["name"] for corner in tomllib.load(handle).get("corner", [])}
+        return {entry["name"] for entry in tomllib.load(handle).get(table, [])}
 
 
 # RUNS
@@ -165,7 +161,7 @@ def main():
 
     wanted_benches = set(arguments.bench or BLOCK_BENCHES)
     wanted_corners = set(arguments.corner or corners)
-    missing = sorted(wanted_benches - configured_benches())
+    missing = sorted(wanted_benches - configured("bench"))
     unknown = sorted(wanted_corners - set(corners))
     if missing or unknown:
         print(f"error: no bench {missing} in {CONFIG}, or no crossing {unknown}", file=sys.stderr)
