@@ -1,40 +1,17 @@
 * phases: the phase generator and the steering drivers from reset through two cycles
 
-* SUPPLIES AND REFERENCES
-vsupply vddd 0 {vdd}
-vsupply_analog vdda 0 {vdd}
-vreference vref_drive 0 1.08
-rreference vref_drive vref 50
-ireference 0 iref 10u
-rreference_shunt iref 0 10meg
+* The whole IP runs at zero input, so each steering line carries its real gates in
+* the extracted core and the trim, and every phase output its real load.
+.param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
+.include benches/camis_fixture.spice
 
-* CLOCK AND RESET
-* Reset is released between clock edges, 12.3 ns into the run.
-vclock clk_drive 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
-rclock clk_drive clk 50
-vreset rst_drive 0 pwl(0 0 12.3n 0 12.4n {vdd})
-rreset rst_drive rst_n 50
-
-* DEVICES UNDER TEST
-xdut clk rst_n int_n_pre int_nb_pre int_p_pre int_pb_pre clamp hold vddd 0 camis_phases
-xsteer int_n_pre int_nb_pre int_p_pre int_pb_pre int_n int_nb int_p int_pb vbp_steer vdda 0 camis_steer
-xbias iref vbn_casc vbp_return vbp_steer vbn_buf vbn_trim vcmi vref vdda 0 camis_bias
-
-* LOADS
-* Steering gates, booster input and hold pin, on top of the cells' own wire estimates.
-* Each PMOS line carries two pfet_01v8 of 40/0.15 um. The NMOS lines' 90 fF was sized
-* for 20 um steering devices and is kept, which is more than the two 3/0.15 um devices
-* and the trim's now take.
-cint_n int_n 0 90f
-cint_nb int_nb 0 90f
-cint_p int_p 0 150f
-cint_pb int_pb 0 150f
-cclamp clamp 0 10f
-chold hold 0 50f
+* SIGNAL
+vsignal_p inp_source inp_common 0
+vsignal_n inn_source inp_common 0
 
 .control
 set num_threads=1
-save v(vddd) v(clk) v(rst_n) v(int_n) v(int_nb) v(int_p) v(int_pb) v(clamp) v(hold) v(vbp_steer)
+save v(vddd) v(clk) v(rst_n) v(xdut.int_n) v(xdut.int_nb) v(xdut.int_p) v(xdut.int_pb) v(xdut.clamp) v(hold) v(xdut.vbp_steer)
 tran 0.5n 230n
 let supply = v(vddd)[0]
 let half = supply / 2
@@ -44,26 +21,26 @@ let period = 5n
 let cycle = 100n
 
 * The PMOS lines swing between VBP_STEER and VDDA, and are timed at the middle of that.
-let bias_level = v(vbp_steer)[length(v(vbp_steer)) - 1]
+let bias_level = v(xdut.vbp_steer)[length(v(xdut.vbp_steer)) - 1]
 let pmos_half = (supply + bias_level) / 2
 
 * EDGES
 * Two cycles follow the release, with a third clamp at the end of the run.
 meas tran release when v(rst_n)=$&half rise=1
 meas tran clock_first when v(clk)=$&half rise=1
-meas tran int_n_rise1 when v(int_n)=$&half rise=1
-meas tran int_n_rise2 when v(int_n)=$&half rise=2
-meas tran int_n_fall1 when v(int_n)=$&half fall=1
-meas tran int_n_fall2 when v(int_n)=$&half fall=2
-meas tran int_pb_fall1 when v(int_pb)=$&pmos_half fall=1
-meas tran int_pb_fall2 when v(int_pb)=$&pmos_half fall=2
-meas tran int_pb_rise1 when v(int_pb)=$&pmos_half rise=1
-meas tran int_pb_rise2 when v(int_pb)=$&pmos_half rise=2
-meas tran clamp_rise1 when v(clamp)=$&half rise=1
-meas tran clamp_rise2 when v(clamp)=$&half rise=2
-meas tran clamp_rise3 when v(clamp)=$&half rise=3
-meas tran clamp_fall1 when v(clamp)=$&half fall=1
-meas tran clamp_fall2 when v(clamp)=$&half fall=2
+meas tran int_n_rise1 when v(xdut.int_n)=$&half rise=1
+meas tran int_n_rise2 when v(xdut.int_n)=$&half rise=2
+meas tran int_n_fall1 when v(xdut.int_n)=$&half fall=1
+meas tran int_n_fall2 when v(xdut.int_n)=$&half fall=2
+meas tran int_pb_fall1 when v(xdut.int_pb)=$&pmos_half fall=1
+meas tran int_pb_fall2 when v(xdut.int_pb)=$&pmos_half fall=2
+meas tran int_pb_rise1 when v(xdut.int_pb)=$&pmos_half rise=1
+meas tran int_pb_rise2 when v(xdut.int_pb)=$&pmos_half rise=2
+meas tran clamp_rise1 when v(xdut.clamp)=$&half rise=1
+meas tran clamp_rise2 when v(xdut.clamp)=$&half rise=2
+meas tran clamp_rise3 when v(xdut.clamp)=$&half rise=3
+meas tran clamp_fall1 when v(xdut.clamp)=$&half fall=1
+meas tran clamp_fall2 when v(xdut.clamp)=$&half fall=2
 meas tran hold_rise1 when v(hold)=$&half rise=1
 meas tran hold_rise2 when v(hold)=$&half rise=2
 meas tran hold_fall1 when v(hold)=$&half fall=1
@@ -71,12 +48,12 @@ meas tran hold_fall2 when v(hold)=$&half fall=2
 
 * PULSE COUNTS
 * An output whose last edge is not the one counted above has a pulse too many.
-meas tran int_n_rise_last when v(int_n)=$&half rise=last
-meas tran int_n_fall_last when v(int_n)=$&half fall=last
-meas tran int_pb_fall_last when v(int_pb)=$&pmos_half fall=last
-meas tran int_pb_rise_last when v(int_pb)=$&pmos_half rise=last
-meas tran clamp_rise_last when v(clamp)=$&half rise=last
-meas tran clamp_fall_last when v(clamp)=$&half fall=last
+meas tran int_n_rise_last when v(xdut.int_n)=$&half rise=last
+meas tran int_n_fall_last when v(xdut.int_n)=$&half fall=last
+meas tran int_pb_fall_last when v(xdut.int_pb)=$&pmos_half fall=last
+meas tran int_pb_rise_last when v(xdut.int_pb)=$&pmos_half rise=last
+meas tran clamp_rise_last when v(xdut.clamp)=$&half rise=last
+meas tran clamp_fall_last when v(xdut.clamp)=$&half fall=last
 meas tran hold_rise_last when v(hold)=$&half rise=last
 meas tran hold_fall_last when v(hold)=$&half fall=last
 let pulse_count_errors = (abs(int_n_rise_last - int_n_rise2) gt 1p) + (abs(int_n_fall_last - int_n_fall2) gt 1p)
@@ -86,12 +63,12 @@ let pulse_count_errors = pulse_count_errors + (abs(hold_rise_last - hold_rise2) 
 print pulse_count_errors
 
 * RESET STATE
-meas tran reset_int_n max v(int_n) from=0.5n to=$&release
-meas tran reset_int_p max v(int_p) from=0.5n to=$&release
-meas tran reset_clamp max v(clamp) from=0.5n to=$&release
+meas tran reset_int_n max v(xdut.int_n) from=0.5n to=$&release
+meas tran reset_int_p max v(xdut.int_p) from=0.5n to=$&release
+meas tran reset_clamp max v(xdut.clamp) from=0.5n to=$&release
 meas tran reset_hold max v(hold) from=0.5n to=$&release
-meas tran reset_int_nb min v(int_nb) from=0.5n to=$&release
-meas tran reset_int_pb min v(int_pb) from=0.5n to=$&release
+meas tran reset_int_nb min v(xdut.int_nb) from=0.5n to=$&release
+meas tran reset_int_pb min v(xdut.int_pb) from=0.5n to=$&release
 let reset_excursion = reset_int_n
 foreach excursion reset_int_p-bias_level reset_clamp reset_hold supply-reset_int_nb supply-reset_int_pb
   if $excursion > reset_excursion
@@ -132,13 +109,13 @@ end
 * path. Each overlap is that lead, with both lines timed at the middle of their
 * swings. Each dumped line's charge lifts VBP_STEER for a few ns, so the PMOS lines
 * are read against the bias as it stands at each instant.
-let hold_p_drive = v(int_pb) - (supply + v(vbp_steer)) / 2
-let dump_p_drive = v(int_p) - (supply + v(vbp_steer)) / 2
+let hold_p_drive = v(xdut.int_pb) - (supply + v(xdut.vbp_steer)) / 2
+let dump_p_drive = v(xdut.int_p) - (supply + v(xdut.vbp_steer)) / 2
 foreach k 1 2
-  meas tran hold_n_on when v(int_n)=$&half rise=$k
-  meas tran dump_n_off when v(int_nb)=$&half fall=$k
-  meas tran hold_n_off when v(int_n)=$&half fall=$k
-  meas tran dump_n_on when v(int_nb)=$&half rise=$k
+  meas tran hold_n_on when v(xdut.int_n)=$&half rise=$k
+  meas tran dump_n_off when v(xdut.int_nb)=$&half fall=$k
+  meas tran hold_n_off when v(xdut.int_n)=$&half fall=$k
+  meas tran dump_n_on when v(xdut.int_nb)=$&half rise=$k
   meas tran hold_p_on when hold_p_drive=0 fall=$k
   meas tran dump_p_off when dump_p_drive=0 rise=$k
   meas tran hold_p_off when hold_p_drive=0 rise=$k
@@ -154,12 +131,12 @@ foreach k 1 2
 end
 
 * STEERING EDGES, 10 TO 90% OF EACH LINE'S SWING
-foreach signal int_n int_nb int_p int_pb
+foreach signal xdut.int_n xdut.int_nb xdut.int_p xdut.int_pb
   let line_low = 0
-  if '$signal' eq 'int_p'
+  if '$signal' eq 'xdut.int_p'
     let line_low = bias_level
   end
-  if '$signal' eq 'int_pb'
+  if '$signal' eq 'xdut.int_pb'
     let line_low = bias_level
   end
   let edge_low = line_low + (supply - line_low) * 0.1

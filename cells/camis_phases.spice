@@ -76,16 +76,17 @@ Xtap_early window VSSD VSSD VDDD VDDD early sky130_fd_sc_hd__clkbuf_2 $ evens th
 Xtap_middle early VSSD VSSD VDDD VDDD middle sky130_fd_sc_hd__dlygate4sd1_1 $ one tap, 0.17 ns at tt
 Xtap_late middle VSSD VSSD VDDD VDDD late sky130_fd_sc_hd__dlygate4sd1_1 $ one tap, 0.17 ns at tt
 Xtap_early_b early VSSD VSSD VDDD VDDD early_b sky130_fd_sc_hd__clkinv_1 $ one load
-Xtap_middle_b middle VSSD VSSD VDDD VDDD middle_b sky130_fd_sc_hd__clkinv_1 $ one load
 Xtap_late_b late VSSD VSSD VDDD VDDD late_b sky130_fd_sc_hd__clkinv_1 $ one load
 
 * HOLD-SIDE DRIVERS
 * INT_PB takes one more inverter than INT_N. Its predriver runs at a lower
 * fanout to win that delay back. The four lines' output inverters are in
 * camis_steer, on VDDA, and the PMOS lines' low level is the cascode bias.
-Xn_pre middle VSSD VSSD VDDD VDDD INT_N_PRE sky130_fd_sc_hd__clkinv_2 $ fanout 8, matches INT_PB path
+Xn_lag middle VSSD VSSD VDDD VDDD middle_lag sky130_fd_sc_hd__clkbuf_2 $ matches the extra inverter of INT_PB
+Xn_pre middle_lag VSSD VSSD VDDD VDDD INT_N_PRE sky130_fd_sc_hd__clkinv_4 $ fanout 4, even rise and fall at sf and fs
 Cn_wire INT_N_PRE VSSD 20f $ wire estimate, to camis_steer
-Xpb_pre middle_b VSSD VSSD VDDD VDDD INT_PB_PRE sky130_fd_sc_hd__clkinv_8 $ fanout 3, matches INT_N path
+Xpb_lead middle VSSD VSSD VDDD VDDD middle_b sky130_fd_sc_hd__clkinv_2 $ fanout 8
+Xpb_pre middle_b VSSD VSSD VDDD VDDD INT_PB_PRE sky130_fd_sc_hd__clkinv_16 $ fanout 2, fast edge into the weak pull-down
 Cpb_wire INT_PB_PRE VSSD 20f $ wire estimate, to camis_steer
 
 * DUMP-SIDE DRIVERS
