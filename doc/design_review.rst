@@ -579,9 +579,13 @@ supply current 0.301 mA at tt and noise 235.3 uV at tt and 203.3 uV at ss.
        skew was 70.6 ps and the width 39.896 ns.
      - minor
      - The window and overlap rows run at sf_cold_low and fs_cold_low too.
-       The skew (72.1 ps at ss) and the width (39.894 ns at fs_cold_low) miss
-       and are listed with their attempts.
-     - Rows ``window_skew`` and ``window_width``; ``signoff/pending``.
+       The phases bench now runs the whole IP, so each steering line carries
+       its real gates, and the hold lines' predrivers work at low fanout with
+       the stage counts of the NMOS and PMOS paths evened by a buffer. The
+       worst skew is 42.1 ps at ss and the windows are 39.939 to 40.072 ns
+       long (doc/failures.md, "Window skew and width at the skew corners").
+     - Rows ``window_skew`` and ``window_width`` of bench ``phases`` at tt,
+       ss, ff, sf_cold_low and fs_cold_low.
    * - V11
      - The steering lines' output inverters see 2.020 V gate to drain at tt,
        -40 C, 1.98 V and 2.008 V at ff, as each line overshoots VDDA by about

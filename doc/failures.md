@@ -221,4 +221,22 @@ The return share fell to a fifth and the dynamic rest to under 0.05 points at al
 
 ## Window skew with the PMOS lines on VBP_STEER
 
-Once the PMOS lines fell to VBP_STEER instead of VSSA, INT_PB lagged INT_N by 24 to 162 ps at the five corners of the phases bench, against 50 ps, because the pull-downs' gate drive is VDDA less the bias, which is 1.09 V at ff. We moved all four lines' output inverters into camis_steer and sized them together, widened the pull-downs and put them in wells tied to VBP_STEER, and strengthened the phase generator's PMOS predrivers. The worst skew came down to 162, 141, 91 and then 74 ps, and the clean-clone CI run gives 72.1 ps at ss, with the INT_N window 39.894 ns long at fs_cold_low against its 39.9 ns floor. Both rows stay open. The skew moves only common-mode charge, since the return current is the same on both sides, and the INL at fs_cold_low is 0.305%.
+Once the PMOS lines fell to VBP_STEER instead of VSSA, INT_PB lagged INT_N by 24 to 162 ps at the five corners of the phases bench, against 50 ps, because the pull-downs' gate drive is VDDA less the bias, which is 1.09 V at ff. We moved all four lines' output inverters into camis_steer and sized them together, widened the pull-downs and put them in wells tied to VBP_STEER, and strengthened the phase generator's PMOS predrivers. The worst skew came down to 162, 141, 91 and then 74 ps, and the clean-clone CI run gives 72.1 ps at ss, with the INT_N window 39.894 ns long at fs_cold_low against its 39.9 ns floor. Both rows stayed open in that run, on a bench that loaded the NMOS lines with 90 fF. The next entry resizes the drivers on the real loads.
+
+## Window skew and width at the skew corners
+
+The phases bench loaded each NMOS steering line with 90 fF sized for the former 20 um steering devices. It now runs the whole IP at zero input, so every steering line carries its real gates in the extracted core and the trim, and every phase output its real load. With the drivers as they were, the lighter NMOS lines ran early and the skew grew to 77.1 ps at fs_cold_low and 76.2 ps at ss, against 72.1 ps on the old load.
+
+We split each line's delay by stage with a copy of the bench that times every tap and predriver. The fast and slow transistors of the skew corners part each stage's rise from its fall, and a stage at high fanout carries most of that. The INT_N predriver, a clkinv_2 driving 24 um of output inverter, moved the INT_N window by up to 130 ps between its two edges at sf_cold_low, while the taps and the retiming flop moved it by under 20 ps. INT_PB's first inverter, a clkinv_1 driving a clkinv_8, did the same to the INT_PB window. The PMOS line's pull-down, whose drive is VDDA less VBP_STEER, is weakest at ff, so INT_PB fell late there while INT_N rose early.
+
+We recorded these attempts, each with the phases bench at tt, ss, ff, sf_cold_low and fs_cold_low.
+
+| Change | Worst skew | INT_N window | Rows missed |
+|---|---|---|---|
+| none, real loads | 77.1 ps (fs_cold_low) | 39.909 to 40.076 ns | window_skew |
+| INT_PB's first inverter clkinv_4 | 145.2 ps (ss) | 39.853 to 39.972 ns | window_skew, window_width, window_delay, pmos_overlap |
+| INT_N predriver clkinv_1 | 215.7 ps (ss) | 39.838 to 40.133 ns | window_skew, window_width, window_delay |
+| NMOS hold line's inverter 24/12 um | 50.0 ps (ff) | 39.902 to 40.101 ns | window_width |
+| INT_N from a clkbuf_2 and a clkinv_4, INT_PB from a clkinv_2 and a clkinv_16, hold lines' inverters 24/8 um (NMOS) and 32/16 um (PMOS) | 42.1 ps (ss) | 39.955 to 40.067 ns | none |
+
+The last is built. The INT_N predriver now works at a fanout of 4 behind a buffer that stands for INT_PB's extra inverter, which halves the INT_N window's spread between sf and fs, and the INT_PB path drives a fast edge into its weaker pull-down. The PMOS overlap at the window's end is the closest row, 8.2 ps at ff against its floor of 0. On the inl bench the INL is 0.083% at tt, 0.361% at ss_low, 0.294% at sf_cold_low and 0.322% at fs_cold_low, against 0.091%, 0.350%, 0.296% and 0.305% before, and the headroom 15.3 mV at fs_cold_low (`signoff sim signoff/camis.toml inl`, core extracted).
