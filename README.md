@@ -29,22 +29,22 @@ camis_steer holds the output inverters of the four steering lines, INT_N, INT_NB
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives the IP's ports, timing and conditions of use with every figure below. The figures come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone at commit 0d62deb, which took 80 minutes on this eight-core machine while the crossings run below and a review shared it. It ended SIGNOFF PASS for camis_core and SIGNOFF FAIL for camis, on one row that signoff/pending did not list yet, the NMOS window's width at fs_cold_low, which it now lists. Every other missed row was on the list, and 3 of 3 planted faults were caught. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and the steering wells' junctions added, and every other cell from its schematic, and every bench of this run uses the core. "Model" means camis/model.py with its parameters from block runs of the same run's bench model at each corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low), ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there, and sf_cold_low and fs_cold_low (sf and fs at 1.62 V, -40 C, res and cap low), where the standard cells' rise and fall part and the steering edges with them. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
+The datasheet, doc/datasheet.md, gives the IP's ports, timing and conditions of use with every figure below. The figures come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone with an empty HOME at commit ba6ec1a, which took 61 minutes on this eight-core machine, with two single-thread ngspice runs of ours at the lowest priority beside it. It ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis, with every missed row on signoff/pending, and 3 of 3 planted faults were caught. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and the steering wells' junctions added, and every other cell from its schematic, and every bench of this run uses the core. "Model" means camis/model.py with its parameters from block runs of the same run's bench model at each corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low), ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there, and sf_cold_low and fs_cold_low (sf and fs at 1.62 V, -40 C, res and cap low), where the standard cells' rise and fall part and the steering edges with them. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typical, gain at tt | 0.7125 to 0.7875 | 0.7541 | tt | extracted | met |
-| function_corners, gain | 0.5 to 1.1 | 0.656 (ss), 0.901 (ff), 1.084 (ss_low), 1.043 (sf_cold_low), 1.068 (fs_cold_low) | ss_low | extracted | met |
-| inl, % of full scale | at most 0.5 | 0.091 (tt), 0.225 (ss), 0.190 (ff), 0.350 (ss_low), 0.296 (sf_cold_low), 0.305 (fs_cold_low) | ss_low | extracted | met |
+| function_typical, gain at tt | 0.7125 to 0.7875 | 0.7529 | tt | extracted | met |
+| function_corners, gain | 0.5 to 1.1 | 0.657 (ss), 0.900 (ff), 1.085 (ss_low), 1.042 (sf_cold_low), 1.069 (fs_cold_low) | ss_low | extracted | met |
+| inl, % of full scale | at most 0.5 | 0.083 (tt), 0.228 (ss), 0.192 (ff), 0.361 (ss_low), 0.294 (sf_cold_low), 0.322 (fs_cold_low) | ss_low | extracted | met |
 | clamp_settle | at most 8 ns | 5.13 ns (-40 C), 4.48 ns (85 C) | ss, -40 C | extracted | met |
-| droop | at most 500 uV | 143.5 uV | ff | extracted | met |
-| pedestal, 60 mismatch samples | -20 to 20 mV | -10.35 to 3.18 mV | ss | extracted | met |
-| pedestal_sigma (stretch) | at most 3 mV | 3.32 mV | ss | extracted | missed, gates nothing |
+| droop | at most 500 uV | 139.3 uV | ff | extracted | met |
+| pedestal, 60 mismatch samples | -20 to 20 mV | -8.98 to 5.06 mV | ss | extracted | met |
+| pedestal_sigma (stretch) | at most 3 mV | 3.06 mV | ss | extracted | missed, gates nothing |
 | noise | at most 250 uV | 235.7 uV (tt), 203.6 uV (ss) | tt | extracted | met |
-| supply_current | at most 0.7 mA | 0.302 mA | tt | extracted | met |
+| supply_current | at most 0.7 mA | 0.303 mA | tt | extracted | met |
 | trim_range, signed | at least 20 mV | 22.3 mV | ss | extracted | met |
-| model_gain, model against transistors | at most 2% | 0.32% (tt), 0.35% (ss), 0.07% (ff), 0.46% (ss_low), 0.86% (sf_cold_low), 0.18% (fs_cold_low) | sf_cold_low | model and extracted | met |
-| sndr (stretch), -1 dBFS at 1.921 MHz | at least 50 dB | 55.6 (tt), 50.5 (ss), 51.3 (ff), 47.1 (ss_low), 47.9 (sf_cold_low), 48.3 (fs_cold_low) dB | ss_low | model | missed, gates nothing |
+| model_gain, model against transistors | at most 2% | 0.56% (tt), 0.05% (ss), 0.39% (ff), 0.24% (ss_low), 1.01% (sf_cold_low), 0.06% (fs_cold_low) | sf_cold_low | model and extracted | met |
+| sndr (stretch), -1 dBFS at 1.921 MHz | at least 50 dB | 56.0 (tt), 50.4 (ss), 51.2 (ff), 46.8 (ss_low), 48.1 (sf_cold_low), 47.9 (fs_cold_low) dB | ss_low | model | missed, gates nothing |
 | logic_bench, 60 cases around the model | 0 failures | 0 | Icarus | RTL | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.130 ns (slow), 0.097 ns (fast) | fast Liberty corner, hold | routed, 5% derate | met |
@@ -54,28 +54,28 @@ The project's own rows, from the design reviews and from the plan's verification
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| inl_low_passives | at most 0.5% | 0.350% | ss_low | extracted | met |
-| inl_margin | at most 0.4% | 0.350% | ss_low | extracted | met |
-| model_inl, model against transistors | at most 0.05 points | 0.014 (tt) to 0.033 (fs_cold_low) | fs_cold_low | model and extracted | met |
-| headroom, least Vds - Vdsat at full scale | at least 0 | 16.4 mV | fs_cold_low | extracted | met |
+| inl_low_passives | at most 0.5% | 0.361% | ss_low | extracted | met |
+| inl_margin | at most 0.4% | 0.361% | ss_low | extracted | met |
+| model_inl, model against transistors | at most 0.05 points | 0.015 (tt) to 0.039 (fs_cold_low) | fs_cold_low | model and extracted | met |
+| headroom, least Vds - Vdsat at full scale | at least 0 | 15.3 mV | fs_cold_low | extracted | met |
 | pair_eta, gmb/gm of the pair | 0.05 to 0.3 | 0.164 to 0.173 | ss | extracted | met |
-| trim_bits, bit weight error | at most 0.5 steps | 0.049 steps | fs_cold_low | extracted | met |
-| trimmed_pedestal, 5 mismatch samples | at most 1 step | 0.13 to 0.46 steps | ss | extracted | met |
-| pedestal_repeat | at most 100 uV | 15.7 uV | tt | extracted | met |
-| pedestal_repeat_mismatch | at most 100 uV | 96.8 uV | ss | extracted | met |
-| first_window_start | at most 1 mV | 7.41 mV | tt | extracted | missed, pending |
-| steering_dip | at most 20 mV | 41.8 mV | ss | extracted | missed, pending |
-| hold_release | at most 300 uV | 247 uV | ff | extracted | met |
+| trim_bits, bit weight error | at most 0.5 steps | 0.049 steps | sf_cold_low | extracted | met |
+| trimmed_pedestal, 5 mismatch samples | at most 1 step | 0.02 to 0.64 steps | ss | extracted | met |
+| pedestal_repeat | at most 100 uV | 18.9 uV | tt | extracted | met |
+| pedestal_repeat_mismatch | at most 100 uV | 100.5 uV (sample 54 of 60) | ss | extracted | missed, pending |
+| first_window_start | at most 1 mV | 8.11 mV | tt | extracted | missed, pending |
+| steering_dip | at most 20 mV | 40.0 mV | ss | extracted | missed, pending |
+| hold_release | at most 300 uV | 246 uV | ff | extracted | met |
 | array_settle | at most 0.29 mV | 0.0078 mV | ss | extracted | met |
-| startup_gain, first valid hold after a supply ramp | 0.5 to 1.1 | 1.055 (ss_low), 0.883 (ff) | ss_low | extracted | met |
+| startup_gain, first valid hold after a supply ramp | 0.5 to 1.1 | 1.056 (ss_low), 0.883 (ff) | ss_low | extracted | met |
 | stress_fast, oxide voltage | at most 1.98 V | 1.894 V | ff | extracted | met |
 | stress_cold, oxide voltage | at most 1.98 V | 1.906 V | tt, -40 C, 1.98 V | extracted | met |
 
-signoff prints these rows as judged "on the schematic" because the cells other than camis_core have no layout. The core in every one of these runs is the netlist that Magic extracted from build/gds/camis_core.gds, with the wells' junctions added.
+signoff prints these rows as judged "on the schematic" because the cells other than camis_core have no layout. The core in every one of these runs is the netlist that Magic extracted from build/gds/camis_core.gds, with the wells' junctions added. The headroom is 43.0 (tt), 25.8 (ss), 34.7 (ff), 30.7 (ss_low), 20.3 (sf_cold_low) and 15.3 mV (fs_cold_low), read from each device's Vdsat at the end of the window.
 
-The headroom figure above comes from the inl bench as it stood in that run, which read each device's Vdsat at the end of the run rather than at the end of the window, because ngspice's `reset` drops the save list. The bench now gives its save list again after each reset. With it the headroom is 43.0 (tt), 25.7 (ss), 34.7 (ff), 31.9 (ss_low), 20.3 (sf_cold_low) and 15.2 mV (fs_cold_low), with the same INL figures, in a second clean-clone `.ci/run` at commit 63ef988. That run took 69 minutes while the crossings run shared the machine, caught 3 of 3 planted faults, and ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis, with every miss on the list and every other figure as in the first run. The PMOS cascodes keep at least 36.7 mV, at ss_low.
+The pedestal_repeat_mismatch row was met before the steering drivers were resized for the window skew (96.8 uV at most). It now misses by 0.5 uV in one of the 60 samples, and signoff/pending gives what is known of it.
 
-The benches phases, recovery, boost and buffer judge the phase generator with the steering drivers, the booster with both clamp switches and the output follower on their own, in 40 more rows at the corners that bear on each (tt, ss, ff, sf_cold_low and fs_cold_low for the steering edges, tt, ss and ff for the rest of the phases, tt, ss, ff and ss_low for the booster and follower, and extra temperature and supply points where a figure is worst there). Two miss and are listed in `signoff/pending`: the skew between the NMOS and PMOS windows, 72.1 ps at ss against 50 ps, and the NMOS window's width at fs_cold_low, 39.894 ns against its 39.9 ns floor. The closest of the rest are the booster's supply current at ff (10.82 uA against 11 uA) and the window's delay at ss (1.48 ns against 1.5 ns). signoff/camis.toml gives each row's limit and reason.
+The benches phases, recovery, boost and buffer judge the phase generator with the steering drivers, the booster with both clamp switches and the output follower on their own, in 40 more rows at the corners that bear on each (tt, ss, ff, sf_cold_low and fs_cold_low for the steering edges, tt, ss and ff for the rest of the phases, tt, ss, ff and ss_low for the booster and follower, and extra temperature and supply points where a figure is worst there). All of them are met. The phases bench runs the whole IP at zero input, so each steering line carries its real gates. The NMOS and PMOS windows' edges lie within 42.1 ps of each other (ss) against 50 ps, the windows are 39.939 to 40.072 ns long against 39.9 to 40.1 ns, and the PMOS lead at the window's end is 8.2 ps at ff against its floor of 0. The closest of the rest are the booster's supply current at ff (10.82 uA against 11 uA) and the window's delay at ss (1.45 ns against 1.5 ns). signoff/camis.toml gives each row's limit and reason.
 
 The planted faults are caught in the same run. `tests/faults/swapped_steering.patch` fails function_typical, `tests/faults/small_boot_capacitor.patch` (the boot capacitor at a tenth of its area) fails model_gain, and `tests/faults/lower_bit_cleared.patch` (the search clears the bit below the one under test) fails logic_bench.
 
@@ -83,19 +83,25 @@ The planted faults are caught in the same run. `tests/faults/swapped_steering.pa
 
 INL is the largest distance of the 11 held outputs, for DC inputs from -400 to +400 mV in 80 mV steps, from their least-squares straight line, in % of the fitted full scale (the fitted slope times 800 mV). The INL extractor refuses a sweep that does not span -400 to +400 mV in 11 levels within 3 mV.
 
-The gain follows the kit's RC product, since it is set by the window, the degeneration resistor and the hold capacitance. It runs from 0.656 at ss to 1.084 at ss_low in the run above, so the output full scale for an 800 mVpp input spans about 525 to 867 mVpp there, and the SAR's reference must cover the widest. The crossings in doc/crossings.md reach further, and their gains are printed there.
+The gain follows the kit's RC product, since it is set by the window, the degeneration resistor and the hold capacitance. It runs from 0.657 at ss to 1.085 at ss_low in the run above, so the output full scale for an 800 mVpp input spans about 526 to 868 mVpp there, and the SAR's reference must cover the widest. The crossings in doc/crossings.md reach further, and their gains are printed there.
 
 ### Crossings
 
-`make crossings` runs, outside CI, each block's shortest bench and the inl bench at ss, ff, sf and fs at 1.62 V, at -40 C and 85 C, with res and cap both high and both low (sf and fs cold with low passives are configured corners and run in CI instead), the clamp bench at ff and fs with 1.98 V and -40 C, and the inl bench in 20 fixed-seed mismatch samples at ss_low and at sf_cold_low. On this design we ran it for the inl bench alone, `python3 -m tools.crossings --bench inl` at commit fc2f072, which is the design of the Results section with its inl bench before the Vdsat fix, so its INL figures stand and its headroom figures read the PMOS cascodes' Vdsat late. doc/crossings.md holds every figure of that run with the commands that made it. The other block benches were not rerun at the crossings on this design, and the pending list says which of their earlier figures it still carries.
+`make crossings` runs, outside CI, each block's shortest bench and the inl bench at ss, ff, sf and fs at 1.62 V, at -40 C and 85 C, with res and cap both high and both low (sf and fs cold with low passives are configured corners and run in CI instead), the clamp bench at ff and fs with 1.98 V and -40 C, and the inl bench in 20 fixed-seed mismatch samples at ss_low and at sf_cold_low. We ran it in full once on commit f09aae6, the design of the Results section, on a clean clone while a clean-clone CI run shared the machine. doc/crossings.md holds every figure of that run with the commands that made it. Each run exits 1 where one of its rows misses, and the cycle bench's function_typical row, which holds the gain at tt alone, is judged at every crossing as well and misses at all of them by design.
 
-The run had not finished when these notes were written, so doc/crossings.md still holds the crossings run of the design before the steering cascodes, and the figures below come from the finished runs' own records in build/crossings. The INL is 0.191 to 0.434% at nine of the ten crossings that had finished, and 0.521% at fs, 85 C with low passives, against 0.331% before the change. The hot crossings got worse (ss, 85 C, high passives 0.419% against 0.285%, fs 0.434% against 0.319%), because VBP_STEER comes from a fixed-ratio diode that sits too low for the hot corners once it is low enough for the cold skew corners. In mismatch, 18 of the 20 samples at ss_low give 0.336 to 0.392% and 16 of the 20 at sf_cold_low give 0.272 to 0.316%, all under 0.5%. At ss_low two samples did not finish within signoff's 30-minute limit while the machine was shared, so they have no figure, and the sf crossings and ss, 85 C with low passives were still running.
+- In mismatch the INL is 0.354 to 0.398% over the 20 samples at ss_low and 0.275 to 0.343% over the 20 at sf_cold_low, all under 0.5% and under the project's 0.4%.
+- The INL is 0.171 to 0.361% at every cold crossing and at sf and ff hot, and 0.525% and 0.526% at ss and fs, 85 C with low passives, over the specification's 0.5%. With high passives at 85 C, ss and fs give 0.418% and 0.431%, over the project's 0.4%.
+- The headroom is below zero at all eight hot crossings and at ff, -40 C. Hot, the PMOS steering cascode on the high hold node leaves saturation (-47.7 mV at fs with low passives), and at ff, -40 C the return source does (-10.8 mV), because VBP_STEER comes from a fixed-ratio diode that cannot suit both.
+- The noise is 259.9 to 262.4 uV at 85 C with low passives, where the specification does not give noise, and the steering dip 36.4 to 44.8 mV at every crossing.
+- The clamp, trim and start-up benches meet every row at every crossing, and the clamp's oxide stress at 1.98 V, -40 C is met at ff and fs.
+
+signoff/pending lists every crossing that misses.
 
 ![Three cycles at tt](doc/cycle_tt.png)
 
 ![INL at ss_low](doc/inl_ss_low.png)
 
-`make plots` draws these and the datasheet's other curves from the same run's records.
+`make plots` draws these and the datasheet's other curves from a sign-off run's records, here those of the CI run at commit ba6ec1a.
 
 ## Layout
 
@@ -124,7 +130,7 @@ The sign-off bench hold_wiring (`python3 -m camis.wiring`) reads the capacitors 
 
 `signoff run signoff/camis_core.toml` signs off the core alone: DRC in the kit's KLayout deck and in Magic, LVS with netgen, C-only extraction, the hold_wiring bench, and the core_droop bench, which drives the core's phase and gate pins with real edges and measures a full-scale differential hold's droop over 45 ns at ff. Its planted fault `tests/faults/hold_column_swapped.patch` wires one column of hold units to the other side and must fail LVS.
 
-The figures below come from the `signoff run signoff/camis_core.toml` of the clean-clone CI run at commit 0d62deb, which ended SIGNOFF PASS.
+The figures below come from the `signoff run signoff/camis_core.toml` of the clean-clone CI run at commit ba6ec1a, which ended SIGNOFF PASS.
 
 | Check | Figure | Limit |
 |---|---|---|
@@ -136,7 +142,7 @@ The figures below come from the `signoff run signoff/camis_core.toml` of the cle
 | Wiring that sign-off simulates | 1465 fF, the extraction and the junctions | |
 | HOLDP and HOLDN to every other net | 136.12 and 136.05 fF, 0.051% apart | at most 2% |
 | HOLDP and HOLDN to VREF | 2.734 and 2.736 fF, 0.054% apart | at most 2% |
-| core_droop at ff | 137.7 uV | at most 500 uV |
+| core_droop at ff | 138.0 uV | at most 500 uV |
 | hold_column_swapped fault | caught by LVS | |
 
 
@@ -190,11 +196,11 @@ camis/model.py is the IP's model of errors and noise. Its charge gain is Gm T (1
 | benches/noise.sp | the noise bench's own .noise run | window current noise density |
 | benches/model_whole.sp | whole IP, a +200 mV and a -200 mV hold | pedestal and droop, and the transistors' gain to compare |
 
-The cubic term is the whole IP's. The levels deck runs the inl bench's 11 inputs from -400 to +400 mV as that bench does, and we fit a3 to the hold differential 1 ns after the window closes, where the droop's share starts. Gm stays with the static transfer, so the gain that row model_gain judges is built from blocks and not fitted to the whole IP. The same records, read on the sampling array as HOLD falls, give the transistors' INL through the inl bench's own extractor, and the model's INL is that extractor's fit over the model's held outputs at the same levels. The deck leaves out the inl bench's core replica, which reaches into the core's nets for the headroom figure. The replica loads nothing, but its nodes take part in the time step control, so a few of the 11 levels differ from the inl bench's by tens of uV, and at fs_cold_low the transistors' INL is 0.308% here against 0.305% there. The 11 levels take about 8 of the bench's 12 minutes at one corner.
+The cubic term is the whole IP's. The levels deck runs the inl bench's 11 inputs from -400 to +400 mV as that bench does, and we fit a3 to the hold differential 1 ns after the window closes, where the droop's share starts. Gm stays with the static transfer, so the gain that row model_gain judges is built from blocks and not fitted to the whole IP. The same records, read on the sampling array as HOLD falls, give the transistors' INL through the inl bench's own extractor, and the model's INL is that extractor's fit over the model's held outputs at the same levels. The deck leaves out the inl bench's core replica, which reaches into the core's nets for the headroom figure. The replica loads nothing, but its nodes take part in the time step control, so a few of the 11 levels differ from the inl bench's by tens of uV, and at fs_cold_low the transistors' INL is 0.329% here against 0.322% there. The 11 levels take about 8 of the bench's 12 minutes at one corner.
 
 The bench prints the model's gain error against the transistors (row model_gain), the difference between the model's INL and the transistors' (row model_inl), the SNDR of a 4096-sample record of a -1 dBFS tone at 1.921 MHz with seeded noise (stretch row sndr), and the noise breakdown. It takes nothing from another bench's files. tests/test_model.py and tests/test_model_bench.py hold its known-answer cases.
 
-The model's figures at every corner are in the Results section and in the datasheet's Model section. Its INL comes within 0.033 points of the transistors' at every corner (0.014 at tt to 0.033 at fs_cold_low), and its gain within 0.86% (sf_cold_low).
+The model's figures at every corner are in the Results section and in the datasheet's Model section. Its INL comes within 0.039 points of the transistors' at every corner (0.007 at sf_cold_low to 0.039 at fs_cold_low), and its gain within 1.01% (sf_cold_low).
 
 ## Calibration search
 
@@ -236,13 +242,13 @@ make main    # the whole IP at tt: prints its gain and both outputs
 make test    # the project's tests
 ```
 
-`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone with an empty HOME that made the tables above took 80 minutes while other runs shared the machine: 1.2 minutes of tests (286 passed), under a minute for the layout and its sign-off, 51 minutes for the spec rows of camis at six corners and 28 minutes for its three planted faults. We have not timed it on an idle machine since the skew corners were added.
+`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone with an empty HOME that made the tables above took 61 minutes: 1.1 minutes of tests (286 passed), about a minute for the layout and its sign-off, 33 minutes for the spec rows of camis at six corners and 28 minutes for its three planted faults, most of them the boot capacitor fault rerunning the 12-minute model bench at every corner. Two single-thread ngspice runs of ours shared the machine at the lowest priority.
 
 While designing, `signoff sim signoff/camis.toml BENCH --corner tt` runs one bench at one corner. `make gmid` sweeps the gm/ID tables the devices were sized from, `make plots` redraws the figures in `doc/` from a sign-off run, `make calibration-cases` rewrites the logic bench's corner figures from the model bench, `make layout-plot` redraws the layout picture, and `make crossings` runs the crossings into doc/crossings.md.
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet is listed in `signoff/pending`, with its figure and reason, and CI prints that list. Every part of the specification is built. The steering dip and the first window's start are open misses after their recorded attempts, and so are the skew between the NMOS and PMOS windows, the NMOS window's width at fs_cold_low and the crossings listed there. The review of the switched-cascode steering found the steering drivers' oxide stress at 1.98 V, which no row judges yet, and the list carries it. The two stretch rows that miss, SNDR at the low-passive corners and the pedestal's sigma, gate nothing and are listed there too.
+Every row, cell and fault of the specification that is not met or not built yet is listed in `signoff/pending`, with its figure and reason, and CI prints that list. Every part of the specification is built. The steering dip and the first window's start are open misses after their recorded attempts, and so are the crossings listed there. The difference between the first two holds misses by 0.5 uV in one mismatch sample at ss since the steering drivers were resized, and no attempt at it is recorded yet. The review of the switched-cascode steering found the steering drivers' oxide stress at 1.98 V, which no row judges yet, and the list carries it. The two stretch rows that miss, SNDR at the low-passive corners and the pedestal's sigma, gate nothing and are listed there too.
 
 ## Files
 

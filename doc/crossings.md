@@ -9,550 +9,509 @@ passives. Rows are judged at the crossing in place of their own corners.
 
 | Crossing | Bench | Row | Figure | Unit | Status |
 |---|---|---|---|---|---|
-| ss_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.48032 | % | met on the schematic |
-| ss_low | inl | INL over 11 DC inputs where the headroom binds | 0.48032 | % | met on the schematic |
-| ss_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 41.455 | mV | met on the schematic |
-| ss_low | inl | INL over 11 DC inputs in each mismatch sample at ss_low | 0.44741 to 0.52223 | % | missed on the schematic |
-| ss_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.27292 | % | met on the schematic |
-| ss_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.27292 | % | met on the schematic |
-| ss_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 27.67 | mV | met on the schematic |
-| ss_cold_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.48032 | % | met on the schematic |
-| ss_cold_low | inl | INL over 11 DC inputs where the headroom binds | 0.48032 | % | met on the schematic |
-| ss_cold_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 41.455 | mV | met on the schematic |
-| ss_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.2851 | % | met on the schematic |
-| ss_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.2851 | % | met on the schematic |
-| ss_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 6.9773 | mV | met on the schematic |
-| ss_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.29346 | % | met on the schematic |
-| ss_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.29346 | % | met on the schematic |
-| ss_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 7.0152 | mV | met on the schematic |
-| ff_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.15143 | % | met on the schematic |
-| ff_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.15143 | % | met on the schematic |
-| ff_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 36.334 | mV | met on the schematic |
-| ff_cold_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.33293 | % | met on the schematic |
-| ff_cold_low | inl | INL over 11 DC inputs where the headroom binds | 0.33293 | % | met on the schematic |
-| ff_cold_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 36.011 | mV | met on the schematic |
-| ff_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.17316 | % | met on the schematic |
-| ff_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.17316 | % | met on the schematic |
-| ff_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 31.358 | mV | met on the schematic |
-| ff_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.26433 | % | met on the schematic |
-| ff_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.26433 | % | met on the schematic |
-| ff_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 30.184 | mV | met on the schematic |
-| sf_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.29489 | % | met on the schematic |
-| sf_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.29489 | % | met on the schematic |
-| sf_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 35.631 | mV | met on the schematic |
-| sf_cold_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.60779 | % | missed on the schematic |
-| sf_cold_low | inl | INL over 11 DC inputs where the headroom binds | 0.60779 | % | missed on the schematic |
-| sf_cold_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 35.152 | mV | met on the schematic |
-| sf_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.15107 | % | met on the schematic |
-| sf_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.15107 | % | met on the schematic |
-| sf_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 31.369 | mV | met on the schematic |
-| sf_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.20418 | % | met on the schematic |
-| sf_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.20418 | % | met on the schematic |
-| sf_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 29.287 | mV | met on the schematic |
-| fs_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.22715 | % | met on the schematic |
-| fs_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.22715 | % | met on the schematic |
-| fs_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 16.146 | mV | met on the schematic |
-| fs_cold_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.20356 | % | met on the schematic |
-| fs_cold_low | inl | INL over 11 DC inputs where the headroom binds | 0.20356 | % | met on the schematic |
-| fs_cold_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 49.019 | mV | met on the schematic |
-| fs_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.31905 | % | met on the schematic |
-| fs_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.31905 | % | met on the schematic |
-| fs_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 3.6629 | mV | met on the schematic |
-| fs_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.33119 | % | met on the schematic |
-| fs_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.33119 | % | met on the schematic |
-| fs_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 17.396 | mV | met on the schematic |
-| ss_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.64282 |  | met on the schematic |
-| ss_cold_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 1.0503 |  | met on the schematic |
-| ss_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.55639 |  | met on the schematic |
-| ss_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.90224 |  | met on the schematic |
-| ff_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.61856 |  | met on the schematic |
-| ff_cold_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 1.0037 |  | met on the schematic |
-| ff_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.54079 |  | met on the schematic |
-| ff_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.86972 |  | met on the schematic |
-| sf_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.63979 |  | met on the schematic |
-| sf_cold_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 1.031 |  | met on the schematic |
-| sf_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.54896 |  | met on the schematic |
-| sf_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.88382 |  | met on the schematic |
-| fs_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.61926 |  | met on the schematic |
-| fs_cold_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 1.0198 |  | met on the schematic |
-| fs_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.55007 |  | met on the schematic |
-| fs_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.89315 |  | met on the schematic |
-| ss_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 22.254 | mV | met on the schematic |
-| ss_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.044328 |  | met on the schematic |
-| ss_cold_low | trim | pedestal trim reach on either side of the untrimmed code | 28.626 | mV | met on the schematic |
-| ss_cold_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.043419 |  | met on the schematic |
-| ss_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 23.907 | mV | met on the schematic |
-| ss_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.042399 |  | met on the schematic |
-| ss_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 30.323 | mV | met on the schematic |
-| ss_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.042996 |  | met on the schematic |
-| ff_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 30.122 | mV | met on the schematic |
-| ff_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.045121 |  | met on the schematic |
-| ff_cold_low | trim | pedestal trim reach on either side of the untrimmed code | 38.411 | mV | met on the schematic |
-| ff_cold_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.04615 |  | met on the schematic |
-| ff_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 30.871 | mV | met on the schematic |
-| ff_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.038252 |  | met on the schematic |
-| ff_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 39.011 | mV | met on the schematic |
-| ff_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.039092 |  | met on the schematic |
-| sf_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 32.658 | mV | met on the schematic |
-| sf_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.04641 |  | met on the schematic |
-| sf_cold_low | trim | pedestal trim reach on either side of the untrimmed code | 41.988 | mV | met on the schematic |
-| sf_cold_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.050817 |  | met on the schematic |
-| sf_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 31.706 | mV | met on the schematic |
-| sf_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.03638 |  | met on the schematic |
-| sf_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 39.966 | mV | met on the schematic |
-| sf_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.034278 |  | met on the schematic |
-| fs_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 20.587 | mV | met on the schematic |
-| fs_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.036743 |  | met on the schematic |
-| fs_cold_low | trim | pedestal trim reach on either side of the untrimmed code | 26.247 | mV | met on the schematic |
-| fs_cold_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.05307 |  | met on the schematic |
-| fs_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 23.42 | mV | met on the schematic |
-| fs_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.041761 |  | met on the schematic |
-| fs_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 29.763 | mV | met on the schematic |
-| fs_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.04244 |  | met on the schematic |
-| ss_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 203.68 | uV | met on the schematic |
-| ss_cold_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 222.32 | uV | met on the schematic |
-| ss_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 242.07 | uV | met on the schematic |
-| ss_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 261.72 | uV | missed on the schematic |
-| ff_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 207.27 | uV | met on the schematic |
-| ff_cold_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 225.49 | uV | met on the schematic |
-| ff_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 245.34 | uV | met on the schematic |
-| ff_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 264.56 | uV | missed on the schematic |
-| sf_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 207.11 | uV | met on the schematic |
-| sf_cold_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 225.26 | uV | met on the schematic |
-| sf_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 244.86 | uV | met on the schematic |
-| sf_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 264.09 | uV | missed on the schematic |
-| fs_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 204.04 | uV | met on the schematic |
-| fs_cold_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 222.69 | uV | met on the schematic |
-| fs_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 242.61 | uV | met on the schematic |
-| fs_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 262.21 | uV | missed on the schematic |
-| ss_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 4.3909 to 5.1352 | ns | met on the schematic |
-| ss_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5752 | V | met on the schematic |
+| ss_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.36111 | % | met on the schematic |
+| ss_low | inl | INL over 11 DC inputs where the headroom binds | 0.36111 | % | met on the schematic |
+| ss_low | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.36111 | % | met on the schematic |
+| ss_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 30.665 | mV | met on the schematic |
+| ss_low | inl | INL over 11 DC inputs in each mismatch sample | 0.35405 to 0.39849 | % | met on the schematic |
+| sf_cold_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.29401 | % | met on the schematic |
+| sf_cold_low | inl | INL over 11 DC inputs where the headroom binds | 0.29401 | % | met on the schematic |
+| sf_cold_low | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.29401 | % | met on the schematic |
+| sf_cold_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 20.34 | mV | met on the schematic |
+| sf_cold_low | inl | INL over 11 DC inputs in each mismatch sample | 0.27478 to 0.34335 | % | met on the schematic |
+| ss_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.22811 | % | met on the schematic |
+| ss_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.22811 | % | met on the schematic |
+| ss_cold_high | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.22811 | % | met on the schematic |
+| ss_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 25.828 | mV | met on the schematic |
+| ss_cold_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.36111 | % | met on the schematic |
+| ss_cold_low | inl | INL over 11 DC inputs where the headroom binds | 0.36111 | % | met on the schematic |
+| ss_cold_low | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.36111 | % | met on the schematic |
+| ss_cold_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 30.665 | mV | met on the schematic |
+| ss_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.4179 | % | met on the schematic |
+| ss_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.4179 | % | met on the schematic |
+| ss_hot_high | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.4179 | % | missed on the schematic |
+| ss_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | -27.413 | mV | missed on the schematic |
+| ss_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.52533 | % | missed on the schematic |
+| ss_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.52533 | % | missed on the schematic |
+| ss_hot_low | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.52533 | % | missed on the schematic |
+| ss_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | -45.45 | mV | missed on the schematic |
+| ff_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.19575 | % | met on the schematic |
+| ff_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.19575 | % | met on the schematic |
+| ff_cold_high | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.19575 | % | met on the schematic |
+| ff_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | -10.764 | mV | missed on the schematic |
+| ff_cold_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.34484 | % | met on the schematic |
+| ff_cold_low | inl | INL over 11 DC inputs where the headroom binds | 0.34484 | % | met on the schematic |
+| ff_cold_low | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.34484 | % | met on the schematic |
+| ff_cold_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | -9.6164 | mV | missed on the schematic |
+| ff_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.20777 | % | met on the schematic |
+| ff_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.20777 | % | met on the schematic |
+| ff_hot_high | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.20777 | % | met on the schematic |
+| ff_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | -0.26763 | mV | missed on the schematic |
+| ff_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.31211 | % | met on the schematic |
+| ff_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.31211 | % | met on the schematic |
+| ff_hot_low | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.31211 | % | met on the schematic |
+| ff_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | -17.705 | mV | missed on the schematic |
+| sf_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.17094 | % | met on the schematic |
+| sf_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.17094 | % | met on the schematic |
+| sf_cold_high | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.17094 | % | met on the schematic |
+| sf_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 18.079 | mV | met on the schematic |
+| sf_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.20322 | % | met on the schematic |
+| sf_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.20322 | % | met on the schematic |
+| sf_hot_high | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.20322 | % | met on the schematic |
+| sf_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | -2.5184 | mV | missed on the schematic |
+| sf_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.28216 | % | met on the schematic |
+| sf_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.28216 | % | met on the schematic |
+| sf_hot_low | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.28216 | % | met on the schematic |
+| sf_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | -19.367 | mV | missed on the schematic |
+| fs_cold_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.26263 | % | met on the schematic |
+| fs_cold_high | inl | INL over 11 DC inputs where the headroom binds | 0.26263 | % | met on the schematic |
+| fs_cold_high | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.26263 | % | met on the schematic |
+| fs_cold_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | 13.999 | mV | met on the schematic |
+| fs_hot_high | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.43092 | % | met on the schematic |
+| fs_hot_high | inl | INL over 11 DC inputs where the headroom binds | 0.43092 | % | met on the schematic |
+| fs_hot_high | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.43092 | % | missed on the schematic |
+| fs_hot_high | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | -28.532 | mV | missed on the schematic |
+| fs_hot_low | inl | INL over 11 DC differential inputs across 800 mVpp, % of full scale | 0.52611 | % | missed on the schematic |
+| fs_hot_low | inl | INL over 11 DC inputs where the headroom binds | 0.52611 | % | missed on the schematic |
+| fs_hot_low | inl | INL over 11 DC inputs with room below the specification's 0.5% for mismatch and the crossings | 0.52611 | % | missed on the schematic |
+| fs_hot_low | inl | least Vds - Vdsat of the pair, return, tail and tail cascode devices at the end of a full-scale window | -47.692 | mV | missed on the schematic |
+| ss_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.64097 |  | met on the schematic |
+| ss_cold_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 1.0564 |  | met on the schematic |
+| ss_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.57719 |  | met on the schematic |
+| ss_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.94638 |  | met on the schematic |
+| ff_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.60885 |  | met on the schematic |
+| ff_cold_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.9929 |  | met on the schematic |
+| ff_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.55572 |  | met on the schematic |
+| ff_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.90392 |  | met on the schematic |
+| sf_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.62486 |  | met on the schematic |
+| sf_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.56469 |  | met on the schematic |
+| sf_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.91835 |  | met on the schematic |
+| fs_cold_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.62918 |  | met on the schematic |
+| fs_hot_high | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.57075 |  | met on the schematic |
+| fs_hot_low | startup | gain of the first valid hold after the supplies ramp from 0 V in 1 us | 0.93831 |  | met on the schematic |
+| ss_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 22.306 | mV | met on the schematic |
+| ss_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.042805 |  | met on the schematic |
+| ss_cold_low | trim | pedestal trim reach on either side of the untrimmed code | 28.628 | mV | met on the schematic |
+| ss_cold_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.04669 |  | met on the schematic |
+| ss_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 25.145 | mV | met on the schematic |
+| ss_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.044888 |  | met on the schematic |
+| ss_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 32.357 | mV | met on the schematic |
+| ss_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.04951 |  | met on the schematic |
+| ff_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 30.068 | mV | met on the schematic |
+| ff_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.043534 |  | met on the schematic |
+| ff_cold_low | trim | pedestal trim reach on either side of the untrimmed code | 38.398 | mV | met on the schematic |
+| ff_cold_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.043742 |  | met on the schematic |
+| ff_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 31.967 | mV | met on the schematic |
+| ff_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.039553 |  | met on the schematic |
+| ff_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 40.766 | mV | met on the schematic |
+| ff_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.039279 |  | met on the schematic |
+| sf_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 31.866 | mV | met on the schematic |
+| sf_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.047475 |  | met on the schematic |
+| sf_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 32.848 | mV | met on the schematic |
+| sf_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.035795 |  | met on the schematic |
+| sf_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 41.778 | mV | met on the schematic |
+| sf_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.034463 |  | met on the schematic |
+| fs_cold_high | trim | pedestal trim reach on either side of the untrimmed code | 21.174 | mV | met on the schematic |
+| fs_cold_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.050911 |  | met on the schematic |
+| fs_hot_high | trim | pedestal trim reach on either side of the untrimmed code | 24.59 | mV | met on the schematic |
+| fs_hot_high | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.042528 |  | met on the schematic |
+| fs_hot_low | trim | pedestal trim reach on either side of the untrimmed code | 31.699 | mV | met on the schematic |
+| fs_hot_low | trim | largest error of a trim bit's signed weight, in steps of the fitted trim slope | 0.043454 |  | met on the schematic |
+| ss_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 203.6 | uV | met on the schematic |
+| ss_cold_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 222 | uV | met on the schematic |
+| ss_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 240.66 | uV | met on the schematic |
+| ss_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 260.09 | uV | missed on the schematic |
+| ff_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 206.33 | uV | met on the schematic |
+| ff_cold_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 224.13 | uV | met on the schematic |
+| ff_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 243.23 | uV | met on the schematic |
+| ff_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 262.23 | uV | missed on the schematic |
+| sf_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 206.93 | uV | met on the schematic |
+| sf_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 243.4 | uV | met on the schematic |
+| sf_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 262.42 | uV | missed on the schematic |
+| fs_cold_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 203.16 | uV | met on the schematic |
+| fs_hot_high | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 240.56 | uV | met on the schematic |
+| fs_hot_low | noise | output noise, differential rms, estimated from .noise through the window plus clamp kT/C | 259.94 | uV | missed on the schematic |
+| ss_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 4.4793 to 5.1354 | ns | met on the schematic |
+| ss_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5689 | V | met on the schematic |
 | ss_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9005 | V | met on the schematic |
-| ss_cold_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.8267 to 4.5769 | ns | met on the schematic |
-| ss_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5853 | V | met on the schematic |
-| ss_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9158 | V | met on the schematic |
-| ss_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 4.3909 to 5.1352 | ns | met on the schematic |
-| ss_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5998 | V | met on the schematic |
+| ss_cold_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.8979 to 4.6419 | ns | met on the schematic |
+| ss_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5868 | V | met on the schematic |
+| ss_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9152 | V | met on the schematic |
+| ss_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 4.4793 to 5.1354 | ns | met on the schematic |
+| ss_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.6043 | V | met on the schematic |
 | ss_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9005 | V | met on the schematic |
-| ss_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.8267 to 4.5769 | ns | met on the schematic |
-| ss_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5757 | V | met on the schematic |
-| ss_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9158 | V | met on the schematic |
-| ff_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.8567 to 3.0962 | ns | met on the schematic |
-| ff_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5649 | V | met on the schematic |
+| ss_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.8979 to 4.6419 | ns | met on the schematic |
+| ss_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5788 | V | met on the schematic |
+| ss_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9152 | V | met on the schematic |
+| ff_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.0235 to 3.2077 | ns | met on the schematic |
+| ff_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5716 | V | met on the schematic |
 | ff_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.8978 | V | met on the schematic |
-| ff_cold_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.4701 to 2.698 | ns | met on the schematic |
-| ff_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5903 | V | met on the schematic |
+| ff_cold_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.4179 to 2.7325 | ns | met on the schematic |
+| ff_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5916 | V | met on the schematic |
 | ff_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9082 | V | met on the schematic |
-| ff_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.8567 to 3.0962 | ns | met on the schematic |
-| ff_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5708 | V | met on the schematic |
+| ff_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.0235 to 3.2077 | ns | met on the schematic |
+| ff_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5779 | V | met on the schematic |
 | ff_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.8978 | V | met on the schematic |
-| ff_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.4701 to 2.698 | ns | met on the schematic |
-| ff_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.557 | V | met on the schematic |
+| ff_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.4179 to 2.7325 | ns | met on the schematic |
+| ff_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5576 | V | met on the schematic |
 | ff_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9082 | V | met on the schematic |
-| sf_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.5363 to 4.1816 | ns | met on the schematic |
+| sf_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.6485 to 4.2415 | ns | met on the schematic |
 | sf_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5618 | V | met on the schematic |
 | sf_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9002 | V | met on the schematic |
-| sf_cold_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.0029 to 3.7439 | ns | met on the schematic |
-| sf_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.567 | V | met on the schematic |
-| sf_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9096 | V | met on the schematic |
-| sf_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.5363 to 4.1816 | ns | met on the schematic |
-| sf_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5763 | V | met on the schematic |
+| sf_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.6485 to 4.2415 | ns | met on the schematic |
+| sf_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5783 | V | met on the schematic |
 | sf_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9002 | V | met on the schematic |
-| sf_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.0029 to 3.7439 | ns | met on the schematic |
-| sf_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5761 | V | met on the schematic |
+| sf_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.0484 to 3.7583 | ns | met on the schematic |
+| sf_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5812 | V | met on the schematic |
 | sf_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9096 | V | met on the schematic |
-| fs_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.9253 to 4.3895 | ns | met on the schematic |
-| fs_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5974 | V | met on the schematic |
-| fs_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9189 | V | met on the schematic |
-| fs_cold_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.4397 to 3.8145 | ns | met on the schematic |
-| fs_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.5726 | V | met on the schematic |
-| fs_cold_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9097 | V | met on the schematic |
-| fs_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.9253 to 4.3895 | ns | met on the schematic |
-| fs_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.594 | V | met on the schematic |
-| fs_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9189 | V | met on the schematic |
-| fs_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.4397 to 3.8145 | ns | met on the schematic |
-| fs_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.6214 | V | met on the schematic |
+| fs_cold_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.9417 to 4.4194 | ns | met on the schematic |
+| fs_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.6018 | V | met on the schematic |
+| fs_cold_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9196 | V | met on the schematic |
+| fs_hot_high | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.9417 to 4.4194 | ns | met on the schematic |
+| fs_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.6069 | V | met on the schematic |
+| fs_hot_high | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9196 | V | met on the schematic |
+| fs_hot_low | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 3.493 to 3.8244 | ns | met on the schematic |
+| fs_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.6232 | V | met on the schematic |
 | fs_hot_low | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9097 | V | met on the schematic |
-| ff_cold_1v98 | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 1.8503 to 2.1045 | ns | met on the schematic |
+| ff_cold_1v98 | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 1.8758 to 2.2246 | ns | met on the schematic |
 | ff_cold_1v98 | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9019 | V | met on the schematic |
 | ff_cold_1v98 | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9019 | V | met on the schematic |
-| fs_cold_1v98 | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.3011 to 2.4457 | ns | met on the schematic |
+| fs_cold_1v98 | clamp | clamp reset of a full-scale hold to within 1 mV of the reference | 2.2829 to 2.5367 | ns | met on the schematic |
 | fs_cold_1v98 | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9026 | V | met on the schematic |
 | fs_cold_1v98 | clamp | largest gate-to-source or gate-to-drain voltage of the clamp switches and the booster | 1.9026 | V | met on the schematic |
-| ss_cold_high | steering | dip of a pair drain node as the steering pair changes over | 40.088 | mV | missed on the schematic |
-| ss_cold_low | steering | dip of a pair drain node as the steering pair changes over | 40.29 | mV | missed on the schematic |
-| ss_hot_high | steering | dip of a pair drain node as the steering pair changes over | 36.758 | mV | missed on the schematic |
-| ss_hot_low | steering | dip of a pair drain node as the steering pair changes over | 36.676 | mV | missed on the schematic |
-| ff_cold_high | steering | dip of a pair drain node as the steering pair changes over | 44.993 | mV | missed on the schematic |
-| ff_cold_low | steering | dip of a pair drain node as the steering pair changes over | 44.875 | mV | missed on the schematic |
-| ff_hot_high | steering | dip of a pair drain node as the steering pair changes over | 43.632 | mV | missed on the schematic |
-| ff_hot_low | steering | dip of a pair drain node as the steering pair changes over | 43.971 | mV | missed on the schematic |
-| sf_cold_high | steering | dip of a pair drain node as the steering pair changes over | 47.411 | mV | missed on the schematic |
-| sf_cold_low | steering | dip of a pair drain node as the steering pair changes over | 47.296 | mV | missed on the schematic |
-| sf_hot_high | steering | dip of a pair drain node as the steering pair changes over | 45.797 | mV | missed on the schematic |
-| sf_hot_low | steering | dip of a pair drain node as the steering pair changes over | 46.181 | mV | missed on the schematic |
-| fs_cold_high | steering | dip of a pair drain node as the steering pair changes over | 38.508 | mV | missed on the schematic |
-| fs_cold_low | steering | dip of a pair drain node as the steering pair changes over | 38.575 | mV | missed on the schematic |
-| fs_hot_high | steering | dip of a pair drain node as the steering pair changes over | 36.005 | mV | missed on the schematic |
-| fs_hot_low | steering | dip of a pair drain node as the steering pair changes over | 36.038 | mV | missed on the schematic |
-| ss_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.65528 |  | missed on the schematic |
-| ss_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.65528 |  | met on the schematic |
-| ss_cold_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16425 |  | met on the schematic |
-| ss_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0012 to 0.0058 | mV | met on the schematic |
-| ss_cold_low | cycle | whole-circuit differential gain at the typical corner | 1.0813 |  | missed on the schematic |
-| ss_cold_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 1.0813 |  | met on the schematic |
+| ss_cold_high | steering | dip of a pair drain node as the steering pair changes over | 39.98 | mV | missed on the schematic |
+| ss_cold_low | steering | dip of a pair drain node as the steering pair changes over | 39.065 | mV | missed on the schematic |
+| ss_hot_high | steering | dip of a pair drain node as the steering pair changes over | 40.209 | mV | missed on the schematic |
+| ss_hot_low | steering | dip of a pair drain node as the steering pair changes over | 39.196 | mV | missed on the schematic |
+| ff_cold_high | steering | dip of a pair drain node as the steering pair changes over | 44.535 | mV | missed on the schematic |
+| ff_cold_low | steering | dip of a pair drain node as the steering pair changes over | 44.521 | mV | missed on the schematic |
+| ff_hot_high | steering | dip of a pair drain node as the steering pair changes over | 40.839 | mV | missed on the schematic |
+| ff_hot_low | steering | dip of a pair drain node as the steering pair changes over | 36.425 | mV | missed on the schematic |
+| sf_cold_high | steering | dip of a pair drain node as the steering pair changes over | 44.756 | mV | missed on the schematic |
+| sf_hot_high | steering | dip of a pair drain node as the steering pair changes over | 39.468 | mV | missed on the schematic |
+| sf_hot_low | steering | dip of a pair drain node as the steering pair changes over | 38.79 | mV | missed on the schematic |
+| fs_cold_high | steering | dip of a pair drain node as the steering pair changes over | 37.376 | mV | missed on the schematic |
+| fs_hot_high | steering | dip of a pair drain node as the steering pair changes over | 40.96 | mV | missed on the schematic |
+| fs_hot_low | steering | dip of a pair drain node as the steering pair changes over | 41.2 | mV | missed on the schematic |
+| ss_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.65722 |  | missed on the schematic |
+| ss_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.65722 |  | met on the schematic |
+| ss_cold_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16426 |  | met on the schematic |
+| ss_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0027 to 0.0078 | mV | met on the schematic |
+| ss_cold_low | cycle | whole-circuit differential gain at the typical corner | 1.0851 |  | missed on the schematic |
+| ss_cold_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 1.0851 |  | met on the schematic |
 | ss_cold_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.17058 |  | met on the schematic |
-| ss_cold_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0004 to 0.0041 | mV | met on the schematic |
-| ss_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.56819 |  | missed on the schematic |
-| ss_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.56819 |  | met on the schematic |
+| ss_cold_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0007 to 0.0033 | mV | met on the schematic |
+| ss_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.59791 |  | missed on the schematic |
+| ss_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.59791 |  | met on the schematic |
 | ss_hot_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16918 |  | met on the schematic |
-| ss_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0012 to 0.0097 | mV | met on the schematic |
-| ss_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.92043 |  | missed on the schematic |
-| ss_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.92043 |  | met on the schematic |
+| ss_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.004 to 0.0114 | mV | met on the schematic |
+| ss_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.98113 |  | missed on the schematic |
+| ss_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.98113 |  | met on the schematic |
 | ss_hot_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.17479 |  | met on the schematic |
-| ss_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0015 to 0.0155 | mV | met on the schematic |
-| ff_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.628 |  | missed on the schematic |
-| ff_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.628 |  | met on the schematic |
+| ss_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0019 to 0.0123 | mV | met on the schematic |
+| ff_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.626 |  | missed on the schematic |
+| ff_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.626 |  | met on the schematic |
 | ff_cold_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16201 |  | met on the schematic |
-| ff_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0002 to 0.003 | mV | met on the schematic |
-| ff_cold_low | cycle | whole-circuit differential gain at the typical corner | 1.0265 |  | missed on the schematic |
-| ff_cold_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 1.0265 |  | met on the schematic |
+| ff_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0022 to 0.0038 | mV | met on the schematic |
+| ff_cold_low | cycle | whole-circuit differential gain at the typical corner | 1.0218 |  | missed on the schematic |
+| ff_cold_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 1.0218 |  | met on the schematic |
 | ff_cold_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16832 |  | met on the schematic |
-| ff_cold_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0003 to 0.0035 | mV | met on the schematic |
-| ff_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.54986 |  | missed on the schematic |
-| ff_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.54986 |  | met on the schematic |
+| ff_cold_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0004 to 0.0026 | mV | met on the schematic |
+| ff_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.57007 |  | missed on the schematic |
+| ff_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.57007 |  | met on the schematic |
 | ff_hot_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16742 |  | met on the schematic |
-| ff_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0006 to 0.0068 | mV | met on the schematic |
-| ff_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.88622 |  | missed on the schematic |
-| ff_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.88622 |  | met on the schematic |
+| ff_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0007 to 0.0046 | mV | met on the schematic |
+| ff_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.92788 |  | missed on the schematic |
+| ff_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.92788 |  | met on the schematic |
 | ff_hot_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.17299 |  | met on the schematic |
-| ff_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0009 to 0.01 | mV | met on the schematic |
-| sf_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.65383 |  | missed on the schematic |
-| sf_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.65383 |  | met on the schematic |
+| ff_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0013 to 0.0078 | mV | met on the schematic |
+| sf_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.63889 |  | missed on the schematic |
+| sf_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.63889 |  | met on the schematic |
 | sf_cold_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16235 |  | met on the schematic |
-| sf_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0096 to 0.0126 | mV | met on the schematic |
-| sf_cold_low | cycle | whole-circuit differential gain at the typical corner | 1.0698 |  | missed on the schematic |
-| sf_cold_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 1.0698 |  | met on the schematic |
-| sf_cold_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.1692 |  | met on the schematic |
-| sf_cold_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0004 to 0.0045 | mV | met on the schematic |
-| sf_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.55697 |  | missed on the schematic |
-| sf_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.55697 |  | met on the schematic |
+| sf_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0128 to 0.0147 | mV | met on the schematic |
+| sf_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.57808 |  | missed on the schematic |
+| sf_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.57808 |  | met on the schematic |
 | sf_hot_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16759 |  | met on the schematic |
-| sf_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0036 to 0.0045 | mV | met on the schematic |
-| sf_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.89738 |  | missed on the schematic |
-| sf_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.89738 |  | met on the schematic |
+| sf_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0014 to 0.0043 | mV | met on the schematic |
+| sf_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.94009 |  | missed on the schematic |
+| sf_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.94009 |  | met on the schematic |
 | sf_hot_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.17365 |  | met on the schematic |
-| sf_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0011 to 0.0113 | mV | met on the schematic |
-| fs_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.62996 |  | missed on the schematic |
-| fs_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.62996 |  | met on the schematic |
+| sf_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0014 to 0.0086 | mV | met on the schematic |
+| fs_cold_high | cycle | whole-circuit differential gain at the typical corner | 0.64738 |  | missed on the schematic |
+| fs_cold_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.64738 |  | met on the schematic |
 | fs_cold_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16419 |  | met on the schematic |
-| fs_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0044 to 0.0133 | mV | met on the schematic |
-| fs_cold_low | cycle | whole-circuit differential gain at the typical corner | 1.0346 |  | missed on the schematic |
-| fs_cold_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 1.0346 |  | met on the schematic |
-| fs_cold_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16974 |  | met on the schematic |
-| fs_cold_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0005 to 0.0042 | mV | met on the schematic |
-| fs_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.56353 |  | missed on the schematic |
-| fs_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.56353 |  | met on the schematic |
+| fs_cold_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0075 to 0.019 | mV | met on the schematic |
+| fs_hot_high | cycle | whole-circuit differential gain at the typical corner | 0.59242 |  | missed on the schematic |
+| fs_hot_high | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.59242 |  | met on the schematic |
 | fs_hot_high | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.16918 |  | met on the schematic |
-| fs_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0019 to 0.007 | mV | met on the schematic |
-| fs_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.9137 |  | missed on the schematic |
-| fs_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.9137 |  | met on the schematic |
+| fs_hot_high | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0027 to 0.0087 | mV | met on the schematic |
+| fs_hot_low | cycle | whole-circuit differential gain at the typical corner | 0.97393 |  | missed on the schematic |
+| fs_hot_low | cycle | whole-circuit differential gain at every corner, which follows the kit's RC product | 0.97393 |  | met on the schematic |
 | fs_hot_low | cycle | gmb/gm of the input pair at its operating point, which the gain equation carries | 0.17414 |  | met on the schematic |
-| fs_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0023 to 0.0139 | mV | met on the schematic |
+| fs_hot_low | cycle | peak-to-peak change of the sampling array's differential over the last 5 ns before HOLD falls, every hold read, half an LSB of 600 mVpp at 10 bits | 0.0027 to 0.0112 | mV | met on the schematic |
 
 ## Runs
 
 | Run | Exit | Minutes |
 |---|---|---|
-| `signoff sim build/crossings/crossings.toml inl --corner ss_low --samples 10 -j 2 --out build/crossings/inl.ss_low.mismatch` | 1 | 53.7 |
-| `signoff sim build/crossings/crossings.toml inl --corner ss_cold_high --samples 0 -j 1 --out build/crossings/inl.ss_cold_high` | 0 | 9.3 |
-| `signoff sim build/crossings/crossings.toml inl --corner ss_cold_low --samples 0 -j 1 --out build/crossings/inl.ss_cold_low` | 0 | 9.2 |
-| `signoff sim build/crossings/crossings.toml inl --corner ss_hot_high --samples 0 -j 1 --out build/crossings/inl.ss_hot_high` | 0 | 7.4 |
-| `signoff sim build/crossings/crossings.toml inl --corner ss_hot_low --samples 0 -j 1 --out build/crossings/inl.ss_hot_low` | 0 | 7.6 |
-| `signoff sim build/crossings/crossings.toml inl --corner ff_cold_high --samples 0 -j 1 --out build/crossings/inl.ff_cold_high` | 0 | 9.5 |
-| `signoff sim build/crossings/crossings.toml inl --corner ff_cold_low --samples 0 -j 1 --out build/crossings/inl.ff_cold_low` | 0 | 10.0 |
-| `signoff sim build/crossings/crossings.toml inl --corner ff_hot_high --samples 0 -j 1 --out build/crossings/inl.ff_hot_high` | 0 | 9.0 |
-| `signoff sim build/crossings/crossings.toml inl --corner ff_hot_low --samples 0 -j 1 --out build/crossings/inl.ff_hot_low` | 0 | 8.6 |
-| `signoff sim build/crossings/crossings.toml inl --corner sf_cold_high --samples 0 -j 1 --out build/crossings/inl.sf_cold_high` | 0 | 10.0 |
-| `signoff sim build/crossings/crossings.toml inl --corner sf_cold_low --samples 0 -j 1 --out build/crossings/inl.sf_cold_low` | 1 | 10.5 |
-| `signoff sim build/crossings/crossings.toml inl --corner sf_hot_high --samples 0 -j 1 --out build/crossings/inl.sf_hot_high` | 0 | 8.7 |
-| `signoff sim build/crossings/crossings.toml inl --corner sf_hot_low --samples 0 -j 1 --out build/crossings/inl.sf_hot_low` | 0 | 9.9 |
-| `signoff sim build/crossings/crossings.toml inl --corner fs_cold_high --samples 0 -j 1 --out build/crossings/inl.fs_cold_high` | 0 | 9.9 |
-| `signoff sim build/crossings/crossings.toml inl --corner fs_cold_low --samples 0 -j 1 --out build/crossings/inl.fs_cold_low` | 0 | 10.3 |
-| `signoff sim build/crossings/crossings.toml inl --corner fs_hot_high --samples 0 -j 1 --out build/crossings/inl.fs_hot_high` | 0 | 9.8 |
-| `signoff sim build/crossings/crossings.toml inl --corner fs_hot_low --samples 0 -j 1 --out build/crossings/inl.fs_hot_low` | 0 | 8.2 |
-| `signoff sim build/crossings/crossings.toml startup --corner ss_cold_high --samples 0 -j 1 --out build/crossings/startup.ss_cold_high` | 0 | 1.6 |
-| `signoff sim build/crossings/crossings.toml startup --corner ss_cold_low --samples 0 -j 1 --out build/crossings/startup.ss_cold_low` | 0 | 2.0 |
-| `signoff sim build/crossings/crossings.toml startup --corner ss_hot_high --samples 0 -j 1 --out build/crossings/startup.ss_hot_high` | 0 | 1.9 |
-| `signoff sim build/crossings/crossings.toml startup --corner ss_hot_low --samples 0 -j 1 --out build/crossings/startup.ss_hot_low` | 0 | 1.6 |
-| `signoff sim build/crossings/crossings.toml startup --corner ff_cold_high --samples 0 -j 1 --out build/crossings/startup.ff_cold_high` | 0 | 1.7 |
-| `signoff sim build/crossings/crossings.toml startup --corner ff_cold_low --samples 0 -j 1 --out build/crossings/startup.ff_cold_low` | 0 | 1.8 |
-| `signoff sim build/crossings/crossings.toml startup --corner ff_hot_high --samples 0 -j 1 --out build/crossings/startup.ff_hot_high` | 0 | 1.8 |
-| `signoff sim build/crossings/crossings.toml startup --corner ff_hot_low --samples 0 -j 1 --out build/crossings/startup.ff_hot_low` | 0 | 1.7 |
-| `signoff sim build/crossings/crossings.toml startup --corner sf_cold_high --samples 0 -j 1 --out build/crossings/startup.sf_cold_high` | 0 | 1.8 |
-| `signoff sim build/crossings/crossings.toml startup --corner sf_cold_low --samples 0 -j 1 --out build/crossings/startup.sf_cold_low` | 0 | 2.0 |
-| `signoff sim build/crossings/crossings.toml startup --corner sf_hot_high --samples 0 -j 1 --out build/crossings/startup.sf_hot_high` | 0 | 1.7 |
-| `signoff sim build/crossings/crossings.toml startup --corner sf_hot_low --samples 0 -j 1 --out build/crossings/startup.sf_hot_low` | 0 | 1.4 |
-| `signoff sim build/crossings/crossings.toml startup --corner fs_cold_high --samples 0 -j 1 --out build/crossings/startup.fs_cold_high` | 0 | 1.4 |
-| `signoff sim build/crossings/crossings.toml startup --corner fs_cold_low --samples 0 -j 1 --out build/crossings/startup.fs_cold_low` | 0 | 1.4 |
-| `signoff sim build/crossings/crossings.toml startup --corner fs_hot_high --samples 0 -j 1 --out build/crossings/startup.fs_hot_high` | 0 | 1.3 |
-| `signoff sim build/crossings/crossings.toml startup --corner fs_hot_low --samples 0 -j 1 --out build/crossings/startup.fs_hot_low` | 0 | 1.2 |
-| `signoff sim build/crossings/crossings.toml trim --corner ss_cold_high --samples 0 -j 1 --out build/crossings/trim.ss_cold_high` | 0 | 5.9 |
-| `signoff sim build/crossings/crossings.toml trim --corner ss_cold_low --samples 0 -j 1 --out build/crossings/trim.ss_cold_low` | 0 | 5.0 |
-| `signoff sim build/crossings/crossings.toml trim --corner ss_hot_high --samples 0 -j 1 --out build/crossings/trim.ss_hot_high` | 0 | 5.0 |
-| `signoff sim build/crossings/crossings.toml trim --corner ss_hot_low --samples 0 -j 1 --out build/crossings/trim.ss_hot_low` | 0 | 5.2 |
-| `signoff sim build/crossings/crossings.toml trim --corner ff_cold_high --samples 0 -j 1 --out build/crossings/trim.ff_cold_high` | 0 | 5.0 |
-| `signoff sim build/crossings/crossings.toml trim --corner ff_cold_low --samples 0 -j 1 --out build/crossings/trim.ff_cold_low` | 0 | 5.7 |
-| `signoff sim build/crossings/crossings.toml trim --corner ff_hot_high --samples 0 -j 1 --out build/crossings/trim.ff_hot_high` | 0 | 5.2 |
-| `signoff sim build/crossings/crossings.toml trim --corner ff_hot_low --samples 0 -j 1 --out build/crossings/trim.ff_hot_low` | 0 | 5.0 |
-| `signoff sim build/crossings/crossings.toml trim --corner sf_cold_high --samples 0 -j 1 --out build/crossings/trim.sf_cold_high` | 0 | 6.0 |
-| `signoff sim build/crossings/crossings.toml trim --corner sf_cold_low --samples 0 -j 1 --out build/crossings/trim.sf_cold_low` | 0 | 5.5 |
-| `signoff sim build/crossings/crossings.toml trim --corner sf_hot_high --samples 0 -j 1 --out build/crossings/trim.sf_hot_high` | 0 | 4.8 |
-| `signoff sim build/crossings/crossings.toml trim --corner sf_hot_low --samples 0 -j 1 --out build/crossings/trim.sf_hot_low` | 0 | 4.9 |
-| `signoff sim build/crossings/crossings.toml trim --corner fs_cold_high --samples 0 -j 1 --out build/crossings/trim.fs_cold_high` | 0 | 5.2 |
-| `signoff sim build/crossings/crossings.toml trim --corner fs_cold_low --samples 0 -j 1 --out build/crossings/trim.fs_cold_low` | 0 | 5.2 |
-| `signoff sim build/crossings/crossings.toml trim --corner fs_hot_high --samples 0 -j 1 --out build/crossings/trim.fs_hot_high` | 0 | 4.3 |
-| `signoff sim build/crossings/crossings.toml trim --corner fs_hot_low --samples 0 -j 1 --out build/crossings/trim.fs_hot_low` | 0 | 4.9 |
+| `signoff sim build/crossings/crossings.toml inl --corner ss_low --samples 20 -j 2 --out build/crossings/inl.ss_low.mismatch` | 0 | 136.8 |
+| `signoff sim build/crossings/crossings.toml inl --corner sf_cold_low --samples 20 -j 2 --out build/crossings/inl.sf_cold_low.mismatch` | 0 | 145.1 |
+| `signoff sim build/crossings/crossings.toml inl --corner ss_cold_high --samples 0 -j 1 --out build/crossings/inl.ss_cold_high` | 0 | 15.7 |
+| `signoff sim build/crossings/crossings.toml inl --corner ss_cold_low --samples 0 -j 1 --out build/crossings/inl.ss_cold_low` | 0 | 15.9 |
+| `signoff sim build/crossings/crossings.toml inl --corner ss_hot_high --samples 0 -j 1 --out build/crossings/inl.ss_hot_high` | 1 | 13.7 |
+| `signoff sim build/crossings/crossings.toml inl --corner ss_hot_low --samples 0 -j 1 --out build/crossings/inl.ss_hot_low` | 1 | 13.7 |
+| `signoff sim build/crossings/crossings.toml inl --corner ff_cold_high --samples 0 -j 1 --out build/crossings/inl.ff_cold_high` | 1 | 19.3 |
+| `signoff sim build/crossings/crossings.toml inl --corner ff_cold_low --samples 0 -j 1 --out build/crossings/inl.ff_cold_low` | 1 | 19.4 |
+| `signoff sim build/crossings/crossings.toml inl --corner ff_hot_high --samples 0 -j 1 --out build/crossings/inl.ff_hot_high` | 1 | 16.7 |
+| `signoff sim build/crossings/crossings.toml inl --corner ff_hot_low --samples 0 -j 1 --out build/crossings/inl.ff_hot_low` | 1 | 17.3 |
+| `signoff sim build/crossings/crossings.toml inl --corner sf_cold_high --samples 0 -j 1 --out build/crossings/inl.sf_cold_high` | 0 | 19.0 |
+| `signoff sim build/crossings/crossings.toml inl --corner sf_hot_high --samples 0 -j 1 --out build/crossings/inl.sf_hot_high` | 1 | 16.8 |
+| `signoff sim build/crossings/crossings.toml inl --corner sf_hot_low --samples 0 -j 1 --out build/crossings/inl.sf_hot_low` | 1 | 16.5 |
+| `signoff sim build/crossings/crossings.toml inl --corner fs_cold_high --samples 0 -j 1 --out build/crossings/inl.fs_cold_high` | 0 | 17.5 |
+| `signoff sim build/crossings/crossings.toml inl --corner fs_hot_high --samples 0 -j 1 --out build/crossings/inl.fs_hot_high` | 1 | 15.1 |
+| `signoff sim build/crossings/crossings.toml inl --corner fs_hot_low --samples 0 -j 1 --out build/crossings/inl.fs_hot_low` | 1 | 15.7 |
+| `signoff sim build/crossings/crossings.toml startup --corner ss_cold_high --samples 0 -j 1 --out build/crossings/startup.ss_cold_high` | 0 | 3.8 |
+| `signoff sim build/crossings/crossings.toml startup --corner ss_cold_low --samples 0 -j 1 --out build/crossings/startup.ss_cold_low` | 0 | 3.6 |
+| `signoff sim build/crossings/crossings.toml startup --corner ss_hot_high --samples 0 -j 1 --out build/crossings/startup.ss_hot_high` | 0 | 3.3 |
+| `signoff sim build/crossings/crossings.toml startup --corner ss_hot_low --samples 0 -j 1 --out build/crossings/startup.ss_hot_low` | 0 | 3.2 |
+| `signoff sim build/crossings/crossings.toml startup --corner ff_cold_high --samples 0 -j 1 --out build/crossings/startup.ff_cold_high` | 0 | 3.4 |
+| `signoff sim build/crossings/crossings.toml startup --corner ff_cold_low --samples 0 -j 1 --out build/crossings/startup.ff_cold_low` | 0 | 3.4 |
+| `signoff sim build/crossings/crossings.toml startup --corner ff_hot_high --samples 0 -j 1 --out build/crossings/startup.ff_hot_high` | 0 | 3.1 |
+| `signoff sim build/crossings/crossings.toml startup --corner ff_hot_low --samples 0 -j 1 --out build/crossings/startup.ff_hot_low` | 0 | 3.0 |
+| `signoff sim build/crossings/crossings.toml startup --corner sf_cold_high --samples 0 -j 1 --out build/crossings/startup.sf_cold_high` | 0 | 3.8 |
+| `signoff sim build/crossings/crossings.toml startup --corner sf_hot_high --samples 0 -j 1 --out build/crossings/startup.sf_hot_high` | 0 | 3.4 |
+| `signoff sim build/crossings/crossings.toml startup --corner sf_hot_low --samples 0 -j 1 --out build/crossings/startup.sf_hot_low` | 0 | 3.2 |
+| `signoff sim build/crossings/crossings.toml startup --corner fs_cold_high --samples 0 -j 1 --out build/crossings/startup.fs_cold_high` | 0 | 3.3 |
+| `signoff sim build/crossings/crossings.toml startup --corner fs_hot_high --samples 0 -j 1 --out build/crossings/startup.fs_hot_high` | 0 | 2.9 |
+| `signoff sim build/crossings/crossings.toml startup --corner fs_hot_low --samples 0 -j 1 --out build/crossings/startup.fs_hot_low` | 0 | 2.9 |
+| `signoff sim build/crossings/crossings.toml trim --corner ss_cold_high --samples 0 -j 1 --out build/crossings/trim.ss_cold_high` | 0 | 11.4 |
+| `signoff sim build/crossings/crossings.toml trim --corner ss_cold_low --samples 0 -j 1 --out build/crossings/trim.ss_cold_low` | 0 | 11.2 |
+| `signoff sim build/crossings/crossings.toml trim --corner ss_hot_high --samples 0 -j 1 --out build/crossings/trim.ss_hot_high` | 0 | 9.9 |
+| `signoff sim build/crossings/crossings.toml trim --corner ss_hot_low --samples 0 -j 1 --out build/crossings/trim.ss_hot_low` | 0 | 9.8 |
+| `signoff sim build/crossings/crossings.toml trim --corner ff_cold_high --samples 0 -j 1 --out build/crossings/trim.ff_cold_high` | 0 | 7.0 |
+| `signoff sim build/crossings/crossings.toml trim --corner ff_cold_low --samples 0 -j 1 --out build/crossings/trim.ff_cold_low` | 0 | 7.3 |
+| `signoff sim build/crossings/crossings.toml trim --corner ff_hot_high --samples 0 -j 1 --out build/crossings/trim.ff_hot_high` | 0 | 5.7 |
+| `signoff sim build/crossings/crossings.toml trim --corner ff_hot_low --samples 0 -j 1 --out build/crossings/trim.ff_hot_low` | 0 | 5.9 |
+| `signoff sim build/crossings/crossings.toml trim --corner sf_cold_high --samples 0 -j 1 --out build/crossings/trim.sf_cold_high` | 0 | 6.3 |
+| `signoff sim build/crossings/crossings.toml trim --corner sf_hot_high --samples 0 -j 1 --out build/crossings/trim.sf_hot_high` | 0 | 5.7 |
+| `signoff sim build/crossings/crossings.toml trim --corner sf_hot_low --samples 0 -j 1 --out build/crossings/trim.sf_hot_low` | 0 | 5.4 |
+| `signoff sim build/crossings/crossings.toml trim --corner fs_cold_high --samples 0 -j 1 --out build/crossings/trim.fs_cold_high` | 0 | 6.2 |
+| `signoff sim build/crossings/crossings.toml trim --corner fs_hot_high --samples 0 -j 1 --out build/crossings/trim.fs_hot_high` | 0 | 5.5 |
+| `signoff sim build/crossings/crossings.toml trim --corner fs_hot_low --samples 0 -j 1 --out build/crossings/trim.fs_hot_low` | 0 | 5.3 |
 | `signoff sim build/crossings/crossings.toml noise --corner ss_cold_high --samples 0 -j 1 --out build/crossings/noise.ss_cold_high` | 0 | 0.1 |
-| `signoff sim build/crossings/crossings.toml noise --corner ss_cold_low --samples 0 -j 1 --out build/crossings/noise.ss_cold_low` | 0 | 0.0 |
-| `signoff sim build/crossings/crossings.toml noise --corner ss_hot_high --samples 0 -j 1 --out build/crossings/noise.ss_hot_high` | 0 | 0.0 |
+| `signoff sim build/crossings/crossings.toml noise --corner ss_cold_low --samples 0 -j 1 --out build/crossings/noise.ss_cold_low` | 0 | 0.1 |
+| `signoff sim build/crossings/crossings.toml noise --corner ss_hot_high --samples 0 -j 1 --out build/crossings/noise.ss_hot_high` | 0 | 0.1 |
 | `signoff sim build/crossings/crossings.toml noise --corner ss_hot_low --samples 0 -j 1 --out build/crossings/noise.ss_hot_low` | 1 | 0.1 |
 | `signoff sim build/crossings/crossings.toml noise --corner ff_cold_high --samples 0 -j 1 --out build/crossings/noise.ff_cold_high` | 0 | 0.1 |
-| `signoff sim build/crossings/crossings.toml noise --corner ff_cold_low --samples 0 -j 1 --out build/crossings/noise.ff_cold_low` | 0 | 0.0 |
+| `signoff sim build/crossings/crossings.toml noise --corner ff_cold_low --samples 0 -j 1 --out build/crossings/noise.ff_cold_low` | 0 | 0.1 |
 | `signoff sim build/crossings/crossings.toml noise --corner ff_hot_high --samples 0 -j 1 --out build/crossings/noise.ff_hot_high` | 0 | 0.1 |
 | `signoff sim build/crossings/crossings.toml noise --corner ff_hot_low --samples 0 -j 1 --out build/crossings/noise.ff_hot_low` | 1 | 0.1 |
 | `signoff sim build/crossings/crossings.toml noise --corner sf_cold_high --samples 0 -j 1 --out build/crossings/noise.sf_cold_high` | 0 | 0.1 |
-| `signoff sim build/crossings/crossings.toml noise --corner sf_cold_low --samples 0 -j 1 --out build/crossings/noise.sf_cold_low` | 0 | 0.1 |
 | `signoff sim build/crossings/crossings.toml noise --corner sf_hot_high --samples 0 -j 1 --out build/crossings/noise.sf_hot_high` | 0 | 0.1 |
 | `signoff sim build/crossings/crossings.toml noise --corner sf_hot_low --samples 0 -j 1 --out build/crossings/noise.sf_hot_low` | 1 | 0.1 |
 | `signoff sim build/crossings/crossings.toml noise --corner fs_cold_high --samples 0 -j 1 --out build/crossings/noise.fs_cold_high` | 0 | 0.1 |
-| `signoff sim build/crossings/crossings.toml noise --corner fs_cold_low --samples 0 -j 1 --out build/crossings/noise.fs_cold_low` | 0 | 0.1 |
-| `signoff sim build/crossings/crossings.toml noise --corner fs_hot_high --samples 0 -j 1 --out build/crossings/noise.fs_hot_high` | 0 | 0.0 |
-| `signoff sim build/crossings/crossings.toml noise --corner fs_hot_low --samples 0 -j 1 --out build/crossings/noise.fs_hot_low` | 1 | 0.0 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ss_cold_high --samples 0 -j 1 --out build/crossings/clamp.ss_cold_high` | 0 | 5.5 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ss_cold_low --samples 0 -j 1 --out build/crossings/clamp.ss_cold_low` | 0 | 5.1 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ss_hot_high --samples 0 -j 1 --out build/crossings/clamp.ss_hot_high` | 0 | 5.2 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ss_hot_low --samples 0 -j 1 --out build/crossings/clamp.ss_hot_low` | 0 | 5.0 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ff_cold_high --samples 0 -j 1 --out build/crossings/clamp.ff_cold_high` | 0 | 5.7 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ff_cold_low --samples 0 -j 1 --out build/crossings/clamp.ff_cold_low` | 0 | 5.1 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ff_hot_high --samples 0 -j 1 --out build/crossings/clamp.ff_hot_high` | 0 | 4.9 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ff_hot_low --samples 0 -j 1 --out build/crossings/clamp.ff_hot_low` | 0 | 4.6 |
-| `signoff sim build/crossings/crossings.toml clamp --corner sf_cold_high --samples 0 -j 1 --out build/crossings/clamp.sf_cold_high` | 0 | 4.9 |
-| `signoff sim build/crossings/crossings.toml clamp --corner sf_cold_low --samples 0 -j 1 --out build/crossings/clamp.sf_cold_low` | 0 | 5.1 |
-| `signoff sim build/crossings/crossings.toml clamp --corner sf_hot_high --samples 0 -j 1 --out build/crossings/clamp.sf_hot_high` | 0 | 4.7 |
-| `signoff sim build/crossings/crossings.toml clamp --corner sf_hot_low --samples 0 -j 1 --out build/crossings/clamp.sf_hot_low` | 0 | 4.6 |
-| `signoff sim build/crossings/crossings.toml clamp --corner fs_cold_high --samples 0 -j 1 --out build/crossings/clamp.fs_cold_high` | 0 | 4.6 |
-| `signoff sim build/crossings/crossings.toml clamp --corner fs_cold_low --samples 0 -j 1 --out build/crossings/clamp.fs_cold_low` | 0 | 4.4 |
-| `signoff sim build/crossings/crossings.toml clamp --corner fs_hot_high --samples 0 -j 1 --out build/crossings/clamp.fs_hot_high` | 0 | 4.7 |
-| `signoff sim build/crossings/crossings.toml clamp --corner fs_hot_low --samples 0 -j 1 --out build/crossings/clamp.fs_hot_low` | 0 | 4.6 |
-| `signoff sim build/crossings/crossings.toml clamp --corner ff_cold_1v98 --samples 0 -j 1 --out build/crossings/clamp.ff_cold_1v98` | 0 | 5.2 |
-| `signoff sim build/crossings/crossings.toml clamp --corner fs_cold_1v98 --samples 0 -j 1 --out build/crossings/clamp.fs_cold_1v98` | 0 | 5.8 |
-| `signoff sim build/crossings/crossings.toml steering --corner ss_cold_high --samples 0 -j 1 --out build/crossings/steering.ss_cold_high` | 1 | 0.6 |
-| `signoff sim build/crossings/crossings.toml steering --corner ss_cold_low --samples 0 -j 1 --out build/crossings/steering.ss_cold_low` | 1 | 0.7 |
-| `signoff sim build/crossings/crossings.toml steering --corner ss_hot_high --samples 0 -j 1 --out build/crossings/steering.ss_hot_high` | 1 | 0.6 |
-| `signoff sim build/crossings/crossings.toml steering --corner ss_hot_low --samples 0 -j 1 --out build/crossings/steering.ss_hot_low` | 1 | 0.6 |
-| `signoff sim build/crossings/crossings.toml steering --corner ff_cold_high --samples 0 -j 1 --out build/crossings/steering.ff_cold_high` | 1 | 0.8 |
-| `signoff sim build/crossings/crossings.toml steering --corner ff_cold_low --samples 0 -j 1 --out build/crossings/steering.ff_cold_low` | 1 | 0.8 |
-| `signoff sim build/crossings/crossings.toml steering --corner ff_hot_high --samples 0 -j 1 --out build/crossings/steering.ff_hot_high` | 1 | 0.7 |
+| `signoff sim build/crossings/crossings.toml noise --corner fs_hot_high --samples 0 -j 1 --out build/crossings/noise.fs_hot_high` | 0 | 0.1 |
+| `signoff sim build/crossings/crossings.toml noise --corner fs_hot_low --samples 0 -j 1 --out build/crossings/noise.fs_hot_low` | 1 | 0.1 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ss_cold_high --samples 0 -j 1 --out build/crossings/clamp.ss_cold_high` | 0 | 6.1 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ss_cold_low --samples 0 -j 1 --out build/crossings/clamp.ss_cold_low` | 0 | 5.5 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ss_hot_high --samples 0 -j 1 --out build/crossings/clamp.ss_hot_high` | 0 | 6.0 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ss_hot_low --samples 0 -j 1 --out build/crossings/clamp.ss_hot_low` | 0 | 5.6 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ff_cold_high --samples 0 -j 1 --out build/crossings/clamp.ff_cold_high` | 0 | 5.6 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ff_cold_low --samples 0 -j 1 --out build/crossings/clamp.ff_cold_low` | 0 | 6.0 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ff_hot_high --samples 0 -j 1 --out build/crossings/clamp.ff_hot_high` | 0 | 6.3 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ff_hot_low --samples 0 -j 1 --out build/crossings/clamp.ff_hot_low` | 0 | 6.9 |
+| `signoff sim build/crossings/crossings.toml clamp --corner sf_cold_high --samples 0 -j 1 --out build/crossings/clamp.sf_cold_high` | 0 | 7.4 |
+| `signoff sim build/crossings/crossings.toml clamp --corner sf_hot_high --samples 0 -j 1 --out build/crossings/clamp.sf_hot_high` | 0 | 7.3 |
+| `signoff sim build/crossings/crossings.toml clamp --corner sf_hot_low --samples 0 -j 1 --out build/crossings/clamp.sf_hot_low` | 0 | 7.3 |
+| `signoff sim build/crossings/crossings.toml clamp --corner fs_cold_high --samples 0 -j 1 --out build/crossings/clamp.fs_cold_high` | 0 | 7.2 |
+| `signoff sim build/crossings/crossings.toml clamp --corner fs_hot_high --samples 0 -j 1 --out build/crossings/clamp.fs_hot_high` | 0 | 6.6 |
+| `signoff sim build/crossings/crossings.toml clamp --corner fs_hot_low --samples 0 -j 1 --out build/crossings/clamp.fs_hot_low` | 0 | 6.9 |
+| `signoff sim build/crossings/crossings.toml clamp --corner ff_cold_1v98 --samples 0 -j 1 --out build/crossings/clamp.ff_cold_1v98` | 0 | 7.4 |
+| `signoff sim build/crossings/crossings.toml clamp --corner fs_cold_1v98 --samples 0 -j 1 --out build/crossings/clamp.fs_cold_1v98` | 0 | 7.0 |
+| `signoff sim build/crossings/crossings.toml steering --corner ss_cold_high --samples 0 -j 1 --out build/crossings/steering.ss_cold_high` | 1 | 0.8 |
+| `signoff sim build/crossings/crossings.toml steering --corner ss_cold_low --samples 0 -j 1 --out build/crossings/steering.ss_cold_low` | 1 | 0.9 |
+| `signoff sim build/crossings/crossings.toml steering --corner ss_hot_high --samples 0 -j 1 --out build/crossings/steering.ss_hot_high` | 1 | 0.8 |
+| `signoff sim build/crossings/crossings.toml steering --corner ss_hot_low --samples 0 -j 1 --out build/crossings/steering.ss_hot_low` | 1 | 0.7 |
+| `signoff sim build/crossings/crossings.toml steering --corner ff_cold_high --samples 0 -j 1 --out build/crossings/steering.ff_cold_high` | 1 | 0.9 |
+| `signoff sim build/crossings/crossings.toml steering --corner ff_cold_low --samples 0 -j 1 --out build/crossings/steering.ff_cold_low` | 1 | 0.9 |
+| `signoff sim build/crossings/crossings.toml steering --corner ff_hot_high --samples 0 -j 1 --out build/crossings/steering.ff_hot_high` | 1 | 0.8 |
 | `signoff sim build/crossings/crossings.toml steering --corner ff_hot_low --samples 0 -j 1 --out build/crossings/steering.ff_hot_low` | 1 | 0.7 |
-| `signoff sim build/crossings/crossings.toml steering --corner sf_cold_high --samples 0 -j 1 --out build/crossings/steering.sf_cold_high` | 1 | 0.7 |
-| `signoff sim build/crossings/crossings.toml steering --corner sf_cold_low --samples 0 -j 1 --out build/crossings/steering.sf_cold_low` | 1 | 0.7 |
+| `signoff sim build/crossings/crossings.toml steering --corner sf_cold_high --samples 0 -j 1 --out build/crossings/steering.sf_cold_high` | 1 | 0.8 |
 | `signoff sim build/crossings/crossings.toml steering --corner sf_hot_high --samples 0 -j 1 --out build/crossings/steering.sf_hot_high` | 1 | 0.6 |
-| `signoff sim build/crossings/crossings.toml steering --corner sf_hot_low --samples 0 -j 1 --out build/crossings/steering.sf_hot_low` | 1 | 0.7 |
-| `signoff sim build/crossings/crossings.toml steering --corner fs_cold_high --samples 0 -j 1 --out build/crossings/steering.fs_cold_high` | 1 | 0.6 |
-| `signoff sim build/crossings/crossings.toml steering --corner fs_cold_low --samples 0 -j 1 --out build/crossings/steering.fs_cold_low` | 1 | 0.6 |
-| `signoff sim build/crossings/crossings.toml steering --corner fs_hot_high --samples 0 -j 1 --out build/crossings/steering.fs_hot_high` | 1 | 0.6 |
+| `signoff sim build/crossings/crossings.toml steering --corner sf_hot_low --samples 0 -j 1 --out build/crossings/steering.sf_hot_low` | 1 | 0.6 |
+| `signoff sim build/crossings/crossings.toml steering --corner fs_cold_high --samples 0 -j 1 --out build/crossings/steering.fs_cold_high` | 1 | 0.8 |
+| `signoff sim build/crossings/crossings.toml steering --corner fs_hot_high --samples 0 -j 1 --out build/crossings/steering.fs_hot_high` | 1 | 0.7 |
 | `signoff sim build/crossings/crossings.toml steering --corner fs_hot_low --samples 0 -j 1 --out build/crossings/steering.fs_hot_low` | 1 | 0.5 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ss_cold_high --samples 0 -j 1 --out build/crossings/cycle.ss_cold_high` | 1 | 2.0 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ss_cold_low --samples 0 -j 1 --out build/crossings/cycle.ss_cold_low` | 1 | 1.8 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ss_hot_high --samples 0 -j 1 --out build/crossings/cycle.ss_hot_high` | 1 | 1.5 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ss_hot_low --samples 0 -j 1 --out build/crossings/cycle.ss_hot_low` | 1 | 1.6 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ff_cold_high --samples 0 -j 1 --out build/crossings/cycle.ff_cold_high` | 1 | 2.4 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ff_cold_low --samples 0 -j 1 --out build/crossings/cycle.ff_cold_low` | 1 | 2.1 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ff_hot_high --samples 0 -j 1 --out build/crossings/cycle.ff_hot_high` | 1 | 1.8 |
-| `signoff sim build/crossings/crossings.toml cycle --corner ff_hot_low --samples 0 -j 1 --out build/crossings/cycle.ff_hot_low` | 1 | 1.8 |
-| `signoff sim build/crossings/crossings.toml cycle --corner sf_cold_high --samples 0 -j 1 --out build/crossings/cycle.sf_cold_high` | 1 | 2.1 |
-| `signoff sim build/crossings/crossings.toml cycle --corner sf_cold_low --samples 0 -j 1 --out build/crossings/cycle.sf_cold_low` | 1 | 1.8 |
-| `signoff sim build/crossings/crossings.toml cycle --corner sf_hot_high --samples 0 -j 1 --out build/crossings/cycle.sf_hot_high` | 1 | 2.2 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ss_cold_high --samples 0 -j 1 --out build/crossings/cycle.ss_cold_high` | 1 | 2.3 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ss_cold_low --samples 0 -j 1 --out build/crossings/cycle.ss_cold_low` | 1 | 2.0 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ss_hot_high --samples 0 -j 1 --out build/crossings/cycle.ss_hot_high` | 1 | 2.0 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ss_hot_low --samples 0 -j 1 --out build/crossings/cycle.ss_hot_low` | 1 | 2.0 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ff_cold_high --samples 0 -j 1 --out build/crossings/cycle.ff_cold_high` | 1 | 2.2 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ff_cold_low --samples 0 -j 1 --out build/crossings/cycle.ff_cold_low` | 1 | 2.0 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ff_hot_high --samples 0 -j 1 --out build/crossings/cycle.ff_hot_high` | 1 | 2.0 |
+| `signoff sim build/crossings/crossings.toml cycle --corner ff_hot_low --samples 0 -j 1 --out build/crossings/cycle.ff_hot_low` | 1 | 2.0 |
+| `signoff sim build/crossings/crossings.toml cycle --corner sf_cold_high --samples 0 -j 1 --out build/crossings/cycle.sf_cold_high` | 1 | 2.3 |
+| `signoff sim build/crossings/crossings.toml cycle --corner sf_hot_high --samples 0 -j 1 --out build/crossings/cycle.sf_hot_high` | 1 | 1.9 |
 | `signoff sim build/crossings/crossings.toml cycle --corner sf_hot_low --samples 0 -j 1 --out build/crossings/cycle.sf_hot_low` | 1 | 2.0 |
 | `signoff sim build/crossings/crossings.toml cycle --corner fs_cold_high --samples 0 -j 1 --out build/crossings/cycle.fs_cold_high` | 1 | 2.0 |
-| `signoff sim build/crossings/crossings.toml cycle --corner fs_cold_low --samples 0 -j 1 --out build/crossings/cycle.fs_cold_low` | 1 | 2.2 |
-| `signoff sim build/crossings/crossings.toml cycle --corner fs_hot_high --samples 0 -j 1 --out build/crossings/cycle.fs_hot_high` | 1 | 2.0 |
-| `signoff sim build/crossings/crossings.toml cycle --corner fs_hot_low --samples 0 -j 1 --out build/crossings/cycle.fs_hot_low` | 1 | 1.8 |
+| `signoff sim build/crossings/crossings.toml cycle --corner fs_hot_high --samples 0 -j 1 --out build/crossings/cycle.fs_hot_high` | 1 | 1.7 |
+| `signoff sim build/crossings/crossings.toml cycle --corner fs_hot_low --samples 0 -j 1 --out build/crossings/cycle.fs_hot_low` | 1 | 1.7 |
 
 ## Printed figures
 
 Every figure that each run printed, as signoff printed it.
 
 ```
-inl ss_low: window_end=8.2395e-08..8.2395e-08, pair_inp_end=0.099052..0.51627, pair_inn_end=0.097887..0.51601, return_holdp_end=0.1009..0.26612, return_holdn_end=0.097594..0.26582, tail_inp_end=0.048336..0.053346, tail_inn_end=0.048338..0.053345, cascode_inp_end=0.041455..0.33289, cascode_inn_end=0.041489..0.33278, margin_mv=41.455, inl_pct=0.48032, gain=1.0662, offset_mv=-2.0379, points=11
-inl ss_low mismatch: window_end=8.2342e-08..8.2425e-08(sigma 2.65e-11), pair_inp_end=0.094315..0.52811(sigma 0.131), pair_inn_end=0.08939..0.53091(sigma 0.131), return_holdp_end=0.09882..0.26918(sigma 0.0525), return_holdn_end=0.094259..0.27876(sigma 0.0547), tail_inp_end=0.035373..0.06222(sigma 0.00747), tail_inn_end=0.036109..0.062389(sigma 0.00703), cascode_inp_end=0.029486..0.34966(sigma 0.0934), cascode_inn_end=0.029588..0.34876(sigma 0.0934), margin_mv=29.486..46.019(sigma 5.18), inl_pct=0.44741..0.52223(sigma 0.0236), gain=1.0621..1.0718(sigma 0.00283), offset_mv=-9.8785..1.1851(sigma 3.7), points=11
-inl ss_cold_high: window_end=8.2395e-08..8.2395e-08, pair_inp_end=0.027949..0.40764, pair_inn_end=0.02767..0.40746, return_holdp_end=0.11237..0.20747, return_holdn_end=0.11032..0.2072, tail_inp_end=0.049128..0.052741, tail_inn_end=0.049128..0.05274, cascode_inp_end=0.10123..0.40366, cascode_inn_end=0.10125..0.40361, margin_mv=27.67, inl_pct=0.27292, gain=0.65092, offset_mv=-1.6035, points=11
-inl ss_cold_low: window_end=8.2395e-08..8.2395e-08, pair_inp_end=0.099052..0.51627, pair_inn_end=0.097887..0.51601, return_holdp_end=0.1009..0.26612, return_holdn_end=0.097594..0.26582, tail_inp_end=0.048336..0.053346, tail_inn_end=0.048338..0.053345, cascode_inp_end=0.041455..0.33289, cascode_inn_end=0.041489..0.33278, margin_mv=41.455, inl_pct=0.48032, gain=1.0662, offset_mv=-2.0379, points=11
-inl ss_hot_high: window_end=8.2332e-08..8.2332e-08, pair_inp_end=0.0076325..0.40702, pair_inn_end=0.0069773..0.40683, return_holdp_end=0.097704..0.28149, return_holdn_end=0.095299..0.28016, tail_inp_end=0.045635..0.050093, tail_inn_end=0.045637..0.050091, cascode_inp_end=0.06843..0.36187, cascode_inn_end=0.068447..0.36175, margin_mv=6.9773, inl_pct=0.2851, gain=0.56429, offset_mv=-1.7702, points=11
-inl ss_hot_low: window_end=8.2332e-08..8.2332e-08, pair_inp_end=0.073988..0.52318, pair_inn_end=0.07267..0.52288, return_holdp_end=0.087569..0.3754, return_holdn_end=0.084157..0.37427, tail_inp_end=0.042759..0.050557, tail_inn_end=0.042767..0.050554, cascode_inp_end=0.0070152..0.28864, cascode_inn_end=0.0070602..0.28849, margin_mv=7.0152, inl_pct=0.29346, gain=0.91298, offset_mv=-2.2049, points=11
-inl ff_cold_high: window_end=8.1893e-08..8.1893e-08, pair_inp_end=0.078728..0.48657, pair_inn_end=0.077654..0.48627, return_holdp_end=0.12184..0.27585, return_holdn_end=0.11933..0.27526, tail_inp_end=0.036334..0.039717, tail_inn_end=0.036334..0.039716, cascode_inp_end=0.13566..0.44066, cascode_inn_end=0.13567..0.4406, margin_mv=36.334, inl_pct=0.15143, gain=0.62554, offset_mv=-1.926, points=11
-inl ff_cold_low: window_end=8.1893e-08..8.1893e-08, pair_inp_end=0.12554..0.60151, pair_inn_end=0.12366..0.60106, return_holdp_end=0.10491..0.34248, return_holdn_end=0.10115..0.34198, tail_inp_end=0.036011..0.040202, tail_inn_end=0.036013..0.040201, cascode_inp_end=0.071724..0.3645, cascode_inn_end=0.071765..0.36436, margin_mv=36.011, inl_pct=0.33293, gain=1.0164, offset_mv=-2.3811, points=11
-inl ff_hot_high: window_end=8.1883e-08..8.1883e-08, pair_inp_end=0.03966..0.48908, pair_inn_end=0.038366..0.48864, return_holdp_end=0.097702..0.29901, return_holdn_end=0.095102..0.29737, tail_inp_end=0.031358..0.035291, tail_inn_end=0.031358..0.035289, cascode_inp_end=0.10565..0.40196, cascode_inn_end=0.10565..0.40185, margin_mv=31.358, inl_pct=0.17316, gain=0.54756, offset_mv=-1.904, points=11
-inl ff_hot_low: window_end=8.1883e-08..8.1883e-08, pair_inp_end=0.095656..0.61239, pair_inn_end=0.094022..0.61187, return_holdp_end=0.086502..0.40657, return_holdn_end=0.082887..0.40496, tail_inp_end=0.030184..0.03567, tail_inn_end=0.030188..0.035667, cascode_inp_end=0.039935..0.32345, cascode_inn_end=0.039977..0.3233, margin_mv=30.184, inl_pct=0.26433, gain=0.88004, offset_mv=-2.3385, points=11
-inl sf_cold_high: window_end=8.224e-08..8.224e-08, pair_inp_end=0.080104..0.50017, pair_inn_end=0.078899..0.49995, return_holdp_end=0.10922..0.18194, return_holdn_end=0.10735..0.18166, tail_inp_end=0.035631..0.038954, tail_inn_end=0.035632..0.038953, cascode_inp_end=0.13313..0.43786, cascode_inn_end=0.13313..0.4378, margin_mv=35.631, inl_pct=0.29489, gain=0.64791, offset_mv=-1.6529, points=11
-inl sf_cold_low: window_end=8.224e-08..8.224e-08, pair_inp_end=0.12278..0.62057, pair_inn_end=0.121..0.62024, return_holdp_end=0.10546..0.24241, return_holdn_end=0.10216..0.24209, tail_inp_end=0.035152..0.039476, tail_inn_end=0.035153..0.039475, cascode_inp_end=0.062392..0.35442, cascode_inn_end=0.062393..0.35432, margin_mv=35.152, inl_pct=0.60779, gain=1.0487, offset_mv=-2.0385, points=11
-inl sf_hot_high: window_end=8.2072e-08..8.2072e-08, pair_inp_end=0.03782..0.49691, pair_inn_end=0.036564..0.49647, return_holdp_end=0.10562..0.28136, return_holdn_end=0.10319..0.28023, tail_inp_end=0.031369..0.035258, tail_inn_end=0.03137..0.035257, cascode_inp_end=0.10227..0.39825, cascode_inn_end=0.10228..0.39813, margin_mv=31.369, inl_pct=0.15107, gain=0.55496, offset_mv=-1.7008, points=11
-inl sf_hot_low: window_end=8.2072e-08..8.2072e-08, pair_inp_end=0.095657..0.62698, pair_inn_end=0.094075..0.62653, return_holdp_end=0.098996..0.37057, return_holdn_end=0.095507..0.36972, tail_inp_end=0.029672..0.035613, tail_inn_end=0.029675..0.03561, cascode_inp_end=0.029287..0.31205, cascode_inn_end=0.029316..0.31191, margin_mv=29.287, inl_pct=0.20418, gain=0.89265, offset_mv=-2.0827, points=11
-inl fs_cold_high: window_end=8.2026e-08..8.2034e-08, pair_inp_end=0.016348..0.39418, pair_inn_end=0.016146..0.39399, return_holdp_end=0.11507..0.2897, return_holdn_end=0.1126..0.28891, tail_inp_end=0.049401..0.053116, tail_inn_end=0.049402..0.053115, cascode_inp_end=0.099441..0.40102, cascode_inn_end=0.099459..0.40097, margin_mv=16.146, inl_pct=0.22715, gain=0.62692, offset_mv=-1.7986, points=11
-inl fs_cold_low: window_end=8.2028e-08..8.2043e-08, pair_inp_end=0.086861..0.4927, pair_inn_end=0.086167..0.49238, return_holdp_end=0.093807..0.35948, return_holdn_end=0.090316..0.35901, tail_inp_end=0.049019..0.053759, tail_inn_end=0.049023..0.053757, cascode_inp_end=0.050497..0.34247, cascode_inn_end=0.050578..0.34235, margin_mv=49.019, inl_pct=0.20356, gain=1.0305, offset_mv=-2.3139, points=11
-inl fs_hot_high: window_end=8.2053e-08..8.2053e-08, pair_inp_end=0.0042031..0.39797, pair_inn_end=0.0036629..0.39775, return_holdp_end=0.087623..0.29195, return_holdn_end=0.085072..0.29018, tail_inp_end=0.045194..0.049742, tail_inn_end=0.045195..0.04974, cascode_inp_end=0.068455..0.36164, cascode_inn_end=0.068466..0.36154, margin_mv=3.6629, inl_pct=0.31905, gain=0.55912, offset_mv=-1.9856, points=11
-inl fs_hot_low: window_end=8.2053e-08..8.2053e-08, pair_inp_end=0.06677..0.50398, pair_inn_end=0.065603..0.50364, return_holdp_end=0.07306..0.40148, return_holdn_end=0.069542..0.39961, tail_inp_end=0.043418..0.05028, tail_inn_end=0.043425..0.050277, cascode_inp_end=0.017396..0.29981, cascode_inn_end=0.017456..0.29966, margin_mv=17.396, inl_pct=0.33119, gain=0.90529, offset_mv=-2.4833, points=11
-startup ss_cold_high: final=0.673..1.368, arrival=9.5966e-07..1.1076e-06, hold_rise=1.2763e-06, hold_fall=1.3112e-06, first_output=0.25713, iref_peak_v=1.1923, arrival_ns_vbn_casc=959.66, arrival_ns_vbp_return=1107.1, arrival_ns_vbn_buf=966.37, arrival_ns_vcmi=1107.6, hold_ns=1276.3, gain=0.64282
-startup ss_cold_low: final=0.73444..1.2488, arrival=8.716e-07..1.0533e-06, hold_rise=1.2763e-06, hold_fall=1.3112e-06, first_output=0.42013, iref_peak_v=1.1815, arrival_ns_vbn_casc=924.64, arrival_ns_vbp_return=1006.7, arrival_ns_vbn_buf=871.6, arrival_ns_vcmi=1053.3, hold_ns=1276.3, gain=1.0503
-startup ss_hot_high: final=0.67769..1.3321, arrival=7.6263e-07..1.0867e-06, hold_rise=1.2763e-06, hold_fall=1.3113e-06, first_output=0.22256, iref_peak_v=0.98865, arrival_ns_vbn_casc=858.33, arrival_ns_vbp_return=1081.8, arrival_ns_vbn_buf=762.63, arrival_ns_vcmi=1086.7, hold_ns=1276.3, gain=0.55639
-startup ss_hot_low: final=0.67796..1.2055, arrival=8.1258e-07..1.0717e-06, hold_rise=1.2763e-06, hold_fall=1.3113e-06, first_output=0.3609, iref_peak_v=0.95038, arrival_ns_vbn_casc=812.58, arrival_ns_vbp_return=1019.8, arrival_ns_vbn_buf=871.93, arrival_ns_vcmi=1071.7, hold_ns=1276.3, gain=0.90224
-startup ff_cold_high: final=0.70351..1.3586, arrival=9.4565e-07..1.142e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.24742, iref_peak_v=1.1751, arrival_ns_vbn_casc=945.65, arrival_ns_vbp_return=1138.1, arrival_ns_vbn_buf=1003.7, arrival_ns_vcmi=1142, hold_ns=1276.2, gain=0.61856
-startup ff_cold_low: final=0.70364..1.2347, arrival=9.0813e-07..1.1139e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.40148, iref_peak_v=1.1578, arrival_ns_vbn_casc=908.13, arrival_ns_vbp_return=1066.3, arrival_ns_vbn_buf=969.38, arrival_ns_vcmi=1113.9, hold_ns=1276.2, gain=1.0037
-startup ff_hot_high: final=0.6448..1.3235, arrival=8.4255e-07..1.1382e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.21632, iref_peak_v=0.96941, arrival_ns_vbn_casc=842.55, arrival_ns_vbp_return=1132, arrival_ns_vbn_buf=991.34, arrival_ns_vcmi=1138.2, hold_ns=1276.2, gain=0.54079
-startup ff_hot_low: final=0.64509..1.1921, arrival=7.9921e-07..1.1049e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.34789, iref_peak_v=0.93286, arrival_ns_vbn_casc=799.21, arrival_ns_vbp_return=1051.9, arrival_ns_vbn_buf=937.7, arrival_ns_vcmi=1104.9, hold_ns=1276.2, gain=0.86972
-startup sf_cold_high: final=0.61831..1.3419, arrival=9.9248e-07..1.1548e-06, hold_rise=1.2763e-06, hold_fall=1.3112e-06, first_output=0.25592, iref_peak_v=1.2172, arrival_ns_vbn_casc=992.48, arrival_ns_vbp_return=1127.3, arrival_ns_vbn_buf=998.55, arrival_ns_vcmi=1154.8, hold_ns=1276.3, gain=0.63979
-startup sf_cold_low: final=0.68022..1.2093, arrival=9.1363e-07..1.0458e-06, hold_rise=1.2763e-06, hold_fall=1.3112e-06, first_output=0.4124, iref_peak_v=1.2063, arrival_ns_vbn_casc=958.31, arrival_ns_vbp_return=999.8, arrival_ns_vbn_buf=913.63, arrival_ns_vcmi=1045.8, hold_ns=1276.3, gain=1.031
-startup sf_hot_high: final=0.63206..1.3068, arrival=8.8253e-07..1.117e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.21958, iref_peak_v=1.0226, arrival_ns_vbn_casc=882.53, arrival_ns_vbp_return=1087.6, arrival_ns_vbn_buf=915.53, arrival_ns_vcmi=1117, hold_ns=1276.2, gain=0.54896
-startup sf_hot_low: final=0.63233..1.1669, arrival=8.4118e-07..1.0772e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.35353, iref_peak_v=0.98354, arrival_ns_vbn_casc=841.18, arrival_ns_vbp_return=1024.1, arrival_ns_vbn_buf=890.99, arrival_ns_vcmi=1077.2, hold_ns=1276.2, gain=0.88382
-startup fs_cold_high: final=0.7485..1.3793, arrival=9.1549e-07..1.1087e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.2477, iref_peak_v=1.1499, arrival_ns_vbn_casc=915.49, arrival_ns_vbp_return=1108.7, arrival_ns_vbn_buf=955.07, arrival_ns_vcmi=1084.6, hold_ns=1276.2, gain=0.61926
-startup fs_cold_low: final=0.74867..1.2734, arrival=8.7817e-07..1.0873e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.40791, iref_peak_v=1.135, arrival_ns_vbn_casc=878.17, arrival_ns_vbp_return=1041, arrival_ns_vbn_buf=928.54, arrival_ns_vcmi=1087.3, hold_ns=1276.2, gain=1.0198
-startup fs_hot_high: final=0.69056..1.3447, arrival=8.2183e-07..1.1389e-06, hold_rise=1.2762e-06, hold_fall=1.3113e-06, first_output=0.22003, iref_peak_v=0.93538, arrival_ns_vbn_casc=821.83, arrival_ns_vbp_return=1138.9, arrival_ns_vbn_buf=999.09, arrival_ns_vcmi=1120.8, hold_ns=1276.2, gain=0.55007
-startup fs_hot_low: final=0.69084..1.2306, arrival=7.6347e-07..1.1067e-06, hold_rise=1.2762e-06, hold_fall=1.3113e-06, first_output=0.35726, iref_peak_v=0.90051, arrival_ns_vbn_casc=763.47, arrival_ns_vbp_return=1055.9, arrival_ns_vbn_buf=940.83, arrival_ns_vcmi=1106.7, hold_ns=1276.2, gain=0.89315
-trim ss_cold_high: output=-0.02515..0.020706, output_mv=-25.15..20.706, range_mv=22.254, step_mv=1.4792, bit_error_lsb=0.044328
-trim ss_cold_low: output=-0.032314..0.026676, output_mv=-32.314..26.676, range_mv=28.626, step_mv=1.9029, bit_error_lsb=0.043419
-trim ss_hot_high: output=-0.027125..0.022142, output_mv=-27.125..22.142, range_mv=23.907, step_mv=1.5893, bit_error_lsb=0.042399
-trim ss_hot_low: output=-0.034359..0.028129, output_mv=-34.358..28.129, range_mv=30.323, step_mv=2.0157, bit_error_lsb=0.042996
-trim ff_cold_high: output=-0.033867..0.028199, output_mv=-33.867..28.199, range_mv=30.122, step_mv=2.0021, bit_error_lsb=0.045121
-trim ff_cold_low: output=-0.043132..0.036008, output_mv=-43.132..36.008, range_mv=38.411, step_mv=2.5529, bit_error_lsb=0.04615
-trim ff_hot_high: output=-0.03469..0.028948, output_mv=-34.69..28.948, range_mv=30.871, step_mv=2.0528, bit_error_lsb=0.038252
-trim ff_hot_low: output=-0.043793..0.036619, output_mv=-43.794..36.619, range_mv=39.011, step_mv=2.594, bit_error_lsb=0.039092
-trim sf_cold_high: output=-0.036299..0.030986, output_mv=-36.299..30.986, range_mv=32.658, step_mv=2.1705, bit_error_lsb=0.04641
-trim sf_cold_low: output=-0.046597..0.039885, output_mv=-46.597..39.885, range_mv=41.988, step_mv=2.7898, bit_error_lsb=0.050817
-trim sf_hot_high: output=-0.035361..0.030006, output_mv=-35.361..30.006, range_mv=31.706, step_mv=2.1086, bit_error_lsb=0.03638
-trim sf_hot_low: output=-0.044522..0.037886, output_mv=-44.522..37.886, range_mv=39.966, step_mv=2.6583, bit_error_lsb=0.034278
-trim fs_cold_high: output=-0.023612..0.018831, output_mv=-23.612..18.831, range_mv=20.587, step_mv=1.3691, bit_error_lsb=0.036743
-trim fs_cold_low: output=-0.030029..0.024025, output_mv=-30.029..24.025, range_mv=26.247, step_mv=1.7437, bit_error_lsb=0.05307
-trim fs_hot_high: output=-0.026839..0.021429, output_mv=-26.839..21.429, range_mv=23.42, step_mv=1.557, bit_error_lsb=0.041761
-trim fs_hot_low: output=-0.034079..0.027258, output_mv=-34.079..27.258, range_mv=29.763, step_mv=1.9786, bit_error_lsb=0.04244
-noise ss_cold_high: tail_margin_mv=51.251, cascode_margin_mv=250.28, pair_margin_mv=219.54, return_margin_mv=178.91, net_holdp_na=-507.66, net_holdn_na=-501.73, noise_uv=203.68, window_uv=195.62, ktc_uv=56.736
-noise ss_cold_low: tail_margin_mv=51.68, cascode_margin_mv=182.41, pair_margin_mv=320.41, return_margin_mv=227.9, net_holdp_na=-560.07, net_holdn_na=-554.13, noise_uv=222.32, window_uv=214.95, ktc_uv=56.736
-noise ss_hot_high: tail_margin_mv=48.435, cascode_margin_mv=213.52, pair_margin_mv=213.31, return_margin_mv=187.68, net_holdp_na=-331.26, net_holdn_na=-325.73, noise_uv=242.07, window_uv=231.63, ktc_uv=70.319
-noise ss_hot_low: tail_margin_mv=48.568, cascode_margin_mv=142.12, pair_margin_mv=320.33, return_margin_mv=239.87, net_holdp_na=-320.32, net_holdn_na=-314.76, noise_uv=261.72, window_uv=252.09, ktc_uv=70.319
-noise ff_cold_high: tail_margin_mv=38.233, cascode_margin_mv=285.33, pair_margin_mv=294.32, return_margin_mv=209.81, net_holdp_na=-500.86, net_holdn_na=-493.31, noise_uv=207.27, window_uv=199.36, ktc_uv=56.736
-noise ff_cold_low: tail_margin_mv=38.586, cascode_margin_mv=213.73, pair_margin_mv=399.23, return_margin_mv=259.1, net_holdp_na=-487.44, net_holdn_na=-479.86, noise_uv=225.49, window_uv=218.23, ktc_uv=56.736
-noise ff_hot_high: tail_margin_mv=33.668, cascode_margin_mv=251.37, pair_margin_mv=282.28, return_margin_mv=190.9, net_holdp_na=-349.05, net_holdn_na=-342.64, noise_uv=245.34, window_uv=235.05, ktc_uv=70.319
-noise ff_hot_low: tail_margin_mv=33.803, cascode_margin_mv=176.5, pair_margin_mv=393.01, return_margin_mv=243.43, net_holdp_na=-277.98, net_holdn_na=-271.53, noise_uv=264.56, window_uv=255.04, ktc_uv=70.319
-noise sf_cold_high: tail_margin_mv=37.503, cascode_margin_mv=282.74, pair_margin_mv=309, return_margin_mv=157.57, net_holdp_na=-914.92, net_holdn_na=-907.09, noise_uv=207.11, window_uv=199.19, ktc_uv=56.736
-noise sf_cold_low: tail_margin_mv=37.866, cascode_margin_mv=203.9, pair_margin_mv=421, return_margin_mv=206.76, net_holdp_na=-973.27, net_holdn_na=-965.41, noise_uv=225.26, window_uv=218, ktc_uv=56.736
-noise sf_hot_high: tail_margin_mv=33.667, cascode_margin_mv=247.85, pair_margin_mv=288.48, return_margin_mv=188.62, net_holdp_na=-645.85, net_holdn_na=-639.52, noise_uv=244.86, window_uv=234.55, ktc_uv=70.319
-noise sf_hot_low: tail_margin_mv=33.738, cascode_margin_mv=165.44, pair_margin_mv=406.7, return_margin_mv=241.05, net_holdp_na=-637.25, net_holdn_na=-630.88, noise_uv=264.09, window_uv=254.56, ktc_uv=70.319
-noise fs_cold_high: tail_margin_mv=51.593, cascode_margin_mv=248.48, pair_margin_mv=205.58, return_margin_mv=212.88, net_holdp_na=-137.58, net_holdn_na=-131.92, noise_uv=204.04, window_uv=196, ktc_uv=56.736
-noise fs_cold_low: tail_margin_mv=52.088, cascode_margin_mv=191.78, pair_margin_mv=295.34, return_margin_mv=261.97, net_holdp_na=-118.71, net_holdn_na=-113.01, noise_uv=222.69, window_uv=215.34, ktc_uv=56.736
-noise fs_hot_high: tail_margin_mv=48.047, cascode_margin_mv=213.65, pair_margin_mv=204.15, return_margin_mv=186.66, net_holdp_na=-30.929, net_holdn_na=-25.612, noise_uv=242.61, window_uv=232.2, ktc_uv=70.319
-noise fs_hot_low: tail_margin_mv=48.315, cascode_margin_mv=153.17, pair_margin_mv=300.25, return_margin_mv=238.93, net_holdp_na=49.548, net_holdn_na=54.905, noise_uv=262.21, window_uv=252.61, ktc_uv=70.319
-clamp ss_cold_high temp=-40: settle_ns=5.1352, start_mv=147.07, clamp_ns=9.3982, stress_v=1.5752, stress_device_count=53
-clamp ss_cold_high temp=85: settle_ns=4.3909, start_mv=124.54, clamp_ns=9.4644, stress_v=1.5998, stress_device_count=53
-clamp ss_cold_high: settle_ns=5.1352, start_mv=147.07, clamp_ns=9.3982, stress_v=1.5752, stress_device_count=53
-clamp ss_cold_high temp=-40 vdd=1.98: settle_ns=3.0751, start_mv=137.25, clamp_ns=9.6761, stress_v=1.9005, stress_device_count=53
-clamp ss_cold_low temp=-40: settle_ns=4.5769, start_mv=239.2, clamp_ns=9.3953, stress_v=1.5853, stress_device_count=53
-clamp ss_cold_low temp=85: settle_ns=3.8267, start_mv=199.3, clamp_ns=9.4667, stress_v=1.5757, stress_device_count=53
-clamp ss_cold_low: settle_ns=4.5769, start_mv=239.2, clamp_ns=9.3953, stress_v=1.5853, stress_device_count=53
-clamp ss_cold_low temp=-40 vdd=1.98: settle_ns=2.7378, start_mv=215.96, clamp_ns=9.6744, stress_v=1.9158, stress_device_count=53
-clamp ss_hot_high temp=-40: settle_ns=5.1352, start_mv=147.07, clamp_ns=9.3982, stress_v=1.5752, stress_device_count=53
-clamp ss_hot_high temp=85: settle_ns=4.3909, start_mv=124.54, clamp_ns=9.4644, stress_v=1.5998, stress_device_count=53
-clamp ss_hot_high: settle_ns=4.3909, start_mv=124.54, clamp_ns=9.4644, stress_v=1.5998, stress_device_count=53
-clamp ss_hot_high temp=-40 vdd=1.98: settle_ns=3.0751, start_mv=137.25, clamp_ns=9.6761, stress_v=1.9005, stress_device_count=53
-clamp ss_hot_low temp=-40: settle_ns=4.5769, start_mv=239.2, clamp_ns=9.3953, stress_v=1.5853, stress_device_count=53
-clamp ss_hot_low temp=85: settle_ns=3.8267, start_mv=199.3, clamp_ns=9.4667, stress_v=1.5757, stress_device_count=53
-clamp ss_hot_low: settle_ns=3.8267, start_mv=199.3, clamp_ns=9.4667, stress_v=1.5757, stress_device_count=53
-clamp ss_hot_low temp=-40 vdd=1.98: settle_ns=2.7378, start_mv=215.96, clamp_ns=9.6744, stress_v=1.9158, stress_device_count=53
-clamp ff_cold_high temp=-40: settle_ns=2.8567, start_mv=142.44, clamp_ns=9.558, stress_v=1.5649, stress_device_count=53
-clamp ff_cold_high temp=85: settle_ns=3.0962, start_mv=122.75, clamp_ns=9.5877, stress_v=1.5708, stress_device_count=53
-clamp ff_cold_high: settle_ns=2.8567, start_mv=142.44, clamp_ns=9.558, stress_v=1.5649, stress_device_count=53
-clamp ff_cold_high temp=-40 vdd=1.98: settle_ns=1.9938, start_mv=133.25, clamp_ns=9.7349, stress_v=1.8978, stress_device_count=53
-clamp ff_cold_low temp=-40: settle_ns=2.4701, start_mv=227.24, clamp_ns=9.5408, stress_v=1.5903, stress_device_count=53
-clamp ff_cold_low temp=85: settle_ns=2.698, start_mv=192.19, clamp_ns=9.5749, stress_v=1.557, stress_device_count=53
-clamp ff_cold_low: settle_ns=2.4701, start_mv=227.24, clamp_ns=9.5408, stress_v=1.5903, stress_device_count=53
-clamp ff_cold_low temp=-40 vdd=1.98: settle_ns=1.732, start_mv=209.19, clamp_ns=9.734, stress_v=1.9082, stress_device_count=53
-clamp ff_hot_high temp=-40: settle_ns=2.8567, start_mv=142.44, clamp_ns=9.558, stress_v=1.5649, stress_device_count=53
-clamp ff_hot_high temp=85: settle_ns=3.0962, start_mv=122.75, clamp_ns=9.5877, stress_v=1.5708, stress_device_count=53
-clamp ff_hot_high: settle_ns=3.0962, start_mv=122.75, clamp_ns=9.5877, stress_v=1.5708, stress_device_count=53
-clamp ff_hot_high temp=-40 vdd=1.98: settle_ns=1.9938, start_mv=133.25, clamp_ns=9.7349, stress_v=1.8978, stress_device_count=53
-clamp ff_hot_low temp=-40: settle_ns=2.4701, start_mv=227.24, clamp_ns=9.5408, stress_v=1.5903, stress_device_count=53
-clamp ff_hot_low temp=85: settle_ns=2.698, start_mv=192.19, clamp_ns=9.5749, stress_v=1.557, stress_device_count=53
-clamp ff_hot_low: settle_ns=2.698, start_mv=192.19, clamp_ns=9.5749, stress_v=1.557, stress_device_count=53
-clamp ff_hot_low temp=-40 vdd=1.98: settle_ns=1.732, start_mv=209.19, clamp_ns=9.734, stress_v=1.9082, stress_device_count=53
-clamp sf_cold_high temp=-40: settle_ns=4.1816, start_mv=152.45, clamp_ns=9.445, stress_v=1.5618, stress_device_count=53
-clamp sf_cold_high temp=85: settle_ns=3.5363, start_mv=128.52, clamp_ns=9.5348, stress_v=1.5763, stress_device_count=53
-clamp sf_cold_high: settle_ns=4.1816, start_mv=152.45, clamp_ns=9.445, stress_v=1.5618, stress_device_count=53
-clamp sf_cold_high temp=-40 vdd=1.98: settle_ns=2.7004, start_mv=140.7, clamp_ns=9.7166, stress_v=1.9002, stress_device_count=53
-clamp sf_cold_low temp=-40: settle_ns=3.7439, start_mv=240.01, clamp_ns=9.4492, stress_v=1.567, stress_device_count=53
-clamp sf_cold_low temp=85: settle_ns=3.0029, start_mv=201.97, clamp_ns=9.5331, stress_v=1.5761, stress_device_count=53
-clamp sf_cold_low: settle_ns=3.7439, start_mv=240.01, clamp_ns=9.4492, stress_v=1.567, stress_device_count=53
-clamp sf_cold_low temp=-40 vdd=1.98: settle_ns=2.4202, start_mv=218.45, clamp_ns=9.7136, stress_v=1.9096, stress_device_count=53
-clamp sf_hot_high temp=-40: settle_ns=4.1816, start_mv=152.45, clamp_ns=9.445, stress_v=1.5618, stress_device_count=53
-clamp sf_hot_high temp=85: settle_ns=3.5363, start_mv=128.52, clamp_ns=9.5348, stress_v=1.5763, stress_device_count=53
-clamp sf_hot_high: settle_ns=3.5363, start_mv=128.52, clamp_ns=9.5348, stress_v=1.5763, stress_device_count=53
-clamp sf_hot_high temp=-40 vdd=1.98: settle_ns=2.7004, start_mv=140.7, clamp_ns=9.7166, stress_v=1.9002, stress_device_count=53
-clamp sf_hot_low temp=-40: settle_ns=3.7439, start_mv=240.01, clamp_ns=9.4492, stress_v=1.567, stress_device_count=53
-clamp sf_hot_low temp=85: settle_ns=3.0029, start_mv=201.97, clamp_ns=9.5331, stress_v=1.5761, stress_device_count=53
-clamp sf_hot_low: settle_ns=3.0029, start_mv=201.97, clamp_ns=9.5331, stress_v=1.5761, stress_device_count=53
-clamp sf_hot_low temp=-40 vdd=1.98: settle_ns=2.4202, start_mv=218.45, clamp_ns=9.7136, stress_v=1.9096, stress_device_count=53
-clamp fs_cold_high temp=-40: settle_ns=4.3895, start_mv=135.78, clamp_ns=9.5297, stress_v=1.5974, stress_device_count=53
-clamp fs_cold_high temp=85: settle_ns=3.9253, start_mv=118.94, clamp_ns=9.5437, stress_v=1.594, stress_device_count=53
-clamp fs_cold_high: settle_ns=4.3895, start_mv=135.78, clamp_ns=9.5297, stress_v=1.5974, stress_device_count=53
-clamp fs_cold_high temp=-40 vdd=1.98: settle_ns=2.4819, start_mv=128.7, clamp_ns=9.7251, stress_v=1.9189, stress_device_count=53
-clamp fs_cold_low temp=-40: settle_ns=3.8145, start_mv=223.39, clamp_ns=9.5091, stress_v=1.5726, stress_device_count=53
-clamp fs_cold_low temp=85: settle_ns=3.4397, start_mv=190.11, clamp_ns=9.5429, stress_v=1.6214, stress_device_count=53
-clamp fs_cold_low: settle_ns=3.8145, start_mv=223.39, clamp_ns=9.5091, stress_v=1.5726, stress_device_count=53
-clamp fs_cold_low temp=-40 vdd=1.98: settle_ns=2.1477, start_mv=204.62, clamp_ns=9.7245, stress_v=1.9097, stress_device_count=53
-clamp fs_hot_high temp=-40: settle_ns=4.3895, start_mv=135.78, clamp_ns=9.5297, stress_v=1.5974, stress_device_count=53
-clamp fs_hot_high temp=85: settle_ns=3.9253, start_mv=118.94, clamp_ns=9.5437, stress_v=1.594, stress_device_count=53
-clamp fs_hot_high: settle_ns=3.9253, start_mv=118.94, clamp_ns=9.5437, stress_v=1.594, stress_device_count=53
-clamp fs_hot_high temp=-40 vdd=1.98: settle_ns=2.4819, start_mv=128.7, clamp_ns=9.7251, stress_v=1.9189, stress_device_count=53
-clamp fs_hot_low temp=-40: settle_ns=3.8145, start_mv=223.39, clamp_ns=9.5091, stress_v=1.5726, stress_device_count=53
-clamp fs_hot_low temp=85: settle_ns=3.4397, start_mv=190.11, clamp_ns=9.5429, stress_v=1.6214, stress_device_count=53
-clamp fs_hot_low: settle_ns=3.4397, start_mv=190.11, clamp_ns=9.5429, stress_v=1.6214, stress_device_count=53
-clamp fs_hot_low temp=-40 vdd=1.98: settle_ns=2.1477, start_mv=204.62, clamp_ns=9.7245, stress_v=1.9097, stress_device_count=53
-clamp ff_cold_1v98 temp=-40: settle_ns=1.8503, start_mv=164.91, clamp_ns=9.7346, stress_v=1.9019, stress_device_count=53
-clamp ff_cold_1v98 temp=85: settle_ns=2.1045, start_mv=144.48, clamp_ns=9.716, stress_v=1.8886, stress_device_count=53
-clamp ff_cold_1v98: settle_ns=1.8503, start_mv=164.91, clamp_ns=9.7346, stress_v=1.9019, stress_device_count=53
-clamp ff_cold_1v98 temp=-40 vdd=1.98: settle_ns=1.8503, start_mv=164.91, clamp_ns=9.7346, stress_v=1.9019, stress_device_count=53
-clamp fs_cold_1v98 temp=-40: settle_ns=2.3011, start_mv=160.19, clamp_ns=9.7249, stress_v=1.9026, stress_device_count=53
-clamp fs_cold_1v98 temp=85: settle_ns=2.4457, start_mv=140.38, clamp_ns=9.7005, stress_v=1.9082, stress_device_count=53
-clamp fs_cold_1v98: settle_ns=2.3011, start_mv=160.19, clamp_ns=9.7249, stress_v=1.9026, stress_device_count=53
-clamp fs_cold_1v98 temp=-40 vdd=1.98: settle_ns=2.3011, start_mv=160.19, clamp_ns=9.7249, stress_v=1.9026, stress_device_count=53
-steering ss_cold_high: edge_on=4.2362e-08, edge_off=8.2395e-08, level_before=0.82606..0.85454, level_after=0.83116..0.85146, level_low=0.80121..0.85055, dip_mv=40.088
-steering ss_cold_low: edge_on=4.2367e-08, edge_off=8.2395e-08, level_before=0.81884..0.86007, level_after=0.82849..0.85494, level_low=0.79494..0.85494, dip_mv=40.29
-steering ss_hot_high: edge_on=4.233e-08, edge_off=8.2332e-08, level_before=0.87821..0.91626, level_after=0.88702..0.91214, level_low=0.85544..0.91217, dip_mv=36.758
-steering ss_hot_low: edge_on=4.2331e-08, edge_off=8.2332e-08, level_before=0.8656..0.9229, level_after=0.88375..0.91637, level_low=0.84606..0.91642, dip_mv=36.676
-steering ff_cold_high: edge_on=4.1881e-08, edge_off=8.1893e-08, level_before=0.91413..0.95121, level_after=0.92617..0.94547, level_low=0.88471..0.94547, dip_mv=44.993
-steering ff_cold_low: edge_on=4.1884e-08, edge_off=8.1893e-08, level_before=0.89709..0.95821, level_after=0.92351..0.94872, level_low=0.87196..0.94872, dip_mv=44.875
-steering ff_hot_high: edge_on=4.1881e-08, edge_off=8.1883e-08, level_before=0.94866..1.0131, level_after=0.97642..0.99897, level_low=0.92682..0.99898, dip_mv=43.632
-steering ff_hot_low: edge_on=4.188e-08, edge_off=8.1883e-08, level_before=0.92466..1.0237, level_after=0.97301..1.0023, level_low=0.91287..1.0023, dip_mv=43.971
-steering sf_cold_high: edge_on=4.2157e-08, edge_off=8.224e-08, level_before=0.92133..0.96266, level_after=0.93782..0.958, level_low=0.89106..0.95801, dip_mv=47.411
-steering sf_cold_low: edge_on=4.2159e-08, edge_off=8.224e-08, level_before=0.89587..0.96902, level_after=0.93507..0.96139, level_low=0.87663..0.96139, dip_mv=47.296
-steering sf_hot_high: edge_on=4.2026e-08, edge_off=8.2072e-08, level_before=0.94728..1.0173, level_after=0.9799..1.003, level_low=0.92763..1.003, dip_mv=45.797
-steering sf_hot_low: edge_on=4.2029e-08, edge_off=8.2072e-08, level_before=0.91973..1.0283, level_after=0.97635..1.0064, level_low=0.91333..1.0064, dip_mv=46.181
-steering fs_cold_high: edge_on=4.2064e-08, edge_off=8.2031e-08, level_before=0.8105..0.83894, level_after=0.81547..0.83503, level_low=0.78751..0.83503, dip_mv=38.508
-steering fs_cold_low: edge_on=4.2064e-08, edge_off=8.203e-08, level_before=0.80417..0.8449, level_after=0.81286..0.8384, level_low=0.78159..0.8384, dip_mv=38.575
-steering fs_hot_high: edge_on=4.208e-08, edge_off=8.2053e-08, level_before=0.86954..0.90587, level_after=0.87687..0.90121, level_low=0.84697..0.90124, dip_mv=36.005
-steering fs_hot_low: edge_on=4.2079e-08, edge_off=8.2053e-08, level_before=0.85963..0.91287, level_after=0.87368..0.90535, level_low=0.83875..0.9054, dip_mv=36.038
-cycle ss_cold_high: eta=0.16425, hold_fall_first=1.2124e-07, hold_fall_second=2.2124e-07, hold_fall_third=3.2124e-07, out_first=0.12946, out_second=-0.1326, out_third=0.12955, gain=0.65528, out_first_mv=129.46, out_second_mv=-132.6, settle_high_first=0.12946, settle_low_first=0.12946, settle_high_second=-0.1326, settle_low_second=-0.1326, settle_high_third=0.12955, settle_low_third=0.12955, array_settle_mv=0.0012..0.0058
-cycle ss_cold_low: eta=0.17058, hold_fall_first=1.2123e-07, hold_fall_second=2.2124e-07, hold_fall_third=3.2124e-07, out_first=0.2142, out_second=-0.21827, out_third=0.21433, gain=1.0813, out_first_mv=214.2, out_second_mv=-218.27, settle_high_first=0.2142, settle_low_first=0.2142, settle_high_second=-0.21827, settle_low_second=-0.21828, settle_high_third=0.21433, settle_low_third=0.21433, array_settle_mv=0.0004..0.0041
-cycle ss_hot_high: eta=0.16918, hold_fall_first=1.2128e-07, hold_fall_second=2.2128e-07, hold_fall_third=3.2128e-07, out_first=0.11184, out_second=-0.11535, out_third=0.112, gain=0.56819, out_first_mv=111.84, out_second_mv=-115.35, settle_high_first=0.11184, settle_low_first=0.11184, settle_high_second=-0.11535, settle_low_second=-0.11536, settle_high_third=0.112, settle_low_third=0.11199, array_settle_mv=0.0012..0.0097
-cycle ss_hot_low: eta=0.17479, hold_fall_first=1.2128e-07, hold_fall_second=2.2128e-07, hold_fall_third=3.2128e-07, out_first=0.18183, out_second=-0.18622, out_third=0.18208, gain=0.92043, out_first_mv=181.83, out_second_mv=-186.22, settle_high_first=0.18185, settle_low_first=0.18183, settle_high_second=-0.18622, settle_low_second=-0.18623, settle_high_third=0.18208, settle_low_third=0.18208, array_settle_mv=0.0015..0.0155
-cycle ff_cold_high: eta=0.16201, hold_fall_first=1.2118e-07, hold_fall_second=2.2118e-07, hold_fall_third=3.2118e-07, out_first=0.12366, out_second=-0.12749, out_third=0.12376, gain=0.628, out_first_mv=123.66, out_second_mv=-127.49, settle_high_first=0.12366, settle_low_first=0.12366, settle_high_second=-0.12749, settle_low_second=-0.12749, settle_high_third=0.12376, settle_low_third=0.12376, array_settle_mv=0.0002..0.003
-cycle ff_cold_low: eta=0.16832, hold_fall_first=1.2118e-07, hold_fall_second=2.2118e-07, hold_fall_third=3.2118e-07, out_first=0.20286, out_second=-0.20765, out_third=0.20306, gain=1.0265, out_first_mv=202.86, out_second_mv=-207.65, settle_high_first=0.20286, settle_low_first=0.20286, settle_high_second=-0.20765, settle_low_second=-0.20765, settle_high_third=0.20306, settle_low_third=0.20306, array_settle_mv=0.0003..0.0035
-cycle ff_hot_high: eta=0.16742, hold_fall_first=1.2121e-07, hold_fall_second=2.2121e-07, hold_fall_third=3.2121e-07, out_first=0.10803, out_second=-0.11186, out_third=0.10814, gain=0.54986, out_first_mv=108.03, out_second_mv=-111.86, settle_high_first=0.10804, settle_low_first=0.10803, settle_high_second=-0.11186, settle_low_second=-0.11187, settle_high_third=0.10814, settle_low_third=0.10814, array_settle_mv=0.0006..0.0068
-cycle ff_hot_low: eta=0.17299, hold_fall_first=1.2121e-07, hold_fall_second=2.2121e-07, hold_fall_third=3.2121e-07, out_first=0.17483, out_second=-0.17956, out_third=0.17503, gain=0.88622, out_first_mv=174.83, out_second_mv=-179.56, settle_high_first=0.17484, settle_low_first=0.17483, settle_high_second=-0.17956, settle_low_second=-0.17957, settle_high_third=0.17503, settle_low_third=0.17503, array_settle_mv=0.0009..0.01
-cycle sf_cold_high: eta=0.16235, hold_fall_first=1.2118e-07, hold_fall_second=2.2118e-07, hold_fall_third=3.2118e-07, out_first=0.12907, out_second=-0.13239, out_third=0.12922, gain=0.65383, out_first_mv=129.07, out_second_mv=-132.39, settle_high_first=0.12907, settle_low_first=0.12906, settle_high_second=-0.13238, settle_low_second=-0.13239, settle_high_third=0.12922, settle_low_third=0.1292, array_settle_mv=0.0096..0.0126
-cycle sf_cold_low: eta=0.1692, hold_fall_first=1.2118e-07, hold_fall_second=2.2118e-07, hold_fall_third=3.2118e-07, out_first=0.21188, out_second=-0.21591, out_third=0.21213, gain=1.0698, out_first_mv=211.88, out_second_mv=-215.91, settle_high_first=0.21188, settle_low_first=0.21187, settle_high_second=-0.21591, settle_low_second=-0.21592, settle_high_third=0.21213, settle_low_third=0.21213, array_settle_mv=0.0004..0.0045
-cycle sf_hot_high: eta=0.16759, hold_fall_first=1.2122e-07, hold_fall_second=2.2121e-07, hold_fall_third=3.2121e-07, out_first=0.10966, out_second=-0.11307, out_third=0.10977, gain=0.55697, out_first_mv=109.66, out_second_mv=-113.07, settle_high_first=0.10967, settle_low_first=0.10966, settle_high_second=-0.11307, settle_low_second=-0.11308, settle_high_third=0.10977, settle_low_third=0.10977, array_settle_mv=0.0036..0.0045
-cycle sf_hot_low: eta=0.17365, hold_fall_first=1.2122e-07, hold_fall_second=2.2121e-07, hold_fall_third=3.2122e-07, out_first=0.17734, out_second=-0.18151, out_third=0.17754, gain=0.89738, out_first_mv=177.34, out_second_mv=-181.51, settle_high_first=0.17735, settle_low_first=0.17734, settle_high_second=-0.18151, settle_low_second=-0.18152, settle_high_third=0.17754, settle_low_third=0.17754, array_settle_mv=0.0011..0.0113
-cycle fs_cold_high: eta=0.16419, hold_fall_first=1.2123e-07, hold_fall_second=2.2124e-07, hold_fall_third=3.2124e-07, out_first=0.1242, out_second=-0.12774, out_third=0.1243, gain=0.62996, out_first_mv=124.2, out_second_mv=-127.74, settle_high_first=0.1242, settle_low_first=0.12419, settle_high_second=-0.12773, settle_low_second=-0.12774, settle_high_third=0.1243, settle_low_third=0.12429, array_settle_mv=0.0044..0.0133
-cycle fs_cold_low: eta=0.16974, hold_fall_first=1.2123e-07, hold_fall_second=2.2124e-07, hold_fall_third=3.2124e-07, out_first=0.20461, out_second=-0.20914, out_third=0.2048, gain=1.0346, out_first_mv=204.61, out_second_mv=-209.14, settle_high_first=0.20461, settle_low_first=0.20461, settle_high_second=-0.20914, settle_low_second=-0.20914, settle_high_third=0.2048, settle_low_third=0.2048, array_settle_mv=0.0005..0.0042
-cycle fs_hot_high: eta=0.16918, hold_fall_first=1.2128e-07, hold_fall_second=2.2128e-07, hold_fall_third=3.2128e-07, out_first=0.11068, out_second=-0.11466, out_third=0.11083, gain=0.56353, out_first_mv=110.68, out_second_mv=-114.66, settle_high_first=0.11068, settle_low_first=0.11068, settle_high_second=-0.11466, settle_low_second=-0.11466, settle_high_third=0.11083, settle_low_third=0.11082, array_settle_mv=0.0019..0.007
-cycle fs_hot_low: eta=0.17414, hold_fall_first=1.2128e-07, hold_fall_second=2.2128e-07, hold_fall_third=3.2128e-07, out_first=0.18018, out_second=-0.18517, out_third=0.18043, gain=0.9137, out_first_mv=180.18, out_second_mv=-185.17, settle_high_first=0.18019, settle_low_first=0.18018, settle_high_second=-0.18517, settle_low_second=-0.18519, settle_high_third=0.18044, settle_low_third=0.18043, array_settle_mv=0.0023..0.0139
+inl ss_low: window_end=8.2516e-08..8.2516e-08, pair_inp_end=0.095366..0.51498, pair_inn_end=0.09301..0.5147, return_holdp_end=0.043034..0.077739, return_holdn_end=0.042425..0.077402, tail_inp_end=0.04819..0.053137, tail_inn_end=0.048189..0.053136, cascode_inp_end=0.042722..0.33408, cascode_inn_end=0.042697..0.33401, steer_holdp_end=0.035469..0.44047, steer_holdn_end=0.030665..0.43637, margin_mv=30.665, inl_pct=0.36111, gain=1.0739, offset_mv=-4.016, points=11
+inl ss_low mismatch: window_end=8.2435e-08..8.2543e-08(sigma 2.49e-11), pair_inp_end=0.086721..0.53393(sigma 0.131), pair_inn_end=0.089242..0.53044(sigma 0.131), return_holdp_end=0.034752..0.085542(sigma 0.012), return_holdn_end=0.034658..0.085233(sigma 0.0118), tail_inp_end=0.034693..0.076801(sigma 0.0088), tail_inn_end=0.036862..0.077166(sigma 0.00859), cascode_inp_end=0.020905..0.34882(sigma 0.0933), cascode_inn_end=0.02048..0.34593(sigma 0.0932), steer_holdp_end=0.024669..0.44817(sigma 0.129), steer_holdn_end=0.017911..0.44743(sigma 0.13), margin_mv=17.911..38.242(sigma 6.36), inl_pct=0.35405..0.39849(sigma 0.0114), gain=1.0687..1.0765(sigma 0.00189), offset_mv=-8.1078..5.2001(sigma 3.14), points=11
+inl sf_cold_low: window_end=8.2334e-08..8.2334e-08, pair_inp_end=0.11946..0.61873, pair_inn_end=0.11578..0.61832, return_holdp_end=0.020937..0.06492, return_holdn_end=0.02034..0.064466, tail_inp_end=0.034978..0.039269, tail_inn_end=0.034977..0.039268, cascode_inp_end=0.063524..0.35549, cascode_inn_end=0.063476..0.3554, steer_holdp_end=0.080957..0.46059, steer_holdn_end=0.076172..0.45674, margin_mv=20.34, inl_pct=0.29401, gain=1.0328, offset_mv=-3.8115, points=11
+inl sf_cold_low mismatch: window_end=8.2285e-08..8.237e-08(sigma 2.08e-11), pair_inp_end=0.11278..0.63754(sigma 0.157), pair_inn_end=0.11147..0.63364(sigma 0.157), return_holdp_end=0.013031..0.07243(sigma 0.0147), return_holdn_end=0.013004..0.071898(sigma 0.0146), tail_inp_end=0.021455..0.062722(sigma 0.00871), tail_inn_end=0.023622..0.063083(sigma 0.0085), cascode_inp_end=0.041637..0.36987(sigma 0.0935), cascode_inn_end=0.041318..0.36692(sigma 0.0934), steer_holdp_end=0.069841..0.46801(sigma 0.121), steer_holdn_end=0.062961..0.46727(sigma 0.122), margin_mv=13.004..27.154(sigma 4.04), inl_pct=0.27478..0.34335(sigma 0.0155), gain=1.027..1.037(sigma 0.00236), offset_mv=-8.1915..4.5851(sigma 3.01), points=11
+inl ss_cold_high: window_end=8.2517e-08..8.2517e-08, pair_inp_end=0.026372..0.40689, pair_inn_end=0.025828..0.40668, return_holdp_end=0.041032..0.062292, return_holdn_end=0.040659..0.062014, tail_inp_end=0.048574..0.052163, tail_inn_end=0.048574..0.052162, cascode_inp_end=0.10269..0.40497, cascode_inn_end=0.10268..0.40492, steer_holdp_end=0.066626..0.31275, steer_holdn_end=0.06293..0.30944, margin_mv=25.828, inl_pct=0.22811, gain=0.65364, offset_mv=-3.1695, points=11
+inl ss_cold_low: window_end=8.2516e-08..8.2516e-08, pair_inp_end=0.095366..0.51498, pair_inn_end=0.09301..0.5147, return_holdp_end=0.043034..0.077739, return_holdn_end=0.042425..0.077402, tail_inp_end=0.04819..0.053137, tail_inn_end=0.048189..0.053136, cascode_inp_end=0.042722..0.33408, cascode_inn_end=0.042697..0.33401, steer_holdp_end=0.035469..0.44047, steer_holdn_end=0.030665..0.43637, margin_mv=30.665, inl_pct=0.36111, gain=1.0739, offset_mv=-4.016, points=11
+inl ss_hot_high: window_end=8.2434e-08..8.2434e-08, pair_inp_end=0.003215..0.407, pair_inn_end=0.0017634..0.40673, return_holdp_end=0.066715..0.096319, return_holdn_end=0.06528..0.096002, tail_inp_end=0.045414..0.049862, tail_inn_end=0.045415..0.049859, cascode_inp_end=0.0686..0.36162, cascode_inn_end=0.068604..0.3614, steer_holdp_end=-0.024315..0.19244, steer_holdn_end=-0.027413..0.18896, margin_mv=-27.413, inl_pct=0.4179, gain=0.59149, offset_mv=-3.5036, points=11
+inl ss_hot_low: window_end=8.2435e-08..8.2435e-08, pair_inp_end=0.064171..0.52295, pair_inn_end=0.061139..0.5226, return_holdp_end=0.06271..0.11108, return_holdn_end=0.060262..0.1107, tail_inp_end=0.042654..0.050411, tail_inn_end=0.042654..0.050408, cascode_inp_end=0.0072622..0.28859, cascode_inn_end=0.0072553..0.28845, steer_holdp_end=-0.041784..0.31283, steer_holdn_end=-0.04545..0.30845, margin_mv=-45.45, inl_pct=0.52533, gain=0.96684, offset_mv=-4.4108, points=11
+inl ff_cold_high: window_end=8.1957e-08..8.1957e-08, pair_inp_end=0.071372..0.48504, pair_inn_end=0.069257..0.48462, return_holdp_end=-0.0102..0.025663, return_holdn_end=-0.010764..0.02513, tail_inp_end=0.036157..0.039536, tail_inn_end=0.036158..0.039535, cascode_inp_end=0.1359..0.44069, cascode_inn_end=0.13589..0.44061, steer_holdp_end=0.12542..0.34334, steer_holdn_end=0.1219..0.34023, margin_mv=-10.764, inl_pct=0.19575, gain=0.62292, offset_mv=-3.4791, points=11
+inl ff_cold_low: window_end=8.1957e-08..8.1957e-08, pair_inp_end=0.11335..0.59876, pair_inn_end=0.10962..0.59822, return_holdp_end=-0.0088846..0.049418, return_holdn_end=-0.0096164..0.048748, tail_inp_end=0.035912..0.04008, tail_inn_end=0.035912..0.040078, cascode_inp_end=0.072694..0.36525, cascode_inn_end=0.072671..0.36514, steer_holdp_end=0.10217..0.45597, steer_holdn_end=0.097621..0.45212, margin_mv=-9.6164, inl_pct=0.34484, gain=1.0111, offset_mv=-4.319, points=11
+inl ff_hot_high: window_end=8.1961e-08..8.1961e-08, pair_inp_end=0.032379..0.4887, pair_inn_end=0.029716..0.48805, return_holdp_end=0.03731..0.074849, return_holdn_end=0.036268..0.074295, tail_inp_end=0.031199..0.035127, tail_inn_end=0.031199..0.035125, cascode_inp_end=0.1057..0.40163, cascode_inn_end=0.10568..0.40145, steer_holdp_end=0.0029703..0.20046, steer_holdn_end=-0.00026763..0.19724, margin_mv=-0.26763, inl_pct=0.20777, gain=0.56724, offset_mv=-3.5884, points=11
+inl ff_hot_low: window_end=8.1961e-08..8.1961e-08, pair_inp_end=0.082854..0.61193, pair_inn_end=0.078986..0.61128, return_holdp_end=0.03676..0.097428, return_holdn_end=0.035033..0.096748, tail_inp_end=0.030051..0.035523, tail_inn_end=0.03005..0.03552, cascode_inp_end=0.040155..0.32332, cascode_inn_end=0.04013..0.32318, steer_holdp_end=-0.01378..0.30685, steer_holdn_end=-0.017705..0.30288, margin_mv=-17.705, inl_pct=0.31211, gain=0.92053, offset_mv=-4.4989, points=11
+inl sf_cold_high: window_end=8.2334e-08..8.2334e-08, pair_inp_end=0.076208..0.49882, pair_inn_end=0.073903..0.49849, return_holdp_end=0.018517..0.045768, return_holdn_end=0.018079..0.045397, tail_inp_end=0.035117..0.038423, tail_inn_end=0.035117..0.038422, cascode_inp_end=0.13463..0.43921, cascode_inn_end=0.13461..0.43913, steer_holdp_end=0.10665..0.34028, steer_holdn_end=0.10303..0.33714, margin_mv=18.079, inl_pct=0.17094, gain=0.63589, offset_mv=-3.0808, points=11
+inl sf_hot_high: window_end=8.2167e-08..8.2168e-08, pair_inp_end=0.031145..0.49668, pair_inn_end=0.028532..0.49605, return_holdp_end=0.057313..0.086949, return_holdn_end=0.056369..0.086562, tail_inp_end=0.031161..0.035044, tail_inn_end=0.031162..0.035041, cascode_inp_end=0.10246..0.39807, cascode_inn_end=0.10244..0.39789, steer_holdp_end=0.0007372..0.20949, steer_holdn_end=-0.0025184..0.2063, margin_mv=-2.5184, inl_pct=0.20322, gain=0.57526, offset_mv=-3.3384, points=11
+inl sf_hot_low: window_end=8.2167e-08..8.2169e-08, pair_inp_end=0.085064..0.62656, pair_inn_end=0.081322..0.62601, return_holdp_end=0.057487..0.10508, return_holdn_end=0.055853..0.10461, tail_inp_end=0.02954..0.035451, tail_inn_end=0.029538..0.035449, cascode_inp_end=0.029708..0.31219, cascode_inn_end=0.02967..0.31207, steer_holdp_end=-0.015428..0.32371, steer_holdn_end=-0.019367..0.31975, margin_mv=-19.367, inl_pct=0.28216, gain=0.93344, offset_mv=-4.167, points=11
+inl fs_cold_high: window_end=8.2114e-08..8.2114e-08, pair_inp_end=0.014452..0.39368, pair_inn_end=0.013999..0.39341, return_holdp_end=0.014933..0.042526, return_holdn_end=0.014465..0.042135, tail_inp_end=0.049195..0.052903, tail_inn_end=0.049195..0.052903, cascode_inp_end=0.099692..0.40109, cascode_inn_end=0.099693..0.40103, steer_holdp_end=0.077978..0.3124, steer_holdn_end=0.074244..0.30902, margin_mv=13.999, inl_pct=0.26263, gain=0.64338, offset_mv=-3.5735, points=11
+inl fs_hot_high: window_end=8.2136e-08..8.2136e-08, pair_inp_end=0.0001494..0.39787, pair_inn_end=-0.001105..0.39755, return_holdp_end=0.048211..0.083568, return_holdn_end=0.046686..0.083135, tail_inp_end=0.045025..0.049567, tail_inn_end=0.045026..0.049564, cascode_inp_end=0.068535..0.36131, cascode_inn_end=0.068539..0.36111, steer_holdp_end=-0.025423..0.18277, steer_holdn_end=-0.028532..0.17924, margin_mv=-28.532, inl_pct=0.43092, gain=0.58598, offset_mv=-3.7749, points=11
+inl fs_hot_low: window_end=8.2136e-08..8.2136e-08, pair_inp_end=0.056656..0.50376, pair_inn_end=0.053793..0.50334, return_holdp_end=0.043055..0.10139, return_holdn_end=0.040501..0.10085, tail_inp_end=0.043287..0.050129, tail_inn_end=0.043289..0.050126, cascode_inp_end=0.017565..0.29963, cascode_inn_end=0.017575..0.29947, steer_holdp_end=-0.04403..0.29708, steer_holdn_end=-0.047692..0.29264, margin_mv=-47.692, inl_pct=0.52611, gain=0.95971, offset_mv=-4.7644, points=11
+startup ss_cold_high: final=0.66838..1.3731, arrival=1.1373e-06..1.256e-06, hold_rise=1.2763e-06, hold_fall=1.3112e-06, first_output=0.25639, iref_peak_v=1.2342, arrival_ns_vbn_casc=1234.2, arrival_ns_vbp_return=1256, arrival_ns_vbn_buf=1137.3, arrival_ns_vcmi=1245, hold_ns=1276.3, gain=0.64097
+startup ss_cold_low: final=0.73416..1.2494, arrival=1.0465e-06..1.2167e-06, hold_rise=1.2763e-06, hold_fall=1.3112e-06, first_output=0.42258, iref_peak_v=1.2172, arrival_ns_vbn_casc=1046.5, arrival_ns_vbp_return=1171.5, arrival_ns_vbn_buf=1082.2, arrival_ns_vcmi=1216.7, hold_ns=1276.3, gain=1.0564
+startup ss_hot_high: final=0.67795..1.3338, arrival=1.029e-06..1.1873e-06, hold_rise=1.2763e-06, hold_fall=1.3113e-06, first_output=0.23088, iref_peak_v=1.0125, arrival_ns_vbn_casc=1029, arrival_ns_vbp_return=1187.2, arrival_ns_vbn_buf=1055.6, arrival_ns_vcmi=1187.3, hold_ns=1276.3, gain=0.57719
+startup ss_hot_low: final=0.67787..1.2053, arrival=9.597e-07..1.1486e-06, hold_rise=1.2763e-06, hold_fall=1.3113e-06, first_output=0.37855, iref_peak_v=0.99254, arrival_ns_vbn_casc=959.7, arrival_ns_vbp_return=1096.1, arrival_ns_vbn_buf=1003.1, arrival_ns_vcmi=1148.6, hold_ns=1276.3, gain=0.94638
+startup ff_cold_high: final=0.70404..1.3624, arrival=1.065e-06..1.2409e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.24354, iref_peak_v=1.2166, arrival_ns_vbn_casc=1065, arrival_ns_vbp_return=1240.9, arrival_ns_vbn_buf=1122.7, arrival_ns_vcmi=1239.6, hold_ns=1276.2, gain=0.60885
+startup ff_cold_low: final=0.70354..1.2345, arrival=1.0073e-06..1.2149e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.39716, iref_peak_v=1.1952, arrival_ns_vbn_casc=1007.3, arrival_ns_vbp_return=1165.2, arrival_ns_vbn_buf=1068.5, arrival_ns_vcmi=1214.9, hold_ns=1276.2, gain=0.9929
+startup ff_hot_high: final=0.64497..1.3248, arrival=9.6612e-07..1.1943e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.22229, iref_peak_v=0.99378, arrival_ns_vbn_casc=966.12, arrival_ns_vbp_return=1192.6, arrival_ns_vbn_buf=1056.7, arrival_ns_vcmi=1194.3, hold_ns=1276.2, gain=0.55572
+startup ff_hot_low: final=0.64499..1.1918, arrival=8.9767e-07..1.1547e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.36157, iref_peak_v=0.97104, arrival_ns_vbn_casc=897.67, arrival_ns_vbp_return=1100.1, arrival_ns_vbn_buf=1003.2, arrival_ns_vcmi=1154.7, hold_ns=1276.2, gain=0.90392
+startup sf_cold_high: final=0.61073..1.353, arrival=1.1742e-06..1.2834e-06, hold_rise=1.2763e-06, hold_fall=1.3112e-06, first_output=0.24995, iref_peak_v=1.2577, arrival_ns_vbn_casc=1233.8, arrival_ns_vbp_return=1274, arrival_ns_vbn_buf=1174.2, arrival_ns_vcmi=1283.4, hold_ns=1276.3, gain=0.62486
+startup sf_hot_high: final=0.63247..1.3098, arrival=1.0355e-06..1.227e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.22588, iref_peak_v=1.0446, arrival_ns_vbn_casc=1035.5, arrival_ns_vbp_return=1207.4, arrival_ns_vbn_buf=1080.9, arrival_ns_vcmi=1227, hold_ns=1276.2, gain=0.56469
+startup sf_hot_low: final=0.63228..1.1669, arrival=9.687e-07..1.1705e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.36734, iref_peak_v=1.016, arrival_ns_vbn_casc=968.7, arrival_ns_vbp_return=1117.4, arrival_ns_vbn_buf=1023.7, arrival_ns_vcmi=1170.5, hold_ns=1276.2, gain=0.91835
+startup fs_cold_high: final=0.74879..1.381, arrival=1.0449e-06..1.2202e-06, hold_rise=1.2762e-06, hold_fall=1.3112e-06, first_output=0.25167, iref_peak_v=1.1939, arrival_ns_vbn_casc=1044.9, arrival_ns_vbp_return=1220.2, arrival_ns_vbn_buf=1086.5, arrival_ns_vcmi=1192.1, hold_ns=1276.2, gain=0.62918
+startup fs_hot_high: final=0.69065..1.3454, arrival=9.6056e-07..1.1838e-06, hold_rise=1.2762e-06, hold_fall=1.3113e-06, first_output=0.2283, iref_peak_v=0.96535, arrival_ns_vbn_casc=960.56, arrival_ns_vbp_return=1183.8, arrival_ns_vbn_buf=1045.1, arrival_ns_vcmi=1162.5, hold_ns=1276.2, gain=0.57075
+startup fs_hot_low: final=0.69072..1.2302, arrival=8.8666e-07..1.1423e-06, hold_rise=1.2762e-06, hold_fall=1.3113e-06, first_output=0.37533, iref_peak_v=0.94712, arrival_ns_vbn_casc=886.66, arrival_ns_vbp_return=1089.7, arrival_ns_vbn_buf=992.65, arrival_ns_vcmi=1142.3, hold_ns=1276.2, gain=0.93831
+trim ss_cold_high: output=-0.026805..0.019163, output_mv=-26.805..19.163, range_mv=22.306, step_mv=1.4828, bit_error_lsb=0.042805
+trim ss_cold_low: output=-0.034362..0.024619, output_mv=-34.362..24.619, range_mv=28.628, step_mv=1.9026, bit_error_lsb=0.04669
+trim ss_hot_high: output=-0.030204..0.021608, output_mv=-30.204..21.608, range_mv=25.145, step_mv=1.6713, bit_error_lsb=0.044888
+trim ss_hot_low: output=-0.038797..0.027853, output_mv=-38.797..27.853, range_mv=32.357, step_mv=2.15, bit_error_lsb=0.04951
+trim ff_cold_high: output=-0.035391..0.02657, output_mv=-35.391..26.57, range_mv=30.068, step_mv=1.9987, bit_error_lsb=0.043534
+trim ff_cold_low: output=-0.045113..0.034011, output_mv=-45.113..34.011, range_mv=38.398, step_mv=2.5524, bit_error_lsb=0.043742
+trim ff_hot_high: output=-0.03753..0.028362, output_mv=-37.53..28.362, range_mv=31.967, step_mv=2.1255, bit_error_lsb=0.039553
+trim ff_hot_low: output=-0.0478..0.036231, output_mv=-47.8..36.231, range_mv=40.766, step_mv=2.7107, bit_error_lsb=0.039279
+trim sf_cold_high: output=-0.036876..0.028772, output_mv=-36.876..28.772, range_mv=31.866, step_mv=2.1177, bit_error_lsb=0.047475
+trim sf_hot_high: output=-0.038233..0.029492, output_mv=-38.233..29.492, range_mv=32.848, step_mv=2.1846, bit_error_lsb=0.035795
+trim sf_hot_low: output=-0.048588..0.037555, output_mv=-48.588..37.555, range_mv=41.778, step_mv=2.7788, bit_error_lsb=0.034463
+trim fs_cold_high: output=-0.026007..0.017605, output_mv=-26.007..17.605, range_mv=21.174, step_mv=1.4068, bit_error_lsb=0.050911
+trim fs_hot_high: output=-0.029898..0.020779, output_mv=-29.898..20.779, range_mv=24.59, step_mv=1.6347, bit_error_lsb=0.042528
+trim fs_hot_low: output=-0.038473..0.026849, output_mv=-38.473..26.849, range_mv=31.699, step_mv=2.1071, bit_error_lsb=0.043454
+noise ss_cold_high: tail_margin_mv=51.251, cascode_margin_mv=250.28, pair_margin_mv=219.54, return_margin_mv=59.036, net_holdp_na=-778.6, net_holdn_na=-772.67, noise_uv=203.6, window_uv=195.53, ktc_uv=56.736
+noise ss_cold_low: tail_margin_mv=51.68, cascode_margin_mv=182.41, pair_margin_mv=320.41, return_margin_mv=65.01, net_holdp_na=-938.45, net_holdn_na=-932.5, noise_uv=222, window_uv=214.62, ktc_uv=56.736
+noise ss_hot_high: tail_margin_mv=48.435, cascode_margin_mv=213.52, pair_margin_mv=213.31, return_margin_mv=93.867, net_holdp_na=-485.27, net_holdn_na=-479.74, noise_uv=240.66, window_uv=230.16, ktc_uv=70.319
+noise ss_hot_low: tail_margin_mv=48.567, cascode_margin_mv=142.12, pair_margin_mv=320.33, return_margin_mv=100.47, net_holdp_na=-558.53, net_holdn_na=-552.97, noise_uv=260.09, window_uv=250.4, ktc_uv=70.319
+noise ff_cold_high: tail_margin_mv=38.233, cascode_margin_mv=285.33, pair_margin_mv=294.31, return_margin_mv=9.8945, net_holdp_na=-1191, net_holdn_na=-1183.4, noise_uv=206.33, window_uv=198.37, ktc_uv=56.736
+noise ff_cold_low: tail_margin_mv=38.586, cascode_margin_mv=213.72, pair_margin_mv=399.22, return_margin_mv=18.543, net_holdp_na=-1285.1, net_holdn_na=-1277.5, noise_uv=224.13, window_uv=216.83, ktc_uv=56.736
+noise ff_hot_high: tail_margin_mv=33.668, cascode_margin_mv=251.36, pair_margin_mv=282.27, return_margin_mv=62.098, net_holdp_na=-605.37, net_holdn_na=-598.97, noise_uv=243.23, window_uv=232.84, ktc_uv=70.319
+noise ff_hot_low: tail_margin_mv=33.802, cascode_margin_mv=176.5, pair_margin_mv=393, return_margin_mv=72.118, net_holdp_na=-615.76, net_holdn_na=-609.31, noise_uv=262.23, window_uv=252.62, ktc_uv=70.319
+noise sf_cold_high: tail_margin_mv=37.503, cascode_margin_mv=282.73, pair_margin_mv=308.99, return_margin_mv=36.989, net_holdp_na=-1292.3, net_holdn_na=-1284.4, noise_uv=206.93, window_uv=199, ktc_uv=56.736
+noise sf_hot_high: tail_margin_mv=33.667, cascode_margin_mv=247.85, pair_margin_mv=288.48, return_margin_mv=79.948, net_holdp_na=-841.78, net_holdn_na=-835.44, noise_uv=243.4, window_uv=233.03, ktc_uv=70.319
+noise sf_hot_low: tail_margin_mv=33.738, cascode_margin_mv=165.44, pair_margin_mv=406.69, return_margin_mv=87.928, net_holdp_na=-919.55, net_holdn_na=-913.18, noise_uv=262.42, window_uv=252.82, ktc_uv=70.319
+noise fs_cold_high: tail_margin_mv=51.593, cascode_margin_mv=248.48, pair_margin_mv=205.58, return_margin_mv=34.565, net_holdp_na=-575.49, net_holdn_na=-569.82, noise_uv=203.16, window_uv=195.08, ktc_uv=56.736
+noise fs_hot_high: tail_margin_mv=48.047, cascode_margin_mv=213.65, pair_margin_mv=204.15, return_margin_mv=76.849, net_holdp_na=-227.93, net_holdn_na=-222.61, noise_uv=240.56, window_uv=230.05, ktc_uv=70.319
+noise fs_hot_low: tail_margin_mv=48.315, cascode_margin_mv=153.16, pair_margin_mv=300.25, return_margin_mv=84.766, net_holdp_na=-230.95, net_holdn_na=-225.6, noise_uv=259.94, window_uv=250.24, ktc_uv=70.319
+clamp ss_cold_high temp=-40: settle_ns=5.1354, start_mv=153.67, clamp_ns=9.3978, stress_v=1.5689, stress_device_count=53
+clamp ss_cold_high temp=85: settle_ns=4.4793, start_mv=134.68, clamp_ns=9.4682, stress_v=1.6043, stress_device_count=53
+clamp ss_cold_high: settle_ns=5.1354, start_mv=153.67, clamp_ns=9.3978, stress_v=1.5689, stress_device_count=53
+clamp ss_cold_high temp=-40 vdd=1.98: settle_ns=3.1324, start_mv=147.44, clamp_ns=9.6761, stress_v=1.9005, stress_device_count=53
+clamp ss_cold_low temp=-40: settle_ns=4.6419, start_mv=246.05, clamp_ns=9.3953, stress_v=1.5868, stress_device_count=53
+clamp ss_cold_low temp=85: settle_ns=3.8979, start_mv=215.93, clamp_ns=9.4622, stress_v=1.5788, stress_device_count=53
+clamp ss_cold_low: settle_ns=4.6419, start_mv=246.05, clamp_ns=9.3953, stress_v=1.5868, stress_device_count=53
+clamp ss_cold_low temp=-40 vdd=1.98: settle_ns=2.7182, start_mv=233.05, clamp_ns=9.6746, stress_v=1.9152, stress_device_count=53
+clamp ss_hot_high temp=-40: settle_ns=5.1354, start_mv=153.67, clamp_ns=9.3978, stress_v=1.5689, stress_device_count=53
+clamp ss_hot_high temp=85: settle_ns=4.4793, start_mv=134.68, clamp_ns=9.4682, stress_v=1.6043, stress_device_count=53
+clamp ss_hot_high: settle_ns=4.4793, start_mv=134.68, clamp_ns=9.4682, stress_v=1.6043, stress_device_count=53
+clamp ss_hot_high temp=-40 vdd=1.98: settle_ns=3.1324, start_mv=147.44, clamp_ns=9.6761, stress_v=1.9005, stress_device_count=53
+clamp ss_hot_low temp=-40: settle_ns=4.6419, start_mv=246.05, clamp_ns=9.3953, stress_v=1.5868, stress_device_count=53
+clamp ss_hot_low temp=85: settle_ns=3.8979, start_mv=215.93, clamp_ns=9.4622, stress_v=1.5788, stress_device_count=53
+clamp ss_hot_low: settle_ns=3.8979, start_mv=215.93, clamp_ns=9.4622, stress_v=1.5788, stress_device_count=53
+clamp ss_hot_low temp=-40 vdd=1.98: settle_ns=2.7182, start_mv=233.05, clamp_ns=9.6746, stress_v=1.9152, stress_device_count=53
+clamp ff_cold_high temp=-40: settle_ns=3.0235, start_mv=155.48, clamp_ns=9.5565, stress_v=1.5716, stress_device_count=53
+clamp ff_cold_high temp=85: settle_ns=3.2077, start_mv=132.27, clamp_ns=9.5868, stress_v=1.5779, stress_device_count=53
+clamp ff_cold_high: settle_ns=3.0235, start_mv=155.48, clamp_ns=9.5565, stress_v=1.5716, stress_device_count=53
+clamp ff_cold_high temp=-40 vdd=1.98: settle_ns=2.1035, start_mv=145.56, clamp_ns=9.7349, stress_v=1.8978, stress_device_count=53
+clamp ff_cold_low temp=-40: settle_ns=2.4179, start_mv=242.18, clamp_ns=9.5406, stress_v=1.5916, stress_device_count=53
+clamp ff_cold_low temp=85: settle_ns=2.7325, start_mv=208.08, clamp_ns=9.59, stress_v=1.5576, stress_device_count=53
+clamp ff_cold_low: settle_ns=2.4179, start_mv=242.18, clamp_ns=9.5406, stress_v=1.5916, stress_device_count=53
+clamp ff_cold_low temp=-40 vdd=1.98: settle_ns=1.6775, start_mv=228.14, clamp_ns=9.7341, stress_v=1.9082, stress_device_count=53
+clamp ff_hot_high temp=-40: settle_ns=3.0235, start_mv=155.48, clamp_ns=9.5565, stress_v=1.5716, stress_device_count=53
+clamp ff_hot_high temp=85: settle_ns=3.2077, start_mv=132.27, clamp_ns=9.5868, stress_v=1.5779, stress_device_count=53
+clamp ff_hot_high: settle_ns=3.2077, start_mv=132.27, clamp_ns=9.5868, stress_v=1.5779, stress_device_count=53
+clamp ff_hot_high temp=-40 vdd=1.98: settle_ns=2.1035, start_mv=145.56, clamp_ns=9.7349, stress_v=1.8978, stress_device_count=53
+clamp ff_hot_low temp=-40: settle_ns=2.4179, start_mv=242.18, clamp_ns=9.5406, stress_v=1.5916, stress_device_count=53
+clamp ff_hot_low temp=85: settle_ns=2.7325, start_mv=208.08, clamp_ns=9.59, stress_v=1.5576, stress_device_count=53
+clamp ff_hot_low: settle_ns=2.7325, start_mv=208.08, clamp_ns=9.59, stress_v=1.5576, stress_device_count=53
+clamp ff_hot_low temp=-40 vdd=1.98: settle_ns=1.6775, start_mv=228.14, clamp_ns=9.7341, stress_v=1.9082, stress_device_count=53
+clamp sf_cold_high temp=-40: settle_ns=4.2415, start_mv=158.43, clamp_ns=9.4492, stress_v=1.5618, stress_device_count=53
+clamp sf_cold_high temp=85: settle_ns=3.6485, start_mv=137.25, clamp_ns=9.5348, stress_v=1.5783, stress_device_count=53
+clamp sf_cold_high: settle_ns=4.2415, start_mv=158.43, clamp_ns=9.4492, stress_v=1.5618, stress_device_count=53
+clamp sf_cold_high temp=-40 vdd=1.98: settle_ns=2.7844, start_mv=151.39, clamp_ns=9.7152, stress_v=1.9002, stress_device_count=53
+clamp sf_hot_high temp=-40: settle_ns=4.2415, start_mv=158.43, clamp_ns=9.4492, stress_v=1.5618, stress_device_count=53
+clamp sf_hot_high temp=85: settle_ns=3.6485, start_mv=137.25, clamp_ns=9.5348, stress_v=1.5783, stress_device_count=53
+clamp sf_hot_high: settle_ns=3.6485, start_mv=137.25, clamp_ns=9.5348, stress_v=1.5783, stress_device_count=53
+clamp sf_hot_high temp=-40 vdd=1.98: settle_ns=2.7844, start_mv=151.39, clamp_ns=9.7152, stress_v=1.9002, stress_device_count=53
+clamp sf_hot_low temp=-40: settle_ns=3.7583, start_mv=247.5, clamp_ns=9.4472, stress_v=1.567, stress_device_count=53
+clamp sf_hot_low temp=85: settle_ns=3.0484, start_mv=215.95, clamp_ns=9.5331, stress_v=1.5812, stress_device_count=53
+clamp sf_hot_low: settle_ns=3.0484, start_mv=215.95, clamp_ns=9.5331, stress_v=1.5812, stress_device_count=53
+clamp sf_hot_low temp=-40 vdd=1.98: settle_ns=2.4046, start_mv=236.95, clamp_ns=9.7066, stress_v=1.9096, stress_device_count=53
+clamp fs_cold_high temp=-40: settle_ns=4.4194, start_mv=149.02, clamp_ns=9.5295, stress_v=1.6018, stress_device_count=53
+clamp fs_cold_high temp=85: settle_ns=3.9417, start_mv=129.68, clamp_ns=9.5412, stress_v=1.6069, stress_device_count=53
+clamp fs_cold_high: settle_ns=4.4194, start_mv=149.02, clamp_ns=9.5295, stress_v=1.6018, stress_device_count=53
+clamp fs_cold_high temp=-40 vdd=1.98: settle_ns=2.5412, start_mv=141.56, clamp_ns=9.7215, stress_v=1.9196, stress_device_count=53
+clamp fs_hot_high temp=-40: settle_ns=4.4194, start_mv=149.02, clamp_ns=9.5295, stress_v=1.6018, stress_device_count=53
+clamp fs_hot_high temp=85: settle_ns=3.9417, start_mv=129.68, clamp_ns=9.5412, stress_v=1.6069, stress_device_count=53
+clamp fs_hot_high: settle_ns=3.9417, start_mv=129.68, clamp_ns=9.5412, stress_v=1.6069, stress_device_count=53
+clamp fs_hot_high temp=-40 vdd=1.98: settle_ns=2.5412, start_mv=141.56, clamp_ns=9.7215, stress_v=1.9196, stress_device_count=53
+clamp fs_hot_low temp=-40: settle_ns=3.8244, start_mv=240.85, clamp_ns=9.5149, stress_v=1.5721, stress_device_count=53
+clamp fs_hot_low temp=85: settle_ns=3.493, start_mv=208.35, clamp_ns=9.5429, stress_v=1.6232, stress_device_count=53
+clamp fs_hot_low: settle_ns=3.493, start_mv=208.35, clamp_ns=9.5429, stress_v=1.6232, stress_device_count=53
+clamp fs_hot_low temp=-40 vdd=1.98: settle_ns=2.1107, start_mv=224.02, clamp_ns=9.7194, stress_v=1.9097, stress_device_count=53
+clamp ff_cold_1v98 temp=-40: settle_ns=1.8758, start_mv=179.94, clamp_ns=9.7346, stress_v=1.9019, stress_device_count=53
+clamp ff_cold_1v98 temp=85: settle_ns=2.2246, start_mv=160.4, clamp_ns=9.716, stress_v=1.8886, stress_device_count=53
+clamp ff_cold_1v98: settle_ns=1.8758, start_mv=179.94, clamp_ns=9.7346, stress_v=1.9019, stress_device_count=53
+clamp ff_cold_1v98 temp=-40 vdd=1.98: settle_ns=1.8758, start_mv=179.94, clamp_ns=9.7346, stress_v=1.9019, stress_device_count=53
+clamp fs_cold_1v98 temp=-40: settle_ns=2.2829, start_mv=175.82, clamp_ns=9.7249, stress_v=1.9026, stress_device_count=53
+clamp fs_cold_1v98 temp=85: settle_ns=2.5367, start_mv=156.08, clamp_ns=9.7005, stress_v=1.9169, stress_device_count=53
+clamp fs_cold_1v98: settle_ns=2.2829, start_mv=175.82, clamp_ns=9.7249, stress_v=1.9026, stress_device_count=53
+clamp fs_cold_1v98 temp=-40 vdd=1.98: settle_ns=2.2829, start_mv=175.82, clamp_ns=9.7249, stress_v=1.9026, stress_device_count=53
+steering ss_cold_high: edge_on=4.2504e-08, edge_off=8.2517e-08, level_before=0.82557..0.85414, level_after=0.8302..0.85089, level_low=0.78873..0.8509, dip_mv=39.98
+steering ss_cold_low: edge_on=4.2495e-08, edge_off=8.2516e-08, level_before=0.81779..0.85948, level_after=0.82799..0.85501, level_low=0.78025..0.85501, dip_mv=39.065
+steering ss_hot_high: edge_on=4.2435e-08, edge_off=8.2434e-08, level_before=0.87661..0.91592, level_after=0.88667..0.91244, level_low=0.8364..0.91252, dip_mv=40.209
+steering ss_hot_low: edge_on=4.2443e-08, edge_off=8.2435e-08, level_before=0.86119..0.92252, level_after=0.88322..0.91699, level_low=0.82199..0.91704, dip_mv=39.196
+steering ff_cold_high: edge_on=4.1966e-08, edge_off=8.1957e-08, level_before=0.91001..0.94931, level_after=0.92555..0.94542, level_low=0.86548..0.94542, dip_mv=44.535
+steering ff_cold_low: edge_on=4.1966e-08, edge_off=8.1957e-08, level_before=0.88791..0.95585, level_after=0.92269..0.9488, level_low=0.84339..0.94881, dip_mv=44.521
+steering ff_hot_high: edge_on=4.196e-08, edge_off=8.1961e-08, level_before=0.94398..1.0114, level_after=0.97529..0.99905, level_low=0.90314..0.99907, dip_mv=40.839
+steering ff_hot_low: edge_on=4.1959e-08, edge_off=8.1961e-08, level_before=0.91604..1.0222, level_after=0.97132..1.0026, level_low=0.88001..1.0026, dip_mv=36.425
+steering sf_cold_high: edge_on=4.2262e-08, edge_off=8.2334e-08, level_before=0.91873..0.96162, level_after=0.93675..0.95749, level_low=0.87397..0.95749, dip_mv=44.756
+steering sf_hot_high: edge_on=4.2116e-08, edge_off=8.2167e-08, level_before=0.94288..1.0157, level_after=0.97856..1.003, level_low=0.90341..1.003, dip_mv=39.468
+steering sf_hot_low: edge_on=4.2116e-08, edge_off=8.2167e-08, level_before=0.91167..1.0269, level_after=0.97442..1.0066, level_low=0.87878..1.0066, dip_mv=38.79
+steering fs_cold_high: edge_on=4.2156e-08, edge_off=8.2114e-08, level_before=0.80942..0.83817, level_after=0.81505..0.83506, level_low=0.77249..0.83508, dip_mv=37.376
+steering fs_hot_high: edge_on=4.2178e-08, edge_off=8.2136e-08, level_before=0.8681..0.90542, level_after=0.8766..0.90158, level_low=0.82714..0.90163, dip_mv=40.96
+steering fs_hot_low: edge_on=4.2178e-08, edge_off=8.2136e-08, level_before=0.85594..0.91238, level_after=0.87319..0.90595, level_low=0.81474..0.90601, dip_mv=41.2
+cycle ss_cold_high: eta=0.16426, hold_fall_first=1.2124e-07, hold_fall_second=2.2124e-07, hold_fall_third=3.2124e-07, out_first=0.1283, out_second=-0.13458, out_third=0.12833, gain=0.65722, out_first_mv=128.3, out_second_mv=-134.58, settle_high_first=0.1283, settle_low_first=0.12829, settle_high_second=-0.13457, settle_low_second=-0.13458, settle_high_third=0.12833, settle_low_third=0.12832, array_settle_mv=0.0027..0.0078
+cycle ss_cold_low: eta=0.17058, hold_fall_first=1.2124e-07, hold_fall_second=2.2124e-07, hold_fall_third=3.2124e-07, out_first=0.21299, out_second=-0.22098, out_third=0.21313, gain=1.0851, out_first_mv=212.99, out_second_mv=-220.98, settle_high_first=0.21299, settle_low_first=0.21299, settle_high_second=-0.22098, settle_low_second=-0.22099, settle_high_third=0.21313, settle_low_third=0.21313, array_settle_mv=0.0007..0.0033
+cycle ss_hot_high: eta=0.16918, hold_fall_first=1.2128e-07, hold_fall_second=2.2128e-07, hold_fall_third=3.2128e-07, out_first=0.11603, out_second=-0.12306, out_third=0.11619, gain=0.59791, out_first_mv=116.03, out_second_mv=-123.06, settle_high_first=0.11603, settle_low_first=0.11603, settle_high_second=-0.12305, settle_low_second=-0.12306, settle_high_third=0.11619, settle_low_third=0.11618, array_settle_mv=0.004..0.0114
+cycle ss_hot_low: eta=0.17479, hold_fall_first=1.2128e-07, hold_fall_second=2.2128e-07, hold_fall_third=3.2128e-07, out_first=0.19172, out_second=-0.20062, out_third=0.19194, gain=0.98113, out_first_mv=191.72, out_second_mv=-200.62, settle_high_first=0.19173, settle_low_first=0.19172, settle_high_second=-0.20062, settle_low_second=-0.20064, settle_high_third=0.19195, settle_low_third=0.19194, array_settle_mv=0.0019..0.0123
+cycle ff_cold_high: eta=0.16201, hold_fall_first=1.2118e-07, hold_fall_second=2.2118e-07, hold_fall_third=3.2118e-07, out_first=0.12179, out_second=-0.12862, out_third=0.12177, gain=0.626, out_first_mv=121.79, out_second_mv=-128.62, settle_high_first=0.12179, settle_low_first=0.12179, settle_high_second=-0.12862, settle_low_second=-0.12862, settle_high_third=0.12177, settle_low_third=0.12177, array_settle_mv=0.0022..0.0038
+cycle ff_cold_low: eta=0.16832, hold_fall_first=1.2118e-07, hold_fall_second=2.2118e-07, hold_fall_third=3.2118e-07, out_first=0.20005, out_second=-0.20864, out_third=0.20014, gain=1.0218, out_first_mv=200.05, out_second_mv=-208.64, settle_high_first=0.20005, settle_low_first=0.20005, settle_high_second=-0.20864, settle_low_second=-0.20864, settle_high_third=0.20014, settle_low_third=0.20014, array_settle_mv=0.0004..0.0026
+cycle ff_hot_high: eta=0.16742, hold_fall_first=1.2121e-07, hold_fall_second=2.2121e-07, hold_fall_third=3.2121e-07, out_first=0.11041, out_second=-0.11758, out_third=0.11049, gain=0.57007, out_first_mv=110.41, out_second_mv=-117.58, settle_high_first=0.11042, settle_low_first=0.11041, settle_high_second=-0.11758, settle_low_second=-0.11758, settle_high_third=0.11049, settle_low_third=0.11049, array_settle_mv=0.0007..0.0046
+cycle ff_hot_low: eta=0.17299, hold_fall_first=1.2121e-07, hold_fall_second=2.2121e-07, hold_fall_third=3.2121e-07, out_first=0.18101, out_second=-0.19008, out_third=0.18114, gain=0.92788, out_first_mv=181.01, out_second_mv=-190.08, settle_high_first=0.18102, settle_low_first=0.18101, settle_high_second=-0.19008, settle_low_second=-0.19009, settle_high_third=0.18114, settle_low_third=0.18114, array_settle_mv=0.0013..0.0078
+cycle sf_cold_high: eta=0.16235, hold_fall_first=1.2118e-07, hold_fall_second=2.2118e-07, hold_fall_third=3.2118e-07, out_first=0.12471, out_second=-0.13082, out_third=0.12475, gain=0.63889, out_first_mv=124.71, out_second_mv=-130.82, settle_high_first=0.12471, settle_low_first=0.1247, settle_high_second=-0.13081, settle_low_second=-0.13082, settle_high_third=0.12475, settle_low_third=0.12473, array_settle_mv=0.0128..0.0147
+cycle sf_hot_high: eta=0.16759, hold_fall_first=1.2122e-07, hold_fall_second=2.2121e-07, hold_fall_third=3.2121e-07, out_first=0.11224, out_second=-0.11894, out_third=0.11235, gain=0.57808, out_first_mv=112.24, out_second_mv=-118.94, settle_high_first=0.11224, settle_low_first=0.11224, settle_high_second=-0.11894, settle_low_second=-0.11894, settle_high_third=0.11235, settle_low_third=0.11234, array_settle_mv=0.0014..0.0043
+cycle sf_hot_low: eta=0.17365, hold_fall_first=1.2122e-07, hold_fall_second=2.2121e-07, hold_fall_third=3.2121e-07, out_first=0.18375, out_second=-0.1922, out_third=0.18393, gain=0.94009, out_first_mv=183.75, out_second_mv=-192.2, settle_high_first=0.18376, settle_low_first=0.18375, settle_high_second=-0.1922, settle_low_second=-0.1922, settle_high_third=0.18393, settle_low_third=0.18393, array_settle_mv=0.0014..0.0086
+cycle fs_cold_high: eta=0.16419, hold_fall_first=1.2123e-07, hold_fall_second=2.2124e-07, hold_fall_third=3.2124e-07, out_first=0.12593, out_second=-0.133, out_third=0.12597, gain=0.64738, out_first_mv=125.93, out_second_mv=-133, settle_high_first=0.12593, settle_low_first=0.12592, settle_high_second=-0.13299, settle_low_second=-0.133, settle_high_third=0.12597, settle_low_third=0.12596, array_settle_mv=0.0075..0.019
+cycle fs_hot_high: eta=0.16918, hold_fall_first=1.2128e-07, hold_fall_second=2.2128e-07, hold_fall_third=3.2128e-07, out_first=0.11466, out_second=-0.12224, out_third=0.1148, gain=0.59242, out_first_mv=114.66, out_second_mv=-122.24, settle_high_first=0.11466, settle_low_first=0.11466, settle_high_second=-0.12223, settle_low_second=-0.12224, settle_high_third=0.1148, settle_low_third=0.11479, array_settle_mv=0.0027..0.0087
+cycle fs_hot_low: eta=0.17414, hold_fall_first=1.2128e-07, hold_fall_second=2.2128e-07, hold_fall_third=3.2128e-07, out_first=0.18992, out_second=-0.19954, out_third=0.19014, gain=0.97393, out_first_mv=189.92, out_second_mv=-199.54, settle_high_first=0.18993, settle_low_first=0.18992, settle_high_second=-0.19954, settle_low_second=-0.19955, settle_high_third=0.19015, settle_low_third=0.19014, array_settle_mv=0.0027..0.0112
 ```

@@ -9,7 +9,7 @@ Every figure below names the run that made it and is marked by its source.
 - **Model** means camis/model.py with its parameters taken from block runs at the same corner, the core extracted.
 - **RTL** and **Routed** mean the calibration block in Icarus and after the OpenROAD flow.
 
-The CI run is `.ci/run` on a clean clone at commit 0d62deb, whose `signoff run signoff/camis.toml` ended SIGNOFF OPEN with only the rows of signoff/pending missed. Its corners are tt, ss, ff, ss_low (ss at 1.62 V, -40 C, res and cap low), and sf_cold_low and fs_cold_low (sf and fs at the same conditions).
+The CI run is `.ci/run` on a clean clone at commit ba6ec1a, whose `signoff run signoff/camis.toml` ended SIGNOFF OPEN with only the rows of signoff/pending missed. Its corners are tt, ss, ff, ss_low (ss at 1.62 V, -40 C, res and cap low), and sf_cold_low and fs_cold_low (sf and fs at the same conditions).
 
 ## Ports
 
@@ -38,7 +38,7 @@ One cycle is 20 periods of CLK, 100 ns.
 | CLAMP | 17 to 18 | 85 to 95 | both hold capacitors are reset to VREF |
 | gap | 19 | 95 to 100 | non-overlap gap before the next window |
 
-The SAR samples while HOLD is high and opens its sampling switches as HOLD falls, as the benches' sampling array does. While RST_N is low the phase counter waits in period 16, so the first CLAMP comes before the first window, and HOLD stays low until the first hold after a complete CLAMP and INT. The phase bench holds HOLD's rise and fall within 0.5 ns of 45 ns and 80 ns into the cycle at tt, ss and ff, and finds them at 45.34 ns and 80.25 ns at ss (schematic, CI, bench phases). The steering lines' windows are 39.89 to 40.07 ns long at tt, ss, ff, sf_cold_low and fs_cold_low, and the NMOS and PMOS windows' edges lie within 72.1 ps of each other (schematic, CI, bench phases).
+The SAR samples while HOLD is high and opens its sampling switches as HOLD falls, as the benches' sampling array does. While RST_N is low the phase counter waits in period 16, so the first CLAMP comes before the first window, and HOLD stays low until the first hold after a complete CLAMP and INT. The phase bench holds HOLD's rise and fall within 0.5 ns of 45 ns and 80 ns into the cycle at tt, ss and ff, and finds them at 45.26 ns and 80.18 ns at ss (extracted, CI, bench phases, which runs the whole IP). The steering lines' windows are 39.94 to 40.07 ns long at tt, ss, ff, sf_cold_low and fs_cold_low, and the NMOS and PMOS windows' edges lie within 42.1 ps of each other (extracted, CI, bench phases).
 
 ## Conditions of use
 
@@ -54,12 +54,12 @@ A positive INP - INN gives a positive OUTP - OUTN. The gain is set by the window
 
 | Corner | Gain, transistors | Output full scale at 800 mVpp in | Source, run |
 |---|---|---|---|
-| tt | 0.7541 | 603 mVpp | extracted, CI, bench cycle |
-| ss | 0.6564 | 525 mVpp | extracted, CI, bench cycle |
-| ff | 0.9009 | 721 mVpp | extracted, CI, bench cycle |
-| ss_low | 1.0838 | 867 mVpp | extracted, CI, bench cycle |
-| sf_cold_low | 1.0432 | 835 mVpp | extracted, CI, bench cycle |
-| fs_cold_low | 1.0682 | 855 mVpp | extracted, CI, bench cycle |
+| tt | 0.7529 | 602 mVpp | extracted, CI, bench cycle |
+| ss | 0.6572 | 526 mVpp | extracted, CI, bench cycle |
+| ff | 0.8999 | 720 mVpp | extracted, CI, bench cycle |
+| ss_low | 1.0851 | 868 mVpp | extracted, CI, bench cycle |
+| sf_cold_low | 1.0421 | 834 mVpp | extracted, CI, bench cycle |
+| fs_cold_low | 1.0693 | 855 mVpp | extracted, CI, bench cycle |
 
 The trim sinks 2^k unit currents from the hold node of OUTN when bit k is set and from that of OUTP when it is clear, so TRIM = 16 is balanced and a larger code moves OUTP - OUTN positive.
 
@@ -69,12 +69,12 @@ Offsets are quoted before trim. The trim's step and reach come from the trim ben
 
 | Figure | Value | Source, run |
 |---|---|---|
-| Untrimmed pedestal, 60 mismatch samples at ss | -10.35 to 3.18 mV, sigma 3.32 mV | extracted, CI, bench pedestal |
-| Untrimmed pedestal without mismatch, as the model takes it from the mean of a +200 and a -200 mV hold | -4.19 (tt), -3.44 (ss), -3.97 (ff), -4.41 (ss_low), -4.16 (sf_cold_low), -4.79 (fs_cold_low) mV | extracted, CI, bench model (its whole-IP run) |
-| Trim step, fitted over codes 0 to 31 | 2.038 (tt), 1.479 (ss), 2.688 (ff), 1.898 (ss_low), 2.696 (sf_cold_low), 1.801 (fs_cold_low) mV | extracted, CI, bench trim |
-| Trim reach on the shorter side of code 16 | 30.6 (tt), 22.3 (ss), 40.3 (ff), 28.6 (ss_low), 40.6 (sf_cold_low), 27.1 (fs_cold_low) mV | extracted, CI, bench trim |
-| Largest bit weight error | 0.049 steps (fs_cold_low) | extracted, CI, bench trim |
-| Trimmed pedestal, 5 mismatch samples at ss | untrimmed -7.90 to -0.67 mV, trimmed -0.72 to -0.17 mV, 0.13 to 0.46 steps | extracted, CI, bench trim_search |
+| Untrimmed pedestal, 60 mismatch samples at ss | -8.98 to 5.06 mV, sigma 3.06 mV | extracted, CI, bench pedestal |
+| Untrimmed pedestal without mismatch, as the model takes it from the mean of a +200 and a -200 mV hold | -3.90 (tt), -3.18 (ss), -3.49 (ff), -4.07 (ss_low), -3.90 (sf_cold_low), -4.55 (fs_cold_low) mV | extracted, CI, bench model (its whole-IP run) |
+| Trim step, fitted over codes 0 to 31 | 2.035 (tt), 1.483 (ss), 2.687 (ff), 1.903 (ss_low), 2.694 (sf_cold_low), 1.806 (fs_cold_low) mV | extracted, CI, bench trim |
+| Trim reach on the shorter side of code 16 | 30.6 (tt), 22.3 (ss), 40.3 (ff), 28.6 (ss_low), 40.5 (sf_cold_low), 27.2 (fs_cold_low) mV | extracted, CI, bench trim |
+| Largest bit weight error | 0.049 steps (sf_cold_low) | extracted, CI, bench trim |
+| Trimmed pedestal, 5 mismatch samples at ss | untrimmed -4.01 to -3.02 mV, trimmed -1.00 to -0.03 mV, 0.02 to 0.64 steps | extracted, CI, bench trim_search |
 
 ![Trim transfer](trim_transfer.png)
 
@@ -93,24 +93,24 @@ Rows of the specification, from the CI run named above.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| inl, % of full scale | at most 0.5 | 0.091 (tt), 0.225 (ss), 0.190 (ff), 0.350 (ss_low), 0.296 (sf_cold_low), 0.305 (fs_cold_low) | ss_low | extracted |
+| inl, % of full scale | at most 0.5 | 0.083 (tt), 0.228 (ss), 0.192 (ff), 0.361 (ss_low), 0.294 (sf_cold_low), 0.322 (fs_cold_low) | ss_low | extracted |
 | clamp_settle | at most 8 ns | 5.13 ns (-40 C), 4.48 ns (85 C) | ss, -40 C | extracted |
-| droop | at most 500 uV | 143.5 uV | ff | extracted |
-| pedestal, untrimmed, 60 mismatch samples | -20 to 20 mV | -10.35 to 3.18 mV | ss | extracted |
+| droop | at most 500 uV | 139.3 uV | ff | extracted |
+| pedestal, untrimmed, 60 mismatch samples | -20 to 20 mV | -8.98 to 5.06 mV | ss | extracted |
 | noise, estimate from .noise | at most 250 uV | 235.7 uV (tt), 203.6 uV (ss) | tt | extracted |
-| supply_current | at most 0.7 mA | 0.302 mA | tt | extracted |
-| model_gain, model against transistors | at most 2% | 0.32% (tt), 0.35% (ss), 0.07% (ff), 0.46% (ss_low), 0.86% (sf_cold_low), 0.18% (fs_cold_low) | sf_cold_low | model and extracted |
+| supply_current | at most 0.7 mA | 0.303 mA | tt | extracted |
+| model_gain, model against transistors | at most 2% | 0.56% (tt), 0.05% (ss), 0.39% (ff), 0.24% (ss_low), 1.01% (sf_cold_low), 0.06% (fs_cold_low) | sf_cold_low | model and extracted |
 | trim_range | at least 20 mV | 22.3 mV | ss | extracted |
-| function_typical, gain | 0.7125 to 0.7875 | 0.7541 | tt | extracted |
-| function_corners, gain | 0.5 to 1.1 | 0.656 to 1.084 | ss_low | extracted |
+| function_typical, gain | 0.7125 to 0.7875 | 0.7529 | tt | extracted |
+| function_corners, gain | 0.5 to 1.1 | 0.657 to 1.085 | ss_low | extracted |
 | logic_bench | 0 failures | 0 | | RTL |
 | logic_reset | 0 unknown outputs | 0 | | RTL |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.130 ns, 0.097 ns | fast corner, hold | routed |
 | flow_violations | 0 | 0 | | routed |
-| sndr (stretch) | at least 50 dB | 55.6 (tt), 50.5 (ss), 51.3 (ff), 47.1 (ss_low), 47.9 (sf_cold_low), 48.3 (fs_cold_low) dB | ss_low | model, missed |
-| pedestal_sigma (stretch) | at most 3 mV | 3.32 mV | ss | extracted, missed |
+| sndr (stretch) | at least 50 dB | 56.0 (tt), 50.4 (ss), 51.2 (ff), 46.8 (ss_low), 48.1 (sf_cold_low), 47.9 (fs_cold_low) dB | ss_low | model, missed |
+| pedestal_sigma (stretch) | at most 3 mV | 3.06 mV | ss | extracted, missed |
 
-The project holds the INL to 0.4% at every corner (row inl_margin, 0.350% at ss_low), so that mismatch and the crossings stay inside the specification's 0.5%. Four planted faults are caught in the same run: swapped steering phases fail function_typical, a boot capacitor at a tenth of its area fails model_gain, a search that clears the wrong bit fails logic_bench, and in the core's own sign-off a column of hold units wired to the other side fails LVS.
+The project holds the INL to 0.4% at every corner (row inl_margin, 0.361% at ss_low), so that mismatch and the crossings stay inside the specification's 0.5%. Four planted faults are caught in the same run: swapped steering phases fail function_typical, a boot capacitor at a tenth of its area fails model_gain, a search that clears the wrong bit fails logic_bench, and in the core's own sign-off a column of hold units wired to the other side fails LVS.
 
 ## Model
 
@@ -120,25 +120,25 @@ All figures in these two tables are model figures from the CI run's bench model,
 
 | Corner | Model gain | Transistor gain | Error | Model INL | Transistor INL | a3 (1/V^2) | Window T | Closing loss L | C per node | SNDR |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.7566 | 0.7542 | 0.32% | 0.077% | 0.091% | -0.033 | 39.72 ns | 0.35% | 2214 fF | 55.6 dB |
-| ss | 0.6543 | 0.6566 | 0.35% | 0.202% | 0.225% | -0.087 | 39.42 ns | -0.07% | 2376 fF | 50.5 dB |
-| ff | 0.9016 | 0.9009 | 0.07% | 0.177% | 0.190% | -0.076 | 39.81 ns | 0.28% | 2020 fF | 51.3 dB |
-| ss_low | 1.0794 | 1.0844 | 0.46% | 0.321% | 0.350% | -0.137 | 39.43 ns | 0.02% | 1854 fF | 47.1 dB |
-| sf_cold_low | 1.0522 | 1.0432 | 0.86% | 0.289% | 0.295% | -0.124 | 39.54 ns | 0.43% | 1876 fF | 47.9 dB |
-| fs_cold_low | 1.0659 | 1.0678 | 0.18% | 0.276% | 0.308% | -0.118 | 39.61 ns | 0.12% | 1861 fF | 48.3 dB |
+| tt | 0.7571 | 0.7530 | 0.56% | 0.068% | 0.083% | -0.029 | 39.76 ns | 0.38% | 2214 fF | 56.0 dB |
+| ss | 0.6571 | 0.6574 | 0.05% | 0.205% | 0.228% | -0.088 | 39.48 ns | -0.34% | 2376 fF | 50.4 dB |
+| ff | 0.9035 | 0.9000 | 0.39% | 0.181% | 0.192% | -0.078 | 39.83 ns | 0.12% | 2020 fF | 51.2 dB |
+| ss_low | 1.0827 | 1.0853 | 0.24% | 0.333% | 0.361% | -0.142 | 39.49 ns | -0.15% | 1854 fF | 46.8 dB |
+| sf_cold_low | 1.0529 | 1.0423 | 1.01% | 0.282% | 0.289% | -0.121 | 39.56 ns | 0.44% | 1876 fF | 48.1 dB |
+| fs_cold_low | 1.0690 | 1.0696 | 0.06% | 0.290% | 0.329% | -0.124 | 39.65 ns | -0.09% | 1861 fF | 47.9 dB |
 
 Output noise, differential rms:
 
 | Corner | Clamp kT/C | Window | Follower and sampling | Total |
 |---|---|---|---|---|
-| tt | 59.1 uV | 197.1 uV | 138.3 uV | 248.0 uV |
-| ss | 50.2 uV | 157.7 uV | 116.8 uV | 202.6 uV |
-| ff | 67.4 uV | 242.9 uV | 160.6 uV | 298.9 uV |
-| ss_low | 56.9 uV | 221.8 uV | 127.7 uV | 262.2 uV |
-| sf_cold_low | 56.3 uV | 221.7 uV | 129.2 uV | 262.7 uV |
-| fs_cold_low | 56.6 uV | 220.5 uV | 128.1 uV | 261.2 uV |
+| tt | 59.1 uV | 197.2 uV | 138.3 uV | 248.0 uV |
+| ss | 50.2 uV | 157.8 uV | 116.8 uV | 202.7 uV |
+| ff | 67.4 uV | 243.0 uV | 160.6 uV | 299.0 uV |
+| ss_low | 56.9 uV | 222.0 uV | 127.7 uV | 262.3 uV |
+| sf_cold_low | 56.3 uV | 221.8 uV | 129.2 uV | 262.8 uV |
+| fs_cold_low | 56.6 uV | 220.6 uV | 128.1 uV | 261.3 uV |
 
-The noise row of the specification is the clamp and window terms from .noise, an estimate because ngspice has no periodic noise analysis, and it is met with 235.7 uV at tt and 203.6 uV at ss against 250 uV (extracted, CI, bench noise). The model's clamp and window terms use its own hold capacitance with parasitics and so differ a little from the row's, which takes 2 pF. The model's INL comes within 0.033 points of the transistors' at every corner (row model_inl), so its SNDR carries the transistors' cubic. The SNDR misses 50 dB at the three low-passive corners, where the cubic is largest.
+The noise row of the specification is the clamp and window terms from .noise, an estimate because ngspice has no periodic noise analysis, and it is met with 235.7 uV at tt and 203.6 uV at ss against 250 uV (extracted, CI, bench noise). The model's clamp and window terms use its own hold capacitance with parasitics and so differ a little from the row's, which takes 2 pF. The model's INL comes within 0.039 points of the transistors' at every corner (row model_inl), so its SNDR carries the transistors' cubic. The SNDR misses 50 dB at the three low-passive corners, where the cubic is largest.
 
 ![Model spectrum at ss_low](spectrum_ss_low.png)
 
@@ -158,9 +158,9 @@ The noise row of the specification is the clamp and window terms from .noise, an
 
 These stay open in signoff/pending with their analysis and recorded attempts, which doc/failures.md describes. The stretch rows gate nothing.
 
-- The steering dip, a project row from the design review, is 41.8 mV at ss against 20 mV (extracted, CI).
-- The hold nodes stand 7.41 mV from VREF as the first window opens, against 1 mV (extracted, CI), which moves both nodes together and leaves their difference under 0.01 mV.
-- The skew between the NMOS and PMOS steering windows is 72.1 ps at ss against 50 ps, and the NMOS window at fs_cold_low is 39.894 ns against its 39.9 ns floor (schematic, CI, bench phases). Both move only common-mode charge.
+- The steering dip, a project row from the design review, is 40.0 mV at ss against 20 mV (extracted, CI).
+- The hold nodes stand 8.11 mV from VREF as the first window opens, against 1 mV (extracted, CI), which moves both nodes together and leaves their difference under 0.1 mV.
+- The first two holds after reset differ by 100.5 uV in one of the 60 mismatch samples at ss, against 100 uV (extracted, CI), since the steering drivers were resized for the window skew.
 - The steering lines' output inverters see up to 2.02 V at 1.98 V, which no row judges yet.
-- Outside the configured corners, the unfinished crossings run of the inl bench finds the INL at 0.521% at fs, 1.62 V, 85 C with low passives against 0.5%, and 0.336 to 0.392% over 18 of 20 mismatch samples at ss_low (extracted). The earlier crossings figures of doc/crossings.md are of the design before the steering cascodes.
-- The stretch rows SNDR (47.1 dB at ss_low, model) and pedestal sigma (3.32 mV, extracted) miss and gate nothing.
+- Outside the configured corners, the crossings run of doc/crossings.md (extracted) finds the INL at 0.525% and 0.526% at ss and fs, 1.62 V, 85 C with low passives against 0.5%, with the PMOS steering cascode out of saturation at all eight hot crossings and the return source at ff, -40 C. Over 20 mismatch samples the INL is 0.354 to 0.398% at ss_low and 0.275 to 0.343% at sf_cold_low.
+- The stretch rows SNDR (46.8 dB at ss_low, model) and pedestal sigma (3.06 mV, extracted) miss and gate nothing.

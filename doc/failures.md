@@ -240,3 +240,7 @@ We recorded these attempts, each with the phases bench at tt, ss, ff, sf_cold_lo
 | INT_N from a clkbuf_2 and a clkinv_4, INT_PB from a clkinv_2 and a clkinv_16, hold lines' inverters 24/8 um (NMOS) and 32/16 um (PMOS) | 42.1 ps (ss) | 39.955 to 40.067 ns | none |
 
 The last is built. The INT_N predriver now works at a fanout of 4 behind a buffer that stands for INT_PB's extra inverter, which halves the INT_N window's spread between sf and fs, and the INT_PB path drives a fast edge into its weaker pull-down. The PMOS overlap at the window's end is the closest row, 8.2 ps at ff against its floor of 0. On the inl bench the INL is 0.083% at tt, 0.361% at ss_low, 0.294% at sf_cold_low and 0.322% at fs_cold_low, against 0.091%, 0.350%, 0.296% and 0.305% before, and the headroom 15.3 mV at fs_cold_low (`signoff sim signoff/camis.toml inl`, core extracted).
+
+## First two holds apart in one mismatch sample
+
+With the steering drivers resized for the window skew, the pedestal bench's 60 mismatch samples at ss give 0.35 to 100.54 uV between the first two valid holds at zero input, against 100 uV, where the clean-clone CI run before the change gave at most 96.8 uV. Only sample 54 misses. Its holds read 0.236 and 0.337 mV, and both hold nodes start the first window 5.78 mV below VREF, so the common-mode start error of the first window reaches the differential through that sample's mismatch. The new drivers also move the tt figure of first_window_start from 7.41 to 8.11 mV. We have not yet split the rise between the drivers' charge into VBP_STEER and the first window's start, and no attempt at it is recorded. The row is listed in signoff/pending.
