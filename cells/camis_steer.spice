@@ -7,8 +7,8 @@
 * NMOS STEERING LINES
 xhold_n_up INT_N INT_N_PRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ early rise against INT_PB at ss
 xhold_n_down INT_N INT_N_PRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ fall level with INT_PB's rise
-xdump_n_up INT_NB INT_NB_PRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ as the hold line
-xdump_n_down INT_NB INT_NB_PRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ as the hold line
+xdump_n_up INT_NB INT_NB_PRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ 150 fF in under 0.2 ns
+xdump_n_down INT_NB INT_NB_PRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ even rise and fall
 
 * PMOS STEERING LINES
 * The pull-downs return to VBP_STEER rather than VSSA, so a conducting PMOS steering
@@ -17,8 +17,8 @@ xdump_n_down INT_NB INT_NB_PRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2
 * in isolated p-wells tied to VBP_STEER, free of body effect.
 xhold_p_up INT_PB INT_PB_PRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ end of window level with INT_N at sf
 xhold_p_down INT_PB INT_PB_PRE VBP_STEER VBP_STEER sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ to the bias within 0.3 ns at ff
-xdump_p_up INT_P INT_P_PRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ as the hold line
-xdump_p_down INT_P INT_P_PRE VBP_STEER VBP_STEER sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ as the hold line
+xdump_p_up INT_P INT_P_PRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 210 fF in under 0.2 ns
+xdump_p_down INT_P INT_P_PRE VBP_STEER VBP_STEER sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ to the bias within 0.3 ns at ff
 
 * WELL JUNCTIONS
 * p-well to deep n-well of each pull-down's well, about 60 um2 and 32 um of edge
