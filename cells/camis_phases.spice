@@ -79,10 +79,12 @@ Xtap_early_b early VSSD VSSD VDDD VDDD early_b sky130_fd_sc_hd__clkinv_1 $ one l
 Xtap_late_b late VSSD VSSD VDDD VDDD late_b sky130_fd_sc_hd__clkinv_1 $ one load
 
 * HOLD-SIDE DRIVERS
-* INT_PB takes one more inverter than INT_N. Its predriver runs at a lower
-* fanout to win that delay back. The four lines' output inverters are in
-* camis_steer, on VDDA, and the PMOS lines' low level is the cascode bias.
-Xn_lag middle VSSD VSSD VDDD VDDD middle_lag sky130_fd_sc_hd__clkbuf_2 $ matches the extra inverter of INT_PB
+* INT_N goes through a buffer and an inverter and INT_PB through two inverters,
+* each predriver at a low fanout, since a stage at high fanout parts its rise
+* from its fall at the skew corners. The buffer holds INT_N back to meet INT_PB,
+* whose pull-down to the cascode bias is the weaker edge. The four lines' output
+* inverters are in camis_steer, on VDDA.
+Xn_lag middle VSSD VSSD VDDD VDDD middle_lag sky130_fd_sc_hd__clkbuf_2 $ holds INT_N back to meet INT_PB
 Xn_pre middle_lag VSSD VSSD VDDD VDDD INT_N_PRE sky130_fd_sc_hd__clkinv_4 $ fanout 4, even rise and fall at sf and fs
 Cn_wire INT_N_PRE VSSD 20f $ wire estimate, to camis_steer
 Xpb_lead middle VSSD VSSD VDDD VDDD middle_b sky130_fd_sc_hd__clkinv_2 $ fanout 8
