@@ -28,14 +28,21 @@ xreplica VBP_RETURN VBP_RETURN replica_top VDDA sky130_fd_pr__pfet_01v8_lvt w=11
 * STEERING CASCODE BIAS
 * A resistor and a dense PMOS diode copy the drop from VDDA to the return source's
 * drain that keeps it just in saturation. Every window edge dumps a steering line's
-* charge into VBP_STEER and lifts it by 36 to 51 mV, which decays with the diode's
-* conductance on the 4 pF in 18 to 31 ns. The bump costs about 3 mV of headroom
-* and 0.6% of gain, and no INL.
-xsteer_res VDDA steer_top VSSA sky130_fd_pr__res_high_po_2p85 l=26.3   $ same drop as the return resistors at 60 uA
-xsteer_diode VBP_STEER VBP_STEER steer_top VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 23 times a steering device's density, Vsg above it by the return source's Vdsat
-xsteer_sink_res VSSA steer_sink_bottom VSSA sky130_fd_pr__res_high_po_2p85 l=17.3   $ the master's drop at 60 uA
-xsteer_sink steer_sink_middle IREF steer_sink_bottom VSSA sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ six times the master, 60 uA
-xsteer_sink_cascode VBP_STEER VBN_CASC steer_sink_middle VSSA sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6   $ six times the master's cascode
+* charge into VBP_STEER and lifts it by about 37 mV at ss. The branch is two equal
+* halves of 60 uA, so the bump decays in about 16 ns and has gone before the next
+* edge. With one half it decayed in 29 ns, VBP_STEER stood 4.4 mV higher through the
+* second window than through the first, and the first two holds of a mismatch
+* sample at ss differed by 100 uV.
+xsteer_res_first VDDA steer_top VSSA sky130_fd_pr__res_high_po_2p85 l=26.3   $ same drop as the return resistors at 60 uA
+xsteer_res_second VDDA steer_top VSSA sky130_fd_pr__res_high_po_2p85 l=26.3   $ matched half
+xsteer_diode_first VBP_STEER VBP_STEER steer_top VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 23 times a steering device's density, Vsg above it by the return source's Vdsat
+xsteer_diode_second VBP_STEER VBP_STEER steer_top VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ matched half
+xsteer_sink_res_first VSSA steer_sink_bottom VSSA sky130_fd_pr__res_high_po_2p85 l=17.3   $ the master's drop at 60 uA
+xsteer_sink_res_second VSSA steer_sink_bottom VSSA sky130_fd_pr__res_high_po_2p85 l=17.3   $ matched half
+xsteer_sink_first steer_sink_middle IREF steer_sink_bottom VSSA sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ six times the master, 60 uA
+xsteer_sink_second steer_sink_middle IREF steer_sink_bottom VSSA sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.6 ps=240.6   $ matched half
+xsteer_sink_cascode_first VBP_STEER VBN_CASC steer_sink_middle VSSA sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6   $ six times the master's cascode
+xsteer_sink_cascode_second VBP_STEER VBN_CASC steer_sink_middle VSSA sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6   $ matched half
 xsteer_decap VBP_STEER VSSA sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7   $ 4 pF
 
 * PMOS FEEDS

@@ -423,8 +423,8 @@ place one return-source Vdsat below the return resistor's drop, so the return
 source sits just in saturation and the hold node's swing lands on the cascode.
 Each steering line has its own output inverter in camis_steer on VDDA, fed by
 the phase generator's predrivers, and the PMOS lines' pull-downs return to
-VBP_STEER. A 60 uA sink and 4 pF hold that line against the charge that each
-falling PMOS line dumps into it. The NMOS steering stays a 3 um triode switch,
+VBP_STEER. A 120 uA sink in two equal halves and 4 pF hold that line against
+the charge that each falling PMOS line dumps into it. The NMOS steering stays a 3 um triode switch,
 because wider devices join the hold node to VREF through a large,
 voltage-dependent path while both devices of a side overlap at the window's
 end.
@@ -563,8 +563,13 @@ supply current 0.301 mA at tt and noise 235.3 uV at tt and 203.3 uV at ss.
        place the INL at sf_cold_low moved from 0.427% to 0.430%, so the bump
        costs about 3 mV of headroom and 0.6% of gain and no INL.
      - minor
-     - The cell's comments give the bump, its decay and its cost.
-     - Not covered by a row.
+     - The cell's comments give the bump, its decay and its cost. The bump
+       later parted the first two holds of a mismatch sample at ss by
+       100.54 uV, because the first window starts from the settled level.
+       The bias branch now runs as two equal 60 uA halves, so the bump
+       decays in about 16 ns (doc/failures.md, "First two holds apart in
+       one mismatch sample").
+     - Row ``pedestal_repeat_mismatch`` of bench ``pedestal``.
    * - V9
      - The overlap rows still named the crossing levels, which the phases
        bench no longer printed, so they were measured at no corner.

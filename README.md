@@ -162,7 +162,7 @@ One cycle is 20 periods of the 200 MHz CLK. A ten-stage Johnson counter decodes 
 
 While RST_N is low the counter is held in period 16, so the first CLAMP comes before the first window. HOLD stays low until the first hold that follows a complete CLAMP and INT.
 
-The window's edges come from three taps of one retimed flop, and the phase generator's predrivers feed the four steering lines' output inverters in camis_steer. The hold sides switch at the middle tap. Each steering pair makes before it breaks, so the side turning on leads the side turning off at both edges. The NMOS dump side's turn-on at the window's end comes two buffers after the early tap, because while both NMOS devices of a side conduct they join the hold node to VREF. The PMOS lines fall to VBP_STEER rather than to VSSA, so the conducting PMOS steering device runs as a cascode and holds its return source's drain still while the hold node swings. VBP_STEER comes from a resistor and a dense PMOS diode in camis_bias that leave the return source just in saturation, with a 4 pF capacitor and a 60 uA sink that take the charge each falling line dumps into it.
+The window's edges come from three taps of one retimed flop, and the phase generator's predrivers feed the four steering lines' output inverters in camis_steer. The hold sides switch at the middle tap. Each steering pair makes before it breaks, so the side turning on leads the side turning off at both edges. The NMOS dump side's turn-on at the window's end comes two buffers after the early tap, because while both NMOS devices of a side conduct they join the hold node to VREF. The PMOS lines fall to VBP_STEER rather than to VSSA, so the conducting PMOS steering device runs as a cascode and holds its return source's drain still while the hold node swings. VBP_STEER comes from a resistor and a dense PMOS diode in camis_bias that leave the return source just in saturation, with a 4 pF capacitor and a 120 uA sink in two halves that take the charge each falling line dumps into it.
 
 A positive INP - INN gives a positive OUTP - OUTN, because the INP device sinks from the hold node that drives OUTN. The trim sinks 2^k unit currents from the hold node of OUTN when bit k is set and from that of OUTP when it is clear, and one more unit always from that of OUTP. TRIM = 16 is therefore balanced, and a larger code moves OUTP - OUTN positive.
 

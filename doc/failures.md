@@ -243,4 +243,15 @@ The last is built. The INT_N predriver now works at a fanout of 4 behind a buffe
 
 ## First two holds apart in one mismatch sample
 
-With the steering drivers resized for the window skew, the pedestal bench's 60 mismatch samples at ss give 0.35 to 100.54 uV between the first two valid holds at zero input, against 100 uV, where the clean-clone CI run before the change gave at most 96.8 uV. Only sample 54 misses. Its holds read 0.236 and 0.337 mV, and both hold nodes start the first window 5.78 mV below VREF, so the common-mode start error of the first window reaches the differential through that sample's mismatch. The new drivers also move the tt figure of first_window_start from 7.41 to 8.11 mV. We have not yet split the rise between the drivers' charge into VBP_STEER and the first window's start, and no attempt at it is recorded. The row is listed in signoff/pending.
+With the steering drivers resized for the window skew, the pedestal bench's 60 mismatch samples at ss gave 0.35 to 100.54 uV between the first two valid holds at zero input, against 100 uV, where the clean-clone CI run before the change gave at most 96.8 uV. Only sample 54 missed. Its holds read 0.236 and 0.337 mV, and both hold nodes started the first window 5.78 mV below VREF.
+
+We reran sample 54 from its signoff deck with the kit's ngspice settings and timed both windows. The differential between the hold nodes was -24.95 and -25.26 uV as the two windows opened, 0.3 uV apart, and -2131.7 and -2028.1 uV as they closed, 103.6 uV apart. So the start error carried almost none of it, and the two windows integrated different charge. Through the first window VBP_STEER averaged 318.4 mV and through the second 322.7 mV. Each window edge lifts VBP_STEER by about 37 mV, and the diode pulled it back with a time constant of about 29 ns, so the bump of each edge had not gone by the next one. The first window starts from the settled level, and later windows from a level some 8 mV higher. The return sources' drains follow VBP_STEER, and the sample's mismatch turns that common shift into the differential.
+
+We recorded this attempt.
+
+| Change | Sample 54 | Worst of 60 at ss | Without mismatch |
+|---|---|---|---|
+| none | 100.54 uV | 100.54 uV (sample 54) | 9.97 uV |
+| VBP_STEER's bias branch as two equal 60 uA halves, same level | 22.93 uV | 88.998 uV (sample 23) | 3.78 uV |
+
+The second is built. The two halves leave the bias level where it was at ss without mismatch (283.5 mV before the first window), and the bump now decays in about 16 ns, so VBP_STEER averages 1.3 mV apart through the first two windows. Each draw of the 60 samples moves with the added devices, so sample 54 is not the same draw after the change. The row is met (`signoff sim signoff/camis.toml pedestal --corner ss --samples 60`, core extracted). In the new worst sample the windows close 87.9 uV apart, and the tail gate line IREF, which the VBP_STEER sink's gate shares, still moves by 5 mV at each window start.
