@@ -155,6 +155,8 @@ Steering devices run as cascodes from a biased gate level would hold the pair dr
 
 With the VCMI divider, the rebuilt booster and the HOLD retiming in one CI run, the untrimmed pedestal's sigma over 60 mismatch samples at ss rose from 2.66 mV to 3.28 mV against the stretch target of 3 mV, and its range from -8.27..4.01 mV to -8.76..5.85 mV, well inside the trim reach of 22.3 mV. The stretch row gates nothing. We have not yet traced which of the three changes moved it.
 
+With VBP_STEER's bias branch split into two halves, the same bench gives 3.48 mV and -11.995..4.42 mV (`signoff sim signoff/camis.toml pedestal --corner ss --samples 60`, core extracted). The split adds devices, so the mismatch draws of the devices after them in the netlist change too. Sample 54 kept its pedestal within 0.05 mV when we widened the branch's devices without adding any, and moved by 0.5 mV when we added them, so this rise is not yet told apart from a new draw.
+
 ## Model gain 2.1% high at ff
 
 The first model took its charge gain as Gm T / C, with Gm from the static transfer, T between the crossings of the steering gates and C from an AC run of the hold nodes, times the follower's DC gain. Against the whole-IP run it was 1.21% high at tt and 2.13% high at ff, over the 2% limit, and 0.56% low at ss and ss_low. In the whole-IP run at ff the hold differential ramped to 180.4 mV at the closing crossing and settled 3.2 mV lower within 0.5 ns. While both steering devices of a side conduct at the end of the window they join the hold node to VREF, which the core's own notes describe, and faster devices conduct harder in that overlap. The model now takes that loss from a block run of the core with its phases, clamp open and hold nodes free at 200 mV input, as the step of the hold differential across the closing edge. It is 1.22% at tt, 1.62% at ff and within 0.2% of zero at ss, and the model gain is then within 0.03% at tt, 0.48% at ff, 0.37% at ss and 0.61% at ss_low (`signoff sim signoff/camis.toml model` at each corner, drawn core extracted).
