@@ -155,7 +155,7 @@ Steering devices run as cascodes from a biased gate level would hold the pair dr
 
 With the VCMI divider, the rebuilt booster and the HOLD retiming in one CI run, the untrimmed pedestal's sigma over 60 mismatch samples at ss rose from 2.66 mV to 3.28 mV against the stretch target of 3 mV, and its range from -8.27..4.01 mV to -8.76..5.85 mV, well inside the trim reach of 22.3 mV. The stretch row gates nothing. We have not yet traced which of the three changes moved it.
 
-With VBP_STEER's bias branch split into two halves, the same bench gives 3.48 mV and -11.995..4.42 mV (`signoff sim signoff/camis.toml pedestal --corner ss --samples 60`, core extracted). The split adds devices, so the mismatch draws of the devices after them in the netlist change too. Sample 54 kept its pedestal within 0.05 mV when we widened the branch's devices without adding any, and moved by 0.5 mV when we added them, so this rise is not yet told apart from a new draw.
+With VBP_STEER's bias branch split into two halves, the same bench gives 3.48 mV and -11.995..4.42 mV (`signoff sim signoff/camis.toml pedestal --corner ss --samples 60`, core extracted). The split adds devices, so the mismatch draws of the devices after them in the netlist change too. Sample 54 kept its pedestal within 0.05 mV when we widened the branch's devices without adding any, and moved by 0.5 and by 9.0 mV when we added them in two different orders, so this rise is not yet told apart from a new draw.
 
 ## Model gain 2.1% high at ff
 
