@@ -29,22 +29,22 @@ camis_steer holds the output inverters of the four steering lines, INT_N, INT_NB
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives the IP's ports, timing and conditions of use with every figure below. The figures come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone with an empty HOME at commit ba6ec1a, which took 61 minutes on this eight-core machine, with two single-thread ngspice runs of ours at the lowest priority beside it. It ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis, with every missed row on signoff/pending, and 3 of 3 planted faults were caught. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and the steering wells' junctions added, and every other cell from its schematic, and every bench of this run uses the core. "Model" means camis/model.py with its parameters from block runs of the same run's bench model at each corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low), ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there, and sf_cold_low and fs_cold_low (sf and fs at 1.62 V, -40 C, res and cap low), where the standard cells' rise and fall part and the steering edges with them. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
+The datasheet, doc/datasheet.md, gives the IP's ports, timing and conditions of use with every figure below. The figures come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone with an empty HOME at commit 4f69d6b, which took 75 minutes on this eight-core machine while other simulations of ours shared it for part of the time. It ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis, with 69 of its 71 rows met and both missed rows on signoff/pending, and 3 of 3 planted faults were caught. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and the steering wells' junctions added, and every other cell from its schematic, and every bench of this run uses the core. "Model" means camis/model.py with its parameters from block runs of the same run's bench model at each corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low), ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there, and sf_cold_low and fs_cold_low (sf and fs at 1.62 V, -40 C, res and cap low), where the standard cells' rise and fall part and the steering edges with them. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| function_typical, gain at tt | 0.7125 to 0.7875 | 0.7529 | tt | extracted | met |
-| function_corners, gain | 0.5 to 1.1 | 0.657 (ss), 0.900 (ff), 1.085 (ss_low), 1.042 (sf_cold_low), 1.069 (fs_cold_low) | ss_low | extracted | met |
-| inl, % of full scale | at most 0.5 | 0.083 (tt), 0.228 (ss), 0.192 (ff), 0.361 (ss_low), 0.294 (sf_cold_low), 0.322 (fs_cold_low) | ss_low | extracted | met |
-| clamp_settle | at most 8 ns | 5.13 ns (-40 C), 4.48 ns (85 C) | ss, -40 C | extracted | met |
-| droop | at most 500 uV | 139.3 uV | ff | extracted | met |
-| pedestal, 60 mismatch samples | -20 to 20 mV | -8.98 to 5.06 mV | ss | extracted | met |
-| pedestal_sigma (stretch) | at most 3 mV | 3.06 mV | ss | extracted | missed, gates nothing |
+| function_typical, gain at tt | 0.7125 to 0.7875 | 0.7534 | tt | extracted | met |
+| function_corners, gain | 0.5 to 1.1 | 0.658 (ss), 0.900 (ff), 1.086 (ss_low), 1.044 (sf_cold_low), 1.071 (fs_cold_low) | ss_low | extracted | met |
+| inl, % of full scale | at most 0.5 | 0.083 (tt), 0.228 (ss), 0.192 (ff), 0.361 (ss_low), 0.294 (sf_cold_low), 0.320 (fs_cold_low) | ss_low | extracted | met |
+| clamp_settle | at most 8 ns | 5.15 ns (-40 C), 4.47 ns (85 C) | ss, -40 C | extracted | met |
+| droop | at most 500 uV | 137.6 uV | ff | extracted | met |
+| pedestal, 60 mismatch samples | -20 to 20 mV | -12.00 to 4.42 mV | ss | extracted | met |
+| pedestal_sigma (stretch) | at most 3 mV | 3.48 mV | ss | extracted | missed, gates nothing |
 | noise | at most 250 uV | 235.7 uV (tt), 203.6 uV (ss) | tt | extracted | met |
-| supply_current | at most 0.7 mA | 0.303 mA | tt | extracted | met |
+| supply_current | at most 0.7 mA | 0.360 mA | tt | extracted | met |
 | trim_range, signed | at least 20 mV | 22.3 mV | ss | extracted | met |
-| model_gain, model against transistors | at most 2% | 0.56% (tt), 0.05% (ss), 0.39% (ff), 0.24% (ss_low), 1.01% (sf_cold_low), 0.06% (fs_cold_low) | sf_cold_low | model and extracted | met |
-| sndr (stretch), -1 dBFS at 1.921 MHz | at least 50 dB | 56.0 (tt), 50.4 (ss), 51.2 (ff), 46.8 (ss_low), 48.1 (sf_cold_low), 47.9 (fs_cold_low) dB | ss_low | model | missed, gates nothing |
+| model_gain, model against transistors | at most 2% | 0.49% (tt), 0.11% (ss), 0.37% (ff), 0.30% (ss_low), 0.84% (sf_cold_low), 0.21% (fs_cold_low) | sf_cold_low | model and extracted | met |
+| sndr (stretch), -1 dBFS at 1.921 MHz | at least 50 dB | 56.0 (tt), 50.4 (ss), 51.2 (ff), 46.8 (ss_low), 47.9 (sf_cold_low), 48.0 (fs_cold_low) dB | ss_low | model | missed, gates nothing |
 | logic_bench, 60 cases around the model | 0 failures | 0 | Icarus | RTL | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.130 ns (slow), 0.097 ns (fast) | fast Liberty corner, hold | routed, 5% derate | met |
@@ -56,26 +56,28 @@ The project's own rows, from the design reviews and from the plan's verification
 |---|---|---|---|---|---|
 | inl_low_passives | at most 0.5% | 0.361% | ss_low | extracted | met |
 | inl_margin | at most 0.4% | 0.361% | ss_low | extracted | met |
-| model_inl, model against transistors | at most 0.05 points | 0.015 (tt) to 0.039 (fs_cold_low) | fs_cold_low | model and extracted | met |
-| headroom, least Vds - Vdsat at full scale | at least 0 | 15.3 mV | fs_cold_low | extracted | met |
+| model_inl, model against transistors | at most 0.05 points | 0.011 (ff) to 0.038 (fs_cold_low) | fs_cold_low | model and extracted | met |
+| headroom, least Vds - Vdsat at full scale | at least 0 | 18.9 mV | fs_cold_low | extracted | met |
 | pair_eta, gmb/gm of the pair | 0.05 to 0.3 | 0.164 to 0.173 | ss | extracted | met |
-| trim_bits, bit weight error | at most 0.5 steps | 0.049 steps | sf_cold_low | extracted | met |
-| trimmed_pedestal, 5 mismatch samples | at most 1 step | 0.02 to 0.64 steps | ss | extracted | met |
-| pedestal_repeat | at most 100 uV | 18.9 uV | tt | extracted | met |
-| pedestal_repeat_mismatch | at most 100 uV | 100.5 uV (sample 54 of 60) | ss | extracted | missed, pending |
+| trim_bits, bit weight error | at most 0.5 steps | 0.048 steps | sf_cold_low | extracted | met |
+| trimmed_pedestal, 5 mismatch samples | at most 1 step | 0.06 to 0.72 steps | ss | extracted | met |
+| pedestal_repeat | at most 100 uV | 4.7 uV | tt | extracted | met |
+| pedestal_repeat_mismatch | at most 100 uV | 89.0 uV (sample 23 of 60) | ss | extracted | met |
 | first_window_start | at most 1 mV | 8.11 mV | tt | extracted | missed, pending |
-| steering_dip | at most 20 mV | 40.0 mV | ss | extracted | missed, pending |
-| hold_release | at most 300 uV | 246 uV | ff | extracted | met |
-| array_settle | at most 0.29 mV | 0.0078 mV | ss | extracted | met |
-| startup_gain, first valid hold after a supply ramp | 0.5 to 1.1 | 1.056 (ss_low), 0.883 (ff) | ss_low | extracted | met |
+| steering_dip | at most 20 mV | 40.4 mV | ss | extracted | missed, pending |
+| hold_release | at most 300 uV | 245 uV | ff | extracted | met |
+| array_settle | at most 0.29 mV | 0.0075 mV | ss | extracted | met |
+| startup_gain, first valid hold after a supply ramp | 0.5 to 1.1 | 1.058 (ss_low), 0.883 (ff) | ss_low | extracted | met |
 | stress_fast, oxide voltage | at most 1.98 V | 1.894 V | ff | extracted | met |
 | stress_cold, oxide voltage | at most 1.98 V | 1.906 V | tt, -40 C, 1.98 V | extracted | met |
 
-signoff prints these rows as judged "on the schematic" because the cells other than camis_core have no layout. The core in every one of these runs is the netlist that Magic extracted from build/gds/camis_core.gds, with the wells' junctions added. The headroom is 43.0 (tt), 25.8 (ss), 34.7 (ff), 30.7 (ss_low), 20.3 (sf_cold_low) and 15.3 mV (fs_cold_low), read from each device's Vdsat at the end of the window.
+signoff prints these rows as judged "on the schematic" because the cells other than camis_core have no layout. The core in every one of these runs is the netlist that Magic extracted from build/gds/camis_core.gds, with the wells' junctions added. The headroom is 43.0 (tt), 26.0 (ss), 34.6 (ff), 24.4 (ss_low), 23.9 (sf_cold_low) and 18.9 mV (fs_cold_low), read from each device's Vdsat at the end of the window.
 
-The pedestal_repeat_mismatch row was met before the steering drivers were resized for the window skew (96.8 uV at most). It now misses by 0.5 uV in one of the 60 samples, and signoff/pending gives what is known of it.
+The pedestal_repeat_mismatch row missed by 0.5 uV in one of its 60 samples in the CI run at commit ba6ec1a. Each window edge lifts VBP_STEER, and with a single 60 uA bias branch the bump had not gone by the next edge, so the second window of a sample ran on a slightly higher bias than the first. VBP_STEER's bias branch now runs as two equal 60 uA halves, 120 uA in all, so the bump decays in about 16 ns and the first two holds see the same bias. The row is met with 89.0 uV at most, in sample 23 of 60 at ss. The supply current rose with the second half, from 0.303 mA in that run to 0.360 mA.
 
-The benches phases, recovery, boost and buffer judge the phase generator with the steering drivers, the booster with both clamp switches and the output follower on their own, in 40 more rows at the corners that bear on each (tt, ss, ff, sf_cold_low and fs_cold_low for the steering edges, tt, ss and ff for the rest of the phases, tt, ss, ff and ss_low for the booster and follower, and extra temperature and supply points where a figure is worst there). All of them are met. The phases bench runs the whole IP at zero input, so each steering line carries its real gates. The NMOS and PMOS windows' edges lie within 42.1 ps of each other (ss) against 50 ps, the windows are 39.939 to 40.072 ns long against 39.9 to 40.1 ns, and the PMOS lead at the window's end is 8.2 ps at ff against its floor of 0. The closest of the rest are the booster's supply current at ff (10.82 uA against 11 uA) and the window's delay at ss (1.45 ns against 1.5 ns). signoff/camis.toml gives each row's limit and reason.
+The added devices change the mismatch draws of the devices that follow them in the netlist, so the pedestal's 60 samples are new draws. Its range moved to -12.00 to 4.42 mV and its sigma to 3.48 mV, and Design failures, sections "First two holds apart in one mismatch sample" and "Pedestal sigma above its stretch target", give what is known of both.
+
+The benches phases, recovery, boost and buffer judge the phase generator with the steering drivers, the booster with both clamp switches and the output follower on their own, in 40 more rows at the corners that bear on each (tt, ss, ff, sf_cold_low and fs_cold_low for the steering edges, tt, ss and ff for the rest of the phases, tt, ss, ff and ss_low for the booster and follower, and extra temperature and supply points where a figure is worst there). All of them are met. The phases bench runs the whole IP at zero input, so each steering line carries its real gates. The NMOS and PMOS windows' edges lie within 42.5 ps of each other (ss) against 50 ps, the windows are 39.940 to 40.072 ns long against 39.9 to 40.1 ns, and the PMOS lead at the window's end is 10.1 ps at ff against its floor of 0. The closest of the rest are the booster's supply current at ff (10.82 uA against 11 uA) and the window's delay at ss (1.45 ns against 1.5 ns). signoff/camis.toml gives each row's limit and reason.
 
 The planted faults are caught in the same run. `tests/faults/swapped_steering.patch` fails function_typical, `tests/faults/small_boot_capacitor.patch` (the boot capacitor at a tenth of its area) fails model_gain, and `tests/faults/lower_bit_cleared.patch` (the search clears the bit below the one under test) fails logic_bench.
 
@@ -83,11 +85,11 @@ The planted faults are caught in the same run. `tests/faults/swapped_steering.pa
 
 INL is the largest distance of the 11 held outputs, for DC inputs from -400 to +400 mV in 80 mV steps, from their least-squares straight line, in % of the fitted full scale (the fitted slope times 800 mV). The INL extractor refuses a sweep that does not span -400 to +400 mV in 11 levels within 3 mV.
 
-The gain follows the kit's RC product, since it is set by the window, the degeneration resistor and the hold capacitance. It runs from 0.657 at ss to 1.085 at ss_low in the run above, so the output full scale for an 800 mVpp input spans about 526 to 868 mVpp there, and the SAR's reference must cover the widest. The crossings in doc/crossings.md reach further, and their gains are printed there.
+The gain follows the kit's RC product, since it is set by the window, the degeneration resistor and the hold capacitance. It runs from 0.658 at ss to 1.086 at ss_low in the run above, so the output full scale for an 800 mVpp input spans about 526 to 869 mVpp there, and the SAR's reference must cover the widest. The crossings in doc/crossings.md reach further, and their gains are printed there.
 
 ### Crossings
 
-`make crossings` runs, outside CI, each block's shortest bench and the inl bench at ss, ff, sf and fs at 1.62 V, at -40 C and 85 C, with res and cap both high and both low (sf and fs cold with low passives are configured corners and run in CI instead), the clamp bench at ff and fs with 1.98 V and -40 C, and the inl bench in 20 fixed-seed mismatch samples at ss_low and at sf_cold_low. We ran it in full once on commit f09aae6, the design of the Results section, on a clean clone while a clean-clone CI run shared the machine. doc/crossings.md holds every figure of that run with the commands that made it. Each run exits 1 where one of its rows misses, and the cycle bench's function_typical row, which holds the gain at tt alone, is judged at every crossing as well and misses at all of them by design.
+`make crossings` runs, outside CI, each block's shortest bench and the inl bench at ss, ff, sf and fs at 1.62 V, at -40 C and 85 C, with res and cap both high and both low (sf and fs cold with low passives are configured corners and run in CI instead), the clamp bench at ff and fs with 1.98 V and -40 C, and the inl bench in 20 fixed-seed mismatch samples at ss_low and at sf_cold_low. We ran it in full once on commit f09aae6, the design of the Results section before VBP_STEER's bias branch was split into two halves, on a clean clone while a clean-clone CI run shared the machine. doc/crossings.md holds every figure of that run with the commands that made it. Each run exits 1 where one of its rows misses, and the cycle bench's function_typical row, which holds the gain at tt alone, is judged at every crossing as well and misses at all of them by design.
 
 - In mismatch the INL is 0.354 to 0.398% over the 20 samples at ss_low and 0.275 to 0.343% over the 20 at sf_cold_low, all under 0.5% and under the project's 0.4%.
 - The INL is 0.171 to 0.361% at every cold crossing and at sf and ff hot, and 0.525% and 0.526% at ss and fs, 85 C with low passives, over the specification's 0.5%. With high passives at 85 C, ss and fs give 0.418% and 0.431%, over the project's 0.4%.
@@ -101,7 +103,7 @@ signoff/pending lists every crossing that misses.
 
 ![INL at ss_low](doc/inl_ss_low.png)
 
-`make plots` draws these and the datasheet's other curves from a sign-off run's records, here those of the CI run at commit ba6ec1a.
+`make plots` draws these and the datasheet's other curves from a sign-off run's records, here those of the CI run at commit 4f69d6b.
 
 ## Layout
 
@@ -130,19 +132,19 @@ The sign-off bench hold_wiring (`python3 -m camis.wiring`) reads the capacitors 
 
 `signoff run signoff/camis_core.toml` signs off the core alone: DRC in the kit's KLayout deck and in Magic, LVS with netgen, C-only extraction, the hold_wiring bench, and the core_droop bench, which drives the core's phase and gate pins with real edges and measures a full-scale differential hold's droop over 45 ns at ff. Its planted fault `tests/faults/hold_column_swapped.patch` wires one column of hold units to the other side and must fail LVS.
 
-The figures below come from the `signoff run signoff/camis_core.toml` of the clean-clone CI run at commit ba6ec1a, which ended SIGNOFF PASS.
+The figures below come from the `signoff run signoff/camis_core.toml` of the clean-clone CI run at commit 4f69d6b, which ended SIGNOFF PASS.
 
 | Check | Figure | Limit |
 |---|---|---|
 | Area | 42,580 um2 | |
 | DRC, KLayout deck and Magic | no violation | |
-| LVS | 34 devices and 15 ports match | |
+| LVS | 19 devices and 15 ports match | |
 | Extraction, C only | 1392 fF of wiring | |
 | Well junctions | 36.3 fF on each of drain_inp and drain_inn, from 62.6 um2 and 33.1 um | |
 | Wiring that sign-off simulates | 1465 fF, the extraction and the junctions | |
 | HOLDP and HOLDN to every other net | 136.12 and 136.05 fF, 0.051% apart | at most 2% |
 | HOLDP and HOLDN to VREF | 2.734 and 2.736 fF, 0.054% apart | at most 2% |
-| core_droop at ff | 138.0 uV | at most 500 uV |
+| core_droop at ff | 136.2 uV | at most 500 uV |
 | hold_column_swapped fault | caught by LVS | |
 
 
@@ -162,7 +164,7 @@ One cycle is 20 periods of the 200 MHz CLK. A ten-stage Johnson counter decodes 
 
 While RST_N is low the counter is held in period 16, so the first CLAMP comes before the first window. HOLD stays low until the first hold that follows a complete CLAMP and INT.
 
-The window's edges come from three taps of one retimed flop, and the phase generator's predrivers feed the four steering lines' output inverters in camis_steer. The hold sides switch at the middle tap. Each steering pair makes before it breaks, so the side turning on leads the side turning off at both edges. The NMOS dump side's turn-on at the window's end comes two buffers after the early tap, because while both NMOS devices of a side conduct they join the hold node to VREF. The PMOS lines fall to VBP_STEER rather than to VSSA, so the conducting PMOS steering device runs as a cascode and holds its return source's drain still while the hold node swings. VBP_STEER comes from a resistor and a dense PMOS diode in camis_bias that leave the return source just in saturation, with a 4 pF capacitor and a 120 uA sink in two halves that take the charge each falling line dumps into it.
+The window's edges come from three taps of one retimed flop, and the phase generator's predrivers feed the four steering lines' output inverters in camis_steer. The hold sides switch at the middle tap. Each steering pair makes before it breaks, so the side turning on leads the side turning off at both edges. The NMOS dump side's turn-on at the window's end comes two buffers after the early tap, because while both NMOS devices of a side conduct they join the hold node to VREF. The PMOS lines fall to VBP_STEER rather than to VSSA, so the conducting PMOS steering device runs as a cascode and holds its return source's drain still while the hold node swings. VBP_STEER comes from a resistor and a dense PMOS diode in camis_bias that leave the return source just in saturation, with a 4 pF capacitor and a sink that take the charge each falling line dumps into it. The branch runs as two equal halves of 60 uA, 120 uA in all, so the bump that each window edge puts on VBP_STEER decays in about 16 ns, before the next edge.
 
 A positive INP - INN gives a positive OUTP - OUTN, because the INP device sinks from the hold node that drives OUTN. The trim sinks 2^k unit currents from the hold node of OUTN when bit k is set and from that of OUTP when it is clear, and one more unit always from that of OUTP. TRIM = 16 is therefore balanced, and a larger code moves OUTP - OUTN positive.
 
@@ -196,11 +198,11 @@ camis/model.py is the IP's model of errors and noise. Its charge gain is Gm T (1
 | benches/noise.sp | the noise bench's own .noise run | window current noise density |
 | benches/model_whole.sp | whole IP, a +200 mV and a -200 mV hold | pedestal and droop, and the transistors' gain to compare |
 
-The cubic term is the whole IP's. The levels deck runs the inl bench's 11 inputs from -400 to +400 mV as that bench does, and we fit a3 to the hold differential 1 ns after the window closes, where the droop's share starts. Gm stays with the static transfer, so the gain that row model_gain judges is built from blocks and not fitted to the whole IP. The same records, read on the sampling array as HOLD falls, give the transistors' INL through the inl bench's own extractor, and the model's INL is that extractor's fit over the model's held outputs at the same levels. The deck leaves out the inl bench's core replica, which reaches into the core's nets for the headroom figure. The replica loads nothing, but its nodes take part in the time step control, so a few of the 11 levels differ from the inl bench's by tens of uV, and at fs_cold_low the transistors' INL is 0.329% here against 0.322% there. The 11 levels take about 8 of the bench's 12 minutes at one corner.
+The cubic term is the whole IP's. The levels deck runs the inl bench's 11 inputs from -400 to +400 mV as that bench does, and we fit a3 to the hold differential 1 ns after the window closes, where the droop's share starts. Gm stays with the static transfer, so the gain that row model_gain judges is built from blocks and not fitted to the whole IP. The same records, read on the sampling array as HOLD falls, give the transistors' INL through the inl bench's own extractor, and the model's INL is that extractor's fit over the model's held outputs at the same levels. The deck leaves out the inl bench's core replica, which reaches into the core's nets for the headroom figure. The replica loads nothing, but its nodes take part in the time step control, so a few of the 11 levels differ from the inl bench's by tens of uV, and at fs_cold_low the transistors' INL is 0.327% here against 0.320% there. In the CI run above, the 11 levels took about 9 of the bench's 13 minutes at tt by the times of its files, while other simulations shared the machine.
 
 The bench prints the model's gain error against the transistors (row model_gain), the difference between the model's INL and the transistors' (row model_inl), the SNDR of a 4096-sample record of a -1 dBFS tone at 1.921 MHz with seeded noise (stretch row sndr), and the noise breakdown. It takes nothing from another bench's files. tests/test_model.py and tests/test_model_bench.py hold its known-answer cases.
 
-The model's figures at every corner are in the Results section and in the datasheet's Model section. Its INL comes within 0.039 points of the transistors' at every corner (0.007 at sf_cold_low to 0.039 at fs_cold_low), and its gain within 1.01% (sf_cold_low).
+The model's figures at every corner are in the Results section and in the datasheet's Model section. In the CI run above, its INL comes within 0.038 points of the transistors' at every corner (0.011 at ff to 0.038 at fs_cold_low), and its gain within 0.84% (sf_cold_low).
 
 ## Calibration search
 
@@ -229,7 +231,7 @@ The block assumes the following.
 
 The sign-off bench `logic`, `python3 benches/logic_bench.py`, draws 20 pedestals with a fixed seed for each corner of tests/cases/calibration_corners.csv, which `make calibration-cases` writes from the model bench at tt, ss and ff, over the whole trim reach and two trim steps beyond, and Icarus gives the RTL the sign of pedestal + step * (code - 16) plus normal hold noise, each hold taken on the code of the sample before. A case fails when the code found is more than one from the code of least residual or leaves more than one trim step plus three sigma of the noise averaged over 16 holds, when a pedestal beyond the reach by more than that does not give the end code, or when done never rises or an output is unknown.
 
-The `trim_search` bench runs the same search on transistors at zero input, with one held output for each decision in place of 16 signs, and keeps the mismatch of its run for every code it tries. It prints the output at code 16 (untrimmed_mv), the code found (code), the output there (trimmed_mv), the step to the next code up (step_mv) and the trimmed output in steps (residual_steps), and the trimmed_pedestal row holds the last to one step in each of 5 mismatch samples at ss. A positive output clears the bit, so the search ends at the largest code whose output is not positive, and the trimmed pedestal lies less than one step below zero unless the pedestal is beyond the trim's reach. The pedestal rows quote the offset before trim, and we give the trimmed figure beside it. In one `signoff sim signoff/camis.toml trim_search --corner ss --samples 5`, the untrimmed pedestals of -8.16 to -0.13 mV trimmed to -1.73 to -0.13 mV, which is 0.08 to 0.98 steps.
+The `trim_search` bench runs the same search on transistors at zero input, with one held output for each decision in place of 16 signs, and keeps the mismatch of its run for every code it tries. It prints the output at code 16 (untrimmed_mv), the code found (code), the output there (trimmed_mv), the step to the next code up (step_mv) and the trimmed output in steps (residual_steps), and the trimmed_pedestal row holds the last to one step in each of 5 mismatch samples at ss. A positive output clears the bit, so the search ends at the largest code whose output is not positive, and the trimmed pedestal lies less than one step below zero unless the pedestal is beyond the trim's reach. The pedestal rows quote the offset before trim, and we give the trimmed figure beside it. In the CI run above, the untrimmed pedestals of -8.00 to 1.12 mV in the 5 samples trimmed to -1.11 to -0.09 mV, which is 0.06 to 0.72 steps.
 
 ## Set-up and use
 
@@ -242,13 +244,13 @@ make main    # the whole IP at tt: prints its gain and both outputs
 make test    # the project's tests
 ```
 
-`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone with an empty HOME that made the tables above took 61 minutes: 1.1 minutes of tests (286 passed), about a minute for the layout and its sign-off, 33 minutes for the spec rows of camis at six corners and 28 minutes for its three planted faults, most of them the boot capacitor fault rerunning the 12-minute model bench at every corner. Two single-thread ngspice runs of ours shared the machine at the lowest priority.
+`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone that made the tables above took 75 minutes. The tests took 1.4 minutes (286 passed), the spec rows of camis at six corners 42 minutes and its three planted faults 32 minutes. The faults run side by side, so the boot capacitor fault, which reruns the model bench at every corner, sets that time. The layout and the core's sign-off took the rest, under a minute. Other simulations of ours shared the machine for part of the run.
 
 While designing, `signoff sim signoff/camis.toml BENCH --corner tt` runs one bench at one corner. `make gmid` sweeps the gm/ID tables the devices were sized from, `make plots` redraws the figures in `doc/` from a sign-off run, `make calibration-cases` rewrites the logic bench's corner figures from the model bench, `make layout-plot` redraws the layout picture, and `make crossings` runs the crossings into doc/crossings.md.
 
 ## Open items
 
-Every row, cell and fault of the specification that is not met or not built yet is listed in `signoff/pending`, with its figure and reason, and CI prints that list. Every part of the specification is built. The steering dip and the first window's start are open misses after their recorded attempts, and so are the crossings listed there. The difference between the first two holds misses by 0.5 uV in one mismatch sample at ss since the steering drivers were resized, and no attempt at it is recorded yet. The review of the switched-cascode steering found the steering drivers' oxide stress at 1.98 V, which no row judges yet, and the list carries it. The two stretch rows that miss, SNDR at the low-passive corners and the pedestal's sigma, gate nothing and are listed there too.
+Every row, cell and fault of the specification that is not met or not built yet is listed in `signoff/pending`, with its figure and reason, and CI prints that list. Every part of the specification is built. The steering dip and the first window's start are open misses after their recorded attempts, and so are the crossings listed there. The review of the switched-cascode steering found the steering drivers' oxide stress at 1.98 V, which no row judges yet, and the list carries it. The two stretch rows that miss, SNDR at the low-passive corners and the pedestal's sigma, gate nothing and are listed there too.
 
 ## Files
 

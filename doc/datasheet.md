@@ -9,7 +9,7 @@ Every figure below names the run that made it and is marked by its source.
 - **Model** means camis/model.py with its parameters taken from block runs at the same corner, the core extracted.
 - **RTL** and **Routed** mean the calibration block in Icarus and after the OpenROAD flow.
 
-The CI run is `.ci/run` on a clean clone at commit ba6ec1a, whose `signoff run signoff/camis.toml` ended SIGNOFF OPEN with only the rows of signoff/pending missed. Its corners are tt, ss, ff, ss_low (ss at 1.62 V, -40 C, res and cap low), and sf_cold_low and fs_cold_low (sf and fs at the same conditions).
+The CI run is `.ci/run` on a clean clone with an empty HOME at commit 4f69d6b, whose `signoff run signoff/camis.toml` ended SIGNOFF OPEN with 69 of its 71 rows met and only the two rows of signoff/pending missed. Its corners are tt, ss, ff, ss_low (ss at 1.62 V, -40 C, res and cap low), and sf_cold_low and fs_cold_low (sf and fs at the same conditions).
 
 ## Ports
 
@@ -38,7 +38,7 @@ One cycle is 20 periods of CLK, 100 ns.
 | CLAMP | 17 to 18 | 85 to 95 | both hold capacitors are reset to VREF |
 | gap | 19 | 95 to 100 | non-overlap gap before the next window |
 
-The SAR samples while HOLD is high and opens its sampling switches as HOLD falls, as the benches' sampling array does. While RST_N is low the phase counter waits in period 16, so the first CLAMP comes before the first window, and HOLD stays low until the first hold after a complete CLAMP and INT. The phase bench holds HOLD's rise and fall within 0.5 ns of 45 ns and 80 ns into the cycle at tt, ss and ff, and finds them at 45.26 ns and 80.18 ns at ss (extracted, CI, bench phases, which runs the whole IP). The steering lines' windows are 39.94 to 40.07 ns long at tt, ss, ff, sf_cold_low and fs_cold_low, and the NMOS and PMOS windows' edges lie within 42.1 ps of each other (extracted, CI, bench phases).
+The SAR samples while HOLD is high and opens its sampling switches as HOLD falls, as the benches' sampling array does. While RST_N is low the phase counter waits in period 16, so the first CLAMP comes before the first window, and HOLD stays low until the first hold after a complete CLAMP and INT. The phase bench holds HOLD's rise and fall within 0.5 ns of 45 ns and 80 ns into the cycle at tt, ss and ff, and finds them at 45.26 ns and 80.18 ns at ss (extracted, CI, bench phases, which runs the whole IP). The steering lines' windows are 39.94 to 40.07 ns long at tt, ss, ff, sf_cold_low and fs_cold_low, and the NMOS and PMOS windows' edges lie within 42.5 ps of each other (extracted, CI, bench phases).
 
 ## Conditions of use
 
@@ -54,12 +54,12 @@ A positive INP - INN gives a positive OUTP - OUTN. The gain is set by the window
 
 | Corner | Gain, transistors | Output full scale at 800 mVpp in | Source, run |
 |---|---|---|---|
-| tt | 0.7529 | 602 mVpp | extracted, CI, bench cycle |
-| ss | 0.6572 | 526 mVpp | extracted, CI, bench cycle |
-| ff | 0.8999 | 720 mVpp | extracted, CI, bench cycle |
-| ss_low | 1.0851 | 868 mVpp | extracted, CI, bench cycle |
-| sf_cold_low | 1.0421 | 834 mVpp | extracted, CI, bench cycle |
-| fs_cold_low | 1.0693 | 855 mVpp | extracted, CI, bench cycle |
+| tt | 0.7534 | 603 mVpp | extracted, CI, bench cycle |
+| ss | 0.6577 | 526 mVpp | extracted, CI, bench cycle |
+| ff | 0.9001 | 720 mVpp | extracted, CI, bench cycle |
+| ss_low | 1.0859 | 869 mVpp | extracted, CI, bench cycle |
+| sf_cold_low | 1.0443 | 835 mVpp | extracted, CI, bench cycle |
+| fs_cold_low | 1.0711 | 857 mVpp | extracted, CI, bench cycle |
 
 The trim sinks 2^k unit currents from the hold node of OUTN when bit k is set and from that of OUTP when it is clear, so TRIM = 16 is balanced and a larger code moves OUTP - OUTN positive.
 
@@ -69,12 +69,13 @@ Offsets are quoted before trim. The trim's step and reach come from the trim ben
 
 | Figure | Value | Source, run |
 |---|---|---|
-| Untrimmed pedestal, 60 mismatch samples at ss | -8.98 to 5.06 mV, sigma 3.06 mV | extracted, CI, bench pedestal |
-| Untrimmed pedestal without mismatch, as the model takes it from the mean of a +200 and a -200 mV hold | -3.90 (tt), -3.18 (ss), -3.49 (ff), -4.07 (ss_low), -3.90 (sf_cold_low), -4.55 (fs_cold_low) mV | extracted, CI, bench model (its whole-IP run) |
-| Trim step, fitted over codes 0 to 31 | 2.035 (tt), 1.483 (ss), 2.687 (ff), 1.903 (ss_low), 2.694 (sf_cold_low), 1.806 (fs_cold_low) mV | extracted, CI, bench trim |
-| Trim reach on the shorter side of code 16 | 30.6 (tt), 22.3 (ss), 40.3 (ff), 28.6 (ss_low), 40.5 (sf_cold_low), 27.2 (fs_cold_low) mV | extracted, CI, bench trim |
-| Largest bit weight error | 0.049 steps (sf_cold_low) | extracted, CI, bench trim |
-| Trimmed pedestal, 5 mismatch samples at ss | untrimmed -4.01 to -3.02 mV, trimmed -1.00 to -0.03 mV, 0.02 to 0.64 steps | extracted, CI, bench trim_search |
+| Untrimmed pedestal, 60 mismatch samples at ss | -12.00 to 4.42 mV, sigma 3.48 mV | extracted, CI, bench pedestal |
+| Untrimmed pedestal without mismatch, as the model takes it from the mean of a +200 and a -200 mV hold | -3.89 (tt), -3.18 (ss), -3.48 (ff), -4.07 (ss_low), -3.94 (sf_cold_low), -4.56 (fs_cold_low) mV | extracted, CI, bench model (its whole-IP run) |
+| First two holds after reset, 60 mismatch samples at ss | at most 89.0 uV apart (sample 23), against 100 uV | extracted, CI, bench pedestal |
+| Trim step, fitted over codes 0 to 31 | 2.037 (tt), 1.485 (ss), 2.689 (ff), 1.905 (ss_low), 2.701 (sf_cold_low), 1.810 (fs_cold_low) mV | extracted, CI, bench trim |
+| Trim reach on the shorter side of code 16 | 30.6 (tt), 22.3 (ss), 40.3 (ff), 28.7 (ss_low), 40.6 (sf_cold_low), 27.2 (fs_cold_low) mV | extracted, CI, bench trim |
+| Largest bit weight error | 0.048 steps (sf_cold_low) | extracted, CI, bench trim |
+| Trimmed pedestal, 5 mismatch samples at ss | untrimmed -8.00 to 1.12 mV, trimmed -1.11 to -0.09 mV, 0.06 to 0.72 steps | extracted, CI, bench trim_search |
 
 ![Trim transfer](trim_transfer.png)
 
@@ -93,22 +94,22 @@ Rows of the specification, from the CI run named above.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| inl, % of full scale | at most 0.5 | 0.083 (tt), 0.228 (ss), 0.192 (ff), 0.361 (ss_low), 0.294 (sf_cold_low), 0.322 (fs_cold_low) | ss_low | extracted |
-| clamp_settle | at most 8 ns | 5.13 ns (-40 C), 4.48 ns (85 C) | ss, -40 C | extracted |
-| droop | at most 500 uV | 139.3 uV | ff | extracted |
-| pedestal, untrimmed, 60 mismatch samples | -20 to 20 mV | -8.98 to 5.06 mV | ss | extracted |
+| inl, % of full scale | at most 0.5 | 0.083 (tt), 0.228 (ss), 0.192 (ff), 0.361 (ss_low), 0.294 (sf_cold_low), 0.320 (fs_cold_low) | ss_low | extracted |
+| clamp_settle | at most 8 ns | 5.15 ns (-40 C), 4.47 ns (85 C) | ss, -40 C | extracted |
+| droop | at most 500 uV | 137.6 uV | ff | extracted |
+| pedestal, untrimmed, 60 mismatch samples | -20 to 20 mV | -12.00 to 4.42 mV | ss | extracted |
 | noise, estimate from .noise | at most 250 uV | 235.7 uV (tt), 203.6 uV (ss) | tt | extracted |
-| supply_current | at most 0.7 mA | 0.303 mA | tt | extracted |
-| model_gain, model against transistors | at most 2% | 0.56% (tt), 0.05% (ss), 0.39% (ff), 0.24% (ss_low), 1.01% (sf_cold_low), 0.06% (fs_cold_low) | sf_cold_low | model and extracted |
+| supply_current | at most 0.7 mA | 0.360 mA | tt | extracted |
+| model_gain, model against transistors | at most 2% | 0.49% (tt), 0.11% (ss), 0.37% (ff), 0.30% (ss_low), 0.84% (sf_cold_low), 0.21% (fs_cold_low) | sf_cold_low | model and extracted |
 | trim_range | at least 20 mV | 22.3 mV | ss | extracted |
-| function_typical, gain | 0.7125 to 0.7875 | 0.7529 | tt | extracted |
-| function_corners, gain | 0.5 to 1.1 | 0.657 to 1.085 | ss_low | extracted |
+| function_typical, gain | 0.7125 to 0.7875 | 0.7534 | tt | extracted |
+| function_corners, gain | 0.5 to 1.1 | 0.658 to 1.086 | ss_low | extracted |
 | logic_bench | 0 failures | 0 | | RTL |
 | logic_reset | 0 unknown outputs | 0 | | RTL |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.130 ns, 0.097 ns | fast corner, hold | routed |
 | flow_violations | 0 | 0 | | routed |
-| sndr (stretch) | at least 50 dB | 56.0 (tt), 50.4 (ss), 51.2 (ff), 46.8 (ss_low), 48.1 (sf_cold_low), 47.9 (fs_cold_low) dB | ss_low | model, missed |
-| pedestal_sigma (stretch) | at most 3 mV | 3.06 mV | ss | extracted, missed |
+| sndr (stretch) | at least 50 dB | 56.0 (tt), 50.4 (ss), 51.2 (ff), 46.8 (ss_low), 47.9 (sf_cold_low), 48.0 (fs_cold_low) dB | ss_low | model, missed |
+| pedestal_sigma (stretch) | at most 3 mV | 3.48 mV | ss | extracted, missed |
 
 The project holds the INL to 0.4% at every corner (row inl_margin, 0.361% at ss_low), so that mismatch and the crossings stay inside the specification's 0.5%. Four planted faults are caught in the same run: swapped steering phases fail function_typical, a boot capacitor at a tenth of its area fails model_gain, a search that clears the wrong bit fails logic_bench, and in the core's own sign-off a column of hold units wired to the other side fails LVS.
 
@@ -120,12 +121,12 @@ All figures in these two tables are model figures from the CI run's bench model,
 
 | Corner | Model gain | Transistor gain | Error | Model INL | Transistor INL | a3 (1/V^2) | Window T | Closing loss L | C per node | SNDR |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.7571 | 0.7530 | 0.56% | 0.068% | 0.083% | -0.029 | 39.76 ns | 0.38% | 2214 fF | 56.0 dB |
-| ss | 0.6571 | 0.6574 | 0.05% | 0.205% | 0.228% | -0.088 | 39.48 ns | -0.34% | 2376 fF | 50.4 dB |
-| ff | 0.9035 | 0.9000 | 0.39% | 0.181% | 0.192% | -0.078 | 39.83 ns | 0.12% | 2020 fF | 51.2 dB |
-| ss_low | 1.0827 | 1.0853 | 0.24% | 0.333% | 0.361% | -0.142 | 39.49 ns | -0.15% | 1854 fF | 46.8 dB |
-| sf_cold_low | 1.0529 | 1.0423 | 1.01% | 0.282% | 0.289% | -0.121 | 39.56 ns | 0.44% | 1876 fF | 48.1 dB |
-| fs_cold_low | 1.0690 | 1.0696 | 0.06% | 0.290% | 0.329% | -0.124 | 39.65 ns | -0.09% | 1861 fF | 47.9 dB |
+| tt | 0.7571 | 0.7535 | 0.49% | 0.067% | 0.083% | -0.029 | 39.76 ns | 0.38% | 2214 fF | 56.0 dB |
+| ss | 0.6571 | 0.6578 | 0.11% | 0.205% | 0.228% | -0.088 | 39.48 ns | -0.35% | 2376 fF | 50.4 dB |
+| ff | 0.9035 | 0.9002 | 0.37% | 0.181% | 0.192% | -0.078 | 39.83 ns | 0.13% | 2020 fF | 51.2 dB |
+| ss_low | 1.0828 | 1.0861 | 0.30% | 0.332% | 0.361% | -0.142 | 39.49 ns | -0.16% | 1854 fF | 46.8 dB |
+| sf_cold_low | 1.0530 | 1.0442 | 0.84% | 0.289% | 0.302% | -0.124 | 39.56 ns | 0.43% | 1876 fF | 47.9 dB |
+| fs_cold_low | 1.0690 | 1.0713 | 0.21% | 0.289% | 0.327% | -0.123 | 39.65 ns | -0.09% | 1861 fF | 48.0 dB |
 
 Output noise, differential rms:
 
@@ -138,7 +139,7 @@ Output noise, differential rms:
 | sf_cold_low | 56.3 uV | 221.8 uV | 129.2 uV | 262.8 uV |
 | fs_cold_low | 56.6 uV | 220.6 uV | 128.1 uV | 261.3 uV |
 
-The noise row of the specification is the clamp and window terms from .noise, an estimate because ngspice has no periodic noise analysis, and it is met with 235.7 uV at tt and 203.6 uV at ss against 250 uV (extracted, CI, bench noise). The model's clamp and window terms use its own hold capacitance with parasitics and so differ a little from the row's, which takes 2 pF. The model's INL comes within 0.039 points of the transistors' at every corner (row model_inl), so its SNDR carries the transistors' cubic. The SNDR misses 50 dB at the three low-passive corners, where the cubic is largest.
+The noise row of the specification is the clamp and window terms from .noise, an estimate because ngspice has no periodic noise analysis, and it is met with 235.7 uV at tt and 203.6 uV at ss against 250 uV (extracted, CI, bench noise). The model's clamp and window terms use its own hold capacitance with parasitics and so differ a little from the row's, which takes 2 pF. The model's INL comes within 0.038 points of the transistors' at every corner (row model_inl), so its SNDR carries the transistors' cubic. The SNDR misses 50 dB at the three low-passive corners, where the cubic is largest.
 
 ![Model spectrum at ss_low](spectrum_ss_low.png)
 
@@ -156,11 +157,10 @@ The noise row of the specification is the clamp and window terms from .noise, an
 
 ## Not met
 
-These stay open in signoff/pending with their analysis and recorded attempts, which doc/failures.md describes. The stretch rows gate nothing.
+These stay open in signoff/pending with their analysis and recorded attempts, which Design failures describes. The stretch rows gate nothing.
 
-- The steering dip, a project row from the design review, is 40.0 mV at ss against 20 mV (extracted, CI).
-- The hold nodes stand 8.11 mV from VREF as the first window opens, against 1 mV (extracted, CI), which moves both nodes together and leaves their difference under 0.1 mV.
-- The first two holds after reset differ by 100.5 uV in one of the 60 mismatch samples at ss, against 100 uV (extracted, CI), since the steering drivers were resized for the window skew.
-- The steering lines' output inverters see up to 2.02 V at 1.98 V, which no row judges yet.
-- Outside the configured corners, the crossings run of doc/crossings.md (extracted) finds the INL at 0.525% and 0.526% at ss and fs, 1.62 V, 85 C with low passives against 0.5%, with the PMOS steering cascode out of saturation at all eight hot crossings and the return source at ff, -40 C. Over 20 mismatch samples the INL is 0.354 to 0.398% at ss_low and 0.275 to 0.343% at sf_cold_low.
-- The stretch rows SNDR (46.8 dB at ss_low, model) and pedestal sigma (3.06 mV, extracted) miss and gate nothing.
+- The steering dip, a project row from the design review, is 40.4 mV at ss against 20 mV (extracted, CI).
+- The hold nodes stand 8.11 mV from VREF as the first window opens, against 1 mV (extracted, CI), which moves both nodes together and leaves their difference under 0.05 mV.
+- The steering lines' output inverters see up to 2.02 V gate to drain at 1.98 V in the review of the switched-cascode steering (Design review findings, Switched-cascode steering, extracted core). No row judges it yet, so this CI run did not print it.
+- Outside the configured corners, the crossings run on commit f09aae6, before VBP_STEER's bias branch was split (Crossings, extracted), finds the INL at 0.525% and 0.526% at ss and fs, 1.62 V, 85 C with low passives against 0.5%, with the PMOS steering cascode out of saturation at all eight hot crossings and the return source at ff, -40 C. Over 20 mismatch samples the INL is 0.354 to 0.398% at ss_low and 0.275 to 0.343% at sf_cold_low.
+- The stretch rows SNDR (46.8 dB at ss_low, model) and pedestal sigma (3.48 mV at ss, extracted) miss and gate nothing. The sigma was 3.06 mV in the CI run at commit ba6ec1a, and the devices added by splitting VBP_STEER's bias branch into two halves change the mismatch draws of the devices that follow them in the netlist.
