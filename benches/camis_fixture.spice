@@ -3,9 +3,10 @@
 
 * SUPPLIES AND REFERENCES
 * The supplies stand at their level from the start unless a deck sets a ramp.
-.param supply_start={vdd} supply_ramp=1n clock_start=1n reset_release=12.3n
+* VDDD sits vddd_offset from VDDA, and ramps in proportion with it.
+.param supply_start={vdd} supply_ramp=1n clock_start=1n reset_release=12.3n vddd_offset=0
 vsupply_analog vdda 0 pwl(0 {supply_start} {supply_ramp} {vdd})
-vsupply_digital vddd 0 pwl(0 {supply_start} {supply_ramp} {vdd})
+vsupply_digital vddd 0 pwl(0 {supply_start*(1+vddd_offset/vdd)} {supply_ramp} {vdd+vddd_offset})
 vreference vref_drive 0 1.08
 rreference vref_drive vref 50
 * The reference is a mirror output from VDDA, so it stops short of VDDA while the

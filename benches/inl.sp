@@ -25,7 +25,7 @@ foreach record inl_00.raw inl_01.raw inl_02.raw inl_03.raw inl_04.raw inl_05.raw
   alterparam differential = $&level
   reset
   * reset drops the save list, so it is given again for each run
-  save v(array_outp) v(array_outn) v(hold) v(inp) v(inn) v(xdut.int_n)
+  save v(array_outp) v(array_outn) v(hold) v(inp) v(inn) v(xdut.int_n) v(vdda)
   save v(xdut.xcore.drain_inp) v(xdut.xcore.drain_inn) v(xdut.src_inp) v(xdut.src_inn)
   save v(xdut.holdp) v(xdut.holdn) v(xdut.xcore.return_holdp) v(xdut.xcore.return_holdn) v(xdut.xcore.return_top_holdp) v(xdut.xcore.return_top_holdn)
   save @m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xreplica.xpair_inn.msky130_fd_pr__nfet_01v8[vdsat]
@@ -74,6 +74,39 @@ foreach record inl_00.raw inl_01.raw inl_02.raw inl_03.raw inl_04.raw inl_05.raw
     if $device < margin
       let margin = $device
     end
+  end
+
+  * STACK BUDGET AT +400 MV
+  * HOLDP is the high node and the INP device sinks from HOLDN, the low one.
+  if step = 10
+    let return_resistor = v(vdda) - v(xdut.xcore.return_top_holdp)
+    let return_source = v(xdut.xcore.return_top_holdp) - v(xdut.xcore.return_holdp)
+    let return_vdsat = abs(@m.xreplica.xreturn_holdp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    let steer_p = v(xdut.xcore.return_holdp) - v(xdut.holdp)
+    let steer_p_vdsat = abs(@m.xreplica.xsteer_holdp.msky130_fd_pr__pfet_01v8[vdsat])
+    let steer_n = v(xdut.holdn) - v(xdut.xcore.drain_inp)
+    let pair = v(xdut.xcore.drain_inp) - v(xdut.src_inp)
+    let pair_vdsat = @m.xreplica.xpair_inp.msky130_fd_pr__nfet_01v8[vdsat]
+    let tail_cascode = v(xdut.src_inp) - v(xdut.xtail.middle_inp)
+    let tail_cascode_vdsat = @m.xdut.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat]
+    let tail_source = v(xdut.xtail.middle_inp) - v(xdut.xtail.bottom_inp)
+    let tail_source_vdsat = @m.xdut.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vdsat]
+    meas tran budget_vdda find v(vdda) at=$&probe
+    meas tran budget_return_resistor find return_resistor at=$&probe
+    meas tran budget_return_source find return_source at=$&probe
+    meas tran budget_return_vdsat find return_vdsat at=$&probe
+    meas tran budget_steer_p find steer_p at=$&probe
+    meas tran budget_steer_p_vdsat find steer_p_vdsat at=$&probe
+    meas tran budget_hold_high find v(xdut.holdp) at=$&probe
+    meas tran budget_hold_low find v(xdut.holdn) at=$&probe
+    meas tran budget_steer_n find steer_n at=$&probe
+    meas tran budget_pair find pair at=$&probe
+    meas tran budget_pair_vdsat find pair_vdsat at=$&probe
+    meas tran budget_tail_cascode find tail_cascode at=$&probe
+    meas tran budget_tail_cascode_vdsat find tail_cascode_vdsat at=$&probe
+    meas tran budget_tail_source find tail_source at=$&probe
+    meas tran budget_tail_source_vdsat find tail_source_vdsat at=$&probe
+    meas tran budget_tail_resistor find v(xdut.xtail.bottom_inp) at=$&probe
   end
   let step = step + 1
 end

@@ -12,7 +12,11 @@ vsignal_n inn_source inp_common 0
 .control
 set num_threads=1
 save v(vddd) v(clk) v(rst_n) v(xdut.int_n) v(xdut.int_nb) v(xdut.int_p) v(xdut.int_pb) v(xdut.clamp) v(hold) v(xdut.vbp_steer)
+
+* STEERING DRIVER NETS FOR THE STRESS CHECK
+save v(vdda) v(xdut.int_n_pre) v(xdut.int_nb_pre) v(xdut.int_p_pre) v(xdut.int_pb_pre)
 tran 0.5n 230n
+write steer_nodes.raw v(vdda) v(xdut.int_n_pre) v(xdut.int_nb_pre) v(xdut.int_p_pre) v(xdut.int_pb_pre) v(xdut.int_n) v(xdut.int_nb) v(xdut.int_p) v(xdut.int_pb) v(xdut.vbp_steer)
 let supply = v(vddd)[0]
 let half = supply / 2
 let low = supply * 0.1
@@ -20,18 +24,21 @@ let high = supply * 0.9
 let period = 5n
 let cycle = 100n
 
-* The PMOS lines swing between VBP_STEER and VDDA, and are timed at the middle of that.
+* The steering lines swing to VDDA, which VDDD may stand off by vddd_offset. The
+* PMOS lines swing between VBP_STEER and VDDA, and are timed at the middle of that.
+let analog = v(vdda)[0]
+let analog_half = analog / 2
 let bias_level = v(xdut.vbp_steer)[length(v(xdut.vbp_steer)) - 1]
-let pmos_half = (supply + bias_level) / 2
+let pmos_half = (analog + bias_level) / 2
 
 * EDGES
 * Two cycles follow the release, with a third clamp at the end of the run.
 meas tran release when v(rst_n)=$&half rise=1
 meas tran clock_first when v(clk)=$&half rise=1
-meas tran int_n_rise1 when v(xdut.int_n)=$&half rise=1
-meas tran int_n_rise2 when v(xdut.int_n)=$&half rise=2
-meas tran int_n_fall1 when v(xdut.int_n)=$&half fall=1
-meas tran int_n_fall2 when v(xdut.int_n)=$&half fall=2
+meas tran int_n_rise1 when v(xdut.int_n)=$&analog_half rise=1
+meas tran int_n_rise2 when v(xdut.int_n)=$&analog_half rise=2
+meas tran int_n_fall1 when v(xdut.int_n)=$&analog_half fall=1
+meas tran int_n_fall2 when v(xdut.int_n)=$&analog_half fall=2
 meas tran int_pb_fall1 when v(xdut.int_pb)=$&pmos_half fall=1
 meas tran int_pb_fall2 when v(xdut.int_pb)=$&pmos_half fall=2
 meas tran int_pb_rise1 when v(xdut.int_pb)=$&pmos_half rise=1
@@ -48,8 +55,8 @@ meas tran hold_fall2 when v(hold)=$&half fall=2
 
 * PULSE COUNTS
 * An output whose last edge is not the one counted above has a pulse too many.
-meas tran int_n_rise_last when v(xdut.int_n)=$&half rise=last
-meas tran int_n_fall_last when v(xdut.int_n)=$&half fall=last
+meas tran int_n_rise_last when v(xdut.int_n)=$&analog_half rise=last
+meas tran int_n_fall_last when v(xdut.int_n)=$&analog_half fall=last
 meas tran int_pb_fall_last when v(xdut.int_pb)=$&pmos_half fall=last
 meas tran int_pb_rise_last when v(xdut.int_pb)=$&pmos_half rise=last
 meas tran clamp_rise_last when v(xdut.clamp)=$&half rise=last
@@ -70,7 +77,7 @@ meas tran reset_hold max v(hold) from=0.5n to=$&release
 meas tran reset_int_nb min v(xdut.int_nb) from=0.5n to=$&release
 meas tran reset_int_pb min v(xdut.int_pb) from=0.5n to=$&release
 let reset_excursion = reset_int_n
-foreach excursion reset_int_p-bias_level reset_clamp reset_hold supply-reset_int_nb supply-reset_int_pb
+foreach excursion reset_int_p-bias_level reset_clamp reset_hold analog-reset_int_nb analog-reset_int_pb
   if $excursion > reset_excursion
     let reset_excursion = $excursion
   end
@@ -109,13 +116,13 @@ end
 * path. Each overlap is that lead, with both lines timed at the middle of their
 * swings. Each dumped line's charge lifts VBP_STEER for a few ns, so the PMOS lines
 * are read against the bias as it stands at each instant.
-let hold_p_drive = v(xdut.int_pb) - (supply + v(xdut.vbp_steer)) / 2
-let dump_p_drive = v(xdut.int_p) - (supply + v(xdut.vbp_steer)) / 2
+let hold_p_drive = v(xdut.int_pb) - (analog + v(xdut.vbp_steer)) / 2
+let dump_p_drive = v(xdut.int_p) - (analog + v(xdut.vbp_steer)) / 2
 foreach k 1 2
-  meas tran hold_n_on when v(xdut.int_n)=$&half rise=$k
-  meas tran dump_n_off when v(xdut.int_nb)=$&half fall=$k
-  meas tran hold_n_off when v(xdut.int_n)=$&half fall=$k
-  meas tran dump_n_on when v(xdut.int_nb)=$&half rise=$k
+  meas tran hold_n_on when v(xdut.int_n)=$&analog_half rise=$k
+  meas tran dump_n_off when v(xdut.int_nb)=$&analog_half fall=$k
+  meas tran hold_n_off when v(xdut.int_n)=$&analog_half fall=$k
+  meas tran dump_n_on when v(xdut.int_nb)=$&analog_half rise=$k
   meas tran hold_p_on when hold_p_drive=0 fall=$k
   meas tran dump_p_off when dump_p_drive=0 rise=$k
   meas tran hold_p_off when hold_p_drive=0 rise=$k
@@ -139,8 +146,8 @@ foreach signal xdut.int_n xdut.int_nb xdut.int_p xdut.int_pb
   if '$signal' eq 'xdut.int_pb'
     let line_low = bias_level
   end
-  let edge_low = line_low + (supply - line_low) * 0.1
-  let edge_high = line_low + (supply - line_low) * 0.9
+  let edge_low = line_low + (analog - line_low) * 0.1
+  let edge_high = line_low + (analog - line_low) * 0.9
   foreach k 1 2
     meas tran rise_time trig v($signal) val=$&edge_low rise=$k targ v($signal) val=$&edge_high rise=$k
     meas tran fall_time trig v($signal) val=$&edge_high fall=$k targ v($signal) val=$&edge_low fall=$k
@@ -179,5 +186,18 @@ foreach k 1 2
   let hold_fall_ns = (hold_fall$k - start) * 1e9
   print hold_rise_ns hold_fall_ns
 end
+
+* VBP_STEER AGAINST ONE SUPPLY
+* With VDDD below VDDA the PMOS lines' pull-ups conduct into VBP_STEER. Its level over
+* the 5 ns before the first window is read against the operating point with VDDD at
+* VDDA, which holds the same reset state of the lines.
+let from = first_window - 5n
+meas tran steer_bias avg v(xdut.vbp_steer) from=$&from to=$&first_window
+set steer_bias = $&steer_bias
+alterparam vddd_offset = 0
+reset
+op
+let steer_bias_shift_mv = ($steer_bias - v(xdut.vbp_steer)) * 1000
+print steer_bias_shift_mv
 .endc
 .end

@@ -596,8 +596,13 @@ supply current 0.301 mA at tt and noise 235.3 uV at tt and 203.3 uV at ss.
        -40 C, 1.98 V and 2.008 V at ff, as each line overshoots VDDA by about
        0.1 V.
      - minor
-     - Not mended.
-     - ``signoff/pending`` (steering_driver_stress); no row yet.
+     - Not mended. The figure is set by the output inverters' gates, which
+       the predrivers' own input edges lift up to 52 mV past VDDD, and by
+       INT_NB, which INT_N lifts 23 mV past VDDA through the core. Series
+       gate resistance brought it to 2.003 V at ff at best (Design failures,
+       "Steering driver oxide stress").
+     - Rows ``steering_driver_stress`` and ``steering_driver_stress_cold`` of
+       bench ``phases``, open.
    * - V12
      - The startup bench does not follow VBP_STEER, which each window bumps.
      - minor

@@ -23,21 +23,22 @@ PASSIVES = ("high", "low")
 STRESS_CORNERS = {"ff_cold_1v98": "ff", "fs_cold_1v98": "fs"}
 HIGH_SUPPLY = 1.98
 
-# Each block's shortest bench: cycle for the phases and buffer, steering for the
-# core's changeovers, clamp for the booster, noise for the tail and bias margins,
-# trim for the trim source, startup for the bias loop, and inl for the core.
-BLOCK_BENCHES = ("cycle", "steering", "clamp", "noise", "trim", "startup", "inl")
+# Each block's shortest bench: cycle for the phases and buffer, phases for the
+# steering edges, steering for the core's changeovers, clamp for the booster, noise
+# for the tail and bias margins, trim for the trim source, startup for the bias loop,
+# and inl for the core.
+BLOCK_BENCHES = ("cycle", "phases", "steering", "clamp", "noise", "trim", "startup", "inl")
 STRESS_BENCH = "clamp"
 
-# The low-supply yield is shown in fixed-seed mismatch at the two configured corners
-# where the INL is largest.
+# The low-supply yield is shown in fixed-seed mismatch at ss, 1.62 V, -40 C with low
+# passives, a configured corner, and at sf there, a crossing.
 MISMATCH_CORNERS = ("ss_low", "sf_cold_low")
 MISMATCH_SAMPLES = 20
 MISMATCH_CORES = 2
 
 
 def crossing_corners():
-    # sf and fs, cold with low passives, are configured corners and keep their own names.
+    # fs, cold with low passives, is a configured corner and keeps its own name.
     configured_corners = configured("corner")
     corners = {}
     for process, (label, temp), passives in itertools.product(PROCESSES, TEMPERATURES.items(), PASSIVES):

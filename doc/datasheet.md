@@ -16,7 +16,7 @@ The CI run is `.ci/run` on a clean clone with an empty HOME at commit 4f69d6b, w
 | Port | Direction | Description |
 |---|---|---|
 | VDDA, VSSA | supply | analog, 1.62 to 1.98 V |
-| VDDD, VSSD | supply | phase logic, same range |
+| VDDD, VSSD | supply | phase logic, same range, within 50 mV of VDDA |
 | INP, INN | input | differential input, 800 mVpp full scale, common mode at VCMI |
 | VCMI | output | input common mode for the driver |
 | VREF | input | clamp reference and dump node, 1.08 V within 1% |
@@ -47,6 +47,7 @@ The SAR samples while HOLD is high and opens its sampling switches as HOLD falls
 - The input driver holds its common mode at VCMI and drives each input through 100 Ohm, as every bench does.
 - Each output drives one SAR sampling array of 1 pF through a transmission gate that closes while HOLD is high, reset to VDDA/2 between samples.
 - The calibration search assumes that the input is held at zero while it runs, about 9 us after RST_N rises.
+- VDDD and VDDA come from one 1.8 V rail and stand within 50 mV of each other. The steering lines' output inverters run on VDDA from predrivers on VDDD with no level shift, so a wider split parts the NMOS and PMOS lines' edges and lets the PMOS lines' pull-ups conduct into VBP_STEER. The phases rows judge the window skew, both overlaps and VBP_STEER with VDDD 50 mV below and above VDDA.
 
 ## Operation
 
@@ -161,6 +162,7 @@ These stay open in signoff/pending with their analysis and recorded attempts, wh
 
 - The steering dip, a project row from the design review, is 40.4 mV at ss against 20 mV (extracted, CI).
 - The hold nodes stand 8.11 mV from VREF as the first window opens, against 1 mV (extracted, CI), which moves both nodes together and leaves their difference under 0.05 mV.
-- The steering lines' output inverters see up to 2.02 V gate to drain at 1.98 V in the review of the switched-cascode steering (Design review findings, Switched-cascode steering, extracted core). No row judges it yet, so this CI run did not print it.
+- With VDDD 50 mV below VDDA the window skew at ff is 50.4 ps against 50 ps and the PMOS overlap -5.2 ps against 0 (core extracted, phases bench run on its own). VBP_STEER moves by 0.19 mV at most.
+- The steering lines' output inverters see 2.031 V at tt, 1.98 V, -40 C and 2.018 V at ff, against 1.98 V (core extracted, phases bench run on its own), as the predrivers' edges lift their gates past VDDD.
 - Outside the configured corners, the crossings run on commit f09aae6, before VBP_STEER's bias branch was split (Crossings, extracted), finds the INL at 0.525% and 0.526% at ss and fs, 1.62 V, 85 C with low passives against 0.5%, with the PMOS steering cascode out of saturation at all eight hot crossings and the return source at ff, -40 C. Over 20 mismatch samples the INL is 0.354 to 0.398% at ss_low and 0.275 to 0.343% at sf_cold_low.
 - The stretch rows SNDR (46.8 dB at ss_low, model) and pedestal sigma (3.48 mV at ss, extracted) miss and gate nothing. The sigma was 3.06 mV in the CI run at commit ba6ec1a, and the devices added by splitting VBP_STEER's bias branch into two halves change the mismatch draws of the devices that follow them in the netlist.

@@ -257,3 +257,97 @@ We recorded this attempt.
 | VBP_STEER's bias branch as two equal 60 uA halves, same level | 22.93 uV | 88.998 uV (sample 23) | 3.78 uV |
 
 The second is built. The two halves leave the bias level where it was at ss without mismatch (283.5 mV before the first window), and the bump now decays in about 16 ns, so VBP_STEER averages 1.3 mV apart through the first two windows. Each draw of the 60 samples moves with the added devices, so sample 54 is not the same draw after the change. The row is met (`signoff sim signoff/camis.toml pedestal --corner ss --samples 60`, core extracted). In the new worst sample the windows close 87.9 uV apart, and the tail gate line IREF, which the VBP_STEER sink's gate shares, still moves by 5 mV at each window start.
+
+## Steering driver oxide stress
+
+The steering lines' output inverters in camis_steer see 2.018 V at ff and 2.031 V at tt, 1.98 V, -40 C, against 1.98 V, both on xhold_n_down from gate to source (`signoff sim signoff/camis.toml phases`, core extracted). At 1.8 V and 27 C the figure is 1.847 V.
+
+The figure is set by the gates, not by the lines. Each predriver's own input edge couples through its gate-drain capacitance and lifts its output, the output inverter's gate, past VDDD before it falls. INT_N_PRE reaches 51 mV above VDDD while INT_N is still low. The lines overshoot VDDA by 23 to 116 mV at the start of each fall, but their gates are half way up by then. One line counts, because INT_N's rise through the core's steering gates lifts INT_NB 23 mV above VDDA while INT_NB's gate sits at VSSA. With every gate held within its rails in the record, the figure at tt, 1.98 V, -40 C falls to 2.003 V, and with the lines held within theirs it stays at 2.031 V. The limit equals the supply at both points, so any excursion misses.
+
+We recorded these attempts with the phases bench at tt, ss, ff and fs_cold_low and at tt, 1.98 V, -40 C.
+
+| Change | ff | tt, 1.98 V, -40 C | Rows missed |
+|---|---|---|---|
+| none | 2.018 V | 2.031 V | the stress rows |
+| about 30 ps of series gate resistance on all four lines | 2.008 V | 2.020 V | the stress rows, window_skew (57.8 ps at ff) |
+| about 60 ps on the NMOS lines only | 2.003 V | 2.012 V | the stress rows, window_skew (71.3 ps at ss) |
+| 60 ps on the NMOS lines and 30 ps on the PMOS lines | 2.003 V | 2.012 V | the stress rows, with the PMOS overlap 0.26 ps at ff, stopped after ff and the cold point |
+
+None is built. Every 30 ps of gate resistance took about 10 mV off the NMOS gates' excursion, and the window skew leaves no room for the slower edges that would remove it.
+
+## VDDD apart from VDDA
+
+The steering lines' output inverters run on VDDA from predrivers on VDDD with no level shift. With VDDD at 1.62 V and VDDA at 1.98 V the windows' edges part by up to 189 ps at ss, -40 C, and at ff, 85 C the PMOS lines' pull-ups conduct 6.1 uA into VBP_STEER, which rises by 34 mV. We bound the split instead of adding a level shifter. VDDD and VDDA come from one 1.8 V rail and stand within 50 mV of each other, and rows of the phases bench hold the window skew, both overlaps and VBP_STEER's shift with VDDD 50 mV below and above VDDA. The fixture's parameter vddd_offset sets the split, and the bench times the steering lines against VDDA.
+
+| VDDD less VDDA | Worst window skew | Least PMOS overlap | Least NMOS overlap | VBP_STEER shift |
+|---|---|---|---|---|
+| -50 mV | 50.4 ps (ff) | -5.2 ps (ff) | 71.9 ps (ff) | 0.19 mV (ff) |
+| +50 mV | 48.2 ps (ss) | 22.2 ps (ff) | 59.7 ps (ff) | -0.10 mV (ff) |
+
+The runs cover tt, ss, ff, sf_cold_low and fs_cold_low (`signoff sim signoff/camis.toml phases --at vddd_offset=-0.05` and `0.05`, core extracted). VBP_STEER stays within 0.2 mV, but with VDDD 50 mV low the skew at ff misses by 0.4 ps and the PMOS overlap at the window's end by 5.2 ps, since the predrivers on the lower rail delay INT_N more than INT_PB. Both rows stay open. The same runs put the window delay at ss at 1.581 ns against 1.5 ns and the longest window at sf_cold_low at 40.094 ns against 40.1 ns, with VDDD low.
+
+
+## Droop fourfold with the switched-cascode steering
+
+In the hold the core's hold-side steering devices are off, with INT_N at VSSA and INT_PB at VDDA, and the clamp gate is low. Each return source feeds VREF through its dump-side PMOS cascode, whose gate INT_P sits at VBP_STEER. The core_droop row reads the hold differential from 1 ns after INT_N falls until the clamp's gate edge. When the PMOS steering became switched cascodes (40 um instead of 5 um, with the PMOS lines' low level at VBP_STEER instead of VSSA), the row went from 16.7 uV to 136 uV at ff, and the whole IP's droop row from 32.1 uV to about 140 uV. Both stay under 500 uV.
+
+A reading offered in review was leakage. In the hold the dump-side cascode holds the return drain near 1.6 V rather than near VREF, so the off hold-side cascode sees a larger and signal-dependent drain-source voltage. We measured where the charge comes from, and it is not leakage.
+
+**What we ran.** A copy of the core_droop deck instantiates a copy of the core netlist with a 0 V source between each hold node and every element on it. Elements of one kind share a source. The groups are the off hold-side PMOS cascode, the off hold-side NMOS device, the clamp switch, the MIM units, and the extracted wiring capacitors by the net at their far end. Each current is integrated from the row's start to the clamp edge, in three parts (the first 4 ns, the rest of the hold up to 105 ns, and the clamp edge), and each group's charge is divided by its node's capacitance (MIM units plus wiring, 1.78 pF on the extracted core). The decks are the same bench with a 10 ps step, where the row reads 136.3 uV against 136.2 uV at the bench's 100 ps, and 18.5 uV against 16.7 uV before the change. A configuration includes the core's own and adds one bench for each deck. The probe decks were working copies at ff and are not kept in the repository. The row itself comes from these two runs.
+
+    signoff sim signoff/camis_core.toml core_droop --corner ff --out build/run_droop
+    signoff sim signoff/camis_core.toml core_droop --corner ff --schematic --out build/run_droop_schematic
+
+We rebuilt the state before the switched cascodes (commit a898be4) in a separate worktree, where the unchanged bench gives 16.7 uV extracted and 2.8 uV on the schematic, and ran the same probe there on its own extraction and schematic. The extracted core now gives 136.2 uV and its schematic only 4.5 uV, so the droop comes from the extraction and not from the devices.
+
+**Split at ff.** Differential change of HOLDP - HOLDN over the row's interval, in uV, on the extracted core, from the 10 ps decks. The rest of the hold runs from 4 ns to 105 ns, and the clamp edge after it is left out of those two columns.
+
+| Source | Now, whole interval | Now, first 4 ns | Now, rest of hold | Before, whole interval |
+|---|---|---|---|---|
+| Wiring from each hold node to its own return drain | -136.0 | -134.7 | -1.3 | -29.1 |
+| Off hold-side PMOS cascode | +1.8 | +2.5 | -0.5 | -0.02 |
+| Off hold-side NMOS device | -1.6 | +0.2 | -1.7 | -1.4 |
+| Clamp switch | +0.3 | +0.4 | -0.03 | -0.8 |
+| Wiring to VREF and GATE | +0.2 | +0.2 | 0.0 | +11.4 |
+| Other wiring (pair drains, the other hold node, steering lines) | +1.7 | +1.6 | +0.1 | +0.8 |
+| MIM leakage | 0 | 0 | 0 | 0 |
+| Sum of the groups | -133.6 | -129.8 | -3.4 | -19.2 |
+| Measured | -135.9 | -132.2 | -3.4 | -18.2 |
+
+The kit's MIM model is a plain capacitor, so it leaks nothing. The isolated p-wells' junction capacitors sit on the pair drains, not on the hold nodes, and reach the hold nodes only through the pair-drain wiring in the sixth row. The off devices' own drain junctions are inside their rows. The trim is not in this bench.
+
+Almost all of the droop arrives in the first 4 ns. From 4 ns to 105 ns the hold moves 3.4 uV, about what the schematic gives for the whole interval (4.5 uV, of which 3.8 uV is the off NMOS device). The off PMOS cascode's current did grow. Through the steady hold it carries 139 pA into HOLDP and 161 pA into HOLDN, against 3.1 and 3.7 pA before. Only the 22 pA between the two sides counts, and that is 0.5 uV, under 0.4% of the row.
+
+**Cause.** While a window runs, the conducting hold-side cascode (L = 0.15 um) sets its return source's drain at VBP_STEER plus its Vsg, and its threshold falls as its drain-source voltage grows, by about 0.2 V/V. So the return drain sits at 1.620 V behind HOLDP (1.267 V) and at 1.568 V behind HOLDN (0.900 V), 50 mV apart at full scale. In the hold both dump cascodes drain into VREF, so both return drains head for the same level, HOLDP's down and HOLDN's up. On the schematic the dump cascode carries 20.9 uA with a gm of 0.28 mS (gm/ID 13, below its threshold), and the return drain settles with a time constant of about 1 ns on the extracted core (0.55 ns on the schematic). One nanosecond after the window, when the row starts, 20.0 mV of the difference is left. The extraction puts 12.5 fF between each hold node and its own return drain, so the rest of that settling moves the hold differential by 20 mV x 12.5 fF / 1.78 pF, about 140 uV.
+
+Before the change the dump device was a switch with its gate at VSSA. The return drains were 264 mV apart at the window's end but settled through the switch's on-resistance in about 0.3 ns, leaving 10.6 mV at the row's start, on 5 fF of wiring. That gave 29 uV, and the clamp edge's asymmetric coupling took about 11 uV back.
+
+| | Before | Now |
+|---|---|---|
+| Return drains apart at the window's end | 264 mV | 49.8 mV |
+| Apart when the row starts | 10.6 mV | 20.0 mV |
+| Settling time constant | about 0.3 ns | about 1 ns |
+| Wiring from hold node to own return drain | 5.2 and 4.9 fF | 12.5 and 12.5 fF |
+| Row, extracted | 16.7 uV | 136.2 uV |
+
+To confirm it, we moved the four extracted capacitors between the hold nodes and the return drains to VSSA in a copy of the netlist, which leaves each hold node's capacitance as it was. The row fell from 136.3 uV to 2.0 uV. The whole IP at ff shows the same settling. Its return drains are 20.0 mV apart when the row starts, and the held differential has moved 129 uV of the row's 138 uV within 4 ns. The hold there also swings by 6 mV about 10 ns into the hold and is back by 40 ns, which this note does not cover.
+
+The step ends within 5 ns and scales with the held differential, so at the output it acts as a gain loss of about 0.04% at full scale, which the gain and INL rows read at HOLD's fall with the rest of the closing error. The droop row counts it because it starts 1 ns after the window. We left the row and its start as they are.
+
+**Mend.** A leakage mend would not move the figure, since the off PMOS cascode gives 0.5 uV. A higher gate for that device in the hold, or a dump-side bias that brings the return drain nearer VREF while the cascode stays in saturation, leaves the 50 mV difference at the window's end and its settling as they are. At a fixed current the dump cascode's gm is set by its size and not by its gate level.
+
+We tried the one mend outside the drawn core, with the dump line's pull-down returned to ground so the dump devices switch hard through the hold. On the bench a second camis_steer drives INT_P with its pull-down on VSSA, and the first still drives a 100 fF stand-in for INT_P, so VBP_STEER sees the same edges.
+
+| | As built | Dump line to VSSA in the hold |
+|---|---|---|
+| Row at ff, extracted | 136.3 uV | 12.0 uV |
+| Hold differential 1 ns after the window | 375.9 mV | 371.3 mV |
+| Hold nodes' common level at the window's end | 1.084 V | 1.025 V |
+| Off hold-side NMOS device, 4 ns to 105 ns | -1.7 uV | -7.9 uV |
+
+The row falls to a tenth, but each window then starts by charging both return drains from VREF back up to 1.6 V from the return sources. The hold nodes end the window 58 mV lower and the gain falls by 1.2%. That is the start-of-window swing the switched cascodes were built to remove, so we do not propose it.
+
+The cause is in the drawn core, whose geometry we did not change here. Two changes there would mend it.
+
+- Keep the hold nodes' metal away from the return drains, or put a supply shield between them. With that coupling removed the row reads 2.0 uV.
+- A longer hold-side cascode has less threshold shift with drain voltage, so the return drains end the window closer together. It needs more width for the same Vdsat at the top of the swing.
