@@ -385,7 +385,8 @@ covers each.
      - serious
      - Each well is drawn around its own devices, and ``make layout``
        appends its junction to VDDA, from the drawn area and edge, to the
-       extraction that sign-off simulates (77.5 fF on each pair drain). The
+       extraction that sign-off simulates (36.3 fF on each pair drain, from
+       62.6 um2 and 33.1 um of drawn well). The
        trim cell carries an 18 fF estimate on each sink node.
      - ``signoff run signoff/camis_core.toml`` (LVS and extraction); benches
        ``steering`` and ``inl``.
@@ -615,3 +616,232 @@ supply current 0.301 mA at tt and noise 235.3 uV at tt and 203.3 uV at ss.
      - minor
      - The list gives this design's figures.
      - ``signoff/pending``.
+
+Room for the PMOS stack at 85 C
+-------------------------------
+
+Both stacks at a full-scale hold give this budget, in mV, read from the inl
+bench's own end-of-window levels rather than from a pinned swing. The figures
+are the budget_* figures that the inl bench prints at +400 mV, 0.5 ns before
+the window closes, from a copy of it that runs only the two full-scale levels
+(core extracted, the design of commit 4f69d6b). HOLDP is the high node and the
+INP side carries the NMOS column. The tail cascode binds at -400 mV, where its
+own input is lowest, so the last two rows give the least margins over both
+levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - ss_low
+     - fs_cold_low
+     - ss, 85 C, low
+     - fs, 85 C, low
+   * - VDDA
+     - 1620
+     - 1620
+     - 1620
+     - 1620
+   * - return resistor
+     - 141
+     - 143
+     - 154
+     - 156
+   * - return source, Vds (Vdsat)
+     - 115 (69)
+     - 101 (82)
+     - 162 (97)
+     - 155 (110)
+   * - PMOS steering cascode, Vds (Vdsat)
+     - 92 (63)
+     - 104 (63)
+     - 49 (95)
+     - 49 (97)
+   * - high hold node
+     - 1271
+     - 1271
+     - 1255
+     - 1259
+   * - low hold node
+     - 837
+     - 842
+     - 866
+     - 873
+   * - NMOS steering
+     - 59
+     - 72
+     - 63
+     - 69
+   * - pair, Vds (Vdsat)
+     - 157 (61)
+     - 141 (60)
+     - 157 (92)
+     - 148 (91)
+   * - tail cascode, Vds (Vdsat)
+     - 392 (58)
+     - 401 (57)
+     - 377 (88)
+     - 387 (87)
+   * - tail source, Vds (Vdsat)
+     - 130 (77)
+     - 130 (76)
+     - 164 (114)
+     - 164 (113)
+   * - tail resistor
+     - 99
+     - 99
+     - 105
+     - 105
+   * - tail cascode at -400 mV, margin
+     - 42.8
+     - 51.6
+     - 7.4
+     - 17.7
+   * - least margin at either level
+     - 24.4
+     - 18.9
+     - -50.0
+     - -51.9
+
+At 85 C with low passives the PMOS stack as a whole lacks only 3 mV at fs, but
+VBP_STEER leaves the return source 45 to 65 mV and the cascode none. We made
+six recorded attempts at VREF, VCMI, VBN_CASC and VBP_STEER (Design failures,
+"Room for the PMOS stack at 85 C"). The best met the INL at both hot points,
+but each broke rows at the configured corners, so none is built and this
+budget still stands. The second attempt was reviewed by working concrete cases
+through it on the drawn core's extraction, with the review's own copies of the
+benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - INL 0.450% at ss_low and 0.449% at fs_cold_low against the project's
+       0.4%, from 0.361% and 0.320%. VCMI stood 11 mV higher at ss_low rather
+       than lower, so the pair's least margin fell from 94 to 47 mV. With
+       the input common mode moved 46 mV lower the INL was 0.425%.
+     - serious
+     - Not built. A later attempt with the full resistor tracking gave
+       0.402%.
+     - Row ``inl_margin`` of bench ``inl``.
+   * - W2
+     - follower_gain 0.873 against 0.9 at ss at the new 0.74 V end of the
+       follower's range, where the lowest hold level seen was 0.778 V.
+     - serious
+     - Not built. The follower's range stays 0.8 to 1.38 V with VREF at
+       1.08 V.
+     - Row ``follower_gain`` of bench ``buffer``.
+   * - W3
+     - VREF's DC load rose from 0.83 to 1.55 uA to 4.9 to 8.3 uA with the
+       lower-resistance VCMI divider, and the documents still gave the old
+       load.
+     - serious
+     - Not built.
+     - The datasheet's port table.
+   * - W4
+     - At ss the VBP_STEER sink's cascode was 48.8 mV into triode and the
+       sink 6.0 mV above its Vdsat, with VBP_STEER at 0.241 V.
+     - minor
+     - Not built. No row judges the sink.
+     - None.
+   * - W5
+     - At +-440 mV the pair leaves saturation at fs and ss, 1.62 V, 85 C with
+       high passives (-4.4 and -1.7 mV).
+     - minor
+     - Not built.
+     - None, since the inl bench stops at +-400 mV.
+   * - W6
+     - The return source at ff, 1.62 V, -40 C with low passives stays 3.2 mV
+       short.
+     - minor
+     - Not built.
+     - ``crossing_headroom`` in ``signoff/pending``.
+
+The review found sound the headroom at every configured corner and hot point
+it ran (least 10.6 mV, at fs, 85 C with high passives), the hot INL (0.344%
+and 0.375%), start-up with a first valid hold of gain 1.048 at ss_low and
+0.880 at ff, noise 235.2 uV at tt, the clamp's settling and stress, and all
+thirteen booster rows at ss. It did not run the trim, the phases bench or the
+INL at tt and ff.
+
+Review of the switched-cascode steering
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At fs, 1.62 V, 85 C with low passives the PMOS stack has no room for
+       any VBP_STEER.
+     - serious
+     - Not mended. The budget above is taken at the inl bench's own levels,
+       and six attempts are recorded (Design failures, "Room for the PMOS
+       stack at 85 C").
+     - Rows ``inl_hot``, ``inl_margin_hot`` and ``headroom_hot`` of bench
+       ``inl``, open.
+   * - H2
+     - CI judged no hot point at 1.62 V, with six configured corners.
+     - serious
+     - Five corners, with sf_cold_low among the crossings of ``make
+       crossings``. The inl bench runs at 85 C on ss_low and fs_cold_low for
+       the hot rows. The crossings were not rerun on this configuration.
+     - Rows ``inl_hot``, ``inl_margin_hot`` and ``headroom_hot``.
+   * - H3
+     - The boot capacitor fault took 19 of CI's 42 minutes on model_gain.
+     - minor
+     - The fault is aimed at the booster's own row gate_boost.
+     - The fault's entry in ``signoff/camis.toml`` and its time in the CI log.
+   * - H4
+     - The pair's own share sets the INL and grows where the resistor is low.
+     - minor
+     - Not mended.
+     - Row ``inl`` at ss_low.
+   * - H5
+     - The phases bench loaded the NMOS lines with 90 fF.
+     - minor
+     - The bench runs the whole IP, so each line carries its real gates
+       (row V10).
+     - Rows ``window_skew`` and ``window_width`` of bench ``phases``.
+   * - H6
+     - Nothing covered VDDD below VDDA.
+     - minor
+     - VDDD may stand 50 mV from VDDA either way. With VDDD 50 mV low the
+       window skew is 50.4 ps and the PMOS overlap -5.2 ps at ff (Design
+       failures, "VDDD apart from VDDA").
+     - Rows ``window_skew_supply_split``, ``nmos_overlap_supply_split``,
+       ``pmos_overlap_supply_split`` and ``steering_bias_supply_split``, two
+       of them open.
+   * - H7
+     - The steering drivers' oxide stress had no row.
+     - minor
+     - The rows exist and miss at 2.018 and 2.031 V after three attempts
+       (row V11).
+     - Rows ``steering_driver_stress`` and ``steering_driver_stress_cold``.
+   * - H8
+     - The budget's pinned swing, the headroom row's description, row G4's
+       junction figure and the README's CI time.
+     - minor
+     - The budget above is at the real levels, and the headroom rows name
+       the PMOS cascodes. Row G4 gives the 36.3 fF that ``make layout``
+       writes, and the README quotes the time of the CI run it names.
+     - Rows ``headroom`` and ``headroom_hot``.
+   * - H9
+     - The droop rose fourfold with the switched cascodes.
+     - minor
+     - Not mended. The charge is the return drains' settling after the
+       window, coupled through 12.5 fF of extracted wiring to each hold node,
+       and not leakage (Design failures, "Droop fourfold with the
+       switched-cascode steering"). The mend is in the drawn core's routing.
+     - Row ``core_droop`` of signoff/camis_core.toml.

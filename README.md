@@ -173,7 +173,7 @@ A positive INP - INN gives a positive OUTP - OUTN, because the INP device sinks 
 | Port | Direction | Description |
 |---|---|---|
 | VDDA, VSSA | supply | analog, 1.62 to 1.98 V |
-| VDDD, VSSD | supply | phase logic, same range |
+| VDDD, VSSD | supply | phase logic, same range, within 50 mV of VDDA |
 | INP, INN | input | differential input, 800 mVpp full scale, common mode at VCMI |
 | VCMI | output | input common mode for the driver, a half-size pair device on a level that follows VREF in part, valid once VREF is present |
 | VREF | input | clamp reference and dump node, 1.08 V within 1%, loaded by 0.8 to 1.5 uA DC besides the dump currents |

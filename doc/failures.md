@@ -351,3 +351,28 @@ The cause is in the drawn core, whose geometry we did not change here. Two chang
 
 - Keep the hold nodes' metal away from the return drains, or put a supply shield between them. With that coupling removed the row reads 2.0 uV.
 - A longer hold-side cascode has less threshold shift with drain voltage, so the return drains end the window closer together. It needs more width for the same Vdsat at the top of the swing.
+
+## Room for the PMOS stack at 85 C
+
+At ss and fs, 1.62 V, 85 C with low passives the INL is 0.545% and 0.543% against 0.5%, and the headroom -50.0 and -51.9 mV (`signoff sim signoff/camis.toml inl --corner ss_low,fs_cold_low --at temp=85`, core extracted, with VBP_STEER's bias in two halves). The inl bench now prints the stack budget at +400 mV, and a copy of it that runs only the two full-scale levels gave the margins at twelve points. Before any change the PMOS steering cascode on the high hold node is 46 to 52 mV into triode at the two hot points, the tail cascode keeps 7.4 and 17.7 mV at -400 mV, the pair 62 and 54 mV, and the return source 65 and 45 mV. At ff, 1.62 V, -40 C with low passives the return source is 6.9 mV short instead.
+
+So the PMOS stack as a whole lacks only 3 mV at fs, 85 C, but the bias places its room wrongly. We split that with a DC deck of the bias cell and one return source and cascode with the hold node held at its full-scale level. The shift of VBP_STEER that would leave both devices equal margins runs from -51 mV at ff, -40 C to +55 mV at ss, 85 C with high passives. The dense 5 um diode's excess overdrive grows with temperature faster than the return source's Vdsat, so VBP_STEER falls behind at 85 C. A 120 um diode on a 30 um resistor in each half follows the cascode's Vsg, and left the worst judged point of that deck at 15 mV where the 5 um diode left -50 mV.
+
+We recorded these attempts. "Budget" is the two-level copy at the five configured corners and the hot points, and "inl" the inl bench itself, both with the core extracted.
+
+| Change | Figures | Rows lost |
+|---|---|---|
+| VREF 1.05 V, VCMI about 25 mV lower | budget: hot PMOS cascode -26.0 and -28.5 mV, hot tail cascode -16.0 and -6.2 mV | |
+| VREF 1.02 V, VCMI 38 mV lower at nominal resistance and following the resistor corner half as much (11 mV higher at ss_low, as its review measured), VBN_CASC 23 mV lower, VBP_STEER from the 120 um diode and 30 um resistor | budget: least margin 13.5 mV at the configured corners (tail source at ff), 18.7 and 19.3 mV hot, -3.3 mV at ff, -40 C | |
+| the same with VBN_CASC 15 mV lower | inl: 0.111, 0.214, 0.218, 0.450 and 0.449% at tt, ss, ff, ss_low and fs_cold_low, 0.344 and 0.375% hot, headroom 18.5 mV and 19.4 mV hot | inl_margin at ss_low and fs_cold_low, follower_gain at the 0.74 V end of the follower's range |
+| VREF 1.035 V, VCMI 38 mV lower with the full resistor tracking, VBN_CASC 23 mV lower | budget: pair 105 and 94 mV at ss_low and fs_cold_low, hot tail cascode -4.1 and 5.8 mV | |
+| the VCMI diode at 8 times the pair's density, for a VCMI that rises with temperature | budget: pair -22 mV at ss and fs, 85 C with high passives | |
+| the fourth with VCMI 10 mV higher | inl: 0.102, 0.222, 0.201, 0.402 and 0.387%, 0.320 and 0.349% hot, headroom 12.9 mV at ff and 4.7 and 14.7 mV hot | inl_margin at ss_low (0.402%), pmos_overlap (-9.15 ps) and window_skew (50.1 ps) at ff, hold_release at ff (305.5 uV against 300 uV) |
+
+None is built. The last meets the specification's 0.5% at all seven points and the project's 0.4% at both hot ones, but it loses four rows at the configured corners. With the cascode diode at 1.35 um it gives 0.402% at ss_low, and with VCMI 10 mV lower 0.398%.
+
+- The wide diode raises VBP_STEER at ff, where the PMOS lines' pull-downs to VBP_STEER are already weakest, so INT_PB falls late at the window's end.
+- The pair's margin at ss_low and fs_cold_low follows VCMI, and the INL there follows the pair's margin. The review of the second attempt moved the input common mode 46 mV lower and found 0.425% with the pair's margin restored, so the pair carries about a third of that rise and the rest is not yet placed.
+- The outputs' common mode falls with VREF, and the sampling array's switch then lets 305.5 uV through as HOLD falls.
+
+The three hot rows stay in signoff/pending. The next attempt places VBP_STEER with the PMOS lines' pull-downs resized for ff, and finds the rest of the INL rise at ss_low with the transfer bench before moving VCMI again.
