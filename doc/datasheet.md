@@ -9,7 +9,7 @@ Every figure below names the run that made it and is marked by its source.
 - **Model** means camis/model.py with its parameters taken from block runs at the same corner, the core extracted.
 - **RTL** and **Routed** mean the calibration block in Icarus and after the OpenROAD flow.
 
-The CI run is `.ci/run` on a clean clone with an empty HOME at commit 4f69d6b, whose `signoff run signoff/camis.toml` ended SIGNOFF OPEN with 69 of its 71 rows met and only the two rows of signoff/pending missed. Its corners are tt, ss, ff, ss_low (ss at 1.62 V, -40 C, res and cap low), and sf_cold_low and fs_cold_low (sf and fs at the same conditions).
+The CI run is `.ci/run` on a clean clone with an empty HOME at commit 5456730, which took 36 minutes on an eight-core machine with nothing else running. Its `signoff run signoff/camis.toml` ended SIGNOFF OPEN with 71 of its 80 rows met and the nine missed rows on signoff/pending. Its corners are tt, ss, ff, ss_low (ss at 1.62 V, -40 C, res and cap low) and fs_cold_low (fs at the same conditions). Three rows also run the inl bench at 85 C on ss_low and fs_cold_low. sf_cold_low (sf at 1.62 V, -40 C, res and cap low) is no longer a configured corner, so the run gives no figure there.
 
 ## Ports
 
@@ -38,7 +38,7 @@ One cycle is 20 periods of CLK, 100 ns.
 | CLAMP | 17 to 18 | 85 to 95 | both hold capacitors are reset to VREF |
 | gap | 19 | 95 to 100 | non-overlap gap before the next window |
 
-The SAR samples while HOLD is high and opens its sampling switches as HOLD falls, as the benches' sampling array does. While RST_N is low the phase counter waits in period 16, so the first CLAMP comes before the first window, and HOLD stays low until the first hold after a complete CLAMP and INT. The phase bench holds HOLD's rise and fall within 0.5 ns of 45 ns and 80 ns into the cycle at tt, ss and ff, and finds them at 45.26 ns and 80.18 ns at ss (extracted, CI, bench phases, which runs the whole IP). The steering lines' windows are 39.94 to 40.07 ns long at tt, ss, ff, sf_cold_low and fs_cold_low, and the NMOS and PMOS windows' edges lie within 42.5 ps of each other (extracted, CI, bench phases).
+The SAR samples while HOLD is high and opens its sampling switches as HOLD falls, as the benches' sampling array does. While RST_N is low the phase counter waits in period 16, so the first CLAMP comes before the first window, and HOLD stays low until the first hold after a complete CLAMP and INT. The phase bench holds HOLD's rise and fall within 0.5 ns of 45 ns and 80 ns into the cycle at tt, ss and ff, and finds them at 45.26 ns and 80.18 ns at ss (extracted, CI, bench phases, which runs the whole IP). The steering lines' windows are 39.94 to 40.03 ns long at tt, ss, ff and fs_cold_low, and the NMOS and PMOS windows' edges lie within 42.5 ps of each other (extracted, CI, bench phases).
 
 ## Conditions of use
 
@@ -47,7 +47,7 @@ The SAR samples while HOLD is high and opens its sampling switches as HOLD falls
 - The input driver holds its common mode at VCMI and drives each input through 100 Ohm, as every bench does.
 - Each output drives one SAR sampling array of 1 pF through a transmission gate that closes while HOLD is high, reset to VDDA/2 between samples.
 - The calibration search assumes that the input is held at zero while it runs, about 9 us after RST_N rises.
-- VDDD and VDDA come from one 1.8 V rail and stand within 50 mV of each other. The steering lines' output inverters run on VDDA from predrivers on VDDD with no level shift, so a wider split parts the NMOS and PMOS lines' edges and lets the PMOS lines' pull-ups conduct into VBP_STEER. The phases rows judge the window skew, both overlaps and VBP_STEER with VDDD 50 mV below and above VDDA.
+- VDDD and VDDA come from one 1.8 V rail and stand within 50 mV of each other. The steering lines' output inverters run on VDDA from predrivers on VDDD with no level shift, so a wider split parts the NMOS and PMOS lines' edges and lets the PMOS lines' pull-ups conduct into VBP_STEER. The phases rows judge the window skew, both overlaps and VBP_STEER with VDDD 50 mV below and above VDDA at ss, ff and fs_cold_low. VBP_STEER moves by 0.19 mV at most, but at ff with VDDD 50 mV below VDDA the window skew and the PMOS lead miss (Not met).
 
 ## Operation
 
@@ -59,7 +59,6 @@ A positive INP - INN gives a positive OUTP - OUTN. The gain is set by the window
 | ss | 0.6577 | 526 mVpp | extracted, CI, bench cycle |
 | ff | 0.9001 | 720 mVpp | extracted, CI, bench cycle |
 | ss_low | 1.0859 | 869 mVpp | extracted, CI, bench cycle |
-| sf_cold_low | 1.0443 | 835 mVpp | extracted, CI, bench cycle |
 | fs_cold_low | 1.0711 | 857 mVpp | extracted, CI, bench cycle |
 
 The trim sinks 2^k unit currents from the hold node of OUTN when bit k is set and from that of OUTP when it is clear, so TRIM = 16 is balanced and a larger code moves OUTP - OUTN positive.
@@ -71,11 +70,11 @@ Offsets are quoted before trim. The trim's step and reach come from the trim ben
 | Figure | Value | Source, run |
 |---|---|---|
 | Untrimmed pedestal, 60 mismatch samples at ss | -12.00 to 4.42 mV, sigma 3.48 mV | extracted, CI, bench pedestal |
-| Untrimmed pedestal without mismatch, as the model takes it from the mean of a +200 and a -200 mV hold | -3.89 (tt), -3.18 (ss), -3.48 (ff), -4.07 (ss_low), -3.94 (sf_cold_low), -4.56 (fs_cold_low) mV | extracted, CI, bench model (its whole-IP run) |
+| Untrimmed pedestal without mismatch, as the model takes it from the mean of a +200 and a -200 mV hold | -3.89 (tt), -3.18 (ss), -3.48 (ff), -4.07 (ss_low), -4.56 (fs_cold_low) mV | extracted, CI, bench model (its whole-IP run) |
 | First two holds after reset, 60 mismatch samples at ss | at most 89.0 uV apart (sample 23), against 100 uV | extracted, CI, bench pedestal |
-| Trim step, fitted over codes 0 to 31 | 2.037 (tt), 1.485 (ss), 2.689 (ff), 1.905 (ss_low), 2.701 (sf_cold_low), 1.810 (fs_cold_low) mV | extracted, CI, bench trim |
-| Trim reach on the shorter side of code 16 | 30.6 (tt), 22.3 (ss), 40.3 (ff), 28.7 (ss_low), 40.6 (sf_cold_low), 27.2 (fs_cold_low) mV | extracted, CI, bench trim |
-| Largest bit weight error | 0.048 steps (sf_cold_low) | extracted, CI, bench trim |
+| Trim step, fitted over codes 0 to 31 | 2.037 (tt), 1.485 (ss), 2.689 (ff), 1.905 (ss_low), 1.810 (fs_cold_low) mV | extracted, CI, bench trim |
+| Trim reach on the shorter side of code 16 | 30.6 (tt), 22.3 (ss), 40.3 (ff), 28.7 (ss_low), 27.2 (fs_cold_low) mV | extracted, CI, bench trim |
+| Largest bit weight error | 0.047 steps (ss_low) | extracted, CI, bench trim |
 | Trimmed pedestal, 5 mismatch samples at ss | untrimmed -8.00 to 1.12 mV, trimmed -1.11 to -0.09 mV, 0.06 to 0.72 steps | extracted, CI, bench trim_search |
 
 ![Trim transfer](trim_transfer.png)
@@ -95,13 +94,14 @@ Rows of the specification, from the CI run named above.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| inl, % of full scale | at most 0.5 | 0.083 (tt), 0.228 (ss), 0.192 (ff), 0.361 (ss_low), 0.294 (sf_cold_low), 0.320 (fs_cold_low) | ss_low | extracted |
+| inl, % of full scale | at most 0.5 | 0.083 (tt), 0.228 (ss), 0.192 (ff), 0.361 (ss_low), 0.320 (fs_cold_low) | ss_low | extracted |
+| inl_hot, % of full scale at 1.62 V, 85 C with low passives | at most 0.5 | 0.545 (ss), 0.543 (fs) | ss, 85 C | extracted, missed and pending |
 | clamp_settle | at most 8 ns | 5.15 ns (-40 C), 4.47 ns (85 C) | ss, -40 C | extracted |
 | droop | at most 500 uV | 137.6 uV | ff | extracted |
 | pedestal, untrimmed, 60 mismatch samples | -20 to 20 mV | -12.00 to 4.42 mV | ss | extracted |
 | noise, estimate from .noise | at most 250 uV | 235.7 uV (tt), 203.6 uV (ss) | tt | extracted |
 | supply_current | at most 0.7 mA | 0.360 mA | tt | extracted |
-| model_gain, model against transistors | at most 2% | 0.49% (tt), 0.11% (ss), 0.37% (ff), 0.30% (ss_low), 0.84% (sf_cold_low), 0.21% (fs_cold_low) | sf_cold_low | model and extracted |
+| model_gain, model against transistors | at most 2% | 0.49% (tt), 0.11% (ss), 0.37% (ff), 0.30% (ss_low), 0.21% (fs_cold_low) | tt | model and extracted |
 | trim_range | at least 20 mV | 22.3 mV | ss | extracted |
 | function_typical, gain | 0.7125 to 0.7875 | 0.7534 | tt | extracted |
 | function_corners, gain | 0.5 to 1.1 | 0.658 to 1.086 | ss_low | extracted |
@@ -109,10 +109,23 @@ Rows of the specification, from the CI run named above.
 | logic_reset | 0 unknown outputs | 0 | | RTL |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.130 ns, 0.097 ns | fast corner, hold | routed |
 | flow_violations | 0 | 0 | | routed |
-| sndr (stretch) | at least 50 dB | 56.0 (tt), 50.4 (ss), 51.2 (ff), 46.8 (ss_low), 47.9 (sf_cold_low), 48.0 (fs_cold_low) dB | ss_low | model, missed |
+| sndr (stretch) | at least 50 dB | 56.0 (tt), 50.4 (ss), 51.2 (ff), 46.8 (ss_low), 48.0 (fs_cold_low) dB | ss_low | model, missed |
 | pedestal_sigma (stretch) | at most 3 mV | 3.48 mV | ss | extracted, missed |
 
-The project holds the INL to 0.4% at every corner (row inl_margin, 0.361% at ss_low), so that mismatch and the crossings stay inside the specification's 0.5%. Four planted faults are caught in the same run: swapped steering phases fail function_typical, a boot capacitor at a tenth of its area fails model_gain, a search that clears the wrong bit fails logic_bench, and in the core's own sign-off a column of hold units wired to the other side fails LVS.
+The project holds the INL to 0.4% at every configured corner (row inl_margin, 0.361% at ss_low), so that mismatch and the crossings stay inside the specification's 0.5%. At 1.62 V, 85 C with low passives neither the project's 0.4% nor the specification's 0.5% is met (rows inl_hot above and inl_margin_hot below). The project's own rows below judge the INL and headroom there, the steering drivers' oxide stress and the steering edges with VDDD apart from VDDA.
+
+| Row | Limit | Figure | Worst at | Source | Status |
+|---|---|---|---|---|---|
+| inl_margin_hot, INL at 1.62 V, 85 C with low passives | at most 0.4% | 0.545% (ss), 0.543% (fs) | ss, 85 C | extracted | missed, pending |
+| headroom_hot, least Vds - Vdsat at full scale, same conditions | at least 0 | -50.0 mV (ss), -51.9 mV (fs) | fs, 85 C | extracted | missed, pending |
+| steering_driver_stress, oxide voltage of the steering lines' output inverters | at most 1.98 V | 2.018 V | ff | extracted | missed, pending |
+| steering_driver_stress_cold, the same | at most 1.98 V | 2.031 V | tt, -40 C, 1.98 V | extracted | missed, pending |
+| window_skew_supply_split, VDDD 50 mV below and above VDDA | at most 50 ps | 0.2 to 50.4 ps | ff, VDDD 50 mV low | extracted | missed, pending |
+| nmos_overlap_supply_split, the same | 20 to 800 ps | 59.7 to 742.8 ps | ff, VDDD 50 mV high | extracted | met |
+| pmos_overlap_supply_split, the same | 0 to 800 ps | -5.2 to 326.1 ps | ff, VDDD 50 mV low | extracted | missed, pending |
+| steering_bias_supply_split, shift of VBP_STEER | -1 to 1 mV | -0.10 to 0.19 mV | ff, VDDD 50 mV low | extracted | met |
+
+Four planted faults are caught in the same run. Swapped steering phases fail function_typical, a boot capacitor at a tenth of its area fails the booster's row gate_boost, a search that clears the wrong bit fails logic_bench, and in the core's own sign-off a column of hold units wired to the other side fails LVS.
 
 ## Model
 
@@ -126,7 +139,6 @@ All figures in these two tables are model figures from the CI run's bench model,
 | ss | 0.6571 | 0.6578 | 0.11% | 0.205% | 0.228% | -0.088 | 39.48 ns | -0.35% | 2376 fF | 50.4 dB |
 | ff | 0.9035 | 0.9002 | 0.37% | 0.181% | 0.192% | -0.078 | 39.83 ns | 0.13% | 2020 fF | 51.2 dB |
 | ss_low | 1.0828 | 1.0861 | 0.30% | 0.332% | 0.361% | -0.142 | 39.49 ns | -0.16% | 1854 fF | 46.8 dB |
-| sf_cold_low | 1.0530 | 1.0442 | 0.84% | 0.289% | 0.302% | -0.124 | 39.56 ns | 0.43% | 1876 fF | 47.9 dB |
 | fs_cold_low | 1.0690 | 1.0713 | 0.21% | 0.289% | 0.327% | -0.123 | 39.65 ns | -0.09% | 1861 fF | 48.0 dB |
 
 Output noise, differential rms:
@@ -137,10 +149,9 @@ Output noise, differential rms:
 | ss | 50.2 uV | 157.8 uV | 116.8 uV | 202.7 uV |
 | ff | 67.4 uV | 243.0 uV | 160.6 uV | 299.0 uV |
 | ss_low | 56.9 uV | 222.0 uV | 127.7 uV | 262.3 uV |
-| sf_cold_low | 56.3 uV | 221.8 uV | 129.2 uV | 262.8 uV |
 | fs_cold_low | 56.6 uV | 220.6 uV | 128.1 uV | 261.3 uV |
 
-The noise row of the specification is the clamp and window terms from .noise, an estimate because ngspice has no periodic noise analysis, and it is met with 235.7 uV at tt and 203.6 uV at ss against 250 uV (extracted, CI, bench noise). The model's clamp and window terms use its own hold capacitance with parasitics and so differ a little from the row's, which takes 2 pF. The model's INL comes within 0.038 points of the transistors' at every corner (row model_inl), so its SNDR carries the transistors' cubic. The SNDR misses 50 dB at the three low-passive corners, where the cubic is largest.
+The noise row of the specification is the clamp and window terms from .noise, an estimate because ngspice has no periodic noise analysis, and it is met with 235.7 uV at tt and 203.6 uV at ss against 250 uV (extracted, CI, bench noise). The model's clamp and window terms use its own hold capacitance with parasitics and so differ a little from the row's, which takes 2 pF. The model's INL comes within 0.038 points of the transistors' at every corner (row model_inl), so its SNDR carries the transistors' cubic. The SNDR misses 50 dB at the two low-passive corners, where the cubic is largest.
 
 ![Model spectrum at ss_low](spectrum_ss_low.png)
 
@@ -162,7 +173,8 @@ These stay open in signoff/pending with their analysis and recorded attempts, wh
 
 - The steering dip, a project row from the design review, is 40.4 mV at ss against 20 mV (extracted, CI).
 - The hold nodes stand 8.11 mV from VREF as the first window opens, against 1 mV (extracted, CI), which moves both nodes together and leaves their difference under 0.05 mV.
-- With VDDD 50 mV below VDDA the window skew at ff is 50.4 ps against 50 ps and the PMOS overlap -5.2 ps against 0 (core extracted, phases bench run on its own). VBP_STEER moves by 0.19 mV at most.
-- The steering lines' output inverters see 2.031 V at tt, 1.98 V, -40 C and 2.018 V at ff, against 1.98 V (core extracted, phases bench run on its own), as the predrivers' edges lift their gates past VDDD.
+- At ss and fs, 1.62 V, 85 C with low passives the INL is 0.545% and 0.543% against 0.5% (extracted, CI). The PMOS steering cascode on the high hold node leaves saturation at the end of a full-scale window, with headroom of -50.0 mV at ss and -51.9 mV at fs. The inl bench's stack budget at +400 mV puts 48.8 mV across it at ss against a Vdsat of 95.2 mV, and 48.9 mV against 97.2 mV at fs.
+- With VDDD 50 mV below VDDA the window skew at ff is 50.4 ps against 50 ps and the PMOS overlap -5.2 ps against 0 (extracted, CI). VBP_STEER moves by 0.19 mV at most.
+- The steering lines' output inverters see 2.031 V at tt, 1.98 V, -40 C and 2.018 V at ff, against 1.98 V (extracted, CI), as the predrivers' edges lift their gates past VDDD.
 - Outside the configured corners, the crossings run on commit f09aae6, before VBP_STEER's bias branch was split (Crossings, extracted), finds the INL at 0.525% and 0.526% at ss and fs, 1.62 V, 85 C with low passives against 0.5%, with the PMOS steering cascode out of saturation at all eight hot crossings and the return source at ff, -40 C. Over 20 mismatch samples the INL is 0.354 to 0.398% at ss_low and 0.275 to 0.343% at sf_cold_low.
 - The stretch rows SNDR (46.8 dB at ss_low, model) and pedestal sigma (3.48 mV at ss, extracted) miss and gate nothing. The sigma was 3.06 mV in the CI run at commit ba6ec1a, and the devices added by splitting VBP_STEER's bias branch into two halves change the mismatch draws of the devices that follow them in the netlist.
