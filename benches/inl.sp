@@ -34,7 +34,8 @@ foreach record inl_00.raw inl_01.raw inl_02.raw inl_03.raw inl_04.raw inl_05.raw
   save v(xdut.xtail.middle_inp) v(xdut.xtail.middle_inn) v(xdut.xtail.bottom_inp) v(xdut.xtail.bottom_inn)
   save @m.xdut.xtail.xsource_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail.xsource_inn.msky130_fd_pr__nfet_01v8[vdsat]
   save @m.xdut.xtail.xcascode_inp.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtail.xcascode_inn.msky130_fd_pr__nfet_01v8[vdsat]
-  tran 200p 135n
+  * the first valid hold falls at 121.2 ns
+  tran 200p 125n
   write $record v(array_outp) v(array_outn) v(hold) v(inp) v(inn)
 
   * HEADROOM AT THE END OF THE WINDOW

@@ -21,7 +21,8 @@ foreach record inl_00.raw inl_01.raw inl_02.raw inl_03.raw inl_04.raw inl_05.raw
   let level = -0.4 + 0.08 * step
   alterparam differential = $&level
   reset
-  tran 200p 135n
+  * the first valid hold falls at 121.2 ns
+  tran 200p 125n
   write $record v(array_outp) v(array_outn) v(hold) v(inp) v(inn) v(xdut.int_n) v(xdut.holdp) v(xdut.holdn)
   let step = step + 1
 end

@@ -11,7 +11,8 @@ vsignal_n inn_source inp_common pwl(0 -0.1 {first_window+70n} -0.1 {first_window
 .control
 set num_threads=1
 save v(array_outp) v(array_outn) v(hold) v(xdut.int_n) v(xdut.clamp) v(xdut.holdp) v(xdut.holdn)
-tran 200p 230n
+* the second valid hold falls at 221.2 ns
+tran 200p 225n
 
 * HOLDS ON THE SAMPLING ARRAY
 let output = v(array_outp) - v(array_outn)

@@ -9,7 +9,8 @@ vsignal_n inn_source inp_common 0
 .control
 set num_threads=1
 save v(array_outp) v(array_outn) v(hold) v(vref) v(xdut.int_n) v(xdut.holdp) v(xdut.holdn)
-tran 200p 235n
+* the second valid hold falls at 221.2 ns
+tran 200p 225n
 
 * FIRST TWO VALID HOLDS
 let output = v(array_outp) - v(array_outn)

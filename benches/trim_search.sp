@@ -42,7 +42,8 @@ foreach pass 4 3 2 1 0 -1 -2
       alterparam trim$bit = $&set
     end
     reset
-    tran 200p 135n
+    * the first valid hold falls at 121.2 ns
+    tran 200p 125n
     let differential = v(array_outp) - v(array_outn)
     let output = -10
     meas tran output find differential when v(hold)=0.8 fall=1

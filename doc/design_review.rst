@@ -44,8 +44,9 @@ Plan review
      - serious
      - The INP device sinks from the hold node that drives OUTN.
      - Rows ``function_typical`` and ``function_corners`` (signed gain of
-       bench ``cycle``); the swapped-output case in ``tests/test_inl.py``;
-       the planted fault ``tests/faults/swapped_steering.patch``.
+       bench ``cycle``); the swapped-output case in ``tests/test_inl.py``.
+       The planted fault ``tests/faults/swapped_steering.patch`` is caught by
+       row ``droop``, where its hold nodes integrate through the hold.
    * - R4
      - The booster lifted the clamp gate to VREF + VDDA, 2.19 V across a
        1.8 V oxide at 1.98 V.

@@ -7,8 +7,8 @@ REPOSITORY = Path(__file__).resolve().parent.parent
 
 # bench: (run that the cut shortens, the same run cut short before its first measure)
 CUTS = {
-    "inl": ("tran 200p 135n", "tran 200p 5n"),
-    "trim": ("tran 200p 135n", "tran 200p 5n"),
+    "inl": ("tran 200p 125n", "tran 200p 5n"),
+    "trim": ("tran 200p 125n", "tran 200p 5n"),
     "steering": ("tran 200p 90n", "tran 200p 5n"),
 }
 

@@ -19,16 +19,17 @@ PROCESSES = ("ss", "ff", "sf", "fs")
 TEMPERATURES = {"cold": -40, "hot": 85}
 PASSIVES = ("high", "low")
 
-# Oxide stress is worst with fast NMOS at the high supply and in the cold.
+# Oxide stress is worst with fast NMOS at the high supply and in the cold, on the
+# clamp, the booster and the steering drivers.
 STRESS_CORNERS = {"ff_cold_1v98": "ff", "fs_cold_1v98": "fs"}
 HIGH_SUPPLY = 1.98
+STRESS_BENCHES = ("clamp", "boost", "phases")
 
 # Each block's shortest bench: cycle for the phases and buffer, phases for the
 # steering edges, steering for the core's changeovers, clamp for the booster, noise
 # for the tail and bias margins, trim for the trim source, startup for the bias loop,
 # and inl for the core.
 BLOCK_BENCHES = ("cycle", "phases", "steering", "clamp", "noise", "trim", "startup", "inl")
-STRESS_BENCH = "clamp"
 
 # The low-supply yield is shown in fixed-seed mismatch at ss, 1.62 V, -40 C with low
 # passives, a configured corner, and at sf there, a crossing.
@@ -54,8 +55,28 @@ def toml_value(value):
     return f'"{value}"' if isinstance(value, str) else repr(value)
 
 
+def pinned(text, include=None):
+    # A row's own points (at = ...) would add runs at other temperatures, supplies or
+    # VDDD splits to every crossing, so each row is judged at the crossing alone.
+    lines = [line for line in text.splitlines() if not line.startswith("at = ")]
+    if include is not None:
+        lines = [f'include = "{include}"' if line.startswith("include = ") else line for line in lines]
+    text = "\n".join(lines) + "\n"
+    left = [row["name"] for row in tomllib.loads(text).get("spec", []) if "at" in row]
+    if left:
+        raise ValueError(f"rows {left} keep their own points at the crossings")
+    return text
+
+
 def write_config(path, corners):
-    lines = [f'include = "{CONFIG}"', ""]
+    # the configuration and its limits, each without the rows' own points
+    with CONFIG.open("rb") as handle:
+        limits = Path(tomllib.load(handle)["include"])
+    pinned_limits = path.parent / limits.name
+    pinned_config = path.parent / CONFIG.name
+    pinned_limits.write_text(pinned(limits.read_text()))
+    pinned_config.write_text(pinned(CONFIG.read_text(), include=pinned_limits))
+    lines = [f'include = "{pinned_config}"', ""]
     for name, settings in corners.items():
         lines += ["[[corner]]", f'name = "{name}"']
         lines += [f"{key} = {toml_value(value)}" for key, value in settings.items()]
@@ -118,7 +139,8 @@ def write_report(results, path):
         "layout where it has one), at one crossing outside the configured corners. A crossing named",
         f"PROCESS_TEMP_PASSIVES runs at {LOW_SUPPLY} V, at -40 C (cold) or 85 C (hot), with res and cap",
         f"both high or both low, and the stress crossings run at {HIGH_SUPPLY} V and -40 C with typical",
-        "passives. Rows are judged at the crossing in place of their own corners.",
+        "passives. Rows are judged at the crossing in place of their own corners, temperatures,",
+        "supplies and VDDD splits.",
         "",
         "| Crossing | Bench | Row | Figure | Unit | Status |",
         "|---|---|---|---|---|---|",
@@ -160,7 +182,7 @@ def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     write_config(config, corners)
 
-    wanted_benches = set(arguments.bench or BLOCK_BENCHES)
+    wanted_benches = set(arguments.bench or BLOCK_BENCHES + STRESS_BENCHES)
     wanted_corners = set(arguments.corner or corners)
     missing = sorted(wanted_benches - configured("bench"))
     unknown = sorted(wanted_corners - set(corners))
@@ -170,10 +192,11 @@ def main():
 
     jobs = []
     for name in corners:
-        benches = (STRESS_BENCH,) if name in STRESS_CORNERS else BLOCK_BENCHES
+        benches = STRESS_BENCHES if name in STRESS_CORNERS else BLOCK_BENCHES
         jobs += [(bench, name) for bench in benches if bench in wanted_benches and name in wanted_corners]
     # longest first, so the pool ends together
-    jobs.sort(key=lambda job: BLOCK_BENCHES[::-1].index(job[0]))
+    order = ("boost",) + BLOCK_BENCHES
+    jobs.sort(key=lambda job: order[::-1].index(job[0]))
 
     results = []
     with ThreadPoolExecutor(arguments.jobs) as pool:

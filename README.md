@@ -95,7 +95,7 @@ The rows that miss among them are these.
 - The steering lines' output inverters see 2.018 V at ff and 2.031 V at tt, 1.98 V, -40 C, against the 1.98 V that the clamp and booster rows hold. The limit equals the supply, so any edge that lifts a gate past its rail misses (Design failures, Steering driver oxide stress).
 - With VDDD 50 mV below VDDA at ff, the window skew is 50.4 ps against 50 ps, from 37.2 ps with VDDD at VDDA, and the PMOS lead at the window's end is -5.2 ps against 0. The slower predrivers on VDDD delay INT_N more than INT_PB (Design failures, VDDD apart from VDDA). VBP_STEER moves by 0.19 mV at most, within its 1 mV.
 
-The planted faults are caught in the same run. `tests/faults/swapped_steering.patch` fails function_typical, `tests/faults/small_boot_capacitor.patch` (the boot capacitor at a tenth of its area) fails the booster's row gate_boost, and `tests/faults/lower_bit_cleared.patch` (the search clears the bit below the one under test) fails logic_bench.
+The planted faults are caught in the same run. `tests/faults/swapped_steering.patch` fails the droop row, whose hold nodes it leaves integrating through the hold, `tests/faults/small_boot_capacitor.patch` (the boot capacitor at a tenth of its area) fails the booster's row gate_boost, and `tests/faults/lower_bit_cleared.patch` (the search clears the bit below the one under test) fails logic_bench.
 
 ### Definitions
 

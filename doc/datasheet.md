@@ -125,7 +125,7 @@ The project holds the INL to 0.4% at every configured corner (row inl_margin, 0.
 | pmos_overlap_supply_split, the same | 0 to 800 ps | -5.2 to 326.1 ps | ff, VDDD 50 mV low | extracted | missed, pending |
 | steering_bias_supply_split, shift of VBP_STEER | -1 to 1 mV | -0.10 to 0.19 mV | ff, VDDD 50 mV low | extracted | met |
 
-Four planted faults are caught in the same run. Swapped steering phases fail function_typical, a boot capacitor at a tenth of its area fails the booster's row gate_boost, a search that clears the wrong bit fails logic_bench, and in the core's own sign-off a column of hold units wired to the other side fails LVS.
+Four planted faults are caught in the same run. Swapped steering phases fail the droop row, a boot capacitor at a tenth of its area fails the booster's row gate_boost, a search that clears the wrong bit fails logic_bench, and in the core's own sign-off a column of hold units wired to the other side fails LVS.
 
 ## Model
 
