@@ -171,7 +171,8 @@ def write_report(results, path):
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m tools.crossings")
-    parser.add_argument("--jobs", type=int, default=7, help="runs at once, the mismatch run counting as one")
+    # six fill eight cores while both mismatch runs take two each
+    parser.add_argument("--jobs", type=int, default=6, help="runs at once, each mismatch run counting as one")
     parser.add_argument("--bench", action="append", help="only these benches (repeatable)")
     parser.add_argument("--corner", action="append", help="only these crossings (repeatable)")
     parser.add_argument("--report", type=Path, default=REPORT)
