@@ -818,12 +818,12 @@ Review of the switched-cascode steering
    * - H6
      - Nothing covered VDDD below VDDA.
      - minor
-     - VDDD may stand 50 mV from VDDA either way. With VDDD 50 mV low the
-       window skew is 50.4 ps and the PMOS overlap -5.2 ps at ff (Design
-       failures, "VDDD apart from VDDA").
+     - VDDD may stand 50 mV from VDDA either way. The PMOS lines'
+       pull-downs were resized so that INT_P_PRE carries less load, and the
+       phases bench gives a split skew of 48.8 ps and a split PMOS overlap of
+       4.5 ps (Design failures, "VDDD apart from VDDA").
      - Rows ``window_skew_supply_split``, ``nmos_overlap_supply_split``,
-       ``pmos_overlap_supply_split`` and ``steering_bias_supply_split``, two
-       of them open.
+       ``pmos_overlap_supply_split`` and ``steering_bias_supply_split``.
    * - H7
      - The steering drivers' oxide stress had no row.
      - minor

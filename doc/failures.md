@@ -284,7 +284,21 @@ The steering lines' output inverters run on VDDA from predrivers on VDDD with no
 | -50 mV | 50.4 ps (ff) | -5.2 ps (ff) | 71.9 ps (ff) | 0.19 mV (ff) |
 | +50 mV | 48.2 ps (ss) | 22.2 ps (ff) | 59.7 ps (ff) | -0.10 mV (ff) |
 
-The runs cover tt, ss, ff, sf_cold_low and fs_cold_low (`signoff sim signoff/camis.toml phases --at vddd_offset=-0.05` and `0.05`, core extracted). VBP_STEER stays within 0.2 mV, but with VDDD 50 mV low the skew at ff misses by 0.4 ps and the PMOS overlap at the window's end by 5.2 ps, since the predrivers on the lower rail delay INT_N more than INT_PB. Both rows stay open. The same runs put the window delay at ss at 1.581 ns against 1.5 ns and the longest window at sf_cold_low at 40.094 ns against 40.1 ns, with VDDD low.
+The runs cover tt, ss, ff, sf_cold_low and fs_cold_low (`signoff sim signoff/camis.toml phases --at vddd_offset=-0.05` and `0.05`, core extracted). VBP_STEER stays within 0.2 mV, but with VDDD 50 mV low the skew at ff misses by 0.4 ps and the PMOS overlap at the window's end by 5.2 ps, since the predrivers on the lower rail delay INT_N more than INT_PB. We first measured which edges carry the two misses. The skew that misses is the window's start, where INT_PB falls through its pull-down to VBP_STEER after INT_PB_PRE rises to the VDDD level, while INT_N rises through its pull-up after INT_N_PRE falls. The PMOS overlap that misses is the window's end, where INT_P falls after INT_P_PRE rises to the VDDD level, while INT_PB rises after INT_PB_PRE falls. So each late edge follows a predriver edge that rises to the lower rail. At the start INT_PB falls 50.3 ps after INT_N rises at ff, and at ss with VDDD high INT_N rises 48.2 ps after INT_PB falls, so the two corners leave about 1.5 ps to share between them.
+
+Each attempt below ran the phases bench at every configured corner and both splits (`signoff sim signoff/camis.toml phases --samples 0`, core extracted).
+
+| camis_steer change | Worst split skew | Least split PMOS overlap | Least PMOS overlap, no split |
+|---|---|---|---|
+| As built | 50.4 ps (ff, VDDD low) | -5.2 ps | 10.1 ps |
+| xhold_p_up 32 to 28 um | 52.7 ps (ss, VDDD high) | -4.1 ps | 11.0 ps |
+| xdump_p_down 24 to 30 um, xhold_p_down 16 to 16.3 um | 49.5 ps | -13.7 ps | 0.4 ps |
+| xdump_p_down 20 um, xhold_p_down 16.3 um | 49.9 ps | 0.4 ps | 16.7 ps |
+| xdump_p_down 18 um, xhold_p_down 16.8 um | 49.0 ps | 2.8 ps | 19.7 ps |
+| xdump_p_down 16 um, xhold_p_down 17 um | 48.8 ps | 4.5 ps | 21.9 ps |
+
+A smaller hold-side pull-up hardly delays INT_PB's rise, and INT_PB then falls sooner at the window's start, which moved the skew at ss past the limit. A wider dump-side pull-down made the overlap worse, since its gate loads INT_P_PRE, whose rise to the lower rail is the late edge. A narrower one lightens that load and INT_P falls sooner. We build the last row. INT_P still settles within the steering edge rows (0.123 ns at most at ff against 0.2 ns), and a slightly wider hold-side pull-down brings INT_PB's fall forward at ff, which takes the window's start skew off its limit. On the same design the pedestal bench at ss gives a worst repeat of 74.5 uV over the 60 mismatch samples (89.0 uV before), the steering dip is 40.5 mV at ss and the droop 134.3 uV at ff (`signoff sim signoff/camis.toml pedestal --corner ss --samples 60`, `steering --corner ss`, `droop --corner ff`, core extracted).
+ The same runs put the window delay at ss at 1.581 ns against 1.5 ns and the longest window at sf_cold_low at 40.094 ns against 40.1 ns, with VDDD low.
 
 
 ## Droop fourfold with the switched-cascode steering
