@@ -797,13 +797,19 @@ Review of the switched-cascode steering
      - serious
      - Five corners, with sf_cold_low among the crossings of ``make
        crossings``. The inl bench runs at 85 C on ss_low and fs_cold_low for
-       the hot rows. The crossings were not rerun on this configuration.
+       the hot rows. The crossings ran in full on commit acf8d8d, each row
+       judged at the crossing alone, and every miss is in signoff/pending.
      - Rows ``inl_hot``, ``inl_margin_hot`` and ``headroom_hot``.
    * - H3
      - The boot capacitor fault took 19 of CI's 42 minutes on model_gain.
      - minor
-     - The fault is aimed at the booster's own row gate_boost.
-     - The fault's entry in ``signoff/camis.toml`` and its time in the CI log.
+     - The fault is aimed at the booster's own row gate_boost, and the
+       swapped steering fault at the droop row, so the faults take 53 s. The
+       windowed benches end 3.8 ns after the hold they read, which leaves
+       every figure as it was. The clean-clone CI run at commit acf8d8d took
+       34 minutes.
+     - The faults' entries in ``signoff/camis.toml`` and their time in the
+       CI log.
    * - H4
      - The pair's own share sets the INL and grows where the resistor is low.
      - minor

@@ -9,7 +9,7 @@ Every figure below names the run that made it and is marked by its source.
 - **Model** means camis/model.py with its parameters taken from block runs at the same corner, the core extracted.
 - **RTL** and **Routed** mean the calibration block in Icarus and after the OpenROAD flow.
 
-The CI run is `.ci/run` on a clean clone with an empty HOME at commit 5456730, which took 36 minutes on an eight-core machine with nothing else running. Its `signoff run signoff/camis.toml` ended SIGNOFF OPEN with 71 of its 80 rows met and the nine missed rows on signoff/pending. Its corners are tt, ss, ff, ss_low (ss at 1.62 V, -40 C, res and cap low) and fs_cold_low (fs at the same conditions). Three rows also run the inl bench at 85 C on ss_low and fs_cold_low. sf_cold_low (sf at 1.62 V, -40 C, res and cap low) is no longer a configured corner, so the run gives no figure there.
+The CI run is `.ci/run` on a clean clone with an empty HOME at commit acf8d8d, which took 34 minutes on an eight-core machine, with the last sample of a crossings run sharing its first five minutes. Its `signoff run signoff/camis.toml` ended SIGNOFF OPEN with 73 of its 80 rows met and the seven missed rows on signoff/pending. Its corners are tt, ss, ff, ss_low (ss at 1.62 V, -40 C, res and cap low) and fs_cold_low (fs at the same conditions). Three rows also run the inl bench at 85 C on ss_low and fs_cold_low. sf_cold_low (sf at 1.62 V, -40 C, res and cap low) is no longer a configured corner, so the run gives no figure there.
 
 ## Ports
 
@@ -69,13 +69,13 @@ Offsets are quoted before trim. The trim's step and reach come from the trim ben
 
 | Figure | Value | Source, run |
 |---|---|---|
-| Untrimmed pedestal, 60 mismatch samples at ss | -12.00 to 4.42 mV, sigma 3.48 mV | extracted, CI, bench pedestal |
-| Untrimmed pedestal without mismatch, as the model takes it from the mean of a +200 and a -200 mV hold | -3.89 (tt), -3.18 (ss), -3.48 (ff), -4.07 (ss_low), -4.56 (fs_cold_low) mV | extracted, CI, bench model (its whole-IP run) |
-| First two holds after reset, 60 mismatch samples at ss | at most 89.0 uV apart (sample 23), against 100 uV | extracted, CI, bench pedestal |
+| Untrimmed pedestal, 60 mismatch samples at ss | -11.98 to 4.41 mV, sigma 3.48 mV | extracted, CI, bench pedestal |
+| Untrimmed pedestal without mismatch, as the model takes it from the mean of a +200 and a -200 mV hold | -3.91 (tt), -3.21 (ss), -3.49 (ff), -4.09 (ss_low), -4.56 (fs_cold_low) mV | extracted, CI, bench model (its whole-IP run) |
+| First two holds after reset, 60 mismatch samples at ss | at most 74.5 uV apart (sample 45), against 100 uV | extracted, CI, bench pedestal |
 | Trim step, fitted over codes 0 to 31 | 2.037 (tt), 1.485 (ss), 2.689 (ff), 1.905 (ss_low), 1.810 (fs_cold_low) mV | extracted, CI, bench trim |
 | Trim reach on the shorter side of code 16 | 30.6 (tt), 22.3 (ss), 40.3 (ff), 28.7 (ss_low), 27.2 (fs_cold_low) mV | extracted, CI, bench trim |
 | Largest bit weight error | 0.047 steps (ss_low) | extracted, CI, bench trim |
-| Trimmed pedestal, 5 mismatch samples at ss | untrimmed -8.00 to 1.12 mV, trimmed -1.11 to -0.09 mV, 0.06 to 0.72 steps | extracted, CI, bench trim_search |
+| Trimmed pedestal, 5 mismatch samples at ss | untrimmed -7.99 to 1.11 mV, trimmed -1.09 to -0.06 mV, 0.04 to 0.71 steps | extracted, CI, bench trim_search |
 
 ![Trim transfer](trim_transfer.png)
 
@@ -94,14 +94,14 @@ Rows of the specification, from the CI run named above.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| inl, % of full scale | at most 0.5 | 0.083 (tt), 0.228 (ss), 0.192 (ff), 0.361 (ss_low), 0.320 (fs_cold_low) | ss_low | extracted |
-| inl_hot, % of full scale at 1.62 V, 85 C with low passives | at most 0.5 | 0.545 (ss), 0.543 (fs) | ss, 85 C | extracted, missed and pending |
+| inl, % of full scale | at most 0.5 | 0.083 (tt), 0.228 (ss), 0.191 (ff), 0.361 (ss_low), 0.329 (fs_cold_low) | ss_low | extracted |
+| inl_hot, % of full scale at 1.62 V, 85 C with low passives | at most 0.5 | 0.547 (ss), 0.544 (fs) | ss, 85 C | extracted, missed and pending |
 | clamp_settle | at most 8 ns | 5.15 ns (-40 C), 4.47 ns (85 C) | ss, -40 C | extracted |
-| droop | at most 500 uV | 137.6 uV | ff | extracted |
+| droop | at most 500 uV | 134.3 uV | ff | extracted |
 | pedestal, untrimmed, 60 mismatch samples | -20 to 20 mV | -12.00 to 4.42 mV | ss | extracted |
 | noise, estimate from .noise | at most 250 uV | 235.7 uV (tt), 203.6 uV (ss) | tt | extracted |
 | supply_current | at most 0.7 mA | 0.360 mA | tt | extracted |
-| model_gain, model against transistors | at most 2% | 0.49% (tt), 0.11% (ss), 0.37% (ff), 0.30% (ss_low), 0.21% (fs_cold_low) | tt | model and extracted |
+| model_gain, model against transistors | at most 2% | 0.47% (tt), 0.12% (ss), 0.37% (ff), 0.30% (ss_low), 0.20% (fs_cold_low) | tt | model and extracted |
 | trim_range | at least 20 mV | 22.3 mV | ss | extracted |
 | function_typical, gain | 0.7125 to 0.7875 | 0.7534 | tt | extracted |
 | function_corners, gain | 0.5 to 1.1 | 0.658 to 1.086 | ss_low | extracted |
@@ -109,20 +109,20 @@ Rows of the specification, from the CI run named above.
 | logic_reset | 0 unknown outputs | 0 | | RTL |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.130 ns, 0.097 ns | fast corner, hold | routed |
 | flow_violations | 0 | 0 | | routed |
-| sndr (stretch) | at least 50 dB | 56.0 (tt), 50.4 (ss), 51.2 (ff), 46.8 (ss_low), 48.0 (fs_cold_low) dB | ss_low | model, missed |
+| sndr (stretch) | at least 50 dB | 56.0 (tt), 50.4 (ss), 51.2 (ff), 46.8 (ss_low), 47.9 (fs_cold_low) dB | ss_low | model, missed |
 | pedestal_sigma (stretch) | at most 3 mV | 3.48 mV | ss | extracted, missed |
 
 The project holds the INL to 0.4% at every configured corner (row inl_margin, 0.361% at ss_low), so that mismatch and the crossings stay inside the specification's 0.5%. At 1.62 V, 85 C with low passives neither the project's 0.4% nor the specification's 0.5% is met (rows inl_hot above and inl_margin_hot below). The project's own rows below judge the INL and headroom there, the steering drivers' oxide stress and the steering edges with VDDD apart from VDDA.
 
 | Row | Limit | Figure | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| inl_margin_hot, INL at 1.62 V, 85 C with low passives | at most 0.4% | 0.545% (ss), 0.543% (fs) | ss, 85 C | extracted | missed, pending |
-| headroom_hot, least Vds - Vdsat at full scale, same conditions | at least 0 | -50.0 mV (ss), -51.9 mV (fs) | fs, 85 C | extracted | missed, pending |
+| inl_margin_hot, INL at 1.62 V, 85 C with low passives | at most 0.4% | 0.547% (ss), 0.544% (fs) | ss, 85 C | extracted | missed, pending |
+| headroom_hot, least Vds - Vdsat at full scale, same conditions | at least 0 | -50.2 mV (ss), -52.1 mV (fs) | fs, 85 C | extracted | missed, pending |
 | steering_driver_stress, oxide voltage of the steering lines' output inverters | at most 1.98 V | 2.018 V | ff | extracted | missed, pending |
 | steering_driver_stress_cold, the same | at most 1.98 V | 2.031 V | tt, -40 C, 1.98 V | extracted | missed, pending |
-| window_skew_supply_split, VDDD 50 mV below and above VDDA | at most 50 ps | 0.2 to 50.4 ps | ff, VDDD 50 mV low | extracted | missed, pending |
-| nmos_overlap_supply_split, the same | 20 to 800 ps | 59.7 to 742.8 ps | ff, VDDD 50 mV high | extracted | met |
-| pmos_overlap_supply_split, the same | 0 to 800 ps | -5.2 to 326.1 ps | ff, VDDD 50 mV low | extracted | missed, pending |
+| window_skew_supply_split, VDDD 50 mV below and above VDDA | at most 50 ps | 1.0 to 48.8 ps | ff, VDDD 50 mV low | extracted | met |
+| nmos_overlap_supply_split, the same | 20 to 800 ps | 59.7 to 741.4 ps | ff, VDDD 50 mV high | extracted | met |
+| pmos_overlap_supply_split, the same | 0 to 800 ps | 4.5 to 291.5 ps | ff, VDDD 50 mV low | extracted | met |
 | steering_bias_supply_split, shift of VBP_STEER | -1 to 1 mV | -0.10 to 0.19 mV | ff, VDDD 50 mV low | extracted | met |
 
 Four planted faults are caught in the same run. Swapped steering phases fail the droop row, a boot capacitor at a tenth of its area fails the booster's row gate_boost, a search that clears the wrong bit fails logic_bench, and in the core's own sign-off a column of hold units wired to the other side fails LVS.
@@ -135,11 +135,11 @@ All figures in these two tables are model figures from the CI run's bench model,
 
 | Corner | Model gain | Transistor gain | Error | Model INL | Transistor INL | a3 (1/V^2) | Window T | Closing loss L | C per node | SNDR |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.7571 | 0.7535 | 0.49% | 0.067% | 0.083% | -0.029 | 39.76 ns | 0.38% | 2214 fF | 56.0 dB |
-| ss | 0.6571 | 0.6578 | 0.11% | 0.205% | 0.228% | -0.088 | 39.48 ns | -0.35% | 2376 fF | 50.4 dB |
-| ff | 0.9035 | 0.9002 | 0.37% | 0.181% | 0.192% | -0.078 | 39.83 ns | 0.13% | 2020 fF | 51.2 dB |
+| tt | 0.7571 | 0.7536 | 0.47% | 0.067% | 0.083% | -0.029 | 39.76 ns | 0.38% | 2214 fF | 56.0 dB |
+| ss | 0.6570 | 0.6579 | 0.12% | 0.205% | 0.228% | -0.088 | 39.48 ns | -0.34% | 2376 fF | 50.4 dB |
+| ff | 0.9035 | 0.9002 | 0.37% | 0.181% | 0.191% | -0.078 | 39.83 ns | 0.13% | 2020 fF | 51.2 dB |
 | ss_low | 1.0828 | 1.0861 | 0.30% | 0.332% | 0.361% | -0.142 | 39.49 ns | -0.16% | 1854 fF | 46.8 dB |
-| fs_cold_low | 1.0690 | 1.0713 | 0.21% | 0.289% | 0.327% | -0.123 | 39.65 ns | -0.09% | 1861 fF | 48.0 dB |
+| fs_cold_low | 1.0690 | 1.0712 | 0.20% | 0.290% | 0.323% | -0.124 | 39.65 ns | -0.09% | 1861 fF | 47.9 dB |
 
 Output noise, differential rms:
 
@@ -151,7 +151,7 @@ Output noise, differential rms:
 | ss_low | 56.9 uV | 222.0 uV | 127.7 uV | 262.3 uV |
 | fs_cold_low | 56.6 uV | 220.6 uV | 128.1 uV | 261.3 uV |
 
-The noise row of the specification is the clamp and window terms from .noise, an estimate because ngspice has no periodic noise analysis, and it is met with 235.7 uV at tt and 203.6 uV at ss against 250 uV (extracted, CI, bench noise). The model's clamp and window terms use its own hold capacitance with parasitics and so differ a little from the row's, which takes 2 pF. The model's INL comes within 0.038 points of the transistors' at every corner (row model_inl), so its SNDR carries the transistors' cubic. The SNDR misses 50 dB at the two low-passive corners, where the cubic is largest.
+The noise row of the specification is the clamp and window terms from .noise, an estimate because ngspice has no periodic noise analysis, and it is met with 235.7 uV at tt and 203.6 uV at ss against 250 uV (extracted, CI, bench noise). The model's clamp and window terms use its own hold capacitance with parasitics and so differ a little from the row's, which takes 2 pF. The model's INL comes within 0.034 points of the transistors' at every corner (row model_inl), so its SNDR carries the transistors' cubic. The SNDR misses 50 dB at the two low-passive corners, where the cubic is largest.
 
 ![Model spectrum at ss_low](spectrum_ss_low.png)
 
@@ -171,10 +171,9 @@ The noise row of the specification is the clamp and window terms from .noise, an
 
 These stay open in signoff/pending with their analysis and recorded attempts, which Design failures describes. The stretch rows gate nothing.
 
-- The steering dip, a project row from the design review, is 40.4 mV at ss against 20 mV (extracted, CI).
-- The hold nodes stand 8.11 mV from VREF as the first window opens, against 1 mV (extracted, CI), which moves both nodes together and leaves their difference under 0.05 mV.
-- At ss and fs, 1.62 V, 85 C with low passives the INL is 0.545% and 0.543% against 0.5% (extracted, CI). The PMOS steering cascode on the high hold node leaves saturation at the end of a full-scale window, with headroom of -50.0 mV at ss and -51.9 mV at fs. The inl bench's stack budget at +400 mV puts 48.8 mV across it at ss against a Vdsat of 95.2 mV, and 48.9 mV against 97.2 mV at fs.
-- With VDDD 50 mV below VDDA the window skew at ff is 50.4 ps against 50 ps and the PMOS overlap -5.2 ps against 0 (extracted, CI). VBP_STEER moves by 0.19 mV at most.
+- The steering dip, a project row from the design review, is 40.5 mV at ss against 20 mV (extracted, CI).
+- The hold nodes stand 7.96 mV from VREF as the first window opens, against 1 mV (extracted, CI), which moves both nodes together and leaves their difference under 0.05 mV.
+- At ss and fs, 1.62 V, 85 C with low passives the INL is 0.547% and 0.544% against 0.5% (extracted, CI). The PMOS steering cascode on the high hold node leaves saturation at the end of a full-scale window, with headroom of -50.2 mV at ss and -52.1 mV at fs. The inl bench's stack budget at +400 mV puts 48.8 mV across it at ss against a Vdsat of 95.4 mV, and 48.7 mV against 97.3 mV at fs.
 - The steering lines' output inverters see 2.031 V at tt, 1.98 V, -40 C and 2.018 V at ff, against 1.98 V (extracted, CI), as the predrivers' edges lift their gates past VDDD.
-- Outside the configured corners, the crossings run on commit f09aae6, before VBP_STEER's bias branch was split (Crossings, extracted), finds the INL at 0.525% and 0.526% at ss and fs, 1.62 V, 85 C with low passives against 0.5%, with the PMOS steering cascode out of saturation at all eight hot crossings and the return source at ff, -40 C. Over 20 mismatch samples the INL is 0.354 to 0.398% at ss_low and 0.275 to 0.343% at sf_cold_low.
+- Outside the configured corners, the crossings run on commit acf8d8d (Crossings, extracted) finds the INL at 0.547% and 0.544% at ss and fs, 1.62 V, 85 C with low passives against 0.5%, with the PMOS steering cascode out of saturation at all eight hot crossings and the return source at ff, -40 C. The shortest window there is 39.895 ns at fs, 85 C with low passives against 39.9 ns. Over 20 mismatch samples the INL is 0.355 to 0.410% at ss_low and 0.280 to 0.329% at sf_cold_low.
 - The stretch rows SNDR (46.8 dB at ss_low, model) and pedestal sigma (3.48 mV at ss, extracted) miss and gate nothing. The sigma was 3.06 mV in the CI run at commit ba6ec1a, and the devices added by splitting VBP_STEER's bias branch into two halves change the mismatch draws of the devices that follow them in the netlist.

@@ -366,6 +366,10 @@ The cause is in the drawn core, whose geometry we did not change here. Two chang
 - Keep the hold nodes' metal away from the return drains, or put a supply shield between them. With that coupling removed the row reads 2.0 uV.
 - A longer hold-side cascode has less threshold shift with drain voltage, so the return drains end the window closer together. It needs more width for the same Vdsat at the top of the swing.
 
+## PMOS window short at fs, 85 C
+
+The first crossings run with the phases bench among its block benches (commit acf8d8d) gives a shortest window of 39.895 ns at fs, 1.62 V, 85 C with low passives, against 39.9 ns. It is INT_PB's window. INT_N's is 39.960 ns there, and at the configured corners both lie within 39.94 to 40.04 ns. At fs the NMOS devices are slow and the PMOS fast, so INT_PB falls late through its low-threshold pull-down to VBP_STEER and rises early through its pull-up, and at 85 C and 1.62 V the pull-down's drive is least. We have not tried a change, and the row stays in signoff/pending. A wider hold-side pull-down would bring the fall forward, as the split-supply attempts showed at ff.
+
 ## Room for the PMOS stack at 85 C
 
 At ss and fs, 1.62 V, 85 C with low passives the INL is 0.545% and 0.543% against 0.5%, and the headroom -50.0 and -51.9 mV (`signoff sim signoff/camis.toml inl --corner ss_low,fs_cold_low --at temp=85`, core extracted, with VBP_STEER's bias in two halves). The inl bench now prints the stack budget at +400 mV, and a copy of it that runs only the two full-scale levels gave the margins at twelve points. Before any change the PMOS steering cascode on the high hold node is 46 to 52 mV into triode at the two hot points, the tail cascode keeps 7.4 and 17.7 mV at -400 mV, the pair 62 and 54 mV, and the return source 65 and 45 mV. At ff, 1.62 V, -40 C with low passives the return source is 6.9 mV short instead.
