@@ -807,7 +807,8 @@ Review of the switched-cascode steering
        swapped steering fault at the droop row, so the faults take 53 s. The
        windowed benches end 3.8 ns after the hold they read, which leaves
        every figure as it was. The clean-clone CI run at commit acf8d8d took
-       34 minutes.
+       34 minutes, and at commit f149c1f 30 minutes with nothing else
+       running.
      - The faults' entries in ``signoff/camis.toml`` and their time in the
        CI log.
    * - H4

@@ -260,7 +260,7 @@ make main    # the whole IP at tt: prints its gain and both outputs
 make test    # the project's tests
 ```
 
-`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone that made the tables above took 34 minutes, with the last mismatch sample of the crossings run on the machine for its first five. The tests took 1.3 minutes (286 passed), the spec rows of camis at five corners 32 minutes and its three planted faults 53 s. The layout and the core's sign-off took under a minute. The faults run side by side, so the longest sets that time. The swapped steering fault reruns the droop bench at ff, and the boot capacitor fault only the booster's bench for its row gate_boost. The windowed benches (inl, trim, trim_search, pedestal and the model's levels) end 3.8 ns after the hold they read, since nothing after it is measured.
+`make main` builds the core's layout first, since the whole-IP benches read its extraction. `make signoff` runs the whole sign-off of both configurations, and `.ci/run` is what CI runs. It installs what it uses, runs `make test`, builds the layout, runs `signoff run signoff/camis_core.toml` and `signoff run signoff/camis.toml`, and prints `signoff/pending`. The CI run on a clean clone that made the tables above took 34 minutes, with the last mismatch sample of the crossings run on the machine for its first five. A second clean-clone run at commit f149c1f, which changed only documents and the pending list's text, took 30 minutes with nothing else on the machine and gave the same figures. The tests took 1.3 minutes (286 passed), the spec rows of camis at five corners 32 minutes and its three planted faults 53 s. The layout and the core's sign-off took under a minute. The faults run side by side, so the longest sets that time. The swapped steering fault reruns the droop bench at ff, and the boot capacitor fault only the booster's bench for its row gate_boost. The windowed benches (inl, trim, trim_search, pedestal and the model's levels) end 3.8 ns after the hold they read, since nothing after it is measured.
 
 While designing, `signoff sim signoff/camis.toml BENCH --corner tt` runs one bench at one corner. `make gmid` sweeps the gm/ID tables the devices were sized from, `make plots` redraws the figures in `doc/` from a sign-off run, `make calibration-cases` rewrites the logic bench's corner figures from the model bench, `make layout-plot` redraws the layout picture, and `make crossings` runs the crossings into doc/crossings.md.
 
