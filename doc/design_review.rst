@@ -853,3 +853,10 @@ Review of the switched-cascode steering
        and not leakage (Design failures, "Droop fourfold with the
        switched-cascode steering"). The mend is in the drawn core's routing.
      - Row ``core_droop`` of signoff/camis_core.toml.
+   * - H10
+     - After a 10 ns supply ramp the first holds that HOLD flags are wrong,
+       and supply_current leaves out IREF and the standard cells' capacitance.
+     - minor
+     - The datasheet states the start-up condition and what supply_current
+       counts.
+     - Datasheet and README.

@@ -2,7 +2,7 @@
 
 CAMIS is a windowed-integration sample-and-hold in SKY130 for the baseband of a low-IF receiver, and it feeds a 10-bit SAR ADC at 10 MS/s. A gated NMOS transconductor with a floating res_high_po degeneration resistor integrates the differential input for 40 ns onto two 2 pF MIM hold capacitors. PMOS sources return the tail current to the hold nodes through steering devices that run as cascodes during the window, so the hold swing does not reach them. The result is held for 45 ns while NMOS source followers present it to the SAR's 1 pF sampling arrays, and a bootstrapped NMOS switch then clamps both capacitors back to VREF. Because the input is integrated over the window rather than sampled, it sees a sinc filter with its first null at 25 MHz, and clock jitter only moves the window's width.
 
-Every circuit is a hand-written SPICE subcircuit on the SKY130 kit's devices, and the phase logic is built from sky130_fd_sc_hd cells. The core (input pair, degeneration, steering pairs, return sources, clamp switches and hold capacitors) is drawn by a short gdstk script, and every whole-IP figure below reads the core from its extracted layout. The other cells are simulated from their schematics with junction areas and estimated wire loads.
+Every circuit is a hand-written SPICE subcircuit on the SKY130 kit's devices, and the phase logic is built from sky130_fd_sc_hd cells. The core (input pair, degeneration, steering pairs, return sources, clamp switches and hold capacitors) is drawn by a short gdstk script, and every whole-IP figure below reads the core from its extracted layout. The other analog cells are simulated from their schematics with junction areas and estimated wire loads.
 
 ## Block diagram
 
@@ -29,7 +29,7 @@ camis_steer holds the output inverters of the four steering lines, INT_N, INT_NB
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives the IP's ports, timing and conditions of use with every figure below. The figures come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone with an empty HOME at commit acf8d8d, which took 34 minutes on this eight-core machine. The last sample of the crossings run shared its first five minutes, and nothing else ran. It ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis, with 73 of its 80 rows met and the seven missed rows on signoff/pending, and 3 of 3 planted faults were caught. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and the steering wells' junctions added, and every other cell from its schematic, and every bench of this run uses the core. "Model" means camis/model.py with its parameters from block runs of the same run's bench model at each corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low), ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there, and fs_cold_low (fs at 1.62 V, -40 C, res and cap low), where the standard cells' rise and fall part and the steering edges with them. The rows inl_hot, inl_margin_hot and headroom_hot run the inl bench at 85 C on ss_low and fs_cold_low, that is ss and fs at 1.62 V, 85 C with low passives, which no configured corner reaches. sf_cold_low (sf at 1.62 V, -40 C, res and cap low) was configured in the CI run at commit 4f69d6b and is now one of the crossings, so this run prints no figure there. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
+The datasheet, doc/datasheet.md, gives the IP's ports, timing and conditions of use with every figure below. The figures come from the `signoff run signoff/camis.toml` of one `.ci/run` on a clean clone with an empty HOME at commit acf8d8d, which took 34 minutes on this eight-core machine. The last sample of the crossings run shared its first five minutes, and nothing else ran. It ended SIGNOFF PASS for camis_core and SIGNOFF OPEN for camis, with 73 of its 80 rows met and the seven missed rows on signoff/pending, and 3 of 3 planted faults were caught. The Netlist column says how the core was read. "Extracted" means camis_core from its drawn layout with C-only extraction and the steering wells' junctions added, and every other cell from its schematic, the phase generator's sky130_fd_sc_hd cells as the kit's plain netlists without junction or wiring capacitance, and every bench of this run uses the core. "Model" means camis/model.py with its parameters from block runs of the same run's bench model at each corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, res and cap high), ff (1.98 V, 85 C, res and cap low), ss_low (1.62 V, -40 C, res and cap low), which we added because the headroom binds there, and fs_cold_low (fs at 1.62 V, -40 C, res and cap low), where the standard cells' rise and fall part and the steering edges with them. The rows inl_hot, inl_margin_hot and headroom_hot run the inl bench at 85 C on ss_low and fs_cold_low, that is ss and fs at 1.62 V, 85 C with low passives, which no configured corner reaches. sf_cold_low (sf at 1.62 V, -40 C, res and cap low) was configured in the CI run at commit 4f69d6b and is now one of the crossings, so this run prints no figure there. Each output is read on the SAR's sampling array, a kit 1 pF MIM behind a transmission gate that closes while HOLD is high and is reset to VDDA/2 between samples.
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The datasheet, doc/datasheet.md, gives the IP's ports, timing and conditions of 
 | pedestal, 60 mismatch samples | -20 to 20 mV | -11.98 to 4.41 mV | ss | extracted | met |
 | pedestal_sigma (stretch) | at most 3 mV | 3.48 mV | ss | extracted | missed, gates nothing |
 | noise | at most 250 uV | 235.7 uV (tt), 203.6 uV (ss) | tt | extracted | met |
-| supply_current | at most 0.7 mA | 0.360 mA | tt | extracted | met |
+| supply_current, VDDA and VDDD over one cycle without IREF's 10 uA, with the standard cells' plain netlists, so VDDD on silicon draws more | at most 0.7 mA | 0.360 mA | tt | extracted | met |
 | trim_range, signed | at least 20 mV | 22.3 mV | ss | extracted | met |
 | model_gain, model against transistors | at most 2% | 0.47% (tt), 0.12% (ss), 0.37% (ff), 0.30% (ss_low), 0.20% (fs_cold_low) | tt | model and extracted | met |
 | sndr (stretch), -1 dBFS at 1.921 MHz | at least 50 dB | 56.0 (tt), 50.4 (ss), 51.2 (ff), 46.8 (ss_low), 47.9 (fs_cold_low) dB | ss_low | model | missed, gates nothing |
@@ -198,7 +198,7 @@ A positive INP - INN gives a positive OUTP - OUTN, because the INP device sinks 
 | RST_N | input | reset, active low |
 | TRIM4 to TRIM0 | input | pedestal trim code, 16 gives no trim |
 | OUTP, OUTN | output | buffered hold voltages, 1 pF load each |
-| HOLD | output | high while OUTP and OUTN are valid, 45 to 80 ns of each cycle |
+| HOLD | output | high while OUTP and OUTN are valid, 45 to 80 ns of each cycle, once started as the datasheet's Conditions of use say |
 
 ## Model
 

@@ -4,7 +4,7 @@ CAMIS is a windowed-integration sample-and-hold for the baseband of a low-IF rec
 
 Every figure below names the run that made it and is marked by its source.
 
-- **Extracted** means the whole IP with camis_core read from its drawn layout by C-only extraction with its steering wells' junctions added, and every other cell from its schematic with junction areas and estimated wire loads.
+- **Extracted** means the whole IP with camis_core read from its drawn layout by C-only extraction with its steering wells' junctions added, and every other cell from its schematic with junction areas and estimated wire loads. The phase generator's sky130_fd_sc_hd cells are the kit's plain netlists, without junction or wiring capacitance.
 - **Schematic** means a block bench of cells that have no layout.
 - **Model** means camis/model.py with its parameters taken from block runs at the same corner, the core extracted.
 - **RTL** and **Routed** mean the calibration block in Icarus and after the OpenROAD flow.
@@ -25,7 +25,7 @@ The CI run is `.ci/run` on a clean clone with an empty HOME at commit acf8d8d, w
 | RST_N | input | reset, active low |
 | TRIM4 to TRIM0 | input | pedestal trim code, 16 gives no trim |
 | OUTP, OUTN | output | buffered hold voltages, 1 pF load each |
-| HOLD | output | high while OUTP and OUTN are valid |
+| HOLD | output | high while OUTP and OUTN are valid, once started as Conditions of use say |
 
 ## Timing
 
@@ -43,11 +43,12 @@ The SAR samples while HOLD is high and opens its sampling switches as HOLD falls
 ## Conditions of use
 
 - VREF is 1.08 V within 1%, from a source that takes the dump currents of the steering pairs and a DC load of 0.8 to 1.5 uA. The benches drive it through 50 Ohm.
-- IREF is 10 uA from a source with compliance to VDDA. The start-up bench ramps the supplies from 0 V in 1 us with IREF present and releases RST_N after the ramp.
+- IREF is 10 uA from a source with compliance to VDDA.
+- Ramp VDDA and VDDD from 0 V over 1 us or longer with VREF and IREF present, and release RST_N at least 202.3 ns after the ramp ends, as the start-up bench does. After a 10 ns supply ramp with RST_N released 100 ns later, the first holds that HOLD flags are wrong at ss and ff while the bias settles, because HOLD counts phases and cannot see the bias, and the calibration search reads some of them.
 - The input driver holds its common mode at VCMI and drives each input through 100 Ohm, as every bench does.
 - Each output drives one SAR sampling array of 1 pF through a transmission gate that closes while HOLD is high, reset to VDDA/2 between samples.
 - The calibration search assumes that the input is held at zero while it runs, about 9 us after RST_N rises.
-- VDDD and VDDA come from one 1.8 V rail and stand within 50 mV of each other. The steering lines' output inverters run on VDDA from predrivers on VDDD with no level shift, so a wider split parts the NMOS and PMOS lines' edges and lets the PMOS lines' pull-ups conduct into VBP_STEER. The phases rows judge the window skew, both overlaps and VBP_STEER with VDDD 50 mV below and above VDDA at ss, ff and fs_cold_low. VBP_STEER moves by 0.19 mV at most, but at ff with VDDD 50 mV below VDDA the window skew and the PMOS lead miss (Not met).
+- VDDD and VDDA come from one 1.8 V rail and stand within 50 mV of each other. The steering lines' output inverters run on VDDA from predrivers on VDDD with no level shift, so a wider split parts the NMOS and PMOS lines' edges and lets the PMOS lines' pull-ups conduct into VBP_STEER. The phases rows judge the window skew, both overlaps and VBP_STEER with VDDD 50 mV below and above VDDA at ss, ff and fs_cold_low. VBP_STEER moves by 0.19 mV at most, and at ff with VDDD 50 mV below VDDA, where both bind, the window skew is 48.8 ps and the PMOS lead 4.5 ps (extracted, CI, bench phases).
 
 ## Operation
 
@@ -100,7 +101,7 @@ Rows of the specification, from the CI run named above.
 | droop | at most 500 uV | 134.3 uV | ff | extracted |
 | pedestal, untrimmed, 60 mismatch samples | -20 to 20 mV | -12.00 to 4.42 mV | ss | extracted |
 | noise, estimate from .noise | at most 250 uV | 235.7 uV (tt), 203.6 uV (ss) | tt | extracted |
-| supply_current | at most 0.7 mA | 0.360 mA | tt | extracted |
+| supply_current, VDDA and VDDD over one cycle without IREF's 10 uA, with the standard cells' plain netlists, so VDDD on silicon draws more | at most 0.7 mA | 0.360 mA | tt | extracted |
 | model_gain, model against transistors | at most 2% | 0.47% (tt), 0.12% (ss), 0.37% (ff), 0.30% (ss_low), 0.20% (fs_cold_low) | tt | model and extracted |
 | trim_range | at least 20 mV | 22.3 mV | ss | extracted |
 | function_typical, gain | 0.7125 to 0.7875 | 0.7534 | tt | extracted |
